@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""Schematic-level sizing of inv_dtp_1: FO4 delay balance at TT and DT-load low level at SS."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = Path(__file__).resolve().parent
+RUN_DIR = ROOT / "build" / "sizing" / "inv_dtp_1"
+
+LIBS_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+MODELS = LIBS_TECH / "combined" / "sky130.lib.spice"
+
+# the combined model set has no ps2nw diode, so the island junction comes from the ngspice set
+PS2NW_MODEL = LIBS_TECH / "ngspice" / "parasitics" / "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+PS2NW_CORNERS = LIBS_TECH / "ngspice" / "corners"
+
+VDD = 0.4
+GMIN = 1e-15
+LENGTH = 0.15
+MAX_FANOUT = 4
+JOBS = min(8, os.cpu_count() or 1)
+
+# balance: slower edge at most 10% above the faster one
+BALANCE = 1.10
+LOW_LIMIT = 0.10 * VDD
+
+# sky130 schematic convention for an unshared contacted diffusion
+DIFF_EXTENT = 0.29
+
+# island: tap above the PMOS and n-well enclosures around both
+ISLAND_WIDTH = 1.53
+ISLAND_EXTRA_HEIGHT = 1.04
+ISLAND_BIAS = 0.2
+
+DELAY_CORNER = ("tt", 27)
+LOW_CORNER = ("ss", -40)
+HOT_CORNERS = (("ff", 85), ("tt", 85))
+
+# (W_p, nf, w_f) in um
+CANDIDATES = [
+    (0.42, 1, 0.42), (0.42, 1, 0.65),
+    (0.42, 2, 0.42), (0.42, 2, 0.50), (0.42, 2, 0.58), (0.42, 2, 0.65),
+    (0.42, 3, 0.42), (0.42, 3, 0.50), (0.42, 3, 0.65),
+    (0.42, 4, 0.42), (0.42, 4, 0.65),
+    (0.42, 6, 0.65),
+    (0.60, 3, 0.65), (0.60, 4, 0.65), (0.60, 6, 0.65),
+    (1.00, 3, 0.65), (1.00, 6, 0.65),
+]
+
+# transient windows at TT: each edge gets 10 us, about 30 delays
+T_UP = 1e-6
+T_RAMP = 100e-9
+T_EDGE = 10e-6
+T_MAX = 2e-9
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def kit_value(path, name):
+    match = re.search(r"^\+\s*" + re.escape(name) + r"\s*=\s*'?([-+0-9.eE]+)", path.read_text(), re.M)
+    if not match:
+        raise SystemExit(f"error: {name} not found in {path}")
+    return float(match.group(1))
+
+
+def ps2nw(process):
+    base = {key: kit_value(PS2NW_MODEL, key) for key in ("cj", "mj", "pb", "cjsw", "mjsw", "php")}
+    corner = PS2NW_CORNERS / process / "nonfet.spice"
+    prefix = "sky130_fd_pr__model__parasitic__diode_ps2nw__"
+    base["cj"] *= kit_value(corner, prefix + "ajunction_mult")
+    base["cjsw"] *= kit_value(corner, prefix + "pjunction_mult")
+    return base
+
+
+def island(w_p, process):
+    area = ISLAND_WIDTH * (w_p + ISLAND_EXTRA_HEIGHT)
+    perimeter = 2 * (ISLAND_WIDTH + w_p + ISLAND_EXTRA_HEIGHT)
+    junction = ps2nw(process)
+    cj = junction["cj"] * 1e-12 / (1 + ISLAND_BIAS / junction["pb"]) ** junction["mj"]
+    cjsw = junction["cjsw"] * 1e-6 / (1 + ISLAND_BIAS / junction["php"]) ** junction["mjsw"]
+    return area, perimeter, cj * area + cjsw * perimeter
+
+
+def device(name, model, drain, gate, source, body, width):
+    diffusion = f"ad={width * DIFF_EXTENT:.4f} as={width * DIFF_EXTENT:.4f} " \
+                f"pd={2 * (width + DIFF_EXTENT):.4f} ps={2 * (width + DIFF_EXTENT):.4f}"
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
+            f"w={width:.3f} l={LENGTH:.3f} {diffusion}")
+
+
+def cell(candidate, process):
+    w_p, nf, w_f = candidate
+    _, _, c_island = island(w_p, process)
+    lines = [".subckt inv_dtp_1 A Y VPWR VGND",
+             device("mp", "pfet_01v8", "Y", "A", "VPWR", "A", w_p)]
+    lines += [device(f"mn{k}", "nfet_01v8_lvt", "Y", "A", "VGND", "VGND", w_f) for k in range(nf)]
+    lines += [f"Cisland A VGND {c_island:.4e}", ".ends inv_dtp_1"]
+    return "\n".join(lines)
+
+
+def tag(candidate):
+    w_p, nf, w_f = candidate
+    return f"wp{round(w_p * 100):03d}_nf{nf}_wf{round(w_f * 100):03d}"
+
+
+def deck(template, candidate, corner, **extra):
+    process, temp = corner
+    values = {"models": MODELS, "process": process, "gmin": f"{GMIN:g}", "temp": temp,
+              "vdd": VDD, "cell": cell(candidate, process), **extra}
+    return Template((BENCHES / template).read_text()).substitute(values)
+
+
+def fo4_deck(candidate):
+    t_down = T_UP + T_EDGE
+    t_stop = t_down + T_EDGE
+    return deck("inv_dtp_1_fo4.sp", candidate, DELAY_CORNER,
+                t_up=f"{T_UP:g}", t_up_end=f"{T_UP + T_RAMP:g}",
+                t_down=f"{t_down:g}", t_down_end=f"{t_down + T_RAMP:g}",
+                t_stop=f"{t_stop:g}", t_step=f"{T_MAX / 2:g}", t_max=f"{T_MAX:g}",
+                v_half=f"{VDD / 2:g}")
+
+
+def dtload_deck(candidate, corner):
+    return deck("inv_dtp_1_dtload.sp", candidate, corner)
+
+
+def run(job):
+    name, text, wanted = job
+    path = RUN_DIR / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, env=env,
+                          capture_output=True, text=True)
+    (RUN_DIR / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    results = {}
+    for line in proc.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "RESULT":
+            try:
+                results[fields[1]] = float(fields[2])
+            except ValueError:
+                pass
+    missing = [key for key in wanted if key not in results]
+    if proc.returncode != 0 or missing:
+        return name, None, f"rc {proc.returncode}, missing {' '.join(missing) or 'none'}"
+    return name, results, None
+
+
+def corner_name(corner):
+    process, temp = corner
+    return f"{process}_{'n' if temp < 0 else ''}{abs(temp):03d}C"
+
+
+def main():
+    started = time.monotonic()
+    if shutil.which("ngspice") is None:
+        raise SystemExit("error: ngspice not found")
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / ".spiceinit").write_text(SPICEINIT)
+
+    # all runs up front
+    jobs = []
+    for candidate in CANDIDATES:
+        jobs.append((f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}", fo4_deck(candidate),
+                     ("t_rise", "t_fall", "y_high", "y_low")))
+        for corner in (LOW_CORNER,) + HOT_CORNERS:
+            jobs.append((f"dtload_{corner_name(corner)}_{tag(candidate)}",
+                         dtload_deck(candidate, corner), ("y_low",)))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        outcomes = list(pool.map(run, jobs))
+
+    failures = [(name, why) for name, _, why in outcomes if why]
+    for name, why in failures:
+        print(f"error: {name}: {why} (see {RUN_DIR / name}.log)", file=sys.stderr)
+    results = {name: values for name, values, _ in outcomes}
+
+    # transitions must finish inside their windows
+    rows = []
+    for candidate in CANDIDATES:
+        fo4 = results.get(f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}")
+        low = {corner: results.get(f"dtload_{corner_name(corner)}_{tag(candidate)}")
+               for corner in (LOW_CORNER,) + HOT_CORNERS}
+        if fo4 is None or any(value is None for value in low.values()):
+            continue
+        if fo4["y_high"] < 0.95 * VDD or fo4["y_low"] > 0.05 * VDD:
+            failures.append((tag(candidate), "output did not settle inside the window"))
+            print(f"error: {tag(candidate)}: output did not settle "
+                  f"(high {fo4['y_high']:.4f} V, low {fo4['y_low']:.4f} V)", file=sys.stderr)
+        w_p, nf, w_f = candidate
+        ratio = fo4["t_rise"] / fo4["t_fall"]
+        rows.append({"candidate": candidate, "width": w_p + nf * w_f,
+                     "t_rise": fo4["t_rise"], "t_fall": fo4["t_fall"], "ratio": ratio,
+                     "balanced": max(ratio, 1 / ratio) <= BALANCE,
+                     "low": {corner: low[corner]["y_low"] for corner in low}})
+
+    # candidates table
+    hot_heads = "".join(f" {'V_low ' + corner_name(c):>14}" for c in HOT_CORNERS)
+    print(f"inv_dtp_1 sizing, VDD {VDD} V, L {LENGTH} um, FO{MAX_FANOUT}, gmin {GMIN:g} S")
+    print(f"{'W_p':>5} {'nf':>3} {'w_f':>5} {'W_n':>5} {'t_rise ns':>10} {'t_fall ns':>10} "
+          f"{'rise/fall':>9} {'bal':>4} {'V_low ' + corner_name(LOW_CORNER) + ' mV':>18}"
+          f"{hot_heads} mV")
+    for row in rows:
+        w_p, nf, w_f = row["candidate"]
+        hot = "".join(f" {row['low'][c] * 1e3:14.3f}" for c in HOT_CORNERS)
+        print(f"{w_p:5.2f} {nf:3d} {w_f:5.2f} {nf * w_f:5.2f} {row['t_rise'] * 1e9:10.1f} "
+              f"{row['t_fall'] * 1e9:10.1f} {row['ratio']:9.3f} {'yes' if row['balanced'] else 'no':>4} "
+              f"{row['low'][LOW_CORNER] * 1e3:18.4f}{hot}")
+
+    # island capacitance at each corner, per W_p
+    print()
+    print("island junction at 0.2 V reverse bias")
+    for w_p in sorted({c[0] for c in CANDIDATES}):
+        parts = []
+        for process in ("tt", "ss", "ff"):
+            area, perimeter, c_island = island(w_p, process)
+            parts.append(f"{process} {c_island * 1e15:.3f} fF")
+        print(f"W_p {w_p:.2f} um: area {area:.4f} um2, perimeter {perimeter:.2f} um, " + ", ".join(parts))
+
+    # smallest total width that balances and holds its low level
+    print()
+    passing = [row for row in rows if row["balanced"] and row["low"][LOW_CORNER] <= LOW_LIMIT]
+    if passing:
+        chosen = min(passing, key=lambda row: (row["width"], row["candidate"][1]))
+        verdict = "balanced within 10%"
+    elif rows:
+        chosen = min(rows, key=lambda row: (max(row["ratio"], 1 / row["ratio"]), row["width"]))
+        verdict = "NOT balanced within 10%, closest candidate"
+    else:
+        chosen = None
+    if chosen:
+        w_p, nf, w_f = chosen["candidate"]
+        _, _, c_island = island(w_p, DELAY_CORNER[0])
+        print(f"chosen: W_p {w_p:.2f} um, nf {nf} x w_f {w_f:.2f} um "
+              f"(W_n {nf * w_f:.2f} um), {verdict}")
+        print(f"  t_rise {chosen['t_rise'] * 1e9:.1f} ns, t_fall {chosen['t_fall'] * 1e9:.1f} ns, "
+              f"rise/fall {chosen['ratio']:.3f}, island {c_island * 1e15:.3f} fF at TT")
+        for corner in (LOW_CORNER,) + HOT_CORNERS:
+            level = chosen["low"][corner]
+            print(f"  low level driving {MAX_FANOUT} DT inputs at {corner_name(corner)}: "
+                  f"{level * 1e3:.4f} mV ({100 * level / VDD:.3f}% of VDD)")
+
+    print(f"\n{len(jobs)} ngspice runs, {JOBS} at a time, wall time {time.monotonic() - started:.1f} s")
+    if failures or not rows or chosen is None:
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
