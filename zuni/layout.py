@@ -34,6 +34,7 @@ class Rect:
     x2: int
     y2: int
     net: str | None = None
+    origin: tuple | None = None     # (line, column) of the stick statement that drew it
 
     def touches(self, other):
         return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
@@ -301,14 +302,11 @@ class Builder:
         y2 = max(r.y2 for r in diffs + [tap]) + grow
         if well.net == "VPWR":
             self.fail(well, "VPWR wells are not drawn by this generator yet")
-        edge = nm(rules.ISLAND_EDGE_MIN)
-        if x1 < edge or x2 > self.cell.width - edge:
-            near = min(x1, self.cell.width - x2) / 1000
-            self.fail(well, f"island {well.net} is {near:.3f} um from a side edge, under {rules.ISLAND_EDGE_MIN:.2f} um")
-        for other in self.cell.islands:
-            if other.rect.gap(Rect("", x1, y1, x2, y2)) < nm(R["nwell.2a"]):
-                self.fail(well, f"island {well.net} is closer than nwell.2a to island {other.net}")
-        rect = self.add("nwell", x1, y1, x2, y2, well.net)
+        rect = Rect("nwell", x1, y1, x2, y2, well.net)
+        problem = island_problem(rect, self.cell.width, [i.rect for i in self.cell.islands])
+        if problem:
+            self.fail(well, problem)
+        self.cell.shapes.append(rect)
         self.cell.islands.append(Island(well.net, rect, tap))
 
     # poly
@@ -371,6 +369,12 @@ class Builder:
         return x, {"vgnd_low": 0, "vpwr": nm(rules.ROW_HEIGHT), "vgnd_high": HEIGHT}[row]
 
     def route(self, route):
+        first = len(self.cell.shapes)
+        self.draw_route(route)
+        for shape in self.cell.shapes[first:]:
+            shape.origin = (route.line, route.column)
+
+    def draw_route(self, route):
         points = [self.anchor(route, p) for p in route.points]
         for (xa, ya), (xb, yb), p in zip(points, points[1:], route.points[1:]):
             if xa != xb and ya != yb:
@@ -453,6 +457,18 @@ class Builder:
         hints["STDCELL"] = [Rect("STDCELL", 0, 0, w, HEIGHT)]
 
 
+def island_problem(rect, width, others):
+    """Why an island may not stand here, or None."""
+    edge = nm(rules.ISLAND_EDGE_MIN)
+    near = min(rect.x1, width - rect.x2)
+    if near < edge:
+        return f"island {rect.net} is {near / 1000:.3f} um from a side edge, under {rules.ISLAND_EDGE_MIN:.2f} um"
+    for other in others:
+        if other.gap(rect) < nm(R["nwell.2a"]):
+            return f"island {rect.net} is closer than nwell.2a ({R['nwell.2a']} um) to island {other.net}"
+    return None
+
+
 def subtract(rects, holes):
     """Rectangles less the holes, as rectangles (holes are few and small)."""
     out = list(rects)
@@ -478,12 +494,11 @@ def subtract(rects, holes):
 SPACING = {"locali": ("li.3", ("locali", "viali")), "metal1": ("met1.2", ("metal1",)), "poly": ("poly.2", ("poly",))}
 
 
-def check_spacing(builder):
-    """Shorts and spacing between the drawn shapes of one conducting layer, by connected groups."""
-    cell = builder.cell
+def spacing_problem(shapes):
+    """A short or a spacing error between shapes of one conducting layer, by connected groups, or None."""
     for layer, (rule, members) in SPACING.items():
-        shapes = [s for s in cell.shapes if s.layer in members]
-        parent = list(range(len(shapes)))
+        mine = [s for s in shapes if s.layer in members]
+        parent = list(range(len(mine)))
 
         def find(i):
             while parent[i] != i:
@@ -491,26 +506,35 @@ def check_spacing(builder):
                 i = parent[i]
             return i
 
-        for i, a in enumerate(shapes):
-            for j in range(i + 1, len(shapes)):
-                if a.touches(shapes[j]):
+        for i, a in enumerate(mine):
+            for j in range(i + 1, len(mine)):
+                if a.touches(mine[j]):
                     parent[find(i)] = find(j)
         nets = {}
-        for i, s in enumerate(shapes):
-            if s.net:
-                nets.setdefault(find(i), set()).add(s.net)
+        for i, shape in enumerate(mine):
+            if shape.net:
+                nets.setdefault(find(i), set()).add(shape.net)
         for group, names in nets.items():
             if len(names) > 1:
-                raise StickError(builder.stick.path, 1, 1, f"{layer} shorts nets {', '.join(sorted(names))}")
+                origins = [m.origin for k, m in enumerate(mine) if find(k) == group and m.origin]
+                return f"{layer} shorts nets {', '.join(sorted(names))}", max(origins, default=None)
         limit = nm(R[rule])
-        for i, a in enumerate(shapes):
-            for j in range(i + 1, len(shapes)):
-                b = shapes[j]
+        for i, a in enumerate(mine):
+            for j in range(i + 1, len(mine)):
+                b = mine[j]
                 if find(i) != find(j) and a.gap(b) < limit:
-                    where = next((r for r in builder.stick.routes if r.net in (a.net, b.net)), None)
-                    line = where.line if where else 1
-                    raise StickError(builder.stick.path, line, 1,
-                                     f"{layer} shapes {a.net or 'unnamed'} and {b.net or 'unnamed'} are closer than {rule} ({R[rule]} um)")
+                    origins = [o for o in (a.origin, b.origin) if o]
+                    return (f"{layer} shapes of {a.net or 'an unrouted contact'} and {b.net or 'an unrouted contact'}"
+                            f" are {a.gap(b) / 1000:.3f} um apart, under {rule} ({R[rule]} um)"), max(origins, default=None)
+    return None
+
+
+def check_spacing(builder):
+    problem = spacing_problem(builder.cell.shapes)
+    if problem:
+        message, origin = problem
+        line, column = origin or (1, 1)
+        raise StickError(builder.stick.path, line, column, message)
 
 
 def build(stick):

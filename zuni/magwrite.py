@@ -82,7 +82,7 @@ def units(value):
     return value // UNIT
 
 
-def mag_text(cell, generator):
+def mag_text(cell):
     lines = ["magic", "tech sky130A", "magscale 1 2", f"timestamp {TIMESTAMP}"]
     rects = layer_rects(cell)
     for layer in WRITE_ORDER:
@@ -95,7 +95,6 @@ def mag_text(cell, generator):
         lines.append(f"flabel {rect.layer} s {box} 0 FreeSans 200 0 0 0 {text}")
         extra = " abutment" if use in ("power", "ground") else ""
         lines.append(f"port {number} nsew {use} {direction}{extra}")
-    lines.append(f"rlabel comment s 0 0 0 0 4 {generator}")
     lines.append("<< properties >>")
     lines.append(f"string FIXED_BBOX 0 0 {units(cell.width)} {units(HEIGHT)}")
     lines.append("string LEFclass CORE")

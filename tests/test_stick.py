@@ -1,0 +1,155 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from zuni import generate, layout
+from zuni.layout import Rect, island_problem, spacing_problem
+from zuni.stick import StickError, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "stick"
+CELLS = sorted(p for p in (ROOT / "cells").iterdir() if (p / f"{p.name}.stick").exists())
+
+# case file, line, column and a piece of the message
+BAD = [
+    ("unknown_token", 5, 24, "unknown token 'size=2'"),
+    ("too_tall", 3, 1, "does not fit strip n_low"),
+    ("island_edge", 4, 1, "from a side edge"),
+    ("no_tap", 2, 1, "has no tap"),
+    ("off_grid", 14, 24, "off the track grid"),
+    ("diagonal", 12, 24, "horizontal or vertical"),
+    ("narrow", 3, 1, "under the nfet_01v8_lvt minimum"),
+    ("short_gate", 2, 1, "under poly.1a"),
+    ("short", 13, 1, "shorts nets A, Y"),
+    ("ptap_close", 5, 1, "p-tap at column 3 is too close"),
+    ("too_wide", 1, 1, "wider than 13.3 um"),
+    ("diff_edge", 4, 1, "of a side edge"),
+    ("garbled", 2, 1, "unknown token"),
+]
+
+
+def run_generator(stick, build):
+    return subprocess.run([sys.executable, "-m", "zuni.generate", "--no-magic", "--build", str(build), str(stick)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_good_case_builds(tmp_path):
+    result = run_generator(CASES / "good.stick", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "mag" / "probe.mag").exists()
+
+
+@pytest.mark.parametrize("name,line,column,message", BAD)
+def test_bad_stick_names_place_and_writes_nothing(tmp_path, name, line, column, message):
+    path = CASES / f"{name}.stick"
+    result = run_generator(path, tmp_path)
+    assert result.returncode != 0
+    assert f"{path}:{line}:{column}:" in result.stderr
+    assert message in result.stderr
+    assert not any(p.is_file() for p in tmp_path.rglob("*"))
+
+
+def test_missing_file(tmp_path):
+    result = run_generator(tmp_path / "absent.stick", tmp_path / "build")
+    assert result.returncode != 0
+    assert re.search(r"absent\.stick:0:0: cannot read", result.stderr)
+    assert not (tmp_path / "build").exists() or not any(p.is_file() for p in (tmp_path / "build").rglob("*"))
+
+
+def test_parser_errors_carry_place(tmp_path):
+    path = tmp_path / "first.stick"
+    path.write_text("device mp pfet_01v8 w=0.42 l=0.15 strip=p_low col=5 well=A\n")
+    with pytest.raises(StickError) as error:
+        parse(str(path))
+    assert (error.value.line, error.value.column) == (1, 1)
+
+
+# rules table, just past each limit
+
+def island(x1, x2, net="A"):
+    return Rect("nwell", x1, 1305, x2, 2525, net)
+
+
+def test_island_edge_rule_at_limit():
+    width = 5060
+    assert island_problem(island(1460, width - 1460), width, []) is None
+    assert "1.455 um from a side edge" in island_problem(island(1455, width - 1460), width, [])
+    assert "1.455 um from a side edge" in island_problem(island(1460, width - 1455), width, [])
+
+
+def test_island_spacing_rule_at_limit():
+    width = 13000
+    first = island(1460, 3000, "A")
+    assert island_problem(island(4270, 6000, "B"), width, [first]) is None
+    assert "nwell.2a" in island_problem(island(4265, 6000, "B"), width, [first])
+
+
+@pytest.mark.parametrize("layer,limit", [("locali", 170), ("metal1", 140), ("poly", 210)])
+def test_spacing_rule_at_limit(layer, limit):
+    def pair(gap):
+        return [Rect(layer, 0, 0, 170, 500, "A"), Rect(layer, 170 + gap, 0, 340 + gap, 500, "Y")]
+    assert spacing_problem(pair(limit)) is None
+    message, _ = spacing_problem(pair(limit - 5))
+    assert "apart, under" in message
+
+
+def test_short_between_nets_is_found_either_order():
+    a = Rect("locali", 0, 0, 170, 500, "A")
+    y = Rect("locali", 100, 400, 900, 570, "Y")
+    assert "shorts nets A, Y" in spacing_problem([a, y])[0]
+    assert "shorts nets A, Y" in spacing_problem([y, a])[0]
+
+
+def test_tap_area_rule():
+    length = layout.tap_length()
+    assert 170 * length / 1e6 >= layout.R["psd.10b"]
+    assert 170 * (length - 10) / 1e6 < layout.R["psd.10b"]
+
+
+# committed views
+
+@pytest.mark.parametrize("cell", CELLS, ids=[c.name for c in CELLS])
+def test_mag_regenerates_byte_for_byte(tmp_path, cell):
+    result = run_generator(cell / f"{cell.name}.stick", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "mag" / f"{cell.name}.mag").read_bytes() == (cell / f"{cell.name}.mag").read_bytes()
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=[c.name for c in CELLS])
+def test_magic_and_gdstk_gds_agree(tmp_path, cell):
+    assert shutil.which("magic"), "magic is not on PATH"
+    klayout_python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    assert Path(klayout_python).exists(), f"no Python with the klayout module at {klayout_python}"
+    status = generate.main(["--build", str(tmp_path), "--gdstk", str(cell / f"{cell.name}.stick")])
+    assert status == 0
+    magic_gds = tmp_path / "gds" / f"{cell.name}.gds"
+    gdstk_gds = tmp_path / "gds" / f"{cell.name}.gdstk.gds"
+    result = subprocess.run([klayout_python, str(ROOT / "zuni" / "gdsxor.py"), str(magic_gds), str(gdstk_gds)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "XOR clean" in result.stdout
+
+
+def test_xor_finds_a_difference(tmp_path):
+    cell = layout.build(parse(str(CASES / "good.stick")))
+    from zuni import gdswrite
+    gdswrite.write(cell, tmp_path / "a.gds")
+    cell.shapes.append(Rect("metal1", 1000, 1000, 1200, 1200))
+    gdswrite.write(cell, tmp_path / "b.gds")
+    klayout_python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    result = subprocess.run([klayout_python, str(ROOT / "zuni" / "gdsxor.py"), str(tmp_path / "a.gds"), str(tmp_path / "b.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "layer 68/20" in result.stdout
+
+
+def test_xor_fails_on_missing_file(tmp_path):
+    klayout_python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    result = subprocess.run([klayout_python, str(ROOT / "zuni" / "gdsxor.py"), str(tmp_path / "a.gds"), str(tmp_path / "b.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0

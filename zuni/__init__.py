@@ -1,0 +1,1 @@
+"""zuni-wells cell library tools."""
