@@ -8,7 +8,10 @@ PY_HDL := $(VENV_HDL)/bin/python
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 CELLS := $(sort $(notdir $(wildcard cells/*)))
-JOBS ?= $(shell nproc)
+STAGE_LOG ?= $(BUILD)/stages.txt
+
+# stage stamps, read by .ci/run for the stage times
+stamp = @mkdir -p $(dir $(STAGE_LOG)) && echo "$(1) $(2) $$(date +%s.%N)" >> $(STAGE_LOG)
 
 .PHONY: all test venvs netlists views extract signoff pytest update-views clean
 .DELETE_ON_ERROR:
@@ -22,36 +25,50 @@ test: signoff pytest
 venvs: $(VENV)/.done $(VENV_HDL)/.done
 
 $(VENV)/.done: requirements.txt
+	$(call stamp,venv,start)
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+	$(call stamp,venv,end)
 
 # hdl21 pins its own pydantic, so it gets a venv of its own
 $(VENV_HDL)/.done: requirements-hdl21.txt
+	$(call stamp,venv-hdl21,start)
 	$(PYTHON_BASE) -m venv $(VENV_HDL)
 	$(PY_HDL) -m pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
 	touch $@
+	$(call stamp,venv-hdl21,end)
 
 # netlists, then stick diagrams to .mag, GDS and LEF
 
 netlists: $(VENV_HDL)/.done
+	$(call stamp,netlists,start)
 	mkdir -p $(BUILD)/cdl
 	for c in $(CELLS); do $(PY_HDL) -m zuni.netlist cells/$$c/$$c.py -o $(BUILD)/cdl/$$c.cdl || exit 1; done
+	$(call stamp,netlists,end)
 
 views: $(VENV)/.done
+	$(call stamp,views,start)
 	$(PY) -m zuni.generate --build $(BUILD) --gdstk $(foreach c,$(CELLS),cells/$(c)/$(c).stick)
+	$(call stamp,views,end)
 
 # signoff's extraction, plus each island's junction to the substrate
 
 extract: netlists views
-	signoff extract signoff/zuni.toml $(CELLS)
+	$(call stamp,extract,start)
+	signoff extract -D island_netlist= signoff/zuni.toml $(CELLS)
 	$(PY) -m zuni.extracted --build $(BUILD) $(CELLS)
+	$(call stamp,extract,end)
 
 signoff: extract
+	$(call stamp,signoff-library,start)
 	signoff run signoff/zuni.toml
+	$(call stamp,signoff-library,end)
 
 pytest: $(VENV)/.done $(VENV_HDL)/.done
+	$(call stamp,pytest,start)
 	$(PY) -m pytest -q tests
+	$(call stamp,pytest,end)
 
 # copy the views just built over the committed ones
 update-views: netlists views

@@ -21,6 +21,8 @@ def junction_capacitance(area_um2, perimeter_um, reverse_v=MID_SWING_V):
 
 def add_islands(netlist_text, report):
     lines = netlist_text.splitlines()
+    if any(line.startswith("Cisland_") for line in lines):
+        raise ValueError("the netlist already holds island capacitors")
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
         raise ValueError("the extracted netlist must hold exactly one .ends")

@@ -21,7 +21,7 @@ tran ${t_step} ${t_stop} 0 ${t_max}
 meas tran t_rise TRIG v(A) VAL=${v_half} FALL=1 TARG v(Y) VAL=${v_half} RISE=1
 meas tran t_fall TRIG v(A) VAL=${v_half} RISE=1 TARG v(Y) VAL=${v_half} FALL=1
 meas tran y_high FIND v(Y) AT=${t_down}
-meas tran y_low FIND v(Y) AT=${t_stop}
+meas tran y_low FIND v(Y) AT=${t_settled}
 echo "RESULT t_rise $$&t_rise"
 echo "RESULT t_fall $$&t_fall"
 echo "RESULT y_high $$&y_high"

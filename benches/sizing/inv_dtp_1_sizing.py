@@ -46,13 +46,10 @@ HOT_CORNERS = (("ff", 85), ("tt", 85))
 
 # (W_p, nf, w_f) in um
 CANDIDATES = [
-    (0.42, 1, 0.42), (0.42, 1, 0.65),
-    (0.42, 2, 0.42), (0.42, 2, 0.50), (0.42, 2, 0.58), (0.42, 2, 0.65),
-    (0.42, 3, 0.42), (0.42, 3, 0.50), (0.42, 3, 0.65),
-    (0.42, 4, 0.42), (0.42, 4, 0.65),
-    (0.42, 6, 0.65),
-    (0.60, 3, 0.65), (0.60, 4, 0.65), (0.60, 6, 0.65),
-    (1.00, 3, 0.65), (1.00, 6, 0.65),
+    (0.42, 1, 0.65), (0.42, 2, 0.65), (0.42, 3, 0.65),
+    (0.42, 4, 0.42), (0.42, 4, 0.50), (0.42, 4, 0.55), (0.42, 4, 0.58), (0.42, 4, 0.65),
+    (0.42, 5, 0.50), (0.42, 6, 0.42), (0.42, 6, 0.65),
+    (0.60, 6, 0.65), (0.80, 6, 0.65), (1.00, 4, 0.65), (1.00, 6, 0.65),
 ]
 
 # transient windows at TT: each edge gets 10 us, about 30 delays
@@ -124,7 +121,7 @@ def fo4_deck(candidate):
     return deck("inv_dtp_1_fo4.sp", candidate, DELAY_CORNER,
                 t_up=f"{T_UP:g}", t_up_end=f"{T_UP + T_RAMP:g}",
                 t_down=f"{t_down:g}", t_down_end=f"{t_down + T_RAMP:g}",
-                t_stop=f"{t_stop:g}", t_step=f"{T_MAX / 2:g}", t_max=f"{T_MAX:g}",
+                t_stop=f"{t_stop:g}", t_settled=f"{t_stop - T_RAMP:g}", t_step=f"{T_MAX / 2:g}", t_max=f"{T_MAX:g}",
                 v_half=f"{VDD / 2:g}")
 
 
@@ -202,17 +199,15 @@ def main():
                      "low": {corner: low[corner]["y_low"] for corner in low}})
 
     # candidates table
-    hot_heads = "".join(f" {'V_low ' + corner_name(c):>14}" for c in HOT_CORNERS)
+    low_heads = "".join(f" {'V_low ' + corner_name(c) + ' mV':>18}" for c in (LOW_CORNER,) + HOT_CORNERS)
     print(f"inv_dtp_1 sizing, VDD {VDD} V, L {LENGTH} um, FO{MAX_FANOUT}, gmin {GMIN:g} S")
     print(f"{'W_p':>5} {'nf':>3} {'w_f':>5} {'W_n':>5} {'t_rise ns':>10} {'t_fall ns':>10} "
-          f"{'rise/fall':>9} {'bal':>4} {'V_low ' + corner_name(LOW_CORNER) + ' mV':>18}"
-          f"{hot_heads} mV")
+          f"{'rise/fall':>9} {'bal':>4}{low_heads}")
     for row in rows:
         w_p, nf, w_f = row["candidate"]
-        hot = "".join(f" {row['low'][c] * 1e3:14.3f}" for c in HOT_CORNERS)
+        levels = "".join(f" {row['low'][c] * 1e3:18.4f}" for c in (LOW_CORNER,) + HOT_CORNERS)
         print(f"{w_p:5.2f} {nf:3d} {w_f:5.2f} {nf * w_f:5.2f} {row['t_rise'] * 1e9:10.1f} "
-              f"{row['t_fall'] * 1e9:10.1f} {row['ratio']:9.3f} {'yes' if row['balanced'] else 'no':>4} "
-              f"{row['low'][LOW_CORNER] * 1e3:18.4f}{hot}")
+              f"{row['t_fall'] * 1e9:10.1f} {row['ratio']:9.3f} {'yes' if row['balanced'] else 'no':>4}{levels}")
 
     # island capacitance at each corner, per W_p
     print()
@@ -249,6 +244,7 @@ def main():
 
     print(f"\n{len(jobs)} ngspice runs, {JOBS} at a time, wall time {time.monotonic() - started:.1f} s")
     if failures or not rows or chosen is None:
+        print(f"sizing failed: {len(failures)} run(s) without results", file=sys.stderr)
         return 1
     return 0
 

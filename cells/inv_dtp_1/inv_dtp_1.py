@@ -6,9 +6,9 @@ from sky130_hdl21.primitives import NMOS_1p8V_LOW, PMOS_1p8V_STD
 LENGTH = 0.15
 PMOS_W = 0.42
 
-# NMOS, pending the sizing study
+# NMOS, from the schematic-level sizing in doc/sizing.rst
 NMOS_FINGERS = 4
-NMOS_FINGER_W = 0.65
+NMOS_FINGER_W = 0.58
 
 
 @h.module

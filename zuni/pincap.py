@@ -1,0 +1,429 @@
+"""Input pin capacitance as charge over swing on a slow ramp, and a hand estimate to hold it against."""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from zuni.extracted import junction_capacitance
+
+VDD = 0.4
+TEMP_C = 27
+GMIN = 1e-15
+TIMEOUT_S = 600
+
+# 10 us ramps: on inv_dtp_1, 2.5 us reads 0.04% low and 40 us 0.01% high
+RAMP_S = 10e-6
+SETTLE_S = 2e-6
+DC_STEP_V = 1e-3
+
+HAND_CHECK_TOLERANCE = 0.10
+
+POWER = re.compile(r"VPWR|VPB|KAPWR|VDD\w*|VCC", re.I)
+GROUND = re.compile(r"VGND|VNB|VSS\w*|GND", re.I)
+DEVICE_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted due to error|timestep too small|"
+                     r"no such command|unable to open|could not find|unknown subckt|too (few|many) parameters|"
+                     r"singular matrix|no simulations run|failed!", re.I)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+JUNCTION_PARAMETERS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs")
+OPERATING_POINT = ("cgs", "cgd", "cgb", "cbg", "cbs", "cbd", "cgso", "cgdo", "cgbo")
+
+
+class MeasurementError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class PinCapacitance:
+    pin: str
+    rise: float
+    fall: float
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+    def line(self):
+        return (f"{self.pin} rise_fF={self.rise * 1e15:.4f} fall_fF={self.fall * 1e15:.4f} "
+                f"mean_fF={self.mean * 1e15:.4f}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Term:
+    name: str
+    farads: float
+    basis: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: list
+    elements: list
+
+
+# netlist reading
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is no number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def read_subckt(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+    cards = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line.strip())
+
+    found = None
+    for card in cards:
+        words = card.split()
+        if found is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                ports = [word for word in words[2:] if "=" not in word]
+                found = Subckt(words[1], ports, [])
+        elif words[0].lower() == ".ends":
+            return found
+        elif words[0].lower() == ".subckt":
+            raise MeasurementError(f"{path}: subckt {cell} holds another .subckt")
+        else:
+            found.elements.append(words)
+    if found is None:
+        raise MeasurementError(f"{path} holds no subckt {cell}")
+    raise MeasurementError(f"{path}: subckt {cell} has no .ends")
+
+
+def rails(subckt):
+    power = [port for port in subckt.ports if POWER.fullmatch(port)]
+    ground = [port for port in subckt.ports if GROUND.fullmatch(port)]
+    if not power or not ground:
+        raise MeasurementError(f"subckt {subckt.name} needs a supply and a ground port, and has {' '.join(subckt.ports)}")
+    return power, ground
+
+
+def port_named(subckt, name):
+    for port in subckt.ports:
+        if port.lower() == name.lower():
+            return port
+    raise MeasurementError(f"subckt {subckt.name} has no port {name}")
+
+
+# ngspice
+
+def model_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def run_ngspice(deck, timeout=TIMEOUT_S):
+    with tempfile.TemporaryDirectory(prefix="zuni-pincap-") as folder:
+        Path(folder, ".spiceinit").write_text(SPICEINIT)
+        Path(folder, "deck.sp").write_text(deck)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=timeout)
+        except FileNotFoundError:
+            raise MeasurementError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"ngspice ran over {timeout} s") from None
+    log = done.stdout + "\n" + done.stderr
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if problems or done.returncode:
+        raise MeasurementError("ngspice failed: " + ("; ".join(problems[:4]) or f"exit code {done.returncode}"))
+    return done.stdout
+
+
+def read_measures(log, names):
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
+        if not found:
+            raise MeasurementError(f"ngspice gave no {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"ngspice gave {name} = {found[-1]}") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"ngspice gave {name} = {found[-1]}")
+    return values
+
+
+def header(title, netlist=None):
+    lines = [f"* {title}", f'.lib "{model_library()}" tt']
+    if netlist:
+        lines.append(f'.include "{Path(netlist).resolve()}"')
+    lines += [f".option gmin={GMIN:g}", f".temp {TEMP_C}"]
+    return lines
+
+
+# measurement
+
+def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT_S):
+    subckt = read_subckt(netlist, cell)
+    pin = port_named(subckt, pin)
+    power, ground = rails(subckt)
+    held = {port_named(subckt, name): volts for name, volts in (hold or {}).items()}
+
+    nodes = []
+    for port in subckt.ports:
+        if port == pin:
+            nodes.append("pin")
+        elif port in power:
+            nodes.append("vdd")
+        elif port in ground:
+            nodes.append("0")
+        elif port in held:
+            nodes.append(f"held_{port}")
+        else:
+            nodes.append(f"open_{port}")
+
+    rise_start = SETTLE_S
+    fall_start = 2 * SETTLE_S + ramp
+    stop = 3 * SETTLE_S + 2 * ramp
+    corners = [(0, 0), (rise_start, 0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0), (stop, 0)]
+    lines = header(f"{cell} pin {pin}: charge over swing", netlist)
+    lines.append(f"vdd vdd 0 {vdd}")
+    lines.append("vpin pin 0 dc 0 pwl(" + " ".join(f"{time:.6g} {volts:g}" for time, volts in corners) + ")")
+    lines += [f"vheld_{port} held_{port} 0 {volts}" for port, volts in held.items()]
+    lines.append(f"xcell {' '.join(nodes)} {subckt.name}")
+
+    # A DT input draws forward junction current from the PMOS source while it is low, which is no
+    # capacitance. We take out the DC sweep's pin current integrated over the same ramp, which is exact
+    # for a quasi-static ramp and keeps to one transient.
+    lines += [".control",
+              f"tran {ramp / 500:.6g} {stop:.6g}",
+              f"meas tran q_rise integ i(vpin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
+              f"meas tran q_fall integ i(vpin) from={fall_start:.6g} to={fall_start + ramp:.6g}",
+              f"dc vpin 0 {vdd} {DC_STEP_V:g}",
+              f"meas dc q_dc integ i(vpin) from=0 to={vdd}",
+              ".endc", ".end"]
+    values = read_measures(run_ngspice("\n".join(lines) + "\n", timeout), ("q_rise", "q_fall", "q_dc"))
+
+    # ngspice's source current flows into the pin's source, so what the source delivers is its negative
+    standing = ramp / vdd * values["q_dc"]
+    rise = (-values["q_rise"] + standing) / vdd
+    fall = (values["q_fall"] - standing) / vdd
+    return PinCapacitance(pin, rise, fall)
+
+
+# hand estimate
+
+def swing_factor(net, pin, fixed):
+    if net.lower() == pin.lower():
+        return 0
+    if net in fixed:
+        return 1
+    # every other net is taken to swing opposite to the pin, as one inverting stage's output does
+    return 2
+
+
+def devices_on_pin(subckt, pin):
+    found = []
+    for words in subckt.elements:
+        if not words[0].lower().startswith("x"):
+            continue
+        if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
+            raise MeasurementError(f"the hand estimate takes kit transistors only, not {' '.join(words[:6])}")
+        drain, gate, source, body = words[1:5]
+        if pin.lower() not in (gate.lower(), body.lower()):
+            continue
+        if pin.lower() in (drain.lower(), source.lower()):
+            raise MeasurementError(f"{words[0]} has a diffusion on {pin}, which the hand estimate does not cover")
+        geometry = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        found.append({"name": words[0], "line": " ".join(words[1:]), "model": words[5],
+                      "nets": {"d": drain, "g": gate, "s": source, "b": body}, "geometry": geometry})
+    return found
+
+
+def bias(net, pin, fixed, vdd):
+    if net in fixed:
+        return fixed[net]
+    return vdd / 2
+
+
+def device_data(devices, pin, fixed, vdd, timeout):
+    """The mid-swing operating point caps and the junction parameters of each bare device."""
+    nets = sorted({net for device in devices for net in device["nets"].values()})
+    lines = header(f"pin {pin}: bare devices at mid-swing")
+    lines += [f"vnet{k} {net} 0 {bias(net, pin, fixed, vdd)}" for k, net in enumerate(nets)]
+    lines += [f"xd{k} {device['line']}" for k, device in enumerate(devices)]
+    lines += [".control", "op"]
+    for k, device in enumerate(devices):
+        inner = f"m.xd{k}.m{device['model'].lower()}"
+        lines.append(f"echo device xd{k}")
+        lines += [f"let op_{name} = @{inner}[{name}]" for name in OPERATING_POINT]
+        lines.append("print " + " ".join(f"op_{name}" for name in OPERATING_POINT))
+        lines.append(f"showmod {inner} : {' '.join(JUNCTION_PARAMETERS)}")
+    lines += ["echo end", ".endc", ".end"]
+    log = run_ngspice("\n".join(lines) + "\n", timeout)
+
+    data = []
+    for k, device in enumerate(devices):
+        block = re.search(rf"^device xd{k}\n(.*?)^(?:device xd|end$)", log, re.M | re.S)
+        if not block:
+            raise MeasurementError(f"ngspice gave nothing for {device['name']}")
+        values = read_measures(block[1], [f"op_{name}" for name in OPERATING_POINT])
+        values = {name[3:]: value for name, value in values.items()}
+        for name in JUNCTION_PARAMETERS:
+            found = re.search(rf"^\s*{name}\s+(\S+)\s*$", block[1], re.M)
+            if not found:
+                raise MeasurementError(f"ngspice gave no {name} for {device['name']}")
+            values[name] = spice_number(found[1])
+        data.append(values)
+    return data
+
+
+def junction(parameters, area, perimeter, width, forward):
+    """BSIM4 junction capacitance with perMod 1: the gate edge has its own sidewall, out of the perimeter."""
+    parts = [(parameters["cjs"] * area, "mjs", "pbs"),
+             (parameters["cjsws"] * max(perimeter - width, 0), "mjsws", "pbsws"),
+             (parameters["cjswgs"] * width, "mjswgs", "pbswgs")]
+    total = 0.0
+    for zero_bias, grading, built_in in parts:
+        m, pb = parameters[grading], parameters[built_in]
+        # BSIM4 is linear in forward bias
+        total += zero_bias * (1 + m * forward / pb) if forward >= 0 else zero_bias * (1 - forward / pb) ** -m
+    return total
+
+
+def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEOUT_S):
+    """Terms of the pin's capacitance for one inverting stage, from the netlist and the kit's models."""
+    subckt = read_subckt(netlist, cell)
+    pin = port_named(subckt, pin)
+    power, ground = rails(subckt)
+    fixed = {port: vdd for port in power} | {port: 0.0 for port in ground}
+    fixed |= {port_named(subckt, name): volts for name, volts in (hold or {}).items()}
+    terms = []
+
+    devices = devices_on_pin(subckt, pin)
+    data = device_data(devices, pin, fixed, vdd, timeout) if devices else []
+    for device, values in zip(devices, data):
+        nets, name = device["nets"], device["name"]
+        on_pin = [terminal for terminal in "gb" if nets[terminal].lower() == pin.lower()]
+
+        sign = 1 if DEVICE_MODEL.fullmatch(device["model"])[1].lower() == "n" else -1
+
+        def factor(terminal):
+            return swing_factor(nets[terminal], pin, fixed)
+
+        # ngspice gives the intrinsic caps with the source on the lower diffusion of an NMOS (the higher
+        # of a PMOS), so a device biased the other way round has them swapped; the overlaps stay put
+        reverse = sign * (bias(nets["d"], pin, fixed, vdd) - bias(nets["s"], pin, fixed, vdd)) < 0
+        frame = {"d": "s", "s": "d", "g": "g", "b": "b"} if reverse else {key: key for key in "dsgb"}
+
+        def intrinsic(terminal, other):
+            # cXY is dQX/dVY, so the coupling from X to Y is -cXY
+            return -values[f"c{terminal}{frame[other]}"]
+
+        if "g" in on_pin:
+            gate = sum(intrinsic("g", other) * factor(other) for other in "dsb" if other not in on_pin)
+            gate += sum(values[f"cg{other}o"] * factor(other) for other in "dsb" if other not in on_pin)
+            terms.append(Term(f"{name} gate", gate,
+                              "intrinsic gate caps from the mid-swing .op plus the cgso, cgdo, cgbo overlaps, to the output doubled"))
+        if "b" in on_pin:
+            body = sum(intrinsic("b", other) * factor(other) for other in "dsg" if other not in on_pin)
+            terms.append(Term(f"{name} body", body, "intrinsic body-to-channel caps from the same .op, to the output doubled"))
+
+            width = spice_number(device["geometry"]["w"]) * 1e-6
+            for terminal, prefix in (("s", "s"), ("d", "d")):
+                # geometry is in um as Magic writes it (the kit sets scale=1u)
+                area = spice_number(device["geometry"][f"a{prefix}"]) * 1e-12
+                perimeter = spice_number(device["geometry"][f"p{prefix}"]) * 1e-6
+                forward = sign * (bias(nets["b"], pin, fixed, vdd) - bias(nets[terminal], pin, fixed, vdd))
+                farads = junction(values, area, perimeter, width, forward) * factor(terminal)
+                terms.append(Term(f"{name} {'source' if terminal == 's' else 'drain'} junction", farads,
+                                  f"cj A + cjsw (P - W) + cjswg W at {forward:.2f} V forward, to the output doubled"))
+
+    for words in subckt.elements:
+        if not words[0].lower().startswith("c") or words[0].lower().startswith("cisland_"):
+            continue
+        ends = [net for net in words[1:3]]
+        if pin.lower() not in (net.lower() for net in ends):
+            continue
+        other = ends[1] if ends[0].lower() == pin.lower() else ends[0]
+        farads = spice_number(words[3]) * swing_factor(other, pin, fixed)
+        terms.append(Term(f"{words[0]} to {other}", farads, "wiring from the netlist, to the output doubled"))
+
+    for island in (json.loads(Path(islands).read_text())["islands"] if islands else []):
+        if island["net"].lower() == pin.lower():
+            farads = junction_capacitance(island["area_um2"], island["perimeter_um"], vdd / 2)
+            terms.append(Term(f"island {island['net']}", farads,
+                              f"ps2nw cj A + cjsw P at {vdd / 2:.2f} V reverse, {island['area_um2']} um2 and {island['perimeter_um']} um"))
+    return terms
+
+
+def disagreement(measured, terms):
+    total = sum(term.farads for term in terms)
+    return measured / total - 1
+
+
+def agrees(error, tolerance=HAND_CHECK_TOLERANCE):
+    return abs(error) <= tolerance
+
+
+def holds(text):
+    name, _, volts = text.partition("=")
+    try:
+        return name, float(volts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no NAME=VOLTS") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zuni.pincap")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("cell")
+    parser.add_argument("pin")
+    parser.add_argument("--hold", type=holds, action="append", default=[], metavar="NAME=VOLTS",
+                        help="an input held during the ramp; ports neither held nor rails are left open")
+    parser.add_argument("--ramp", type=float, default=RAMP_S, help="ramp time in s")
+    parser.add_argument("--islands", type=Path, help="the island report; adds the hand estimate")
+    args = parser.parse_args(argv)
+
+    hold = dict(args.hold)
+    try:
+        result = measure(args.netlist, args.cell, args.pin, hold, ramp=args.ramp)
+        print(result.line())
+        if args.islands:
+            terms = estimate(args.netlist, args.cell, args.pin, args.islands, hold)
+            for term in terms:
+                print(f"  {term.name:<24} {term.farads * 1e15:8.4f} fF  {term.basis}")
+            error = disagreement(result.mean, terms)
+            total = sum(term.farads for term in terms)
+            print(f"{result.pin} estimate_fF={total * 1e15:.4f} error_pct={error * 100:.2f}")
+            if not agrees(error):
+                print(f"pincap: the measured mean is {error * 100:+.1f}% off the estimate", file=sys.stderr)
+                return 1
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"pincap: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
