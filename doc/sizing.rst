@@ -36,7 +36,7 @@ gets the usual sky130 schematic estimate of unshared contacted diffusion
 junction currents are not physical. In a one-off check, a 1 um PMOS with its
 well 0.4 V below its source and drain drew 44 nA at SS -40 C with no diffusion
 geometry, and with it the model gives the 0.15 nA (TT 27 C) and 11.5 nA
-(FF 85 C) of the device probe in the architecture notes.
+(FF 85 C) of the device runs in the architecture (What the devices allow).
 
 Every copy of the cell, including the driver and the loads, carries its
 island's junction to the substrate as a capacitor from A to VGND. The value
@@ -124,6 +124,11 @@ The smallest total width that balances within 10% is:
 * t_rise = 289.8 ns, t_fall = 315.1 ns, rise/fall = 0.920 (the fall is 8.7%
   slower)
 * island capacitance 3.363 fF at TT (A = 2.234 um2, P = 5.98 um)
+
+The drawn island came out smaller than the bench assumed, because the tap sits
+0.27 um past the PMOS diffusion and is only one contact tall. It is 1.53 by
+1.22 um (A = 1.867 um2, P = 5.50 um, 3.11 fF at zero-bias multipliers), so the
+extracted cell will see somewhat less input load than the bench.
 
 The margin to the 10% limit is small, and the extracted netlist will move it.
 With the same four fingers at 0.65 um the delays agree within 2%

@@ -2,20 +2,41 @@
 
 import argparse
 import json
+import os
+import re
 import sys
 from pathlib import Path
 
-# ps2nw junction of the kit's model at zero bias (libs.tech/ngspice parasitics)
-CJ_F_PER_UM2 = 9.155e-5 * 1e-12
-CJSW_F_PER_UM = 5.822e-10 * 1e-6
-MJ, MJSW = 0.4509, 0.2433
-PB, PHP = 0.5348, 0.5348
+LIBS_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+# the combined model set has no ps2nw diode, so its parameters come from the ngspice set
+PS2NW_MODEL = LIBS_TECH / "ngspice" / "parasitics" / "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+PS2NW_CORNERS = LIBS_TECH / "ngspice" / "corners"
 MID_SWING_V = 0.2      # half of the 0.4 V supply, reverse bias
 
 
-def junction_capacitance(area_um2, perimeter_um, reverse_v=MID_SWING_V):
-    area = CJ_F_PER_UM2 * area_um2 / (1 + reverse_v / PB) ** MJ
-    side = CJSW_F_PER_UM * perimeter_um / (1 + reverse_v / PHP) ** MJSW
+def kit_value(path, name):
+    match = re.search(r"^\+\s*" + re.escape(name) + r"\s*=\s*'?([-+0-9.eE]+)", Path(path).read_text(), re.M)
+    if not match:
+        raise ValueError(f"{name} not found in {path}")
+    return float(match.group(1))
+
+
+def ps2nw(process=None):
+    """The ps2nw junction's capacitance parameters, at zero bias; with a process, times its corner multipliers."""
+    values = {key: kit_value(PS2NW_MODEL, key) for key in ("cj", "mj", "pb", "cjsw", "mjsw", "php")}
+    if process:
+        corner = PS2NW_CORNERS / process / "nonfet.spice"
+        prefix = "sky130_fd_pr__model__parasitic__diode_ps2nw__"
+        values["cj"] *= kit_value(corner, prefix + "ajunction_mult")
+        values["cjsw"] *= kit_value(corner, prefix + "pjunction_mult")
+    return values
+
+
+def junction_capacitance(area_um2, perimeter_um, reverse_v=MID_SWING_V, process=None):
+    """Island to substrate capacitance in F. The model's cj is in fF/um2 and cjsw in fF/um once scaled."""
+    p = ps2nw(process)
+    area = p["cj"] * 1e-12 * area_um2 / (1 + reverse_v / p["pb"]) ** p["mj"]
+    side = p["cjsw"] * 1e-6 * perimeter_um / (1 + reverse_v / p["php"]) ** p["mjsw"]
     return area + side
 
 

@@ -18,7 +18,7 @@ TEMP_C = 27
 GMIN = 1e-15
 TIMEOUT_S = 600
 
-# 10 us ramps: on inv_dtp_1, 2.5 us reads 0.04% low and 40 us 0.01% high
+# 10 us ramps: on inv_dtp_1, 2.5 us and 40 us ramps move the figure by under 0.05%
 RAMP_S = 10e-6
 SETTLE_S = 2e-6
 DC_STEP_V = 1e-3
@@ -32,7 +32,7 @@ DEVICE_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted due to error|timestep too small|"
                      r"no such command|unable to open|could not find|unknown subckt|too (few|many) parameters|"
-                     r"singular matrix|no simulations run|failed!", re.I)
+                     r"singular matrix|no simulations run|failed!|not a valid .* line", re.I)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 JUNCTION_PARAMETERS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs")
@@ -212,9 +212,8 @@ def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT
     lines += [f"vheld_{port} held_{port} 0 {volts}" for port, volts in held.items()]
     lines.append(f"xcell {' '.join(nodes)} {subckt.name}")
 
-    # A DT input draws forward junction current from the PMOS source while it is low, which is no
-    # capacitance. We take out the DC sweep's pin current integrated over the same ramp, which is exact
-    # for a quasi-static ramp and keeps to one transient.
+    # A DT input draws forward junction current while it is low, which is no capacitance. We take out the
+    # DC sweep's pin current integrated over the same ramp: exact when quasi-static, and one transient only.
     lines += [".control",
               f"tran {ramp / 500:.6g} {stop:.6g}",
               f"meas tran q_rise integ i(vpin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
@@ -234,7 +233,7 @@ def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT
 # hand estimate
 
 def swing_factor(net, pin, fixed):
-    if net.lower() == pin.lower():
+    if net == pin:
         return 0
     if net in fixed:
         return 1
@@ -249,32 +248,37 @@ def devices_on_pin(subckt, pin):
             continue
         if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
             raise MeasurementError(f"the hand estimate takes kit transistors only, not {' '.join(words[:6])}")
-        drain, gate, source, body = words[1:5]
-        if pin.lower() not in (gate.lower(), body.lower()):
+        drain, gate, source, body = (net.lower() for net in words[1:5])
+        if pin not in (gate, body):
             continue
-        if pin.lower() in (drain.lower(), source.lower()):
+        if pin in (drain, source):
             raise MeasurementError(f"{words[0]} has a diffusion on {pin}, which the hand estimate does not cover")
-        geometry = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        found.append({"name": words[0], "line": " ".join(words[1:]), "model": words[5],
-                      "nets": {"d": drain, "g": gate, "s": source, "b": body}, "geometry": geometry})
+        try:
+            geometry = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words[6:])}
+        except ValueError:
+            raise MeasurementError(f"{words[0]} has a parameter that is no key=value") from None
+        found.append({"name": words[0], "model": words[5].lower(), "geometry": geometry,
+                      "nets": {"d": drain, "g": gate, "s": source, "b": body},
+                      "polarity": 1 if DEVICE_MODEL.fullmatch(words[5])[1].lower() == "n" else -1})
     return found
 
 
-def bias(net, pin, fixed, vdd):
-    if net in fixed:
-        return fixed[net]
-    return vdd / 2
+def mid_swing(net, fixed, vdd):
+    return fixed.get(net, vdd / 2)
 
 
-def device_data(devices, pin, fixed, vdd, timeout):
+def device_data(devices, fixed, vdd, timeout):
     """The mid-swing operating point caps and the junction parameters of each bare device."""
     nets = sorted({net for device in devices for net in device["nets"].values()})
-    lines = header(f"pin {pin}: bare devices at mid-swing")
-    lines += [f"vnet{k} {net} 0 {bias(net, pin, fixed, vdd)}" for k, net in enumerate(nets)]
-    lines += [f"xd{k} {device['line']}" for k, device in enumerate(devices)]
+    lines = header("bare devices at mid-swing")
+    lines += [f"vnet{k} {net} 0 {mid_swing(net, fixed, vdd)}" for k, net in enumerate(nets)]
+    for k, device in enumerate(devices):
+        terminals = " ".join(device["nets"][terminal] for terminal in "dgsb")
+        geometry = " ".join(f"{key}={value:.6g}" for key, value in device["geometry"].items())
+        lines.append(f"xd{k} {terminals} {device['model']} {geometry}")
     lines += [".control", "op"]
     for k, device in enumerate(devices):
-        inner = f"m.xd{k}.m{device['model'].lower()}"
+        inner = f"m.xd{k}.m{device['model']}"
         lines.append(f"echo device xd{k}")
         lines += [f"let op_{name} = @{inner}[{name}]" for name in OPERATING_POINT]
         lines.append("print " + " ".join(f"op_{name}" for name in OPERATING_POINT))
@@ -299,81 +303,93 @@ def device_data(devices, pin, fixed, vdd, timeout):
 
 
 def junction(parameters, area, perimeter, width, forward):
-    """BSIM4 junction capacitance with perMod 1: the gate edge has its own sidewall, out of the perimeter."""
+    """BSIM4 junction capacitance with perMod 1, where the gate edge has a sidewall of its own."""
     parts = [(parameters["cjs"] * area, "mjs", "pbs"),
              (parameters["cjsws"] * max(perimeter - width, 0), "mjsws", "pbsws"),
              (parameters["cjswgs"] * width, "mjswgs", "pbswgs")]
     total = 0.0
     for zero_bias, grading, built_in in parts:
         m, pb = parameters[grading], parameters[built_in]
-        # BSIM4 is linear in forward bias
+        # BSIM4 goes linear in forward bias
         total += zero_bias * (1 + m * forward / pb) if forward >= 0 else zero_bias * (1 - forward / pb) ** -m
     return total
 
 
 def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEOUT_S):
-    """Terms of the pin's capacitance for one inverting stage, from the netlist and the kit's models."""
+    """Terms of an input's capacitance for one inverting stage, from the netlist and the kit's models.
+
+    Gate and body caps come from an ngspice .op of the bare devices with the pin and every other
+    signal at VDD/2, and the junctions from the kit's parameters by hand.
+    """
     subckt = read_subckt(netlist, cell)
-    pin = port_named(subckt, pin)
+    pin = port_named(subckt, pin).lower()
     power, ground = rails(subckt)
-    fixed = {port: vdd for port in power} | {port: 0.0 for port in ground}
-    fixed |= {port_named(subckt, name): volts for name, volts in (hold or {}).items()}
+    fixed = {port.lower(): vdd for port in power} | {port.lower(): 0.0 for port in ground}
+    fixed |= {port_named(subckt, name).lower(): volts for name, volts in (hold or {}).items()}
+    shown = {port.lower(): port for port in subckt.ports}
     terms = []
 
+    def weights(nets):
+        return ", ".join(f"{shown.get(net, net)} x{swing_factor(net, pin, fixed)}" for net in dict.fromkeys(nets) if net != pin)
+
+    # transistors with the gate or the body on the pin
     devices = devices_on_pin(subckt, pin)
-    data = device_data(devices, pin, fixed, vdd, timeout) if devices else []
+    data = device_data(devices, fixed, vdd, timeout) if devices else []
     for device, values in zip(devices, data):
         nets, name = device["nets"], device["name"]
-        on_pin = [terminal for terminal in "gb" if nets[terminal].lower() == pin.lower()]
-
-        sign = 1 if DEVICE_MODEL.fullmatch(device["model"])[1].lower() == "n" else -1
+        on_pin = [terminal for terminal in "gb" if nets[terminal] == pin]
+        others = [terminal for terminal in "dsgb" if nets[terminal] != pin]
 
         def factor(terminal):
             return swing_factor(nets[terminal], pin, fixed)
 
         # ngspice gives the intrinsic caps with the source on the lower diffusion of an NMOS (the higher
-        # of a PMOS), so a device biased the other way round has them swapped; the overlaps stay put
-        reverse = sign * (bias(nets["d"], pin, fixed, vdd) - bias(nets["s"], pin, fixed, vdd)) < 0
-        frame = {"d": "s", "s": "d", "g": "g", "b": "b"} if reverse else {key: key for key in "dsgb"}
+        # one of a PMOS), so a device biased the other way round has them swapped; the overlaps stay put
+        drop = mid_swing(nets["d"], fixed, vdd) - mid_swing(nets["s"], fixed, vdd)
+        frame = {"d": "s", "s": "d"} if device["polarity"] * drop < 0 else {}
 
         def intrinsic(terminal, other):
             # cXY is dQX/dVY, so the coupling from X to Y is -cXY
-            return -values[f"c{terminal}{frame[other]}"]
+            return -values[f"c{terminal}{frame.get(other, other)}"] * factor(other)
 
+        # gate: intrinsic row of the .op plus the overlaps
         if "g" in on_pin:
-            gate = sum(intrinsic("g", other) * factor(other) for other in "dsb" if other not in on_pin)
-            gate += sum(values[f"cg{other}o"] * factor(other) for other in "dsb" if other not in on_pin)
-            terms.append(Term(f"{name} gate", gate,
-                              "intrinsic gate caps from the mid-swing .op plus the cgso, cgdo, cgbo overlaps, to the output doubled"))
+            farads = sum(intrinsic("g", other) + values[f"cg{other}o"] * factor(other) for other in others)
+            terms.append(Term(f"{name} gate", farads,
+                              f"intrinsic and overlap from the .op, {weights(nets[other] for other in others)}"))
+        # body: intrinsic row of the .op, then each diffusion's junction to the well by hand
         if "b" in on_pin:
-            body = sum(intrinsic("b", other) * factor(other) for other in "dsg" if other not in on_pin)
-            terms.append(Term(f"{name} body", body, "intrinsic body-to-channel caps from the same .op, to the output doubled"))
+            farads = sum(intrinsic("b", other) for other in others)
+            farads += values["cgbo"] * factor("g") if "g" in others else 0.0
+            terms.append(Term(f"{name} body", farads,
+                              f"intrinsic body row of the .op, {weights(nets[other] for other in others)}"))
+            for terminal, side in (("s", "source"), ("d", "drain")):
+                # geometry is in um, as Magic writes it for the kit's scale=1u
+                geometry = device["geometry"]
+                forward = device["polarity"] * (mid_swing(nets["b"], fixed, vdd) - mid_swing(nets[terminal], fixed, vdd)) + 0.0
+                farads = junction(values, geometry[f"a{terminal}"] * 1e-12, geometry[f"p{terminal}"] * 1e-6,
+                                  geometry["w"] * 1e-6, forward) * factor(terminal)
+                terms.append(Term(f"{name} {side} junction", farads,
+                                  f"cj A + cjsw (P - W) + cjswg W at {forward:.2f} V forward, {weights([nets[terminal]])}"))
 
-            width = spice_number(device["geometry"]["w"]) * 1e-6
-            for terminal, prefix in (("s", "s"), ("d", "d")):
-                # geometry is in um as Magic writes it (the kit sets scale=1u)
-                area = spice_number(device["geometry"][f"a{prefix}"]) * 1e-12
-                perimeter = spice_number(device["geometry"][f"p{prefix}"]) * 1e-6
-                forward = sign * (bias(nets["b"], pin, fixed, vdd) - bias(nets[terminal], pin, fixed, vdd))
-                farads = junction(values, area, perimeter, width, forward) * factor(terminal)
-                terms.append(Term(f"{name} {'source' if terminal == 's' else 'drain'} junction", farads,
-                                  f"cj A + cjsw (P - W) + cjswg W at {forward:.2f} V forward, to the output doubled"))
-
+    # wiring, less the island capacitor that the project adds
     for words in subckt.elements:
         if not words[0].lower().startswith("c") or words[0].lower().startswith("cisland_"):
             continue
-        ends = [net for net in words[1:3]]
-        if pin.lower() not in (net.lower() for net in ends):
+        ends = [net.lower() for net in words[1:3]]
+        if len(words) < 4 or pin not in ends:
             continue
-        other = ends[1] if ends[0].lower() == pin.lower() else ends[0]
+        other = ends[1] if ends[0] == pin else ends[0]
         farads = spice_number(words[3]) * swing_factor(other, pin, fixed)
-        terms.append(Term(f"{words[0]} to {other}", farads, "wiring from the netlist, to the output doubled"))
+        terms.append(Term(f"{words[0]} to {shown.get(other, other)}", farads, f"wiring in the netlist, {weights([other])}"))
 
+    # island junction to the substrate
     for island in (json.loads(Path(islands).read_text())["islands"] if islands else []):
-        if island["net"].lower() == pin.lower():
+        if island["net"].lower() == pin:
             farads = junction_capacitance(island["area_um2"], island["perimeter_um"], vdd / 2)
             terms.append(Term(f"island {island['net']}", farads,
-                              f"ps2nw cj A + cjsw P at {vdd / 2:.2f} V reverse, {island['area_um2']} um2 and {island['perimeter_um']} um"))
+                              f"ps2nw cj A + cjsw P at {vdd / 2:.2f} V reverse, "
+                              f"{island['area_um2']} um2 and {island['perimeter_um']} um"))
     return terms
 
 

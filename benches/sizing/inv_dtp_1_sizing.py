@@ -2,7 +2,6 @@
 """Schematic-level sizing of inv_dtp_1: FO4 delay balance at TT and DT-load low level at SS."""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,12 +14,10 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = Path(__file__).resolve().parent
 RUN_DIR = ROOT / "build" / "sizing" / "inv_dtp_1"
 
-LIBS_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
-MODELS = LIBS_TECH / "combined" / "sky130.lib.spice"
+sys.path.insert(0, str(ROOT))
+from zuni.extracted import LIBS_TECH, junction_capacitance  # noqa: E402
 
-# the combined model set has no ps2nw diode, so the island junction comes from the ngspice set
-PS2NW_MODEL = LIBS_TECH / "ngspice" / "parasitics" / "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
-PS2NW_CORNERS = LIBS_TECH / "ngspice" / "corners"
+MODELS = LIBS_TECH / "combined" / "sky130.lib.spice"
 
 VDD = 0.4
 GMIN = 1e-15
@@ -61,29 +58,10 @@ T_MAX = 2e-9
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def kit_value(path, name):
-    match = re.search(r"^\+\s*" + re.escape(name) + r"\s*=\s*'?([-+0-9.eE]+)", path.read_text(), re.M)
-    if not match:
-        raise SystemExit(f"error: {name} not found in {path}")
-    return float(match.group(1))
-
-
-def ps2nw(process):
-    base = {key: kit_value(PS2NW_MODEL, key) for key in ("cj", "mj", "pb", "cjsw", "mjsw", "php")}
-    corner = PS2NW_CORNERS / process / "nonfet.spice"
-    prefix = "sky130_fd_pr__model__parasitic__diode_ps2nw__"
-    base["cj"] *= kit_value(corner, prefix + "ajunction_mult")
-    base["cjsw"] *= kit_value(corner, prefix + "pjunction_mult")
-    return base
-
-
 def island(w_p, process):
     area = ISLAND_WIDTH * (w_p + ISLAND_EXTRA_HEIGHT)
     perimeter = 2 * (ISLAND_WIDTH + w_p + ISLAND_EXTRA_HEIGHT)
-    junction = ps2nw(process)
-    cj = junction["cj"] * 1e-12 / (1 + ISLAND_BIAS / junction["pb"]) ** junction["mj"]
-    cjsw = junction["cjsw"] * 1e-6 / (1 + ISLAND_BIAS / junction["php"]) ** junction["mjsw"]
-    return area, perimeter, cj * area + cjsw * perimeter
+    return area, perimeter, junction_capacitance(area, perimeter, ISLAND_BIAS, process)
 
 
 def device(name, model, drain, gate, source, body, width):

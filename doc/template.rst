@@ -1,0 +1,80 @@
+Cell template
+=============
+
+Every zuni-wells cell is double height. It is 5.44 um tall and sits across two sky130_fd_sc_hd rows, always with its bottom on a VGND rail, so its lower half matches an unflipped hd row and its upper half a mirrored one. The library's own site, ``zuni_dh`` in ``tech/zuni_site.lef``, is 0.46 by 5.44 um with CLASS CORE and SYMMETRY X Y. A block adds it with ``initialize_floorplan -site unithd -additional_sites zuni_dh``.
+
+All the numbers below are in ``tech/sky130_rules.py``, which the stick generator reads. Rule names are the kit's.
+
+Frame
+-----
+
+================  ==============================================================
+feature           rule
+================  ==============================================================
+width             a multiple of 0.46 um, at most 13.3 um (the free space between the block's checkerboard taps)
+VGND              met1 rails 0.48 um wide on y = 0 and y = 5.44 um, with an li1 rail 0.17 um wide under each and an mcon in every column
+VPWR              met1 rail 0.48 um wide on y = 2.72 um, with no li1 under it, so li1 may cross there
+signal pins       li1, centred on hd track crossings (x = 0.23 + 0.46 k, y = 0.17 + 0.34 k)
+boundary          areaid.standardc (81/4) covers the cell exactly
+devices           pfet_01v8 and nfet_01v8_lvt, all 0.15 um long
+================  ==============================================================
+
+We rely on 0.42 um as the smallest nfet_01v8_lvt finger. The kit allows 0.36 um under the standard-cell marker, but the lvt model has no bin below 0.42 um, so the generator refuses anything narrower.
+
+Strips
+------
+
+The cell is laid out in four strips. NMOS strips run along both VGND rails. Their diffusion starts 0.235 um from the rail and is at most 0.65 um tall, because its top must stay licon.14 (0.19 um) from the poly contacts of the NPC band. That also keeps it more than difftap.9 (0.34 um) from any n-well, whose lowest edge is the kit's 1.305 um. The middle strip, y = 1.305 to 4.135 um, is the PMOS region around VPWR, where the kit's cells put their n-well. A PMOS diffusion starts 1.485 um from the VGND rail of its half.
+
+The poly contacts of each half sit in its NPC band, at y = 1.075 to 1.245 um in the lower half. A contact stack in an NMOS strip keeps its li1 li.3 away from the li1 rail, so a 0.58 um finger holds one contact. This costs nothing in resistance at the currents of a 0.4 V cell.
+
+Implants and markers
+--------------------
+
+Magic makes the implant layers only from device types and MASKHINTS properties, so the generator writes the bands of the kit's row layout as MASKHINTS. They run the full cell width, so cells abut each other and the kit's cells without notches.
+
+=============  ==================================  ==================================
+layer          lower half (y, um)                  upper half (y, um)
+=============  ==================================  ==================================
+NSDM           -0.19 to 1.015                      4.425 to 5.63
+NPC            0.975 to 1.345                      4.095 to 4.465
+PSDM           1.355 to 4.085 (one band)           the same band
+LVTN           0 to 0.18 past the lvt gates        0.18 past the lvt gates to 5.44
+areaid.sc      the whole cell                      the whole cell
+=============  ==================================  ==================================
+
+Two patches break the bands. A p-tap column in an NMOS strip carries PSDM from 0.19 to 0.975 um (mirrored above) and no NSDM, as the kit's tap cell does. An island's n-tap carries NSDM 0.125 um (nsd.5a) round it, cut out of the PSDM band.
+
+Wells
+-----
+
+A body-biased PMOS sits in an n-well island of its own, whose net is a signal. The island is drawn round its devices and its tap with difftap.8 and difftap.10 (0.18 um), and we keep it at least 1.46 um from both side edges. A kit cell's n-well reaches 0.19 um past its own boundary, so 1.46 um is nwell.2a (1.27 um) from any neighbour, kit cell or our own, and no neighbour can merge with it. Two islands in one cell keep nwell.2a from each other. A PMOS with its body on VPWR would sit in the middle VPWR well instead, which may run to the side edges and merge with the neighbours' wells. No cell draws one yet.
+
+Every cell taps itself. signoff's DRC gives a lone cell no kit tap, and Magic flags an n-well with no N+ tap (nwell.4). Each island has an n-tap to its own net, placed 0.27 um (difftap.3) past the PMOS diffusion on the side away from the NMOS, and each NMOS strip has a p-tap to VGND. A tap holding one contact is 0.42 um long, since a 0.41 um tap is under the tap area rule (nsd.10b and psd.10b, 0.07011 um2). The block still uses the kit's tap cells in its single rows.
+
+Extraction
+----------
+
+Magic's sky130A extraction gives an n-well only an area capacitance to the substrate (0.12 fF/um2) and no sidewall. The kit's ps2nw junction adds 0.58 fF per um of perimeter, which is most of an island's capacitance, so every DT input would see too small a load. We therefore characterise and sign off on our own netlist, ``build/zuni_extracted/NAME.spice``. It is the netlist that ``signoff extract`` writes, plus one capacitor from each island's net to VGND, ``Cisland_NET``, of
+
+    C = cj A / (1 + V/pb)^mj + cjsw P / (1 + V/php)^mjsw
+
+with the ps2nw parameters at zero bias (cj = 0.09155 fF/um2, mj = 0.4509, cjsw = 0.5822 fF/um, mjsw = 0.2433, pb = php = 0.5348 V), V = 0.2 V (the middle of a 0 to 0.4 V swing), and the area A and perimeter P that the stick generator reports. ``zuni/extracted.py`` writes it, and ``signoff/zuni.toml`` names it in its ``extracted`` key. To keep the extraction itself Magic's, ``make extract`` runs ``signoff extract`` with that key emptied.
+
+The junction goes in as a capacitor and not as the kit's diode, because signoff's match refuses a device that the schematic does not have. We tried it on inv_dtp_1 with ``signoff run signoff/zuni.toml --only pex`` and a ``sky130_fd_pr__model__parasitic__diode_ps2nw`` element in place of the capacitor, and it answered "model__parasitic__diode_ps2nw: 1 in the layout, 0 in the schematic". The capacitor passes. The junction's conduction current is negligible at these voltages (js = 4.21e-18 A/m2, jsw = 4.94e-18 A/m), so nothing but its capacitance is lost. Note that Magic's own area term on the island stays in the netlist, in the wiring capacitance from the net to VGND. For inv_dtp_1 it is 0.22 fF, beside 0.15 fF for the area part of the junction, so the area part is counted about twice over. It is under 5% of the island's capacitance, and we leave it in rather than edit Magic's netlist.
+
+inv_dtp_1
+---------
+
+The first cell of the library is the DTPMOS inverter: a 0.42 um pfet_01v8 with its gate and its island on A, and four 0.58 um nfet_01v8_lvt fingers, two in each NMOS strip. The sizes come from ``doc/sizing.rst``. These figures come from ``make`` (the stick generator's island report and signoff's area figure).
+
+=====================  ======================================
+figure                 value
+=====================  ======================================
+width                  11 sites, 5.06 um
+area                   27.53 um2
+island A               1.53 by 1.22 um, 1.867 um2, perimeter 5.50 um
+island capacitance     3.11 fF (``Cisland_A``)
+=====================  ======================================
+
+The island sets the width. Its PMOS holds two contact columns and a gate, so it is 1.53 um wide, and with 1.46 um on each side that needs 4.45 um, which is 10 sites only if the island were centred between two columns. Diffusion contacts sit on column centres, so it takes 11. For scale, the kit's sky130_fd_sc_hd__inv_1 is 3.75 um2, but it barely switches at 0.4 V.

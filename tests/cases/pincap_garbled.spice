@@ -1,0 +1,4 @@
+* pin capacitance fixture with the capacitor's value lost
+.subckt cap_probe A VGND VPWR
+C1 A VGND
+.ends cap_probe

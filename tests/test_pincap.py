@@ -1,0 +1,159 @@
+"""Tests of the pin capacitance measurement and its hand check on inv_dtp_1."""
+
+import functools
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from zuni import pincap
+from zuni.extracted import junction_capacitance
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PROJECT = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
+MAGIC = ROOT / "build" / "extracted" / "inv_dtp_1.spice"
+ISLANDS = ROOT / "build" / "cells" / "inv_dtp_1" / "inv_dtp_1.islands.json"
+BUILT = (PROJECT, MAGIC, ISLANDS)
+
+
+def cli(*arguments):
+    command = [sys.executable, "-m", "zuni.pincap", *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def cli_measure(netlist, cell, pin):
+    done = cli(netlist, cell, pin)
+    assert done.returncode == 0, done.stderr
+    found = re.fullmatch(rf"{pin} rise_fF=(\S+) fall_fF=(\S+) mean_fF=(\S+)\n", done.stdout)
+    assert found, done.stdout
+    return pincap.PinCapacitance(pin, float(found[1]) * 1e-15, float(found[2]) * 1e-15)
+
+
+# pytest.approx has an absolute tolerance of 1e-12, so values are compared in fF rather than farads
+def femtofarads(farads):
+    return farads * 1e15
+
+
+def need_build():
+    missing = [str(path.relative_to(ROOT)) for path in BUILT if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing: run make extract first")
+
+
+# every ngspice run of this file starts at once, each on one thread
+@pytest.fixture(scope="module")
+def runs():
+    jobs = {"five": (cli_measure, CASES / "pincap_5f.spice", "cap_probe", "A"),
+            "ten": (pincap.measure, CASES / "pincap_10f.spice", "cap_probe", "A"),
+            "garbled": (pincap.measure, CASES / "pincap_garbled.spice", "cap_probe", "A")}
+    if all(path.is_file() for path in BUILT):
+        jobs |= {"project": (pincap.measure, PROJECT, "inv_dtp_1", "A"),
+                 "slow": (functools.partial(pincap.measure, ramp=4 * pincap.RAMP_S), PROJECT, "inv_dtp_1", "A"),
+                 "magic": (pincap.measure, MAGIC, "inv_dtp_1", "A"),
+                 "estimate": (pincap.estimate, PROJECT, "inv_dtp_1", "A", ISLANDS)}
+    with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
+        yield {key: pool.submit(*job) for key, job in jobs.items()}
+
+
+# inv_dtp_1
+
+def test_hand_check(runs):
+    need_build()
+    measured, terms = runs["project"].result(), runs["estimate"].result()
+    total = sum(term.farads for term in terms)
+    print(measured.line())
+    for term in terms:
+        print(f"  {term.name:<24} {term.farads * 1e15:8.4f} fF  {term.basis}")
+    print(f"A estimate_fF={total * 1e15:.4f}")
+    error = pincap.disagreement(measured.mean, terms)
+    assert pincap.agrees(error), f"measured {measured.mean * 1e15:.3f} fF is {error * 100:+.1f}% off the estimate"
+
+
+def test_ramp_is_slow_enough(runs):
+    need_build()
+    assert femtofarads(runs["slow"].result().mean) == pytest.approx(femtofarads(runs["project"].result().mean), rel=0.005)
+
+
+def test_island_over_magic(runs):
+    need_build()
+    assert "cisland_" not in MAGIC.read_text().lower(), f"{MAGIC.relative_to(ROOT)} already holds an island capacitor"
+    project, magic = runs["project"].result(), runs["magic"].result()
+    print(f"project {project.line()}\nMagic   {magic.line()}")
+    islands = [island for island in json.loads(ISLANDS.read_text())["islands"] if island["net"] == "A"]
+    assert len(islands) == 1
+    island = junction_capacitance(islands[0]["area_um2"], islands[0]["perimeter_um"])
+    assert femtofarads(project.mean - magic.mean) == pytest.approx(femtofarads(island), rel=0.10)
+
+
+# plain capacitors
+
+def test_five_femtofarads(runs):
+    five = runs["five"].result()
+    assert femtofarads(five.rise) == pytest.approx(5, rel=0.02)
+    assert femtofarads(five.fall) == pytest.approx(5, rel=0.02)
+
+
+def test_ten_is_twice_five(runs):
+    assert femtofarads(runs["ten"].result().mean) == pytest.approx(2 * femtofarads(runs["five"].result().mean), rel=0.02)
+
+
+# inputs that must fail
+
+def test_garbled_netlist(runs):
+    with pytest.raises(pincap.MeasurementError, match="not a valid"):
+        runs["garbled"].result()
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(pincap.MeasurementError, match="no such netlist"):
+        pincap.measure(tmp_path / "none.spice", "cap_probe", "A")
+    done = cli(tmp_path / "none.spice", "cap_probe", "A")
+    assert done.returncode != 0 and "no such netlist" in done.stderr
+
+
+def test_missing_subckt():
+    with pytest.raises(pincap.MeasurementError, match="no subckt inv_dtp_1"):
+        pincap.measure(CASES / "pincap_5f.spice", "inv_dtp_1", "A")
+
+
+def test_missing_pin():
+    with pytest.raises(pincap.MeasurementError, match="no port B"):
+        pincap.measure(CASES / "pincap_5f.spice", "cap_probe", "B")
+
+
+def test_unclosed_subckt(tmp_path):
+    cut = tmp_path / "cut.spice"
+    cut.write_text((CASES / "pincap_5f.spice").read_text().replace(".ends cap_probe\n", ""))
+    with pytest.raises(pincap.MeasurementError, match="no .ends"):
+        pincap.measure(cut, "cap_probe", "A")
+
+
+def test_missing_or_garbled_measure():
+    log = "q_rise = -3.4e-15 from= 2e-06 to= 1.2e-05\nq_dc = 4.7e-12\n"
+    assert pincap.read_measures(log, ["q_rise", "q_dc"]) == {"q_rise": -3.4e-15, "q_dc": 4.7e-12}
+    with pytest.raises(pincap.MeasurementError, match="no q_fall"):
+        pincap.read_measures(log, ["q_rise", "q_fall"])
+    with pytest.raises(pincap.MeasurementError, match="q_fall = nan"):
+        pincap.read_measures(log + "q_fall = nan\n", ["q_fall"])
+
+
+def test_ngspice_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pincap.MeasurementError, match="not installed"):
+        pincap.run_ngspice("* nothing\n.end\n")
+
+
+def test_ngspice_time_out():
+    with pytest.raises(pincap.MeasurementError, match="ran over"):
+        pincap.run_ngspice(f'* slow\n.lib "{pincap.model_library()}" tt\n.end\n', timeout=0.01)
+
+
+def test_agreement_limit():
+    assert pincap.agrees(0.0999) and pincap.agrees(-0.0999)
+    assert not pincap.agrees(0.1001) and not pincap.agrees(-0.1001)
