@@ -13,7 +13,9 @@ REPORT = {"cell": "inv_dtp_1", "islands": [{"net": "A", "area_um2": 1.8666, "per
 
 def test_junction_against_hand_calculation():
     # 0.09155 fF/um2 * 1.8666 / (1 + 0.2/0.5348)^0.4509 + 0.5822 fF/um * 5.5 / (1 + 0.2/0.5348)^0.2433
-    assert junction_capacitance(1.8666, 5.5) == pytest.approx(0.14808e-15 + 2.96383e-15, rel=1e-3)
+    # compared in fF, because pytest.approx allows 1e-12 absolute by default
+    assert junction_capacitance(1.8666, 5.5) * 1e15 == pytest.approx(0.14808 + 2.96383, rel=1e-3, abs=0)
+    assert junction_capacitance(1.8666, 5.5) * 1e15 != pytest.approx(2 * (0.14808 + 2.96383), rel=1e-3, abs=0)
 
 
 def test_junction_falls_with_reverse_bias():
