@@ -1,4 +1,4 @@
-# zuni-wells build: views from source, the project's extracted netlists, sign-off, tests
+# zuni-wells build
 
 PYTHON_BASE ?= python3
 VENV := .venv

@@ -27,7 +27,7 @@ inv_gbb_1       Y = !A              study only: PMOS well tied to Y             
 Rules for cells not drawn yet
 -----------------------------
 
-These come from the second review of the plan (issue 6) and bind the cells when they are drawn.
+These come from the second review of the architecture (issue 6) and bind the cells when they are drawn.
 
 nor2_ncbdtp_1
     The NCB well of the lower PMOS can be left high. Holding A low and B high for a millisecond charges it to 0.3 V or more, and after A rises and B falls the source node empties within tens of ns, which turns the NCB nfet off before it has drained the well. If A then falls, Y rises with a weak PMOS until the nfet catches up some 0.4 us later. The cell gets a history bench that runs this sequence at TT 0.4 V and holds the rise delay within 5% of the Liberty arc. If it fails, the NCB nfet is gated from VPWR, so the well always follows B.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the faults found in the plan before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture and the second follows the second review of the plan (issue 6).
+This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture and the second follows the second review of the architecture (issue 6).
 
 Where a row says "not built yet", it names the later part that will bring the fix and the test.
 
@@ -88,15 +88,15 @@ Design review of the architecture
      - As A1 for the capacitance. The margin benches run as command benches on our netlist and add the ps2nw diode with zero capacitance to report its current.
      - tests/test_pincap.py, as A1. Not built yet: the margin benches come with the SC cells.
    * - C5
-     - On a 2-core CI machine the plan's stage estimates add up to 83 to 125 minutes against the 60 allowed, and each ngspice process spends about 10 s loading models.
+     - On a 2-core CI machine the architecture's stage estimates add up to 83 to 125 minutes against the 60 allowed, and each ngspice process spends about 10 s loading models.
      - medium
      - .ci/run prints each stage's time. The total under ``taskset -c 0,1`` must stay under 55 minutes, and the characterisation grid and the study's sweep are trimmed before the corners are. The characteriser will load the models once per cell, corner and pin.
      - CI prints the stage times on each run. The times of the first issue on 8 cores and under ``taskset -c 0,1`` are recorded in that issue's closing note.
 
-Second review of the plan (issue 6)
------------------------------------
+Second review of the architecture (issue 6)
+-------------------------------------------
 
-These cases were found by reading the plan and were not simulated in the review. None of the parts involved is built yet, so nothing has been run against them.
+These cases were found by reading the architecture and were not simulated in that review. None of the parts involved is built yet, so nothing has been run against them.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ These cases were found by reading the plan and were not simulated in the review.
      - fill_dh_1 is drawn with the full-width VPWR n-well and an n-tap to VPWR, so the wells merge across it. The 1.46 um island edge rule keeps that well legal beside island cells.
      - Not built yet: comes with fill_dh_1.
    * - 3
-     - The plan leaves the margin limits to the sizing study, but the locked limits files hold only kit, kind and corners and the project may not edit them. A limit chosen after the fact could be set to pass the result it judges, for example a 70 mV limit on a well left at 60 mV where sizing step 4 asks for 25 mV.
+     - The architecture leaves the margin limits to the sizing study, but the locked limits files hold only kit, kind and corners and the project may not edit them. A limit chosen after the fact could be set to pass the result it judges, for example a 70 mV limit on a well left at 60 mV where sizing step 4 asks for 25 mV.
      - still open
      - The specification's owner must put the figures that the architecture already states into the locked limits before the SC sizing starts: the well within 25 mV of ground while A is high, reset within the cell's fall delay, and the low level within 10% of VDD. Until then the margin rows are listed as pending and no margin limit chosen by the project gates anything.
      - Listed as pending.

@@ -319,7 +319,7 @@ def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEO
     """Terms of an input's capacitance for one inverting stage, from the netlist and the kit's models.
 
     Gate and body caps come from an ngspice .op of the bare devices with the pin and every other
-    signal at VDD/2, and the junctions from the kit's parameters by hand.
+    signal at VDD/2, and the junctions are computed from the kit's junction parameters.
     """
     subckt = read_subckt(netlist, cell)
     pin = port_named(subckt, pin).lower()
@@ -357,7 +357,7 @@ def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEO
             farads = sum(intrinsic("g", other) + values[f"cg{other}o"] * factor(other) for other in others)
             terms.append(Term(f"{name} gate", farads,
                               f"intrinsic and overlap from the .op, {weights(nets[other] for other in others)}"))
-        # body: intrinsic row of the .op, then each diffusion's junction to the well by hand
+        # body: intrinsic row of the .op, then each diffusion's junction to the well from the kit's parameters
         if "b" in on_pin:
             farads = sum(intrinsic("b", other) for other in others)
             farads += values["cgbo"] * factor("g") if "g" in others else 0.0
