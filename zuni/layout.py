@@ -20,7 +20,7 @@ def nm(value):
 SITE = nm(rules.SITE_WIDTH)
 HEIGHT = nm(rules.CELL_HEIGHT)
 LICON = nm(R["licon.1"])
-HALF_LICON = LICON // 2 + 0      # 85
+HALF_LICON = LICON // 2
 MODEL = {"pfet_01v8": "pmos", "nfet_01v8_lvt": "nmoslvt", "nfet_01v8": "nmos"}
 CONTACT = {"pmos": "pdiffc", "nmoslvt": "ndiffc", "nmos": "ndiffc"}
 DIFF = {"pmos": "pdiff", "nmoslvt": "ndiff", "nmos": "ndiff"}

@@ -234,7 +234,7 @@ def _statement(stick, line):
         offset = line.text.index(":") + 1
         rest = line.text[offset:]
         points, position = [], 0
-        for item in re.finditer(r"\S+(?:\s*,\s*\S+)?", rest):
+        for item in re.finditer(r"\([^)]*\)|\S+", rest):
             point = POINT.fullmatch(item.group(0))
             where = offset + item.start() + 1
             if not point:
