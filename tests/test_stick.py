@@ -30,6 +30,7 @@ BAD = [
     ("too_wide", 1, 1, "wider than 13.3 um"),
     ("diff_edge", 4, 1, "of a side edge"),
     ("garbled", 2, 1, "unknown token"),
+    ("diff_spacing", 4, 1, "closer than difftap.3"),
 ]
 
 
