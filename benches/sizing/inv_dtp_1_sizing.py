@@ -129,6 +129,22 @@ def run(job):
     return name, results, None
 
 
+def balanced(t_rise, t_fall):
+    """Slower edge within BALANCE of the faster one, whichever it is."""
+    return max(t_rise, t_fall) <= BALANCE * min(t_rise, t_fall)
+
+
+def choose(rows):
+    """Smallest total width that balances and holds its SS low level, else the closest to balance."""
+    passing = [row for row in rows if row["balanced"] and row["low"][LOW_CORNER] <= LOW_LIMIT]
+    if passing:
+        return min(passing, key=lambda row: (row["width"], row["candidate"][1])), "balanced within 10%"
+    if rows:
+        return (min(rows, key=lambda row: (max(row["ratio"], 1 / row["ratio"]), row["width"])),
+                "NOT balanced within 10%, closest candidate")
+    return None, None
+
+
 def corner_name(corner):
     process, temp = corner
     return f"{process}_{'n' if temp < 0 else ''}{abs(temp):03d}C"
@@ -173,7 +189,7 @@ def main():
         ratio = fo4["t_rise"] / fo4["t_fall"]
         rows.append({"candidate": candidate, "width": w_p + nf * w_f,
                      "t_rise": fo4["t_rise"], "t_fall": fo4["t_fall"], "ratio": ratio,
-                     "balanced": max(ratio, 1 / ratio) <= BALANCE,
+                     "balanced": balanced(fo4["t_rise"], fo4["t_fall"]),
                      "low": {corner: low[corner]["y_low"] for corner in low}})
 
     # candidates table
@@ -199,15 +215,7 @@ def main():
 
     # smallest total width that balances and holds its low level
     print()
-    passing = [row for row in rows if row["balanced"] and row["low"][LOW_CORNER] <= LOW_LIMIT]
-    if passing:
-        chosen = min(passing, key=lambda row: (row["width"], row["candidate"][1]))
-        verdict = "balanced within 10%"
-    elif rows:
-        chosen = min(rows, key=lambda row: (max(row["ratio"], 1 / row["ratio"]), row["width"]))
-        verdict = "NOT balanced within 10%, closest candidate"
-    else:
-        chosen = None
+    chosen, verdict = choose(rows)
     if chosen:
         w_p, nf, w_f = chosen["candidate"]
         _, _, c_island = island(w_p, DELAY_CORNER[0])
