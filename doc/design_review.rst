@@ -119,6 +119,6 @@ These cases were found by reading the architecture and were not simulated in tha
      - Not built yet: comes with fill_dh_1.
    * - 3
      - The architecture leaves the margin limits to the sizing study, but the locked limits files hold only kit, kind and corners and the project may not edit them. A limit chosen after the fact could be set to pass the result it judges, for example a 70 mV limit on a well left at 60 mV where sizing step 4 asks for 25 mV.
-     - still open
-     - The specification's owner must put the figures that the architecture already states into the locked limits before the SC sizing starts: the well within 25 mV of ground while A is high, reset within the cell's fall delay, and the low level within 10% of VDD. Until then the margin rows are listed as pending and no margin limit chosen by the project gates anything.
-     - Listed as pending.
+     - fixed in the specification
+     - The locked limits now hold three rows for each SC cell, judged on every SC stage against its own input: the well at most 10 mV while the input is high, reset within two of the cell's delays on that edge, and the output within 10% of each rail down to 0.2 V. The well's lowest voltage, the diode current and the switch's peak current keep rows of the project's own, with limits from the sizing study.
+     - The nine zuni:spec rows, listed as pending until the SC cells and their margin benches exist.
