@@ -8,12 +8,18 @@ PY_HDL := $(VENV_HDL)/bin/python
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD := build
 CELLS := $(sort $(notdir $(wildcard cells/*)))
+CORNERS := tt_027C_0v40 ss_n40C_0v40
+TT_LIB := $(BUILD)/lib/zuni_wells__tt_027C_0v40.lib
+
+# the kit cells that the datasheets compare against, with their functions
+KIT_CELLS := sky130_fd_sc_hd__inv_1
+KIT_FUNCTIONS := --kit sky130_fd_sc_hd__inv_1 'Y=!A'
 STAGE_LOG ?= $(BUILD)/stages.txt
 
 # stage stamps, read by .ci/run for the stage times
 stamp = @mkdir -p $(dir $(STAGE_LOG)) && echo "$(1) $(2) $$(date +%s.%N)" >> $(STAGE_LOG)
 
-.PHONY: all test venvs netlists views extract signoff pytest update-views clean
+.PHONY: all test venvs netlists views extract characterise signoff pytest update-views clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,11 +62,21 @@ views: $(VENV)/.done
 
 extract: netlists views
 	$(call stamp,extract,start)
-	signoff extract -D island_netlist= signoff/zuni.toml $(CELLS)
+	signoff extract -D island_netlist= signoff/zuni.toml $(CELLS) $(KIT_CELLS)
 	$(PY) -m zuni.extracted --build $(BUILD) $(CELLS)
 	$(call stamp,extract,end)
 
-signoff: extract
+# DT fan-out at 85 C, then Liberty, Verilog and datasheets from the characteriser's runs
+
+characterise: extract
+	$(call stamp,characterise,start)
+	$(PY) -m zuni.fanout --build $(BUILD) inv_dtp_1 A Y
+	$(PY) -m zuni.characterise --build $(BUILD) $(CELLS) $(KIT_FUNCTIONS)
+	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS)
+	$(PY) -m zuni.verilog $(TT_LIB) $(CELLS) -o $(BUILD)/verilog
+	$(call stamp,characterise,end)
+
+signoff: characterise
 	$(call stamp,signoff-library,start)
 	signoff run signoff/zuni.toml
 	$(call stamp,signoff-library,end)
@@ -71,10 +87,12 @@ pytest: $(VENV)/.done $(VENV_HDL)/.done
 	$(call stamp,pytest,end)
 
 # copy the views just built over the committed ones
-update-views: netlists views
+update-views: characterise
 	for c in $(CELLS); do \
-	  cp $(BUILD)/cdl/$$c.cdl $(BUILD)/mag/$$c.mag $(BUILD)/lef/$$c.lef cells/$$c/; \
+	  cp $(BUILD)/cdl/$$c.cdl $(BUILD)/mag/$$c.mag $(BUILD)/lef/$$c.lef $(BUILD)/verilog/$$c.v cells/$$c/; \
 	done
+	mkdir -p lib
+	cp $(foreach c,$(CORNERS),$(BUILD)/lib/zuni_wells__$(c).lib) lib/
 
 clean:
 	rm -rf $(BUILD)

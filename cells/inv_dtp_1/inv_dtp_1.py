@@ -3,6 +3,9 @@
 import hdl21 as h
 from sky130_hdl21.primitives import NMOS_1p8V_LOW, PMOS_1p8V_STD
 
+# logic function of each output, in Liberty syntax
+FUNCTION = {"Y": "!A"}
+
 LENGTH = 0.15
 PMOS_W = 0.42
 

@@ -1,0 +1,193 @@
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from zuni import characterise
+from zuni.characterise import CharacterisationError, NoSwitch
+from zuni.spice import Session, SpiceError, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+LIMITS = ROOT / "signoff" / "zuni.limits.toml"
+INV_DTP_1 = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
+
+# switch_inverter.spice
+R_UP, R_DOWN = 10e6, 4e6
+C_OUT, C_IN = 10e-15, 2e-15
+R_OFF = 1e15
+
+
+def corner(name):
+    return next(item for item in characterise.read_corners(LIMITS) if item.name == name)
+
+
+@pytest.fixture(scope="module")
+def switch_inverter(tmp_path_factory):
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+    tt = corner("tt_027C_0v40")
+    folder = tmp_path_factory.mktemp("switch_inverter")
+    return characterise.characterise_pin(cell, tt, "A", folder, True), tt
+
+
+# against hand calculations
+
+def test_delays_are_ln2_rc_on_each_edge(switch_inverter):
+    result, _ = switch_inverter
+    arc = result["arcs"][0]
+    assert arc["sense"] == "negative_unate"
+    for row, _ in enumerate(result["slews"]):
+        for column, load in enumerate(result["loads"]):
+            rise = math.log(2) * R_UP * (C_OUT + load)
+            fall = math.log(2) * R_DOWN * (C_OUT + load)
+            assert arc["cell_rise"][row][column] == pytest.approx(rise, rel=0.02)
+            assert arc["cell_fall"][row][column] == pytest.approx(fall, rel=0.02)
+
+
+def test_output_slew_is_ln4_rc(switch_inverter):
+    result, _ = switch_inverter
+    arc = result["arcs"][0]
+    load = result["loads"][2]
+    assert arc["rise_transition"][2][2] == pytest.approx(math.log(4) * R_UP * (C_OUT + load), rel=0.02)
+    assert arc["fall_transition"][2][2] == pytest.approx(math.log(4) * R_DOWN * (C_OUT + load), rel=0.02)
+
+
+def test_energy_is_cv2_on_the_rise_only(switch_inverter):
+    result, tt = switch_inverter
+    arc = result["arcs"][0]
+    switched = C_OUT * tt.vdd ** 2
+    for row, _ in enumerate(result["slews"]):
+        for column, _ in enumerate(result["loads"]):
+            assert arc["rise_power"][row][column] == pytest.approx(switched, rel=0.05)
+            assert abs(arc["fall_power"][row][column]) < 0.05 * switched
+
+
+def test_pin_capacitance_and_leakage(switch_inverter):
+    result, tt = switch_inverter
+    assert result["capacitance"]["rise"] == pytest.approx(C_IN, rel=0.01)
+    assert result["capacitance"]["fall"] == pytest.approx(C_IN, rel=0.01)
+    assert [state["when"] for state in result["leakage"]] == ["!A", "A"]
+    for state in result["leakage"]:
+        assert state["watts"] == pytest.approx(tt.vdd ** 2 / R_OFF, rel=0.01)
+
+
+def test_table_ranges_follow_fo1_and_fo8(switch_inverter):
+    result, _ = switch_inverter
+    survey = result["survey"]
+    assert result["loads"][0] == pytest.approx(0.5 * C_IN, rel=1e-3)
+    assert result["loads"][-1] == pytest.approx(1.5 * 8 * C_IN, rel=1e-3)
+    assert result["slews"][-1] == pytest.approx(1.5 * survey["fo8"]["slew"], rel=1e-3)
+    assert result["slews"] == sorted(result["slews"]) and result["loads"] == sorted(result["loads"])
+
+
+# gmin
+
+def test_ss_leakage_moves_under_5_percent_with_gmin_tenfold_lower(tmp_path):
+    cell = characterise.make_cell("inv_dtp_1", INV_DTP_1, {"Y": "!A"})
+    ss = corner("ss_n40C_0v40")
+
+    def run(gmin):
+        with Session(tmp_path / f"gmin_{gmin:g}", characterise.deck(cell, ss, "A", gmin)) as spice:
+            return characterise.leakage(spice, cell, ss, "A")
+
+    with ThreadPoolExecutor(2) as pool:
+        stated, lower = pool.map(run, (characterise.GMIN, characterise.GMIN / 10))
+    for first, second in zip(stated, lower):
+        assert first["when"] == second["when"]
+        assert second["watts"] == pytest.approx(first["watts"], rel=0.05)
+
+
+# slowest side state
+
+def entry(delay, slew=1.0):
+    return {"delay": delay, "slew": slew, "energy": 0.0}
+
+
+def test_slowest_side_state_in_either_order():
+    fast = [[entry(1.0, slew=10.0), entry(5.0)]]
+    slow = [[entry(2.0, slew=20.0), entry(4.0)]]
+    for tables in ([fast, slow], [slow, fast]):
+        chosen = characterise.slowest(tables)
+        assert chosen[0][0]["delay"] == 2.0 and chosen[0][0]["slew"] == 20.0
+        assert chosen[0][1]["delay"] == 5.0
+    with pytest.raises(CharacterisationError):
+        characterise.slowest([])
+
+
+def test_span_estimate_through_fo1_and_fo8_for_each_edge():
+    fo1 = {"load": 1.0, "rise": 10.0, "fall": 30.0}
+    fo8 = {"load": 8.0, "rise": 24.0, "fall": 30.0}
+    assert characterise.span_estimate(fo1, fo8, 4.5, "rise") == pytest.approx(17.0)
+    assert characterise.span_estimate(fo1, fo8, 4.5, "fall") == pytest.approx(30.0)
+    assert characterise.span_estimate(fo1, fo8, 0.0, "rise") == pytest.approx(8.0)
+    assert characterise.span_estimate(fo1, {"load": 8.0, "rise": 1.0}, 100.0, "rise") == pytest.approx(5.0)
+
+
+# failures
+
+def test_missing_netlist_fails():
+    with pytest.raises(CharacterisationError, match="no such netlist"):
+        characterise.make_cell("inv_dtp_1", CASES / "missing.spice", {"Y": "!A"})
+
+
+def test_netlist_without_ends_fails():
+    with pytest.raises(CharacterisationError, match="no .ends"):
+        characterise.make_cell("garbled", CASES / "garbled.spice", {"Y": "!A"})
+
+
+def test_function_naming_no_input_fails():
+    with pytest.raises(CharacterisationError, match="no input"):
+        characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!B"})
+    with pytest.raises(CharacterisationError, match="no output port"):
+        characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Z": "!A"})
+
+
+def test_garbled_log_fails():
+    with pytest.raises(SpiceError, match="no zd"):
+        read_values("zq = 1e-15\n", ["zd"])
+    with pytest.raises(SpiceError, match="zd = nan"):
+        read_values("zd = nan\n", ["zd"])
+    with pytest.raises(SpiceError, match="zd = 1.2.3"):
+        read_values("zd = 1.2.3\n", ["zd"])
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        with Session(tmp_path, "* broken\nxone a b nosuchcell\n.end\n") as spice:
+            spice.command("op")
+
+
+def test_output_that_never_switches_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "WINDOW_TRIES", 2)
+    cell = characterise.make_cell("stuck_inverter", CASES / "stuck_inverter.spice", {"Y": "!A"})
+    with pytest.raises(NoSwitch, match="stuck_inverter Y is at 0.4 V"):
+        characterise.characterise_pin(cell, corner("tt_027C_0v40"), "A", tmp_path, False)
+
+
+def test_cell_function_read_from_source(tmp_path):
+    assert characterise.cell_functions(ROOT / "cells" / "inv_dtp_1" / "inv_dtp_1.py") == {"Y": "!A"}
+    source = tmp_path / "cell.py"
+    source.write_text("FUNCTION = 3\n")
+    with pytest.raises(CharacterisationError, match="no FUNCTION"):
+        characterise.cell_functions(source)
+    source.write_text("def broken(:\n")
+    with pytest.raises(CharacterisationError):
+        characterise.cell_functions(source)
+
+
+def test_corners_from_the_limits_file(tmp_path):
+    names = [item.name for item in characterise.read_corners(LIMITS)]
+    assert names == ["tt_027C_0v40", "ss_n40C_0v40"]
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = 1\n")
+    with pytest.raises(CharacterisationError):
+        characterise.read_corners(garbled)
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[corner]]\nname = "tt"\nvdd = 0.4\ntemp = 27\n')
+    with pytest.raises(CharacterisationError, match="no 'process'"):
+        characterise.read_corners(partial)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "cells"\n')
+    with pytest.raises(CharacterisationError, match="no \\[\\[corner\\]\\]"):
+        characterise.read_corners(empty)

@@ -1,0 +1,293 @@
+"""Tests of the DT fan-out search, its signoff bench, the Liberty reader and the junction current hand calculation."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from zuni import fanout, junction
+from zuni.pincap import MeasurementError, model_library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PROJECT = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
+LIBERTY = CASES / "fanout.lib"
+BENCH = ROOT / "benches" / "dt_fanout.py"
+
+LIMIT = 0.04
+CAP = 8
+SHORT_CAP = 4
+BENCH_LOADS = 5
+
+
+def levels_passing_at(count, cap=CAP, step=0.004):
+    """Rising levels whose count `count` sits just under the limit and count + 1 just over it."""
+    levels = {k: LIMIT + (k - count - 0.5) * step for k in range(cap + 2)}
+    levels[count] = LIMIT * (1 - 1e-9)
+    if count + 1 <= cap + 1:
+        levels[count + 1] = LIMIT * (1 + 1e-9)
+    levels[0] = min(levels[0], 1e-4)
+    return levels
+
+
+def reversed_keys(levels):
+    return dict(sorted(levels.items(), reverse=True))
+
+
+def bench(*arguments, env=None):
+    command = [sys.executable, str(BENCH), *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, **(env or {})))
+
+
+def signoff_environment(folder, header=None):
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(f'* tt at 85 C\n.lib "{model_library()}" tt\n.option gmin=1e-15\n.temp 85\n')
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(PROJECT), "SIGNOFF_DIR": str(folder / "run"),
+            "SIGNOFF_VDD": "0.4", "SIGNOFF_CORNER": "tt_027C_0v40", "SIGNOFF_TEMP": "85"}
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
+
+
+# both ngspice runs with the kit's models start at once, each on one thread
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    if not PROJECT.is_file():
+        pytest.fail(f"{PROJECT.relative_to(ROOT)} missing: run make extract first")
+    folder = tmp_path_factory.mktemp("fanout")
+    cell, subckt = fanout.describe(PROJECT, "inv_dtp_1", "A", "Y")
+    devices = junction.devices_on(subckt, "A")
+    with ThreadPoolExecutor(2) as pool:
+        switched = pool.submit(fanout.run_process, PROJECT, cell, devices, "tt", SHORT_CAP, [27, 85], folder / "tt")
+        separate = pool.submit(bench, "inv_dtp_1", "A", "Y", "--loads", BENCH_LOADS,
+                               env=signoff_environment(folder))
+        yield {"cell": cell, "devices": devices, "switched": switched, "separate": separate}
+
+
+# search
+
+@pytest.mark.parametrize("count", [1, 3, CAP - 1])
+def test_limit_just_passed(count):
+    levels = levels_passing_at(count)
+    assert fanout.max_fanout(levels, LIMIT, CAP) == count
+    assert fanout.max_fanout(reversed_keys(levels), LIMIT, CAP) == count
+
+
+def test_level_on_the_limit_holds():
+    levels = levels_passing_at(3)
+    levels[4] = LIMIT
+    assert fanout.max_fanout(levels, LIMIT, CAP) == 4
+
+
+def test_first_failure_ends_the_search():
+    levels = levels_passing_at(3)
+    levels[6] = LIMIT / 2
+    assert fanout.max_fanout(levels, LIMIT, CAP) == 3
+    assert fanout.max_fanout(reversed_keys(levels), LIMIT, CAP) == 3
+
+
+def test_no_load_holds():
+    assert fanout.max_fanout(levels_passing_at(0), LIMIT, CAP) == 0
+
+
+def test_cap():
+    every = {k: k * 1e-4 for k in range(CAP + 2)}
+    assert fanout.max_fanout(every, LIMIT, CAP) == CAP
+    assert fanout.max_fanout(reversed_keys(every), LIMIT, CAP) == CAP
+    assert fanout.max_fanout(levels_passing_at(CAP), LIMIT, CAP) == CAP
+
+
+def test_driver_not_low():
+    levels = levels_passing_at(3)
+    levels[0] = 0.39
+    with pytest.raises(MeasurementError, match="not held low"):
+        fanout.max_fanout(levels, LIMIT, CAP)
+
+
+def test_missing_step():
+    levels = levels_passing_at(3)
+    del levels[5]
+    with pytest.raises(MeasurementError, match="must run from 0 to 9"):
+        fanout.max_fanout(levels, LIMIT, CAP)
+
+
+# inputs and runs that must fail
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(MeasurementError, match="no such netlist"):
+        fanout.characterise(tmp_path / "none.spice", "inv_dtp_1", "A", "Y", folder=tmp_path)
+    done = subprocess.run([sys.executable, "-m", "zuni.fanout", "inv_dtp_1", "A", "Y", "--build", tmp_path],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "no such netlist" in done.stderr
+    assert not (tmp_path / "fanout" / "inv_dtp_1.json").exists()
+
+
+def test_failed_run(tmp_path):
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "no_pdk"))
+    done = subprocess.run([sys.executable, "-m", "zuni.fanout", "inv_dtp_1", "A", "Y", "--cap", "2",
+                           "--netlist", PROJECT, "--build", tmp_path],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120, env=environment)
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr and "library file" in done.stderr
+    assert not (tmp_path / "fanout" / "inv_dtp_1.json").exists()
+
+
+def test_ngspice_error(tmp_path):
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        fanout.run_ngspice("* broken\nx1 a b no_such_cell\n.control\nop\n.endc\n.end\n", tmp_path)
+    assert (tmp_path / "deck.log").is_file()
+
+
+def test_ngspice_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasurementError, match="not installed"):
+        fanout.run_ngspice("* nothing\n.end\n", tmp_path)
+
+
+def test_ngspice_time_out(tmp_path):
+    with pytest.raises(MeasurementError, match="ran over"):
+        fanout.run_ngspice(f'* slow\n.lib "{model_library()}" tt\n.end\n', tmp_path, timeout=0.01)
+
+
+def test_garbled_log():
+    _, subckt = fanout.describe(PROJECT, "inv_dtp_1", "A", "Y")
+    devices = junction.devices_on(subckt, "A")
+    good = "\n".join(f"level_{k} = {k * 1e-3:e}" for k in range(4)) + "\ninput_27 = 1.3e-10\n"
+    good += "\n".join(junction.showmod_lines(devices)).replace("echo ", "").replace("showmod", "* showmod") + "\n"
+    with pytest.raises(MeasurementError, match="no tnom"):
+        fanout.read_run(good, "tt", 2, [27], devices)
+    with pytest.raises(MeasurementError, match=r"level_2 = 2\.0e-0x"):
+        fanout.read_run(good.replace("level_2 = 2.000000e-03", "level_2 = 2.0e-0x"), "tt", 2, [27], devices)
+    with pytest.raises(MeasurementError, match="no level_3"):
+        fanout.read_run(good.replace("level_3", "levl_3"), "tt", 2, [27], devices)
+    with pytest.raises(MeasurementError, match="input_27 = nan"):
+        fanout.read_run(good.replace("1.3e-10", "nan"), "tt", 2, [27], devices)
+    with pytest.raises(MeasurementError, match="no model parameters"):
+        fanout.read_run(good.replace("bare device 0", "bare"), "tt", 2, [27], devices)
+
+
+def test_other_input_must_be_held(tmp_path):
+    netlist = tmp_path / "nor2_probe.spice"
+    netlist.write_text(".subckt nor2_probe A B VGND VPWR Y\n.ends nor2_probe\n")
+    with pytest.raises(MeasurementError, match="hold B"):
+        fanout.describe(netlist, "nor2_probe", "A", "Y")
+    cell, _ = fanout.describe(netlist, "nor2_probe", "A", "Y", {"B": 0.0})
+    assert fanout.instance(cell, "load1", "in1", "open1") == "xload1 in1 held_B 0 supply open1 nor2_probe"
+    with pytest.raises(MeasurementError, match="must be signals"):
+        fanout.describe(netlist, "nor2_probe", "A", "VPWR", {"B": 0.0})
+
+
+# Liberty
+
+def test_liberty_max_fanout():
+    assert fanout.liberty_max_fanout(LIBERTY, "inv_dtp_1", "Y") == 13
+    assert fanout.liberty_max_fanout(LIBERTY, "inv_other", "Y") == 7
+
+
+def test_liberty_missing_cell():
+    with pytest.raises(MeasurementError, match="no cell inv_dtp_2"):
+        fanout.liberty_max_fanout(LIBERTY, "inv_dtp_2", "Y")
+
+
+def test_liberty_missing_attribute():
+    with pytest.raises(MeasurementError, match="pin Y of cell inv_bare has no max_fanout"):
+        fanout.liberty_max_fanout(LIBERTY, "inv_bare", "Y")
+
+
+def test_liberty_missing_pin():
+    with pytest.raises(MeasurementError, match="no pin Z"):
+        fanout.liberty_max_fanout(LIBERTY, "inv_dtp_1", "Z")
+
+
+def test_liberty_fraction():
+    with pytest.raises(MeasurementError, match="no whole count"):
+        fanout.liberty_max_fanout(LIBERTY, "inv_half", "Y")
+
+
+def test_liberty_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such Liberty"):
+        fanout.liberty_max_fanout(tmp_path / "none.lib", "inv_dtp_1", "Y")
+
+
+# signoff bench
+
+def test_bench_without_max_fanout(tmp_path):
+    done = bench("inv_dtp_1", "A", "Y", "--liberty", LIBERTY.relative_to(ROOT).with_name("none.lib"),
+                 env=signoff_environment(tmp_path))
+    assert done.returncode != 0 and "no such Liberty" in done.stderr
+    done = bench("inv_bare", "A", "Y", "--liberty", LIBERTY, env=signoff_environment(tmp_path))
+    assert done.returncode != 0 and "has no max_fanout" in done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_bench_failed_simulation(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f'* no models\n.lib "{tmp_path / "none.lib.spice"}" tt\n')
+    done = bench("inv_dtp_1", "A", "Y", "--loads", 2, env=signoff_environment(tmp_path, header))
+    assert done.returncode != 0 and "ngspice failed" in done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_bench_without_signoff(tmp_path):
+    environment = {key: "" for key in signoff_environment(tmp_path)}
+    done = bench("inv_dtp_1", "A", "Y", "--loads", 2, env=environment)
+    assert done.returncode != 0 and "SIGNOFF_HEADER is not set" in done.stderr
+
+
+def test_switched_loads_match_separate_instances(runs):
+    done = runs["separate"].result()
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    assert printed["loads"] == BENCH_LOADS
+    switched = runs["switched"].result().levels[BENCH_LOADS] / fanout.VDD * 100
+    print(f"low level with {BENCH_LOADS} loads: switched {switched:.4f}%, separate {printed['low_pct']}%")
+    assert printed["low_pct"] == pytest.approx(switched, rel=1e-3)
+
+
+# junction current
+
+def test_hand_calculation_at_tt_27(runs):
+    run = runs["switched"].result()
+    measured = run.currents[27]
+    hand, terms = fanout.hand_current(runs["cell"], runs["devices"], run.parameters, 27)
+    for term in terms:
+        print(f"{term.device} {term.side}: {term.forward:.3f} V forward, Is {term.saturation:.4e} A, "
+              f"{term.current:.4e} A")
+    print(f"A low, TT 27 C: ngspice {measured:.5e} A, hand {hand:.5e} A")
+    assert [term.side for term in terms] == ["s", "d"] and all(term.forward == pytest.approx(0.4) for term in terms)
+    assert measured / hand - 1 == pytest.approx(0, abs=fanout.HAND_CHECK_TOLERANCE)
+
+
+def test_hot_current_is_larger(runs):
+    currents = runs["switched"].result().currents
+    assert currents[85] > 10 * currents[27] > 0
+
+
+def test_perimeter_convention():
+    parameters = {"jss": 2e-5, "jsws": 8e-10, "jswgs": 0.0, "njs": 1.36, "xtis": 5.2, "ijthsfwd": 0.1,
+                  "tnom": 300.15, "permod": 1, "diomod": 1, "xw": 0.0, "xl": 0.0, "dwj": 0.0,
+                  "wlc": 0.0, "wwc": 0.0, "wwlc": 0.0, "wln": 1.0, "wwn": 1.0}
+    geometry = {"w": 0.42, "l": 0.15, "as": 0.2142, "ps": 1.86}
+    with_gate = junction.saturation_current(parameters, geometry, "s", 27)
+    without_gate = junction.saturation_current(dict(parameters, permod=0), geometry, "s", 27)
+    area = 0.2142e-12 * 2e-5
+    assert with_gate == pytest.approx(area + 1.44e-6 * 8e-10)
+    assert without_gate == pytest.approx(area + 1.86e-6 * 8e-10)
+    assert junction.temperature_scale(parameters, "s", 27) == pytest.approx(1)
+    assert junction.temperature_scale(parameters, "s", 85) > 50
+
+
+def test_json_schema(tmp_path):
+    path = tmp_path / "inv_dtp_1.json"
+    path.write_text(json.dumps({"corners": {"tt_027C_0v40": {"max_fanout": 13}}}))
+    assert fanout.json_max_fanout(path, "tt_027C_0v40") == 13
+    with pytest.raises(MeasurementError, match="no max_fanout for corner ss_n40C_0v40"):
+        fanout.json_max_fanout(path, "ss_n40C_0v40")

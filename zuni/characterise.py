@@ -1,0 +1,523 @@
+"""Characteriser: timing, energy, leakage and pin capacitance of each cell on its extracted netlist.
+
+One ngspice process runs for each cell, corner and input pin, loads the models once and steps
+through the whole pin in its control block: a first run to find the time scale, the pin's
+capacitance, a FO1 and a FO8 run that set the table ranges, then every grid point of every arc.
+Each arc starts from the DC operating point with its inputs at their start values.
+"""
+
+import argparse
+import ast
+import dataclasses
+import json
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from zuni.logic import Function, LogicError, condition, side_states, states
+from zuni.spice import Session, SpiceError, model_library, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+GMIN = 1e-15
+
+# thresholds, as fractions of VDD
+DELAY_POINT = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# tables: 5 by 5, from half the FO1 figure to 1.5 times the FO8 one
+GRID = 5
+FANOUTS = (1, 8)
+RANGE_BELOW, RANGE_ABOVE = 0.5, 1.5
+
+# the first run's window grows eightfold until the output switches
+FIRST_WINDOW_S = 100e-9
+FIRST_LOAD_F = 5e-15
+WINDOW_GROWTH = 8
+WINDOW_TRIES = 8
+
+# grid windows: the input ramp plus this many estimated delay-plus-slew spans
+WINDOW_SPAN = 12
+SETTLE_TRIES = 3
+SETTLED = 0.02
+STARTS_AT_RAIL = 0.10
+
+# pin capacitance ramp: at least 10 us, and 50 delay-plus-slew spans at slow corners
+PIN_RAMP_S = 10e-6
+PIN_RAMP_SPAN = 50
+DC_STEP = 1 / 400
+
+POWER = re.compile(r"VPWR|VPB|KAPWR|VDD\w*|VCC", re.I)
+GROUND = re.compile(r"VGND|VNB|VSS\w*|GND", re.I)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+class NoSwitch(CharacterisationError):
+    def __init__(self, message, window, level):
+        super().__init__(message)
+        self.window, self.level = window, level
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    netlist: Path
+    ports: list
+    inputs: list
+    functions: dict
+    power: list
+    ground: list
+
+    @property
+    def output(self):
+        if len(self.functions) != 1:
+            raise CharacterisationError(f"{self.name}: arcs need exactly one output, not {len(self.functions)}")
+        return next(iter(self.functions))
+
+
+# inputs
+
+def read_corners(limits):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterisationError(f"{limits}: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as error:
+            raise CharacterisationError(f"{limits}: corner {entry.get('name', '?')} has no {error}") from None
+    if not corners:
+        raise CharacterisationError(f"{limits} holds no [[corner]]")
+    return corners
+
+
+def cell_functions(source):
+    """The FUNCTION dictionary of a cell's Hdl21 source, read without running it."""
+    try:
+        tree = ast.parse(Path(source).read_text())
+    except (OSError, SyntaxError) as error:
+        raise CharacterisationError(f"{source}: {error}") from None
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "FUNCTION" for target in node.targets):
+            try:
+                value = ast.literal_eval(node.value)
+            except ValueError:
+                break
+            if isinstance(value, dict) and all(isinstance(k, str) and isinstance(v, str) for k, v in value.items()):
+                return value
+            break
+    raise CharacterisationError(f"{source} has no FUNCTION dictionary of output names to functions")
+
+
+def subckt_ports(netlist, name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no such netlist")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            if not re.search(rf"^\.ends\b", text, re.M | re.I):
+                raise CharacterisationError(f"{path}: subckt {name} has no .ends")
+            return [word for word in words[2:] if "=" not in word]
+    raise CharacterisationError(f"{path} holds no subckt {name}")
+
+
+def make_cell(name, netlist, functions):
+    ports = subckt_ports(netlist, name)
+    power = [port for port in ports if POWER.fullmatch(port)]
+    ground = [port for port in ports if GROUND.fullmatch(port)]
+    if not power or not ground:
+        raise CharacterisationError(f"{name} needs a supply and a ground port, and has {' '.join(ports)}")
+    try:
+        parsed = {output: Function(text) for output, text in functions.items()}
+    except LogicError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
+    outputs = set(parsed)
+    inputs = [port for port in ports if port not in power + ground and port not in outputs]
+    for output, function in parsed.items():
+        if output not in ports:
+            raise CharacterisationError(f"{name} has no output port {output}")
+        unknown = set(function.inputs) - set(inputs)
+        if unknown:
+            raise CharacterisationError(f"{name}: {output} = {function.text} names {' '.join(sorted(unknown))}, no input of the cell")
+    return Cell(name, Path(netlist), ports, inputs, parsed, power, ground)
+
+
+# deck
+
+def node(cell, port, pin):
+    if port in cell.power:
+        return "vdd"
+    if port in cell.ground:
+        return "0"
+    if port == pin:
+        return "in"
+    if port in cell.inputs:
+        return f"side_{port}"
+    return f"out_{port}"
+
+
+def deck(cell, corner, pin, gmin=GMIN):
+    lines = [f"* zuni characterisation of {cell.name} at {corner.name}, pin {pin or 'none'}",
+             f'.lib "{model_library()}" {corner.process}',
+             f'.include "{cell.netlist.resolve()}"',
+             f".option gmin={gmin:g}",
+             f".temp {corner.temp:g}",
+             f"vdd vdd 0 {corner.vdd:g}",
+             f"vin in 0 dc 0 pwl(0 0 1 0)"]
+    lines += [f"vside_{port} side_{port} 0 dc 0" for port in cell.inputs if port != pin]
+    lines.append(f"xcell {' '.join(node(cell, port, pin) for port in cell.ports)} {cell.name}")
+    lines += [f"cload_{output} out_{output} 0 {FIRST_LOAD_F:g}" for output in cell.functions]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+# steps
+
+def set_inputs(spice, cell, corner, values, pin=None):
+    lines = []
+    for port, value in values.items():
+        volts = corner.vdd if value else 0.0
+        if port == pin:
+            lines += [f"alter @vin[dc] = {volts:g}", f"alter @vin[pwl] = [ 0 {volts:g} 1 {volts:g} ]"]
+        else:
+            lines.append(f"alter @vside_{port}[dc] = {volts:g}")
+    if lines:
+        spice.command("\n".join(lines))
+
+
+def leakage(spice, cell, corner, pin):
+    """Power from every source at every input state, the DT input's junction current included."""
+    sources = ["vdd", "vin"] + [f"vside_{port}" for port in cell.inputs if port != pin]
+    found = []
+    for state in states(cell.inputs):
+        set_inputs(spice, cell, corner, state, pin)
+        delivered = " + ".join(f"-@{source}[dc] * i({source})" if source != "vdd" else f"-{corner.vdd:g} * i(vdd)"
+                               for source in sources)
+        watts = spice.values(f"op\nlet zleak = {delivered}\nprint zleak", ["zleak"])["zleak"]
+        found.append({"when": condition(state), "watts": watts})
+    return found
+
+
+def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span=None):
+    """One transition from the DC point: delay, output slew and internal energy.
+
+    The time step is held to 1/200 of the expected delay plus slew where that is known, because an
+    abrupt edge is placed within about half a step.
+    """
+    vdd = corner.vdd
+    # a straight ramp with a corner at its midpoint, so that a time point falls on the 50% crossing
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    start = 0.02 * window
+    stop = start + ramp + window
+    crossing = start + ramp / 2
+    step = min(ramp / 50, window / 2000, span / 200 if span else window)
+    first, last = (0.0, vdd) if input_rises else (vdd, 0.0)
+    trigger = "rise" if input_rises else "fall"
+    target = "rise" if output_rises else "fall"
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    slew_from, slew_to = (low, high) if output_rises else (high, low)
+    out = f"out_{output}"
+    log = spice.command("\n".join([
+        f"alter cload_{output} = {load:.6g}",
+        f"alter @vin[dc] = {first:g}",
+        f"alter @vin[pwl] = [ 0 {first:g} {start:.6g} {first:g} {crossing:.6g} {vdd / 2:g} "
+        f"{start + ramp:.6g} {last:g} {stop:.6g} {last:g} ]",
+        f"tran {stop / 2000:.6g} {stop:.6g} 0 {step:.6g}",
+        f"let zv0 = v({out})[0]",
+        f"let zv1 = v({out})[length(time)-1]",
+        f"let zi0 = i(vdd)[0]",
+        f"let zi1 = i(vdd)[length(time)-1]",
+        f"meas tran zq integ i(vdd) from=0 to={stop:.6g}",
+        "print zv0 zv1 zi0 zi1 zq"]))
+    levels = read_values(log, ["zv0", "zv1", "zi0", "zi1", "zq"])
+    begin, end = (0.0, vdd) if output_rises else (vdd, 0.0)
+    if abs(levels["zv0"] - begin) > STARTS_AT_RAIL * vdd:
+        raise CharacterisationError(f"{cell.name} {output} starts at {levels['zv0']:.4g} V, not within "
+                                    f"{STARTS_AT_RAIL:.0%} of {begin:g} V (see {spice.folder})")
+    if abs(levels["zv1"] - end) > SETTLED * vdd:
+        raise NoSwitch(f"{cell.name} {output} is at {levels['zv1']:.4g} V after {window:.3g} s, not within "
+                       f"{SETTLED:.0%} of {end:g} V (see {spice.folder})", window, levels["zv1"])
+    timing = spice.values("\n".join([
+        f"meas tran zd trig v(in) val={DELAY_POINT * vdd:g} {trigger}=1 targ v({out}) val={DELAY_POINT * vdd:g} {target}=1",
+        f"meas tran zs trig v({out}) val={slew_from:g} {target}=1 targ v({out}) val={slew_to:g} {target}=1",
+        "print zd zs"]), ["zd", "zs"])
+
+    # energy from the supply, less the leakage before and after the input's crossing and the load's charge
+    supplied = -vdd * levels["zq"]
+    standing = -vdd * (levels["zi0"] * crossing + levels["zi1"] * (stop - crossing))
+    energy = supplied - standing - (load * vdd * vdd if output_rises else 0.0)
+    return {"delay": timing["zd"], "slew": timing["zs"], "energy": energy}
+
+
+def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span):
+    """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while it does not settle."""
+    window = WINDOW_SPAN * span + slew / (SLEW_HIGH - SLEW_LOW)
+    for attempt in range(SETTLE_TRIES):
+        try:
+            return edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span)
+        except NoSwitch:
+            if attempt == SETTLE_TRIES - 1:
+                raise
+            window *= 2
+
+
+def first_window(spice, cell, corner, output, sense):
+    """The shortest of the growing windows in which both edges finish, with a ramp of 1% of it."""
+    window = FIRST_WINDOW_S
+    for attempt in range(WINDOW_TRIES):
+        try:
+            found = [edge(spice, cell, corner, output, rises, rises == (sense == "positive_unate"),
+                          0.006 * window, FIRST_LOAD_F, window) for rises in (True, False)]
+            return max(item["delay"] + item["slew"] for item in found), max(item["slew"] for item in found)
+        except NoSwitch as error:
+            if attempt == WINDOW_TRIES - 1:
+                raise
+            window *= WINDOW_GROWTH
+
+
+def pin_capacitance(spice, corner, ramp):
+    """Charge over swing on a slow ramp, less the DC current that the pin draws over the same ramp."""
+    vdd = corner.vdd
+    settle = ramp / 5
+    rise_start, fall_start = settle, 2 * settle + ramp
+    stop = 3 * settle + 2 * ramp
+    values = spice.values("\n".join([
+        "alter @vin[dc] = 0",
+        f"alter @vin[pwl] = [ 0 0 {rise_start:.6g} 0 {rise_start + ramp:.6g} {vdd:g} {fall_start:.6g} {vdd:g} "
+        f"{fall_start + ramp:.6g} 0 {stop:.6g} 0 ]",
+        f"tran {ramp / 500:.6g} {stop:.6g} 0 {ramp / 500:.6g}",
+        f"meas tran zqr integ i(vin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
+        f"meas tran zqf integ i(vin) from={fall_start:.6g} to={fall_start + ramp:.6g}",
+        f"dc vin 0 {vdd:g} {vdd * DC_STEP:.6g}",
+        f"meas dc zqdc integ i(vin) from=0 to={vdd:g}"]), ["zqr", "zqf", "zqdc"])
+
+    # each measure prints itself; a later print would look in the wrong plot
+    # the source's current flows into it, so what it delivers is the negative
+    standing = ramp / vdd * values["zqdc"]
+    return {"rise": (-values["zqr"] + standing) / vdd, "fall": (values["zqf"] - standing) / vdd}
+
+
+def self_loaded(spice, cell, corner, output, sense, load, slew, span):
+    """A chain stage driving `load`: the input slew is set to the output slew twice over.
+
+    Returns the output slew and, for each output edge, the delay plus slew.
+    """
+    spans = {"rise": span, "fall": span}
+    for _ in range(2):
+        found = {}
+        for input_rises in (True, False):
+            output_rises = input_rises == (sense == "positive_unate")
+            kind = "rise" if output_rises else "fall"
+            found[kind] = settled_edge(spice, cell, corner, output, input_rises, output_rises,
+                                       slew, load, spans[kind])
+        slew = max(item["slew"] for item in found.values())
+        spans = {kind: item["delay"] + item["slew"] for kind, item in found.items()}
+    return {"load": load, "slew": slew, **spans}
+
+
+def geometric(low, high, count=GRID):
+    ratio = (high / low) ** (1 / (count - 1))
+    return [float(f"{low * ratio ** k:.4g}") for k in range(count)]
+
+
+def span_estimate(fo1, fo8, load, kind):
+    """Delay plus slew of one output edge at a load, straight through the FO1 and FO8 points, never under
+    half the FO1 figure."""
+    slope = (fo8[kind] - fo1[kind]) / (fo8["load"] - fo1["load"])
+    return max(fo1[kind] + slope * (load - fo1["load"]), fo1[kind] / 2)
+
+
+def slowest(tables):
+    """Per grid point, the entry of the side state with the largest delay."""
+    if not tables:
+        raise CharacterisationError("no side state to choose from")
+    rows, columns = len(tables[0]), len(tables[0][0])
+    return [[max((table[row][column] for table in tables), key=lambda entry: entry["delay"])
+             for column in range(columns)] for row in range(rows)]
+
+
+def characterise_pin(cell, corner, pin, folder, with_leakage):
+    started = time.monotonic()
+    result = {"cell": cell.name, "corner": corner.name, "pin": pin}
+    with Session(folder, deck(cell, corner, pin)) as spice:
+        if with_leakage:
+            result["leakage"] = leakage(spice, cell, corner, pin)
+        if pin is None:
+            result["seconds"] = time.monotonic() - started
+            return result
+
+        output = cell.output
+        groups = side_states(cell.functions[output], cell.inputs, pin)
+        if not groups:
+            raise CharacterisationError(f"{cell.name}: {pin} never switches {output}")
+        sense, first_states = next(iter(groups.items()))
+        set_inputs(spice, cell, corner, first_states[0])
+
+        span, slew = first_window(spice, cell, corner, output, sense)
+        ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
+        capacitance = pin_capacitance(spice, corner, ramp)
+        pin_load = (capacitance["rise"] + capacitance["fall"]) / 2
+        if pin_load <= 0:
+            raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {pin_load:.3g} F is not positive")
+        fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span)
+        fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
+                          max(fo1["rise"], fo1["fall"]))
+        slews = geometric(RANGE_BELOW * fo1["slew"], RANGE_ABOVE * fo8["slew"])
+        loads = geometric(RANGE_BELOW * fo1["load"], RANGE_ABOVE * fo8["load"])
+
+        arcs = []
+        for sense, allowed in groups.items():
+            tables = {}
+            for input_rises in (True, False):
+                output_rises = input_rises == (sense == "positive_unate")
+                kind = "rise" if output_rises else "fall"
+                per_state = []
+                for state in allowed:
+                    set_inputs(spice, cell, corner, state)
+                    per_state.append([[settled_edge(spice, cell, corner, output, input_rises, output_rises, slew,
+                                                    load, span_estimate(fo1, fo8, load, kind))
+                                       for load in loads] for slew in slews])
+                chosen = slowest(per_state)
+                tables[f"cell_{kind}"] = [[entry["delay"] for entry in row] for row in chosen]
+                tables[f"{kind}_transition"] = [[entry["slew"] for entry in row] for row in chosen]
+                tables[f"{kind}_power"] = [[entry["energy"] for entry in row] for row in chosen]
+            when = None
+            if len(groups) > 1:
+                when = "|".join(f"({condition(state)})" for state in allowed)
+            arcs.append({"output": output, "related": pin, "sense": sense, "when": when,
+                         "states": [condition(state) for state in allowed], **tables})
+
+    result.update({"capacitance": capacitance, "pin_ramp_s": ramp,
+                   "survey": {"first_span_s": span, "fo1": fo1, "fo8": fo8},
+                   "slews": slews, "loads": loads, "arcs": arcs,
+                   "seconds": time.monotonic() - started})
+    return result
+
+
+# cells and corners
+
+def characterise_cell(cell, corners, out, pool, kit=False):
+    """Every pin of a cell at every corner, as parallel jobs; returns the merged result of each corner.
+
+    A kit cell that does not switch at a corner is recorded there with the measurement.
+    """
+    jobs = []
+    for corner in corners:
+        pins = cell.inputs or [None]
+        for index, pin in enumerate(pins):
+            folder = out / corner.name / cell.name / (pin or "leakage")
+            jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0)))
+    merged = {}
+    for corner, job in jobs:
+        try:
+            result = job.result()
+        except NoSwitch as error:
+            if not kit:
+                raise
+            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
+                                   "reason": str(error), "window_s": error.window, "level_v": error.level}
+            continue
+        entry = merged.setdefault(corner.name, {
+            "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "switches": True,
+            "functions": {output: function.text for output, function in cell.functions.items()},
+            "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "seconds": 0.0})
+        if not entry["switches"]:
+            continue
+        if result.get("leakage") is not None:
+            entry["leakage"] = result["leakage"]
+        entry["seconds"] += result["seconds"]
+        if result["pin"]:
+            entry["inputs"][result["pin"]] = result["capacitance"]
+            entry["arcs"] += result["arcs"]
+            entry["slews"][result["pin"]] = result["slews"]
+            entry["loads"][result["pin"]] = result["loads"]
+            entry["survey"][result["pin"]] = result["survey"]
+    return merged
+
+
+def write_results(merged, out):
+    paths = []
+    for corner, entry in merged.items():
+        path = out / corner / f"{entry['cell']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(entry, indent=1) + "\n")
+        paths.append(path)
+    return paths
+
+
+def parse_function(text):
+    output, _, function = text.partition("=")
+    if not output or not function:
+        raise argparse.ArgumentTypeError(f"{text!r} is no OUTPUT=FUNCTION")
+    return output.strip(), function.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zuni.characterise")
+    parser.add_argument("cells", nargs="*", help="cells of the library, from cells/NAME and the project's netlist")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
+    parser.add_argument("--kit", nargs=2, action="append", default=[], metavar=("CELL", "OUTPUT=FUNCTION"),
+                        help="a kit cell, on its netlist from signoff extract; one that does not switch is recorded")
+    parser.add_argument("--corner", action="append", help="only these corners")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.limits)
+        if args.corner:
+            unknown = set(args.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise CharacterisationError(f"no corner named {' '.join(sorted(unknown))} in {args.limits}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        cells = [(make_cell(name, args.build / "zuni_extracted" / f"{name}.spice",
+                            cell_functions(ROOT / "cells" / name / f"{name}.py")), False) for name in args.cells]
+        for name, function in args.kit:
+            output, text = parse_function(function)
+            cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output: text}), True))
+    except (CharacterisationError, argparse.ArgumentTypeError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    out = args.build / "char"
+    jobs = sum(len(corners) * max(len(cell.inputs), 1) for cell, _ in cells)
+    started = time.monotonic()
+    failed = False
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, os.cpu_count() or 1, jobs))) as pool:
+        for cell, kit in cells:
+            try:
+                merged = characterise_cell(cell, corners, out, pool, kit)
+            except (CharacterisationError, SpiceError, OSError) as error:
+                print(f"characterise: {error}", file=sys.stderr)
+                failed = True
+                continue
+            for corner, entry in merged.items():
+                if not entry["switches"]:
+                    print(f"{cell.name} does not switch at {corner}: {entry['reason']}")
+            for path in write_results(merged, out):
+                print(f"wrote {path}")
+    print(f"characterised {len(cells)} cells at {len(corners)} corners, {jobs} ngspice runs, "
+          f"{time.monotonic() - started:.1f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

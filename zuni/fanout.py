@@ -1,0 +1,392 @@
+"""Largest number of a DT cell's own inputs that one of its outputs can hold low at 85 C, and the DT input's current."""
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from zuni import junction
+from zuni.pincap import (FAILURE, SPICEINIT, MeasurementError, model_library, port_named, rails,
+                         read_measures, read_subckt)
+
+VDD = 0.4
+GMIN = 1e-15
+HOT_C = 85
+LIMIT = 0.10
+CAP = 64
+TIMEOUT_S = 900
+
+# each Liberty corner's process, and the temperature of its own input current figure
+CORNERS = {"tt_027C_0v40": ("tt", 27), "ss_n40C_0v40": ("ss", -40)}
+
+# A load waits parked on the supply, with its input high, until its link is closed. The open link
+# passes 0.4 fA, under a millionth of one DT input's current at 85 C.
+CLOSED_OHM = 1e-3
+OPEN_OHM = 1e15
+
+HAND_CHECK_TOLERANCE = 0.05
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: list
+    input: str
+    output: str
+    power: list
+    ground: list
+    held: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    process: str
+    levels: dict
+    currents: dict
+    parameters: list
+
+
+def describe(netlist, cell, input_pin, output_pin, hold=None):
+    subckt = read_subckt(netlist, cell)
+    power, ground = rails(subckt)
+    input_pin = port_named(subckt, input_pin)
+    output_pin = port_named(subckt, output_pin)
+    if input_pin == output_pin:
+        raise MeasurementError(f"{input_pin} cannot be both the input and the output")
+    if {input_pin, output_pin} & set(power + ground):
+        raise MeasurementError(f"{input_pin} and {output_pin} must be signals, not supplies")
+    held = {port_named(subckt, name): volts for name, volts in (hold or {}).items()}
+    loose = [port for port in subckt.ports
+             if port not in power + ground + [input_pin, output_pin] and port not in held]
+    if loose:
+        raise MeasurementError(f"hold {' '.join(loose)} of {subckt.name} at a level (--hold NAME=VOLTS)")
+    return Cell(subckt.name, subckt.ports, input_pin, output_pin, power, ground, held), subckt
+
+
+# deck parts
+
+def instance(cell, name, input_node, output_node):
+    nodes = []
+    for port in cell.ports:
+        if port == cell.input:
+            nodes.append(input_node)
+        elif port == cell.output:
+            nodes.append(output_node)
+        elif port in cell.power:
+            nodes.append("supply")
+        elif port in cell.ground:
+            nodes.append("0")
+        else:
+            nodes.append(f"held_{port}")
+    return f"x{name} {' '.join(nodes)} {cell.name}"
+
+
+def sources(cell, vdd):
+    lines = [f"vsupply supply 0 {vdd}"]
+    lines += [f"vheld_{port} held_{port} 0 {volts}" for port, volts in cell.held.items()]
+    return lines
+
+
+def driver_lines(cell, vdd):
+    """The driver, its input held high, with its output on net out."""
+    return [f"vdrive drive 0 {vdd}", instance(cell, "driver", "drive", "out")]
+
+
+def load_lines(cell, count, linked):
+    """count loads on net out, the first linked of them connected and the rest parked on the supply."""
+    lines = []
+    for k in range(1, count + 1):
+        closed = k <= linked
+        lines.append(instance(cell, f"load{k}", f"in{k}", f"open{k}"))
+        lines.append(f"rlink{k} out in{k} {CLOSED_OHM if closed else OPEN_OHM:g}")
+        lines.append(f"rpark{k} in{k} supply {OPEN_OHM if closed else CLOSED_OHM:g}")
+    return lines
+
+
+def probe_lines(cell):
+    """A copy of the cell with its input held low, for the input current."""
+    return ["vprobe probe 0 0", instance(cell, "probe", "probe", "probe_out")]
+
+
+def temperature_name(temp_c):
+    return f"n{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
+
+
+def process_deck(cell, devices, netlist, process, cap, temps, vdd=VDD):
+    """One ngspice process per model corner: the load steps at 85 C, then the input current at each temperature."""
+    lines = [f"* {cell.name} DT fan-out and input current, process {process}",
+             f'.lib "{model_library()}" {process}',
+             f'.include "{Path(netlist).resolve()}"',
+             f".option gmin={GMIN:g}",
+             f".temp {HOT_C}"]
+    lines += sources(cell, vdd) + driver_lines(cell, vdd) + load_lines(cell, cap + 1, 0)
+    lines += probe_lines(cell) + junction.bare_lines(devices)
+
+    # each step closes one more link and parks nothing; ngspice keeps the models loaded throughout
+    lines += [".control", "op", "let level_0 = v(out)", "print level_0"]
+    for k in range(1, cap + 2):
+        lines += [f"alter rlink{k} = {CLOSED_OHM:g}", f"alter rpark{k} = {OPEN_OHM:g}", "op",
+                  f"let level_{k} = v(out)", f"print level_{k}"]
+    for temp_c in temps:
+        name = temperature_name(temp_c)
+        lines += [f"option temp={temp_c:g}", "op", f"let input_{name} = i(vprobe)", f"print input_{name}"]
+    lines += junction.showmod_lines(devices)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(cell, header, netlist, loads, vdd):
+    """The driver and exactly `loads` loads as separate instances, for signoff's own header and netlist."""
+    lines = [f"* {cell.name} low level with {loads} DT loads",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    lines += sources(cell, vdd) + driver_lines(cell, vdd)
+    lines += [instance(cell, f"load{k}", "out", f"open{k}") for k in range(1, loads + 1)]
+    lines += [".control", "op", "let level = v(out)", "print level", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice
+
+def run_ngspice(deck, folder, timeout=TIMEOUT_S):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    log_path = folder / "deck.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice ran over {timeout} s in {folder}") from None
+    log = done.stdout + "\n" + done.stderr
+    log_path.write_text(log)
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if problems or done.returncode:
+        raise MeasurementError(f"ngspice failed in {folder}: "
+                               + ("; ".join(problems[:4]) or f"exit code {done.returncode}"))
+    return done.stdout
+
+
+def read_run(log, process, cap, temps, devices):
+    levels = read_measures(log, [f"level_{k}" for k in range(cap + 2)])
+    currents = read_measures(log, [f"input_{temperature_name(temp_c)}" for temp_c in temps])
+    return Run(process,
+               {k: levels[f"level_{k}"] for k in range(cap + 2)},
+               {temp_c: currents[f"input_{temperature_name(temp_c)}"] for temp_c in temps},
+               junction.read_parameters(log, devices))
+
+
+def run_process(netlist, cell, devices, process, cap, temps, folder):
+    deck = process_deck(cell, devices, netlist, process, cap, temps)
+    return read_run(run_ngspice(deck, folder), process, cap, temps, devices)
+
+
+# search
+
+def max_fanout(levels, limit, cap):
+    """Greatest count up to cap at which the driver, and at every smaller count, holds its low level within limit.
+
+    levels maps each load count from 0 to cap + 1 to the driver's low level.
+    """
+    counts = sorted(levels)
+    if counts != list(range(cap + 2)):
+        raise MeasurementError(f"the load steps must run from 0 to {cap + 1}, and ran {counts[:1]} to {counts[-1:]}")
+    if levels[0] > limit:
+        raise MeasurementError(f"the driver's output is at {levels[0]:.4g} V with no load, over the "
+                               f"{limit:.4g} V limit, so it is not held low")
+    held = 0
+    for count in counts[1:]:
+        if levels[count] > limit:
+            break
+        held = count
+    return min(held, cap)
+
+
+# hand calculation
+
+def levels_for_input_low(cell, vdd):
+    """Net levels with the input low and an inverting cell's output high."""
+    levels = {port.lower(): vdd for port in cell.power}
+    levels |= {port.lower(): 0.0 for port in cell.ground}
+    levels |= {port.lower(): volts for port, volts in cell.held.items()}
+    levels |= {cell.input.lower(): 0.0, cell.output.lower(): vdd}
+    return levels
+
+
+def hand_current(cell, devices, parameters, temp_c, vdd=VDD):
+    terms = junction.input_current(devices, parameters, levels_for_input_low(cell, vdd), temp_c, GMIN)
+    return sum(term.current for term in terms), terms
+
+
+# Liberty
+
+def liberty_max_fanout(path, cell, pin):
+    """The max_fanout attribute of pin `pin` of cell `cell`, as a whole count."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such Liberty")
+    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.S).replace("\\\n", " ")
+    cell_body = group_body(text, "cell", cell)
+    if cell_body is None:
+        raise MeasurementError(f"{path} has no cell {cell}")
+    pin_body = group_body(cell_body, "pin", pin)
+    if pin_body is None:
+        raise MeasurementError(f"{path}: cell {cell} has no pin {pin}")
+    values = re.findall(r"(?<![\w.])max_fanout\s*:\s*\"?([^;\"\s]+)\"?\s*;", top_level(pin_body))
+    if not values:
+        raise MeasurementError(f"{path}: pin {pin} of cell {cell} has no max_fanout")
+    if len(values) > 1:
+        raise MeasurementError(f"{path}: pin {pin} of cell {cell} has {len(values)} max_fanout attributes")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no number") from None
+    if not math.isfinite(value) or value < 0 or value != int(value):
+        raise MeasurementError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no whole count")
+    return int(value)
+
+
+def group_body(text, kind, name):
+    """The text between the braces of group kind (name) in text, or None."""
+    match = re.search(rf"(?<![\w.]){kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
+    if not match:
+        return None
+    depth = 1
+    for position in range(match.end(), len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.end():position]
+    raise MeasurementError(f"{kind} ({name}) has no closing brace")
+
+
+def top_level(body):
+    """body with every nested group taken out."""
+    kept, depth = [], 0
+    for character in body:
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+        elif depth == 0:
+            kept.append(character)
+    return "".join(kept)
+
+
+def json_max_fanout(path, corner):
+    try:
+        return json.loads(Path(path).read_text())["corners"][corner]["max_fanout"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path} gives no max_fanout for corner {corner} ({error!r})") from None
+
+
+# characterisation
+
+def characterise(netlist, cell_name, input_pin, output_pin, hold=None, cap=CAP, folder=Path("build/fanout"),
+                 corners=CORNERS, vdd=VDD):
+    cell, subckt = describe(netlist, cell_name, input_pin, output_pin, hold)
+    devices = junction.devices_on(subckt, cell.input)
+    limit = LIMIT * vdd
+
+    jobs = {name: (process, [temp_c, HOT_C]) for name, (process, temp_c) in corners.items()}
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(run_process, netlist, cell, devices, process, cap, temps,
+                                     Path(folder) / cell.name / process)
+                   for name, (process, temps) in jobs.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    result = {"cell": cell.name, "input": cell.input, "output": cell.output, "netlist": str(netlist),
+              "vdd": vdd, "gmin": GMIN, "cap": cap, "limit_pct": LIMIT * 100, "corners": {}}
+    for name, run in runs.items():
+        count = max_fanout(run.levels, limit, cap)
+        currents = []
+        for temp_c, measured in run.currents.items():
+            hand, _ = hand_current(cell, devices, run.parameters, temp_c, vdd)
+            currents.append({"temperature": temp_c, "ngspice_a": measured, "hand_a": hand})
+        result["corners"][name] = {
+            "process": run.process,
+            "temperature": HOT_C,
+            "max_fanout": count,
+            "at_cap": count == cap,
+            "low_v": run.levels[count],
+            "low_pct": run.levels[count] / vdd * 100,
+            "next_low_v": run.levels[count + 1],
+            "next_low_pct": run.levels[count + 1] / vdd * 100,
+            "limit_v": limit,
+            "input_current": currents,
+        }
+    return result
+
+
+def report(result):
+    lines = []
+    for name, corner in result["corners"].items():
+        head = (f"{result['cell']}/{result['output']} {name} ({corner['process']} {corner['temperature']} C): "
+                f"max_fanout = {corner['max_fanout']}, low {corner['low_pct']:.2f}% of VDD, "
+                f"{corner['next_low_pct']:.2f}% with one more, limit {result['limit_pct']:g}%")
+        if corner["at_cap"]:
+            head += f" (the cap of {result['cap']} loads is reached, so max_fanout is the cap)"
+        lines.append(head)
+        for row in corner["input_current"]:
+            line = (f"  {result['input']} low, {row['temperature']} C: input current "
+                    f"{row['ngspice_a'] * 1e9:.5g} nA, hand {row['hand_a'] * 1e9:.5g} nA")
+            if row["hand_a"]:
+                line += f" ({(row['ngspice_a'] / row['hand_a'] - 1) * 100:+.2f}%)"
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def holds(text):
+    name, _, volts = text.partition("=")
+    try:
+        return name, float(volts)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no NAME=VOLTS") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m zuni.fanout")
+    parser.add_argument("cell")
+    parser.add_argument("input", help="the DT input pin")
+    parser.add_argument("output", help="the output pin")
+    parser.add_argument("--netlist", type=Path, help="default build/zuni_extracted/CELL.spice")
+    parser.add_argument("--hold", type=holds, action="append", default=[], metavar="NAME=VOLTS",
+                        help="another input, held at this level in the driver and in every load")
+    parser.add_argument("--cap", type=int, default=CAP, help="most loads tried")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    if args.cap < 1:
+        parser.error("--cap must be at least 1")
+
+    folder = args.build / "fanout"
+    out = folder / f"{args.cell}.json"
+    out.unlink(missing_ok=True)
+    shutil.rmtree(folder / args.cell, ignore_errors=True)
+    netlist = args.netlist or args.build / "zuni_extracted" / f"{args.cell}.spice"
+    try:
+        result = characterise(netlist, args.cell, args.input, args.output, dict(args.hold), args.cap, folder)
+    except (MeasurementError, OSError) as error:
+        print(f"fanout: {error}", file=sys.stderr)
+        return 1
+    out.write_text(json.dumps(result, indent=2) + "\n")
+    print(report(result))
+    print(f"written {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
