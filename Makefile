@@ -74,6 +74,7 @@ characterise: extract
 	$(PY) -m zuni.characterise --build $(BUILD) $(CELLS) $(KIT_FUNCTIONS)
 	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS)
 	$(PY) -m zuni.verilog $(TT_LIB) $(CELLS) -o $(BUILD)/verilog
+	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(CELLS) --kit $(KIT_CELLS)
 	$(call stamp,characterise,end)
 
 signoff: characterise
@@ -90,6 +91,7 @@ pytest: $(VENV)/.done $(VENV_HDL)/.done
 update-views: characterise
 	for c in $(CELLS); do \
 	  cp $(BUILD)/cdl/$$c.cdl $(BUILD)/mag/$$c.mag $(BUILD)/lef/$$c.lef $(BUILD)/verilog/$$c.v cells/$$c/; \
+	  cp $(BUILD)/cells/$$c/$$c.rst $(BUILD)/cells/$$c/$$c_delay.png cells/$$c/; \
 	done
 	mkdir -p lib
 	cp $(foreach c,$(CORNERS),$(BUILD)/lib/zuni_wells__$(c).lib) lib/

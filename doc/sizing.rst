@@ -10,8 +10,10 @@ at SS and -40 C while it drives its maximum fan-out of DT inputs, because every
 DT input that is low draws forward junction current from its PMOS source into
 the driving output. If the low level is too high, the NMOS is widened.
 
-The figures below are schematic-level results. The sizing will be repeated on
-the extracted netlists once layout exists, and the numbers will move.
+Once a cell is drawn, the sizing is repeated on its extracted netlist, with
+every candidate drawn and extracted as a layout variant of the cell. inv_dtp_1
+has been sized in this way, and its schematic-level sizing is kept below for
+comparison.
 
 inv_dtp_1
 ---------
@@ -27,21 +29,22 @@ VGND. Both are 0.15 um long. The layout limits give the search space:
 Bench
 ~~~~~
 
-The cell under test is driven by another inv_dtp_1, which is driven by a
-100 ns ramp, so its input sees the slope and the junction current of a real DT
-driver. Its output drives four inv_dtp_1 loads of the same size, with their
-outputs open. The NMOS fingers are separate parallel instances. Each device
-gets the usual sky130 schematic estimate of unshared contacted diffusion
+The same two decks serve the schematic and the extracted sizing. The cell under
+test is driven by another inv_dtp_1, which is driven by a 100 ns ramp, so its
+input sees the slope and the junction current of a real DT driver. Its output
+drives four inv_dtp_1 loads of the same size, with their outputs open. At
+schematic level the NMOS fingers are separate parallel instances, and each
+device gets the usual sky130 schematic estimate of unshared contacted diffusion
 (AD = AS = 0.29 W, PD = PS = 2 (W + 0.29) um). Without it the kit's BSIM4
 junction currents are not physical. In a one-off check, a 1 um PMOS with its
 well 0.4 V below its source and drain drew 44 nA at SS -40 C with no diffusion
-geometry, and with it the model gives the 0.15 nA (TT 27 C) and 11.5 nA
-(FF 85 C) of the device runs in the architecture (What the devices allow).
+geometry, and with it the model gives the 0.15 nA (TT 27 C) and 11.5 nA (FF
+85 C) of the device runs in the architecture (What the devices allow).
 
 Every copy of the cell, including the driver and the loads, carries its
-island's junction to the substrate as a capacitor from A to VGND. The value
-comes from the kit's ps2nw diode, evaluated at 0.2 V reverse bias (the middle
-of the island's 0 to 0.4 V swing):
+island's junction to the substrate as a capacitor from A to VGND. At schematic
+level the value comes from the kit's ps2nw diode, evaluated at 0.2 V reverse
+bias (the middle of the island's 0 to 0.4 V swing):
 
 .. math::
 
@@ -71,21 +74,141 @@ The multipliers are 0.983 and 0.990 at TT, 1.118 and 1.040 at SS and 0.848 and
 0.939 at FF. Only the TT value enters a delay, since the SS and hot benches
 are DC.
 
-The delay runs use ``sky130.lib.spice tt`` at 27 C and 0.4 V. Delays are taken
-from 50% of VDD on the cell's input to 50% on its output, with a 10 us window
-per edge and a 2 ns maximum time step. A run fails if the output has not
-reached 95% (rise) or 5% (fall) of VDD by the end of its window. The low-level
-runs are DC operating points with A held at VDD and the four loads' inputs on
-Y. Every run uses ``.option gmin=1e-15``, ngspice 45 in batch mode and one
-thread.
+The delay runs use the kit's combined ``sky130.lib.spice tt`` at 27 C and
+0.4 V. Delays are taken from 50% of VDD on the cell's input to 50% on its
+output, with a 10 us window per edge and a 2 ns maximum time step. A run fails
+if the output has not reached 95% (rise) or 5% (fall) of VDD by the end of its
+window. The low-level runs are DC operating points with A held at VDD and the
+four loads' inputs on Y. Every run uses ``.option gmin=1e-15``, ngspice 45 in
+batch mode and one thread.
 
-Candidates
-~~~~~~~~~~
+Extracted sizing
+~~~~~~~~~~~~~~~~
+
+Each candidate is a layout variant of the drawn cell. We copy the stick file
+and the Hdl21 source into ``build/sizing_extracted/wfNNN/`` with the NMOS
+finger width changed, and build the variant exactly as ``make extract`` builds
+the cell: ``zuni.generate`` draws the .mag and Magic's GDS, the plain writer
+``zuni.cdl`` gives the CDL, ``signoff extract`` extracts it against a small
+configuration of the variant's own, and ``zuni.extracted`` adds ``Cisland_A``.
+The benches then instantiate the extracted subcircuit for the driver, the cell
+under test and all four loads, through a wrapper that maps Magic's port order
+onto the decks'. The PMOS stays at 0.42 um and the cell keeps its four fingers,
+two in each NMOS strip, so only w_f moves, from 0.42 um up to the strip's
+0.65 um.
+
+The drawn layout, not the schematic estimate, now sets every diffusion. An
+outer NMOS finger has AD = 0.51 w_f um2 and a shared drain 0.385 w_f um2,
+against 0.29 w_f um2 in the schematic bench, and the PMOS has AD = AS =
+0.214 um2 against 0.122 um2. ``Cisland_A`` is 3.11 fF at every corner, because
+``zuni.extracted`` applies no corner multipliers. At TT, where the only delay
+runs are, the multipliers would lower it by about 1%.
 
 All figures in this section come from
-``python3 benches/sizing/inv_dtp_1_sizing.py``, which writes its decks and
-logs to ``build/sizing/inv_dtp_1/``. It ran 60 ngspice jobs, 8 at a time, in
-72 s of wall time on 8 cores. W_n is the NMOS total width nf w_f.
+``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``, which
+extracts the nine variants in about 12 s and then runs 36 ngspice jobs, one
+thread each and eight at a time, each worker in its own folder under
+``build/sizing_extracted/runs/``. The whole run takes about 2 minutes on 8
+cores. The last two columns are the wiring capacitance that Magic extracts
+from A and from Y to every other net.
+
+=====  =====  ===========  ===========  =========  =============  =========  =========
+w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)  Cw A (fF)  Cw Y (fF)
+=====  =====  ===========  ===========  =========  =============  =========  =========
+0.42   1.68   376.8        497.6        0.757      0.257          1.418      0.676
+0.45   1.80   372.3        470.6        0.791      0.218          1.405      0.674
+0.50   2.00   367.4        435.4        0.844      0.171          1.383      0.670
+0.52   2.08   366.1        423.9        0.864      0.157          1.374      0.669
+0.55   2.20   364.8        408.6        0.893      0.139          1.361      0.667
+0.58   2.32   364.1        395.5        0.921      0.125          1.347      0.665
+0.60   2.40   363.9        387.7        0.938      0.117          1.339      0.663
+0.62   2.48   363.8        380.6        0.956      0.109          1.330      0.662
+0.65   2.60   364.1        371.0        0.981      0.100          1.317      0.659
+=====  =====  ===========  ===========  =========  =============  =========  =========
+
+The smallest width that balances within 10% is again w_f = 0.58 um, so the
+drawn size holds and the cell is not redrawn:
+
+* W_p = 0.42 um, one finger
+* NMOS nf = 4, w_f = 0.58 um (W_n = 2.32 um)
+* t_rise = 364.1 ns, t_fall = 395.5 ns, rise/fall = 0.921 (the fall is 8.6%
+  slower)
+* SS -40 C low level with four DT loads 0.125 mV, 0.031% of VDD
+
+The 0.58 um variant is the drawn cell. Its .mag, its CDL and its extracted
+netlist differ from the committed views and from ``make extract``'s netlist
+only in their header lines.
+
+Both delays came out 24 to 30% longer than at schematic level, at every width
+that both runs share. At the chosen size the rise went from 289.8 ns to
+364.1 ns and the fall from 315.1 ns to 395.5 ns, both 26% longer. The ratio
+moved by at most 0.004, so the balance, and with it the choice, is the same.
+That is what added load does to both edges alike. The extracted cell carries
+1.35 fF of wiring capacitance on A and 0.67 fF on Y, and its drawn diffusions
+are larger than the schematic estimate, while its island capacitor is 0.25 fF
+smaller. The margin to the 10% limit stays small, and the 0.65 um fingers (2%
+apart, at no cost in footprint) remain the fallback. The low levels rose by 35
+to 44%, which follows the larger drawn PMOS source junction of every DT load.
+They are still far inside the limit.
+
+Low level with DT loads
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We take the maximum fan-out of DT inputs as 4 for now. It will be set from the
+85 C load bench later. With its input high and four DT inputs on its output,
+the chosen size holds these low levels on the extracted netlist
+(``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``). The
+schematic column comes from ``python3 benches/sizing/inv_dtp_1_sizing.py``.
+
+==========  ================  ==========  ===================
+corner      V_low (mV)        % of VDD    schematic (mV)
+==========  ================  ==========  ===================
+SS -40 C    0.125             0.031       0.087
+FF 85 C     4.99              1.25        3.57
+TT 85 C     16.0              4.01        11.9
+==========  ================  ==========  ===================
+
+The SS -40 C level is far inside the 10% limit (40 mV), so the NMOS is not
+widened. The 85 C rows are for information. The junction current is highest
+hot, and TT is worse than FF there because its NMOS is weaker against a
+similar junction current.
+
+Hand check of the bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The FO4 fall delay of the bench is held once against a hand figure, the charge
+that the four loads take from VDD down to VDD/2 over the NMOS on-current. It
+runs on the schematic cell with a single 0.65 um NMOS finger, whose fall is
+about twice as slow as its rise, so a swapped edge fails the check as surely as
+a factor of 2. The charge comes from a second run in which an ideal source
+ramps Y over 400 ns, the same order as the real fall, and the current from a DC
+run of the finger at VGS = 0.4 V and VDS = 0.3 V, the middle of the half swing.
+
+=====================  ==========
+figure                 value
+=====================  ==========
+load charge            3.67 fC
+NMOS on-current        6.34 nA
+hand figure            578 ns
+bench t_fall           699.3 ns
+bench t_rise           350.3 ns
+=====================  ==========
+
+The test (``tests/test_sizing_hand_check.py``) accepts a ratio of bench to hand
+figure from 0.9 to 1.6. The hand figure leaves out the input slope, the cell's
+own drain and Miller charge and the PMOS that is still turning off, each of
+which lengthens the delay, so the ratio sits above 1 (1.21 here). A factor of
+2 either way gives 2.4 or 0.6, and the rise taken for the fall gives 0.61.
+The low levels have no such check yet.
+
+Schematic sizing
+~~~~~~~~~~~~~~~~
+
+The first sizing ran on the schematic, before the cell was drawn. Its figures
+come from ``python3 benches/sizing/inv_dtp_1_sizing.py``, which writes its
+decks and logs to ``build/sizing/inv_dtp_1/``. It ran 60 ngspice jobs, 8 at a
+time, in 72 s of wall time on 8 cores. W_n is the NMOS total width nf w_f, and
+the SS column is the low level with four DT loads.
 
 =====  ==  =====  =====  ===========  ===========  =========  ===============
 W_p    nf  w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)
@@ -110,49 +233,9 @@ W_p    nf  w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)
 All widths are in um. The forward-biased DTPMOS is far stronger than the LVT
 NMOS, so the PMOS stays at its minimum. A wider PMOS speeds up the rise, but
 its island loads every input, and even with six 0.65 um NMOS fingers no PMOS
-wider than about 0.6 um balances. At W_p = 0.42 um the balance needs about
-2.3 um of NMOS. The rise delay hardly depends on the NMOS, because a wider NMOS
-pulls the input down faster but also adds gate load.
-
-Chosen size
-~~~~~~~~~~~
-
-The smallest total width that balances within 10% is:
-
-* W_p = 0.42 um, one finger
-* NMOS nf = 4, w_f = 0.58 um (W_n = 2.32 um, two strips of two fingers)
-* t_rise = 289.8 ns, t_fall = 315.1 ns, rise/fall = 0.920 (the fall is 8.7%
-  slower)
-* island capacitance 3.363 fF at TT (A = 2.234 um2, P = 5.98 um)
-
-The drawn island came out smaller than the bench assumed, because the tap sits
-0.27 um past the PMOS diffusion and is only one contact tall. It is 1.53 by
-1.22 um (A = 1.867 um2, P = 5.50 um, 3.11 fF at zero-bias multipliers), so the
-extracted cell will see somewhat less input load than the bench.
-
-The margin to the 10% limit is small, and the extracted netlist will move it.
-With the same four fingers at 0.65 um the delays agree within 2%
-(293.6 ns and 299.0 ns) for 0.28 um more NMOS width. The strip height is set
-by the template, so both sizes take the same cell footprint, and the taller
-fingers are the fallback if the extracted run misses the balance.
-
-Low level with DT loads
-~~~~~~~~~~~~~~~~~~~~~~~
-
-We take the maximum fan-out of DT inputs as 4 for now. It will be set from the
-85 C load bench later. With its input high and four DT inputs on its output,
-the chosen size holds these low levels
-(``python3 benches/sizing/inv_dtp_1_sizing.py``):
-
-==========  ===============  ==========
-corner      V_low (mV)       % of VDD
-==========  ===============  ==========
-SS -40 C    0.087            0.022
-FF 85 C     3.57             0.89
-TT 85 C     11.9             2.97
-==========  ===============  ==========
-
-The SS -40 C level is far inside the 10% limit (40 mV), so the NMOS is not
-widened. The 85 C rows are for information. The junction current is highest
-hot, and TT is worse than FF there because its NMOS is weaker against a
-similar junction current.
+wider than about 0.6 um balances. The rise delay hardly depends on the NMOS,
+because a wider NMOS pulls the input down faster but also adds gate load. The
+smallest total width that balanced was nf = 4 and w_f = 0.58 um, which is the
+size that was drawn. The drawn island came out smaller than this bench assumed
+(1.53 by 1.22 um, 3.11 fF), because the tap sits 0.27 um past the PMOS
+diffusion and is only one contact tall.

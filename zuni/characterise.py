@@ -371,7 +371,11 @@ def characterise_pin(cell, corner, pin, folder, with_leakage):
         sense, first_states = next(iter(groups.items()))
         set_inputs(spice, cell, corner, first_states[0])
 
-        span, slew = first_window(spice, cell, corner, output, sense)
+        try:
+            span, slew = first_window(spice, cell, corner, output, sense)
+        except NoSwitch as error:
+            error.leakage = result.get("leakage")
+            raise
         ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
         capacitance = pin_capacitance(spice, corner, ramp)
         pin_load = (capacitance["rise"] + capacitance["fall"]) / 2
@@ -433,7 +437,8 @@ def characterise_cell(cell, corners, out, pool, kit=False):
             if not kit:
                 raise
             merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
-                                   "reason": str(error), "window_s": error.window, "level_v": error.level}
+                                   "reason": str(error), "window_s": error.window, "level_v": error.level,
+                                   "leakage": getattr(error, "leakage", None)}
             continue
         entry = merged.setdefault(corner.name, {
             "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "switches": True,

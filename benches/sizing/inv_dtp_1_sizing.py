@@ -86,35 +86,46 @@ def tag(candidate):
     return f"wp{round(w_p * 100):03d}_nf{nf}_wf{round(w_f * 100):03d}"
 
 
-def deck(template, candidate, corner, **extra):
+def deck(template, cell_text, corner, **extra):
     process, temp = corner
     values = {"models": MODELS, "process": process, "gmin": f"{GMIN:g}", "temp": temp,
-              "vdd": VDD, "cell": cell(candidate, process), **extra}
+              "vdd": VDD, "cell": cell_text, **extra}
     return Template((BENCHES / template).read_text()).substitute(values)
 
 
-def fo4_deck(candidate):
+def fo4_deck(cell_text):
     t_down = T_UP + T_EDGE
     t_stop = t_down + T_EDGE
-    return deck("inv_dtp_1_fo4.sp", candidate, DELAY_CORNER,
+    return deck("inv_dtp_1_fo4.sp", cell_text, DELAY_CORNER,
                 t_up=f"{T_UP:g}", t_up_end=f"{T_UP + T_RAMP:g}",
                 t_down=f"{t_down:g}", t_down_end=f"{t_down + T_RAMP:g}",
                 t_stop=f"{t_stop:g}", t_settled=f"{t_stop - T_RAMP:g}", t_step=f"{T_MAX / 2:g}", t_max=f"{T_MAX:g}",
                 v_half=f"{VDD / 2:g}")
 
 
-def dtload_deck(candidate, corner):
-    return deck("inv_dtp_1_dtload.sp", candidate, corner)
+def dtload_deck(cell_text, corner):
+    return deck("inv_dtp_1_dtload.sp", cell_text, corner)
 
 
-def run(job):
+def jobs_for(candidate, cell_text):
+    """cell_text takes a process and gives the deck's inv_dtp_1 subcircuit."""
+    jobs = [(f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}", fo4_deck(cell_text(DELAY_CORNER[0])),
+             ("t_rise", "t_fall", "y_high", "y_low"))]
+    for corner in (LOW_CORNER,) + HOT_CORNERS:
+        jobs.append((f"dtload_{corner_name(corner)}_{tag(candidate)}",
+                     dtload_deck(cell_text(corner[0]), corner), ("y_low",)))
+    return jobs
+
+
+def run(job, folder=None):
     name, text, wanted = job
-    path = RUN_DIR / f"{name}.sp"
+    folder = folder or RUN_DIR
+    path = folder / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=RUN_DIR, env=env,
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                           capture_output=True, text=True)
-    (RUN_DIR / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
     results = {}
     for line in proc.stdout.splitlines():
         fields = line.split()
@@ -125,8 +136,27 @@ def run(job):
                 pass
     missing = [key for key in wanted if key not in results]
     if proc.returncode != 0 or missing:
-        return name, None, f"rc {proc.returncode}, missing {' '.join(missing) or 'none'}"
+        return name, None, f"rc {proc.returncode}, missing {' '.join(missing) or 'none'}, see {folder / name}.log"
     return name, results, None
+
+
+def make_row(candidate, results):
+    """The candidate's figures, or None and the reason (None as well when its runs already failed)."""
+    fo4 = results.get(f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}")
+    low = {corner: results.get(f"dtload_{corner_name(corner)}_{tag(candidate)}")
+           for corner in (LOW_CORNER,) + HOT_CORNERS}
+    if fo4 is None or any(value is None for value in low.values()):
+        return None, None
+
+    # transitions must finish inside their windows
+    if fo4["y_high"] < 0.95 * VDD or fo4["y_low"] > 0.05 * VDD:
+        return None, f"output did not settle (high {fo4['y_high']:.4f} V, low {fo4['y_low']:.4f} V)"
+
+    w_p, nf, w_f = candidate
+    return {"candidate": candidate, "width": w_p + nf * w_f,
+            "t_rise": fo4["t_rise"], "t_fall": fo4["t_fall"], "ratio": fo4["t_rise"] / fo4["t_fall"],
+            "balanced": balanced(fo4["t_rise"], fo4["t_fall"]),
+            "low": {corner: low[corner]["y_low"] for corner in low}}, None
 
 
 def balanced(t_rise, t_fall):
@@ -160,37 +190,23 @@ def main():
     # all runs up front
     jobs = []
     for candidate in CANDIDATES:
-        jobs.append((f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}", fo4_deck(candidate),
-                     ("t_rise", "t_fall", "y_high", "y_low")))
-        for corner in (LOW_CORNER,) + HOT_CORNERS:
-            jobs.append((f"dtload_{corner_name(corner)}_{tag(candidate)}",
-                         dtload_deck(candidate, corner), ("y_low",)))
+        jobs += jobs_for(candidate, lambda process, candidate=candidate: cell(candidate, process))
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         outcomes = list(pool.map(run, jobs))
 
     failures = [(name, why) for name, _, why in outcomes if why]
     for name, why in failures:
-        print(f"error: {name}: {why} (see {RUN_DIR / name}.log)", file=sys.stderr)
+        print(f"error: {name}: {why}", file=sys.stderr)
     results = {name: values for name, values, _ in outcomes}
 
-    # transitions must finish inside their windows
     rows = []
     for candidate in CANDIDATES:
-        fo4 = results.get(f"fo4_{corner_name(DELAY_CORNER)}_{tag(candidate)}")
-        low = {corner: results.get(f"dtload_{corner_name(corner)}_{tag(candidate)}")
-               for corner in (LOW_CORNER,) + HOT_CORNERS}
-        if fo4 is None or any(value is None for value in low.values()):
-            continue
-        if fo4["y_high"] < 0.95 * VDD or fo4["y_low"] > 0.05 * VDD:
-            failures.append((tag(candidate), "output did not settle inside the window"))
-            print(f"error: {tag(candidate)}: output did not settle "
-                  f"(high {fo4['y_high']:.4f} V, low {fo4['y_low']:.4f} V)", file=sys.stderr)
-        w_p, nf, w_f = candidate
-        ratio = fo4["t_rise"] / fo4["t_fall"]
-        rows.append({"candidate": candidate, "width": w_p + nf * w_f,
-                     "t_rise": fo4["t_rise"], "t_fall": fo4["t_fall"], "ratio": ratio,
-                     "balanced": balanced(fo4["t_rise"], fo4["t_fall"]),
-                     "low": {corner: low[corner]["y_low"] for corner in low}})
+        row, why = make_row(candidate, results)
+        if row:
+            rows.append(row)
+        elif why:
+            failures.append((tag(candidate), why))
+            print(f"error: {tag(candidate)}: {why}", file=sys.stderr)
 
     # candidates table
     low_heads = "".join(f" {'V_low ' + corner_name(c) + ' mV':>18}" for c in (LOW_CORNER,) + HOT_CORNERS)

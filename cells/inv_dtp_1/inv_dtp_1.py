@@ -9,7 +9,7 @@ FUNCTION = {"Y": "!A"}
 LENGTH = 0.15
 PMOS_W = 0.42
 
-# NMOS, from the schematic-level sizing in doc/sizing.rst
+# NMOS, from the sizing on the extracted netlist in doc/sizing.rst
 NMOS_FINGERS = 4
 NMOS_FINGER_W = 0.58
 

@@ -1,0 +1,544 @@
+"""Datasheet writer: a reStructuredText page and a delay plot for each cell, beside a kit cell."""
+
+import argparse
+import ast
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from zuni.characterise import ROOT, CharacterisationError, read_corners
+
+GENERATOR = "zuni.datasheet"
+
+# comparison point: four copies of the cell's own input at the middle of its slew index
+FANOUT = 4
+
+PREFIXES = ((1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def kit_lef():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def pdk_path(path):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    try:
+        return f"$PDK_ROOT/{Path(path).relative_to(root)}"
+    except ValueError:
+        return str(path)
+
+
+# reading
+
+def need(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise DatasheetError(f"{where} has no {key}")
+    return mapping[key]
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def read_json(path):
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise DatasheetError(f"{path} is not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path} holds no JSON object")
+    return data
+
+
+def read_result(path, cell, corner):
+    data = read_json(path)
+    named = need(data, "cell", path)
+    at = need(need(data, "corner", path), "name", f"{path} corner")
+    if named != cell or at != corner:
+        raise DatasheetError(f"{path} holds {named} at {at}, not {cell} at {corner}")
+    if not isinstance(need(data, "switches", path), bool):
+        raise DatasheetError(f"{path}: switches is {data['switches']!r}")
+    data["path"] = str(path)
+    return data
+
+
+def fanout_figures(data, corner, where):
+    """max_fanout and the DT input's current at one corner of zuni.fanout's results.
+
+    The current is given at the corner's own temperature and at the bench's, where max_fanout is set.
+    """
+    entry = need(need(data, "corners", where), corner.name, f"{where} corners")
+    where = f"{where} {corner.name}"
+    fanout = need(entry, "max_fanout", where)
+    if isinstance(fanout, bool) or not isinstance(fanout, int) or fanout < 1:
+        raise DatasheetError(f"{where}: max_fanout is {fanout!r}, not a positive whole number")
+    hot = number(need(entry, "temperature", where), f"{where} temperature")
+    currents = {}
+    for item in need(entry, "input_current", where):
+        temperature = number(need(item, "temperature", f"{where} input_current"), f"{where} input_current temperature")
+        currents[temperature] = number(need(item, "ngspice_a", f"{where} input_current at {temperature:g} C"),
+                                       f"{where} input_current at {temperature:g} C")
+    for temperature in (corner.temp, hot):
+        if temperature not in currents:
+            raise DatasheetError(f"{where} has no input_current at {temperature:g} C")
+    return {"max_fanout": fanout, "temperature": hot, "current": currents[corner.temp], "hot": currents[hot]}
+
+
+def description(source):
+    """The first paragraph of a cell source's docstring, read without running the source."""
+    try:
+        text = ast.get_docstring(ast.parse(Path(source).read_text()))
+    except (OSError, SyntaxError) as error:
+        raise DatasheetError(f"{source}: {error}") from None
+    if not text or not text.strip():
+        raise DatasheetError(f"{source} has no docstring to describe the circuit")
+    return " ".join(text.strip().split("\n\n")[0].split())
+
+
+def lef_macro(path, name):
+    """SIZE and pins of one MACRO in a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    block = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text, re.M | re.S)
+    if not block:
+        raise DatasheetError(f"{path} has no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1], re.M)
+    if not size:
+        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", block[1], re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\w+)", pin[2])
+        use = re.search(r"USE\s+(\w+)", pin[2])
+        pins[pin[1]] = ((direction[1] if direction else "").lower(), (use[1] if use else "signal").lower())
+    return {"width": float(size[1]), "height": float(size[2]), "pins": pins, "path": pdk_path(path)}
+
+
+# table lookup
+
+def bracket(index, value, where):
+    if len(index) < 2:
+        raise DatasheetError(f"{where}: an index needs two points, not {len(index)}")
+    if any(high <= low for low, high in zip(index, index[1:])):
+        raise DatasheetError(f"{where}: index {index} does not increase")
+    k = 0
+    while k < len(index) - 2 and value > index[k + 1]:
+        k += 1
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def bilinear(slews, loads, table, slew, load, where="table"):
+    """The table's value at one slew and load, straight between neighbours and past the edges, as STA does."""
+    slews = [number(value, f"{where} slew index") for value in slews]
+    loads = [number(value, f"{where} load index") for value in loads]
+    if not isinstance(table, list) or len(table) != len(slews) or \
+            any(not isinstance(row, list) or len(row) != len(loads) for row in table):
+        raise DatasheetError(f"{where} is not {len(slews)} by {len(loads)}")
+    row, u = bracket(slews, slew, f"{where} slews")
+    column, v = bracket(loads, load, f"{where} loads")
+    value = lambda i, j: number(table[i][j], f"{where}[{i}][{j}]")
+    return ((1 - u) * (1 - v) * value(row, column) + (1 - u) * v * value(row, column + 1)
+            + u * (1 - v) * value(row + 1, column) + u * v * value(row + 1, column + 1))
+
+
+def middle(index, where="index"):
+    if len(index) % 2 == 0:
+        raise DatasheetError(f"{where} has {len(index)} points and so no middle one")
+    return number(index[len(index) // 2], where)
+
+
+def worst(values):
+    if not values:
+        raise DatasheetError("no value to take the worst of")
+    return max(values)
+
+
+def mean(values):
+    if not values:
+        raise DatasheetError("no value to take the mean of")
+    return sum(values) / len(values)
+
+
+def outside(index, value):
+    return value < index[0] or value > index[-1]
+
+
+# figures
+
+def pin_capacitance(result, pin):
+    where = f"{result['path']} inputs"
+    entry = need(need(result, "inputs", result["path"]), pin, where)
+    return {edge: number(need(entry, edge, f"{where} {pin}"), f"{where} {pin} {edge}") for edge in ("rise", "fall")}
+
+
+def conditions(result):
+    """The comparison slew and load for each input pin of the cell."""
+    found = {}
+    for pin in need(result, "inputs", result["path"]):
+        capacitance = pin_capacitance(result, pin)
+        slews = need(need(result, "slews", result["path"]), pin, f"{result['path']} slews")
+        found[pin] = {"slew": middle(slews, f"{result['path']} slews {pin}"), "load": FANOUT * mean([capacitance["rise"], capacitance["fall"]])}
+    if not found:
+        raise DatasheetError(f"{result['path']} has no input pin")
+    return found
+
+
+def timing(result, at):
+    """Delays, slews and energy at the comparison point, the worst over the cell's arcs."""
+    path = result["path"]
+    arcs = need(result, "arcs", path)
+    if not arcs:
+        raise DatasheetError(f"{path} has no arcs")
+    names = {"rise_delay": "cell_rise", "fall_delay": "cell_fall",
+             "rise_slew": "rise_transition", "fall_slew": "fall_transition"}
+    per_arc = []
+    extrapolated = set()
+    for index, arc in enumerate(arcs):
+        where = f"{path} arc {index}"
+        pin = need(arc, "related", where)
+        if pin not in at:
+            raise DatasheetError(f"{where} is related to {pin}, which has no comparison point")
+        slews = need(need(result, "slews", path), pin, f"{path} slews")
+        loads = need(need(result, "loads", path), pin, f"{path} loads")
+        slew, load = at[pin]["slew"], at[pin]["load"]
+        if outside(slews, slew):
+            extrapolated.add("slew")
+        if outside(loads, load):
+            extrapolated.add("load")
+        lookup = lambda name: bilinear(slews, loads, need(arc, name, where), slew, load, f"{where} {name}")
+        figures = {key: lookup(name) for key, name in names.items()}
+        figures["energy"] = lookup("rise_power") + lookup("fall_power")
+        per_arc.append(figures)
+    picked = {key: worst([figures[key] for figures in per_arc]) for key in per_arc[0]}
+    return picked, sorted(extrapolated)
+
+
+def leakage(result):
+    states = need(result, "leakage", result["path"])
+    if not isinstance(states, list) or not states:
+        raise DatasheetError(f"{result['path']} holds no leakage states")
+    found = {}
+    for state in states:
+        when = need(state, "when", f"{result['path']} leakage")
+        found[when] = number(need(state, "watts", f"{result['path']} leakage {when}"),
+                             f"{result['path']} leakage {when}")
+    return found
+
+
+def no_switch(record, output):
+    """A sentence for a kit cell that does not switch, with the window tried and the level reached."""
+    path = record.get("path", "the kit record")
+    window = number(need(record, "window_s", path), f"{path} window_s")
+    level = number(need(record, "level_v", path), f"{path} level_v")
+    vdd = number(need(need(record, "corner", path), "vdd", f"{path} corner"), f"{path} corner vdd")
+    need(record, "reason", path)
+    return (f"{record['cell']} does not switch at {record['corner']['name']}. At the end of the longest window "
+            f"tried, {si(window, 's')}, its output {output} was at {si(level, 'V')}, "
+            f"{level / vdd:.0%} of VDD, so it has no figures at this corner.")
+
+
+# text
+
+def si(value, unit, prefix=None, digits=3):
+    """A value with an SI prefix to three significant figures; the prefix is chosen unless given."""
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{value!r} {unit} is not a number")
+    scales = {name: scale for scale, name in PREFIXES}
+    if value == 0:
+        return f"0 {prefix or ''}{unit}"
+    if prefix is None:
+        prefix = PREFIXES[0][1]
+        for scale, name in PREFIXES:
+            if abs(value) >= scale * 0.9995:
+                prefix = name
+    scaled = float(f"{value / scales[prefix]:.{digits}g}")
+    places = digits - 1 - math.floor(math.log10(abs(scaled)))
+    return f"{scaled:.{max(places, 0)}f} {prefix}{unit}"
+
+
+def table(header, rows):
+    widths = [max(len(str(line[k])) for line in [header, *rows]) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    render = lambda line: "  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip()
+    return [rule, render(header), rule, *map(render, rows), rule]
+
+
+def heading(text, mark):
+    return [text, mark * len(text)]
+
+
+# page
+
+def collect(build, cell, kit, corners):
+    results, kits = {}, {}
+    for corner in corners:
+        results[corner.name] = read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
+        if not results[corner.name]["switches"]:
+            raise DatasheetError(f"{results[corner.name]['path']}: {cell} does not switch at {corner.name}")
+        kits[corner.name] = read_result(build / "char" / corner.name / f"{kit}.json", kit, corner.name)
+    return results, kits
+
+
+def output_of(results):
+    functions = [need(result, "functions", result["path"]) for result in results.values()]
+    if any(entry != functions[0] for entry in functions) or len(functions[0]) != 1:
+        raise DatasheetError(f"the results give the functions {functions}, not one output the same at every corner")
+    return next(iter(functions[0].items()))
+
+
+def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources):
+    output, function = output_of(results)
+    for record in kits.values():
+        if record["switches"] and need(record, "functions", record["path"]) != {output: function}:
+            raise DatasheetError(f"{record['path']}: {kit} is {record['functions']}, not {output} = {function}")
+    netlists = {need(result, "netlist", result["path"]) for result in results.values()}
+    kit_netlists = {need(record, "netlist", record["path"]) for record in kits.values() if record["switches"]}
+    if len(netlists) != 1 or len(kit_netlists) > 1:
+        raise DatasheetError(f"the corners were characterised on different netlists: {sorted(netlists | kit_netlists)}")
+    at = {corner.name: conditions(results[corner.name]) for corner in corners}
+    names = [corner.name for corner in corners]
+    short = kit.removeprefix("sky130_fd_sc_hd__")
+
+    lines = [f".. generated by {GENERATOR} from {', '.join(sources[:-1])} and {sources[-1]}", ""]
+    lines += heading(cell, "=") + [""]
+    lines += [f"{output} = {function}. {description(source)}", ""]
+
+    # pins
+    pin_rows = []
+    for name, (direction, use) in pins.items():
+        if use in ("power", "ground"):
+            pin_rows.append([name, direction, use, *[""] * len(names)])
+        elif name == output:
+            pin_rows.append([name, direction, function, *[""] * len(names)])
+        else:
+            figures = []
+            for corner in names:
+                own = pin_capacitance(results[corner], name)
+                text = si(mean([own["rise"], own["fall"]]), "F", "f")
+                if kits[corner]["switches"]:
+                    theirs = pin_capacitance(kits[corner], name)
+                    text += f" ({short} {si(mean([theirs['rise'], theirs['fall']]), 'F', 'f')})"
+                figures.append(text)
+            pin_rows.append([name, direction, "", *figures])
+    inputs = {pin for result in results.values() for pin in result["inputs"]}
+    if inputs - set(pins) or output not in pins:
+        raise DatasheetError(f"the LEF pins {sorted(pins)} do not hold the characterised pins {sorted(inputs | {output})}")
+    lines += heading("Pins", "-") + [""]
+    lines += table(["pin", "direction", "function", *[f"capacitance, {corner}" for corner in names]], pin_rows)
+    lines += ["", "An input's capacitance is the mean of the rise and fall figures that zuni.characterise "
+                  f"measures as charge over swing on a slow ramp, with {kit}'s beside it where that cell switches.",
+              ""]
+
+    # area
+    own, theirs = areas[cell], areas[kit]
+    lines += [f"The cell is {own['width']:.2f} by {own['height']:.2f} um, {own['width'] * own['height']:.2f} um2, "
+              f"against {theirs['width'] * theirs['height']:.2f} um2 for {kit} "
+              f"({theirs['width']:.2f} by {theirs['height']:.2f} um). Both are the SIZE in {own['path']} "
+              f"and {theirs['path']}.", ""]
+
+    # timing, energy and leakage
+    lines += heading("Timing, energy and leakage", "-") + [""]
+    kit_netlist = f" and {next(iter(kit_netlists))}" if kit_netlists else ""
+    lines += [f"These tables come from ``python -m zuni.characterise {cell} --kit {kit} '{output}={function}'``, "
+              f"which simulates {next(iter(netlists))}{kit_netlist} in ngspice and writes "
+              f"build/char/CORNER/CELL.json. Both cells are compared at one point per corner, a load of {FANOUT} times "
+              f"{cell}'s own input capacitance and the middle slew of {cell}'s table, read from each table by "
+              "bilinear interpolation as STA does. Rise and fall name the output's edge. Delays are taken at 50% "
+              "of VDD and slews from 20% to 80%. "
+              "The energy is the rise plus the fall internal energy, which leaves out leakage and the load's CV2.", ""]
+    for corner in corners:
+        name = corner.name
+        result, record = results[name], kits[name]
+        pin = next(iter(at[name]))
+        lines += heading(name, "~") + [""]
+        points = " and ".join(f"{si(value['slew'], 's')} on {pin_}" for pin_, value in at[name].items())
+        loads = " and ".join(si(value["load"], "F", "f") + (f" for arcs from {pin_}" if len(at[name]) > 1 else "")
+                             for pin_, value in at[name].items())
+        lines += [f"{corner.process.upper()} {corner.temp:g} C and VDD {corner.vdd:g} V, with an input slew of "
+                  f"{points} and a load of {loads} on {output}.", ""]
+        own_timing, own_outside = timing(result, at[name])
+        if own_outside:
+            raise DatasheetError(f"{result['path']}: the comparison {' and '.join(own_outside)} lies outside "
+                                 f"{cell}'s own table")
+        own_leakage = leakage(result)
+        header = ["figure", cell]
+        columns = [own_timing]
+        leakages = [own_leakage]
+        notes = []
+        if record["switches"]:
+            kit_timing, kit_outside = timing(record, at[name])
+            kit_leakage = leakage(record)
+            if set(kit_leakage) != set(own_leakage):
+                raise DatasheetError(f"{record['path']} gives leakage for {sorted(kit_leakage)}, "
+                                     f"not {sorted(own_leakage)}")
+            header.append(kit)
+            columns.append(kit_timing)
+            leakages.append(kit_leakage)
+            if kit_outside:
+                notes.append(f"The point lies outside {kit}'s table in {' and '.join(kit_outside)} "
+                             f"({range_text(record, pin)}), so its timing and energy here are "
+                             "extrapolated straight from the table's edge.")
+        else:
+            notes.append(no_switch(record, output))
+        rows = [["rise delay", *[si(figures["rise_delay"], "s") for figures in columns]],
+                ["fall delay", *[si(figures["fall_delay"], "s") for figures in columns]],
+                ["rise slew", *[si(figures["rise_slew"], "s") for figures in columns]],
+                ["fall slew", *[si(figures["fall_slew"], "s") for figures in columns]],
+                ["rise plus fall energy", *[si(figures["energy"], "J", "f") for figures in columns]]]
+        for when in own_leakage:
+            rows.append([f"leakage when {when}", *[si(found[when], "W") for found in leakages]])
+        rows.append(["leakage, mean of states", *[si(mean(list(found.values())), "W") for found in leakages]])
+        lines += table(header, rows) + [""]
+        for note in notes:
+            lines += [note, ""]
+
+    lines += [f".. image:: {cell}_delay.png",
+              f"   :alt: rise and fall delay of {cell} and {kit} against load", "",
+              f"The plot is drawn by {GENERATOR} from the same results. It shows each cell's own table at the "
+              "middle of that cell's slew index, with the slew in the legend, so no point on it is interpolated.",
+              ""]
+
+    # fan-out
+    data = fanout["data"]
+    pin, driver = need(data, "input", fanout["path"]), need(data, "output", fanout["path"])
+    hot = {fanout[name]["temperature"] for name in names}
+    if len(hot) != 1:
+        raise DatasheetError(f"{fanout['path']}: the corners' benches ran at {sorted(hot)} C, not one temperature")
+    hot = hot.pop()
+    limit = number(need(data, "limit_pct", fanout["path"]), f"{fanout['path']} limit_pct")
+    lines += heading("Fan-out", "-") + [""]
+    lines += [f"A DT input draws a junction current from the PMOS source while it is low, and the output driving "
+              f"it must sink that current. ``python -m zuni.fanout {cell} {pin} {driver}`` runs the DT load bench "
+              f"on {need(data, 'netlist', fanout['path'])} with each corner's process at {hot:g} C, where the "
+              f"current is largest, and writes {fanout['path']}. Its max_fanout is the number of {cell} inputs that "
+              f"one {driver} output can drive while holding its low level within {limit:g}% of VDD.", ""]
+    rows = [[name, str(fanout[name]["max_fanout"]),
+             f"{si(fanout[name]['current'], 'A')} at {corner.temp:g} C", si(fanout[name]["hot"], "A")]
+            for name, corner in zip(names, corners)]
+    lines += table(["corner", "max_fanout", f"{pin} current while low", f"the same at {hot:g} C"], rows)
+    shares = []
+    for name, corner in zip(names, corners):
+        low = [watts for when, watts in leakage(results[name]).items() if f"!{pin}" in when.split("&")]
+        if low:
+            shares.append(f"{fanout[name]['current'] * corner.vdd / worst(low):.0%} at {name}")
+    if shares:
+        lines += ["", f"This current is also in the cell's own leakage. With {pin} low it makes up "
+                      f"{' and '.join(shares)}."]
+    return "\n".join(lines) + "\n"
+
+
+def range_text(record, pin):
+    slews, loads = record["slews"][pin], record["loads"][pin]
+    return (f"slews {si(slews[0], 's')} to {si(slews[-1], 's')}, "
+            f"loads {si(loads[0], 'F', 'f')} to {si(loads[-1], 'F', 'f')}")
+
+
+# plot
+
+def middle_row(result, name):
+    """The worst of the arcs' delays at the middle of the slew index, against the loads."""
+    rows, loads = [], None
+    for arc in need(result, "arcs", result["path"]):
+        pin = need(arc, "related", result["path"])
+        slews = need(need(result, "slews", result["path"]), pin, result["path"])
+        found = need(need(result, "loads", result["path"]), pin, result["path"])
+        slew = middle(slews, f"{result['path']} slews {pin}")
+        if loads is not None and found != loads:
+            raise DatasheetError(f"{result['path']}: the arcs have different load indexes")
+        loads = found
+        row = need(arc, name, result["path"])[len(slews) // 2]
+        if len(row) != len(loads):
+            raise DatasheetError(f"{result['path']}: {name} has {len(row)} loads, not {len(loads)}")
+        rows.append([number(value, f"{result['path']} {name}") for value in row])
+    return loads, [worst(list(column)) for column in zip(*rows)], slew
+
+
+def plot(path, cell, kit, corners, results, kits):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import FuncFormatter, NullFormatter
+
+    short = kit.removeprefix("sky130_fd_sc_hd__")
+    figure = Figure(figsize=(7.0, 3.0), dpi=100, layout="constrained")
+    FigureCanvasAgg(figure)
+    panels = figure.subplots(1, len(corners), sharey=True, squeeze=False)[0]
+    for panel, corner in zip(panels, corners):
+        shown = [(cell, results[corner.name], "-")]
+        if kits[corner.name]["switches"]:
+            shown.append((short, kits[corner.name], "--"))
+        for label, result, style in shown:
+            for name, marker, colour in (("cell_rise", "o", "tab:red"), ("cell_fall", "s", "tab:blue")):
+                loads, delays, slew = middle_row(result, name)
+                edge = name.removeprefix("cell_")
+                panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
+                           marker=marker, markersize=3, color=colour, label=f"{label} {edge}, slew {si(slew, 's')}")
+        if not kits[corner.name]["switches"]:
+            panel.text(0.97, 0.03, f"{short} does not switch", fontsize=7, transform=panel.transAxes,
+                       ha="right", va="bottom")
+        panel.set_xscale("log")
+        panel.set_yscale("log")
+        for axis in (panel.xaxis, panel.yaxis):
+            axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+            axis.set_minor_formatter(NullFormatter())
+        panel.set_title(corner.name, fontsize=8)
+        panel.set_xlabel("load (fF)", fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, which="both", linewidth=0.3)
+        panel.legend(fontsize=6, loc="upper left")
+    panels[0].set_ylabel("delay (us)", fontsize=8)
+    figure.savefig(path, format="png", metadata={"Software": GENERATOR, "Title": f"{cell} delay against load"})
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zuni.datasheet")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--kit", required=True, help="the kit cell to compare with, characterised the same way")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
+    parser.add_argument("--kit-lef", type=Path, default=kit_lef())
+    parser.add_argument("--out", type=Path, default=ROOT / "cells", help="each page goes to OUT/CELL/CELL.rst")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.limits)
+        for cell in args.cells:
+            results, kits = collect(args.build, cell, args.kit, corners)
+            fanout_path = args.build / "fanout" / f"{cell}.json"
+            fanout_data = read_json(fanout_path)
+            fanout = {corner.name: fanout_figures(fanout_data, corner, fanout_path) for corner in corners}
+            fanout |= {"path": fanout_path, "data": fanout_data}
+            lef = args.build / "lef" / f"{cell}.lef"
+            own = lef_macro(lef, cell)
+            areas = {cell: own, args.kit: lef_macro(args.kit_lef, args.kit)}
+            source = ROOT / "cells" / cell / f"{cell}.py"
+            sources = [f"{args.build / 'char'}/{{{','.join(corner.name for corner in corners)}}}/{{{cell},{args.kit}}}.json",
+                       str(fanout_path), str(lef), pdk_path(args.kit_lef), str(source.relative_to(ROOT))]
+            text = page(cell, args.kit, corners, results, kits, fanout, areas, own["pins"], source, sources)
+
+            folder = args.out / cell
+            folder.mkdir(parents=True, exist_ok=True)
+            plot(folder / f"{cell}_delay.png", cell, args.kit, corners, results, kits)
+            (folder / f"{cell}.rst").write_text(text)
+            print(f"wrote {folder / cell}.rst and {folder / cell}_delay.png")
+    except (DatasheetError, CharacterisationError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
