@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from zuni import fanout  # noqa: E402
-from zuni.pincap import MeasurementError, read_measures  # noqa: E402
+from zuni.spice import SpiceError, read_values, run_batch  # noqa: E402
 
 LIBERTY = "build/lib/zuni_wells__{corner}.lib"
 
@@ -17,7 +17,7 @@ LIBERTY = "build/lib/zuni_wells__{corner}.lib"
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise MeasurementError(f"{name} is not set; signoff sets it for a command bench")
+        raise SpiceError(f"{name} is not set; signoff sets it for a command bench")
     return value
 
 
@@ -39,7 +39,7 @@ def main(argv=None):
         try:
             vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
-            raise MeasurementError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, no number") from None
+            raise SpiceError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, no number") from None
 
         if args.fanout_json:
             loads = fanout.json_max_fanout(args.fanout_json, environment("SIGNOFF_CORNER"))
@@ -47,14 +47,14 @@ def main(argv=None):
             liberty = args.liberty or LIBERTY.format(corner=environment("SIGNOFF_CORNER"))
             loads = fanout.liberty_max_fanout(ROOT / liberty, args.cell, args.output)
         elif args.loads < 0:
-            raise MeasurementError(f"--loads {args.loads} is no count")
+            raise SpiceError(f"--loads {args.loads} is no count")
         else:
             loads = args.loads
 
         cell, _ = fanout.describe(netlist, args.cell, args.input, args.output, dict(args.hold))
-        log = fanout.run_ngspice(fanout.bench_deck(cell, header, netlist, loads, vdd), folder)
-        level = read_measures(log, ["level"])["level"]
-    except (MeasurementError, OSError) as error:
+        log = run_batch(fanout.bench_deck(cell, header, netlist, loads, vdd), folder)
+        level = read_values(log, ["level"])["level"]
+    except (SpiceError, OSError) as error:
         print(f"dt_fanout: {error}", file=sys.stderr)
         return 1
 

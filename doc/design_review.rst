@@ -50,8 +50,8 @@ Design review of the architecture
    * - B2
      - At SS -40 C ngspice's default gmin (1e-12 S) is larger than any real junction conductance, so it sets leakage and DC levels there. Junction currents also peak hot, which a cold corner does not show.
      - high
-     - Partly built. The [spice] options of signoff/zuni.toml set gmin=1e-15. The characteriser will use the same value (1e-18 S where operating points converge), and max_fanout will come from a DT load bench at 85 C.
-     - Not built yet: comes with the characteriser. A test that lowers gmin tenfold and expects SS leakage and levels to move by under 5%, a junction current checked against the model's js and jsw, and the 85 C fan-out bench.
+     - Built. The [spice] options of signoff/zuni.toml and the characteriser both use gmin = 1e-15 S, and each output's max_fanout comes from a DT load bench at 85 C with each Liberty corner's process (doc/fanout.rst). No run so far has needed 1e-18 S.
+     - tests/test_characterise.py lowers gmin tenfold on inv_dtp_1 at SS -40 C and holds every leakage state within 5%. tests/test_fanout.py holds the DT input's junction current at TT 27 C within 5% of the BSIM4 diode equation with the model's JSS, JSWS, JSWGS and NJS. signoff's spec row inv_dtp_1_dt_fanout_low runs the fan-out bench at 85 C at both corners. The SS and GDI levels under a tenfold gmin are not tested yet, because no cell with a stated level exists.
    * - B3
      - inv_dtp_1 has no VPWR well and the generator refuses an island that breaks the edge rule, so the island-in-VPWR-well fault would either stop the build or leave the layout clean.
      - high
@@ -90,7 +90,7 @@ Design review of the architecture
    * - C5
      - On a 2-core CI machine the architecture's stage estimates add up to 83 to 125 minutes against the 60 allowed, and each ngspice process spends about 10 s loading models.
      - medium
-     - .ci/run prints each stage's time. The total under ``taskset -c 0,1`` must stay under 55 minutes, and the characterisation grid and the study's sweep are trimmed before the corners are. The characteriser will load the models once per cell, corner and pin.
+     - .ci/run prints each stage's time. The total under ``taskset -c 0,1`` must stay under 55 minutes, and the characterisation grid and the study's sweep are trimmed before the corners are. The characteriser loads the models once per cell, corner and pin and drives that ngspice process through a pipe (doc/characterise.rst).
      - CI prints the stage times on each run. The times of the first issue on 8 cores and under ``taskset -c 0,1`` are recorded in that issue's closing note.
 
 Second review of the architecture (issue 6)

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from zuni import fanout, junction
-from zuni.pincap import MeasurementError, model_library
+from zuni.spice import SpiceError, model_library, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -108,21 +108,21 @@ def test_cap():
 def test_driver_not_low():
     levels = levels_passing_at(3)
     levels[0] = 0.39
-    with pytest.raises(MeasurementError, match="not held low"):
+    with pytest.raises(SpiceError, match="not held low"):
         fanout.max_fanout(levels, LIMIT, CAP)
 
 
 def test_missing_step():
     levels = levels_passing_at(3)
     del levels[5]
-    with pytest.raises(MeasurementError, match="must run from 0 to 9"):
+    with pytest.raises(SpiceError, match="must run from 0 to 9"):
         fanout.max_fanout(levels, LIMIT, CAP)
 
 
 # inputs and runs that must fail
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(MeasurementError, match="no such netlist"):
+    with pytest.raises(SpiceError, match="no such netlist"):
         fanout.characterise(tmp_path / "none.spice", "inv_dtp_1", "A", "Y", folder=tmp_path)
     done = subprocess.run([sys.executable, "-m", "zuni.fanout", "inv_dtp_1", "A", "Y", "--build", tmp_path],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -141,20 +141,20 @@ def test_failed_run(tmp_path):
 
 
 def test_ngspice_error(tmp_path):
-    with pytest.raises(MeasurementError, match="ngspice failed"):
-        fanout.run_ngspice("* broken\nx1 a b no_such_cell\n.control\nop\n.endc\n.end\n", tmp_path)
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        run_batch("* broken\nx1 a b no_such_cell\n.control\nop\n.endc\n.end\n", tmp_path)
     assert (tmp_path / "deck.log").is_file()
 
 
 def test_ngspice_missing(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(MeasurementError, match="not installed"):
-        fanout.run_ngspice("* nothing\n.end\n", tmp_path)
+    with pytest.raises(SpiceError, match="not installed"):
+        run_batch("* nothing\n.end\n", tmp_path)
 
 
 def test_ngspice_time_out(tmp_path):
-    with pytest.raises(MeasurementError, match="ran over"):
-        fanout.run_ngspice(f'* slow\n.lib "{model_library()}" tt\n.end\n', tmp_path, timeout=0.01)
+    with pytest.raises(SpiceError, match="ran over"):
+        run_batch(f'* slow\n.lib "{model_library()}" tt\n.end\n', tmp_path, timeout=0.01)
 
 
 def test_garbled_log():
@@ -162,26 +162,26 @@ def test_garbled_log():
     devices = junction.devices_on(subckt, "A")
     good = "\n".join(f"level_{k} = {k * 1e-3:e}" for k in range(4)) + "\ninput_27 = 1.3e-10\n"
     good += "\n".join(junction.showmod_lines(devices)).replace("echo ", "").replace("showmod", "* showmod") + "\n"
-    with pytest.raises(MeasurementError, match="no tnom"):
+    with pytest.raises(SpiceError, match="no tnom"):
         fanout.read_run(good, "tt", 2, [27], devices)
-    with pytest.raises(MeasurementError, match=r"level_2 = 2\.0e-0x"):
+    with pytest.raises(SpiceError, match=r"level_2 = 2\.0e-0x"):
         fanout.read_run(good.replace("level_2 = 2.000000e-03", "level_2 = 2.0e-0x"), "tt", 2, [27], devices)
-    with pytest.raises(MeasurementError, match="no level_3"):
+    with pytest.raises(SpiceError, match="no level_3"):
         fanout.read_run(good.replace("level_3", "levl_3"), "tt", 2, [27], devices)
-    with pytest.raises(MeasurementError, match="input_27 = nan"):
+    with pytest.raises(SpiceError, match="input_27 = nan"):
         fanout.read_run(good.replace("1.3e-10", "nan"), "tt", 2, [27], devices)
-    with pytest.raises(MeasurementError, match="no model parameters"):
+    with pytest.raises(SpiceError, match="no model parameters"):
         fanout.read_run(good.replace("bare device 0", "bare"), "tt", 2, [27], devices)
 
 
 def test_other_input_must_be_held(tmp_path):
     netlist = tmp_path / "nor2_probe.spice"
     netlist.write_text(".subckt nor2_probe A B VGND VPWR Y\n.ends nor2_probe\n")
-    with pytest.raises(MeasurementError, match="hold B"):
+    with pytest.raises(SpiceError, match="hold B"):
         fanout.describe(netlist, "nor2_probe", "A", "Y")
     cell, _ = fanout.describe(netlist, "nor2_probe", "A", "Y", {"B": 0.0})
     assert fanout.instance(cell, "load1", "in1", "open1") == "xload1 in1 held_B 0 supply open1 nor2_probe"
-    with pytest.raises(MeasurementError, match="must be signals"):
+    with pytest.raises(SpiceError, match="must be signals"):
         fanout.describe(netlist, "nor2_probe", "A", "VPWR", {"B": 0.0})
 
 
@@ -193,27 +193,27 @@ def test_liberty_max_fanout():
 
 
 def test_liberty_missing_cell():
-    with pytest.raises(MeasurementError, match="no cell inv_dtp_2"):
+    with pytest.raises(SpiceError, match="no cell inv_dtp_2"):
         fanout.liberty_max_fanout(LIBERTY, "inv_dtp_2", "Y")
 
 
 def test_liberty_missing_attribute():
-    with pytest.raises(MeasurementError, match="pin Y of cell inv_bare has no max_fanout"):
+    with pytest.raises(SpiceError, match="pin Y of cell inv_bare has no max_fanout"):
         fanout.liberty_max_fanout(LIBERTY, "inv_bare", "Y")
 
 
 def test_liberty_missing_pin():
-    with pytest.raises(MeasurementError, match="no pin Z"):
+    with pytest.raises(SpiceError, match="no pin Z"):
         fanout.liberty_max_fanout(LIBERTY, "inv_dtp_1", "Z")
 
 
 def test_liberty_fraction():
-    with pytest.raises(MeasurementError, match="no whole count"):
+    with pytest.raises(SpiceError, match="no whole count"):
         fanout.liberty_max_fanout(LIBERTY, "inv_half", "Y")
 
 
 def test_liberty_missing_file(tmp_path):
-    with pytest.raises(MeasurementError, match="no such Liberty"):
+    with pytest.raises(SpiceError, match="no such Liberty"):
         fanout.liberty_max_fanout(tmp_path / "none.lib", "inv_dtp_1", "Y")
 
 
@@ -289,5 +289,5 @@ def test_json_schema(tmp_path):
     path = tmp_path / "inv_dtp_1.json"
     path.write_text(json.dumps({"corners": {"tt_027C_0v40": {"max_fanout": 13}}}))
     assert fanout.json_max_fanout(path, "tt_027C_0v40") == 13
-    with pytest.raises(MeasurementError, match="no max_fanout for corner ss_n40C_0v40"):
+    with pytest.raises(SpiceError, match="no max_fanout for corner ss_n40C_0v40"):
         fanout.json_max_fanout(path, "ss_n40C_0v40")

@@ -13,6 +13,7 @@ import pytest
 
 from zuni import pincap
 from zuni.extracted import junction_capacitance
+from zuni.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -106,51 +107,51 @@ def test_ten_is_twice_five(runs):
 # inputs that must fail
 
 def test_garbled_netlist(runs):
-    with pytest.raises(pincap.MeasurementError, match="not a valid"):
+    with pytest.raises(SpiceError, match="not a valid"):
         runs["garbled"].result()
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(pincap.MeasurementError, match="no such netlist"):
+    with pytest.raises(SpiceError, match="no such netlist"):
         pincap.measure(tmp_path / "none.spice", "cap_probe", "A")
     done = cli(tmp_path / "none.spice", "cap_probe", "A")
     assert done.returncode != 0 and "no such netlist" in done.stderr
 
 
 def test_missing_subckt():
-    with pytest.raises(pincap.MeasurementError, match="no subckt inv_dtp_1"):
+    with pytest.raises(SpiceError, match="no subckt inv_dtp_1"):
         pincap.measure(CASES / "pincap_5f.spice", "inv_dtp_1", "A")
 
 
 def test_missing_pin():
-    with pytest.raises(pincap.MeasurementError, match="no port B"):
+    with pytest.raises(SpiceError, match="no port B"):
         pincap.measure(CASES / "pincap_5f.spice", "cap_probe", "B")
 
 
 def test_unclosed_subckt(tmp_path):
     cut = tmp_path / "cut.spice"
     cut.write_text((CASES / "pincap_5f.spice").read_text().replace(".ends cap_probe\n", ""))
-    with pytest.raises(pincap.MeasurementError, match="no .ends"):
+    with pytest.raises(SpiceError, match="no .ends"):
         pincap.measure(cut, "cap_probe", "A")
 
 
 def test_missing_or_garbled_measure():
     log = "q_rise = -3.4e-15 from= 2e-06 to= 1.2e-05\nq_dc = 4.7e-12\n"
-    assert pincap.read_measures(log, ["q_rise", "q_dc"]) == {"q_rise": -3.4e-15, "q_dc": 4.7e-12}
-    with pytest.raises(pincap.MeasurementError, match="no q_fall"):
-        pincap.read_measures(log, ["q_rise", "q_fall"])
-    with pytest.raises(pincap.MeasurementError, match="q_fall = nan"):
-        pincap.read_measures(log + "q_fall = nan\n", ["q_fall"])
+    assert pincap.read_values(log, ["q_rise", "q_dc"]) == {"q_rise": -3.4e-15, "q_dc": 4.7e-12}
+    with pytest.raises(SpiceError, match="no q_fall"):
+        pincap.read_values(log, ["q_rise", "q_fall"])
+    with pytest.raises(SpiceError, match="q_fall = nan"):
+        pincap.read_values(log + "q_fall = nan\n", ["q_fall"])
 
 
 def test_ngspice_missing(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pincap.MeasurementError, match="not installed"):
+    with pytest.raises(SpiceError, match="not installed"):
         pincap.run_ngspice("* nothing\n.end\n")
 
 
 def test_ngspice_time_out():
-    with pytest.raises(pincap.MeasurementError, match="ran over"):
+    with pytest.raises(SpiceError, match="ran over"):
         pincap.run_ngspice(f'* slow\n.lib "{pincap.model_library()}" tt\n.end\n', timeout=0.01)
 
 

@@ -7,14 +7,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zuni import junction
-from zuni.pincap import (FAILURE, SPICEINIT, MeasurementError, model_library, port_named, rails,
-                         read_measures, read_subckt)
+from zuni.pincap import holds, port_named, rails, read_subckt
+from zuni.spice import SpiceError, model_library, read_values, run_batch
 
 VDD = 0.4
 GMIN = 1e-15
@@ -59,14 +58,14 @@ def describe(netlist, cell, input_pin, output_pin, hold=None):
     input_pin = port_named(subckt, input_pin)
     output_pin = port_named(subckt, output_pin)
     if input_pin == output_pin:
-        raise MeasurementError(f"{input_pin} cannot be both the input and the output")
+        raise SpiceError(f"{input_pin} cannot be both the input and the output")
     if {input_pin, output_pin} & set(power + ground):
-        raise MeasurementError(f"{input_pin} and {output_pin} must be signals, not supplies")
+        raise SpiceError(f"{input_pin} and {output_pin} must be signals, not supplies")
     held = {port_named(subckt, name): volts for name, volts in (hold or {}).items()}
     loose = [port for port in subckt.ports
              if port not in power + ground + [input_pin, output_pin] and port not in held]
     if loose:
-        raise MeasurementError(f"hold {' '.join(loose)} of {subckt.name} at a level (--hold NAME=VOLTS)")
+        raise SpiceError(f"hold {' '.join(loose)} of {subckt.name} at a level (--hold NAME=VOLTS)")
     return Cell(subckt.name, subckt.ports, input_pin, output_pin, power, ground, held), subckt
 
 
@@ -155,32 +154,9 @@ def bench_deck(cell, header, netlist, loads, vdd):
 
 # ngspice
 
-def run_ngspice(deck, folder, timeout=TIMEOUT_S):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-    log_path = folder / "deck.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise MeasurementError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran over {timeout} s in {folder}") from None
-    log = done.stdout + "\n" + done.stderr
-    log_path.write_text(log)
-    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if problems or done.returncode:
-        raise MeasurementError(f"ngspice failed in {folder}: "
-                               + ("; ".join(problems[:4]) or f"exit code {done.returncode}"))
-    return done.stdout
-
-
 def read_run(log, process, cap, temps, devices):
-    levels = read_measures(log, [f"level_{k}" for k in range(cap + 2)])
-    currents = read_measures(log, [f"input_{temperature_name(temp_c)}" for temp_c in temps])
+    levels = read_values(log, [f"level_{k}" for k in range(cap + 2)])
+    currents = read_values(log, [f"input_{temperature_name(temp_c)}" for temp_c in temps])
     return Run(process,
                {k: levels[f"level_{k}"] for k in range(cap + 2)},
                {temp_c: currents[f"input_{temperature_name(temp_c)}"] for temp_c in temps},
@@ -189,7 +165,7 @@ def read_run(log, process, cap, temps, devices):
 
 def run_process(netlist, cell, devices, process, cap, temps, folder):
     deck = process_deck(cell, devices, netlist, process, cap, temps)
-    return read_run(run_ngspice(deck, folder), process, cap, temps, devices)
+    return read_run(run_batch(deck, folder, TIMEOUT_S), process, cap, temps, devices)
 
 
 # search
@@ -201,9 +177,9 @@ def max_fanout(levels, limit, cap):
     """
     counts = sorted(levels)
     if counts != list(range(cap + 2)):
-        raise MeasurementError(f"the load steps must run from 0 to {cap + 1}, and ran {counts[:1]} to {counts[-1:]}")
+        raise SpiceError(f"the load steps must run from 0 to {cap + 1}, and ran {counts[:1]} to {counts[-1:]}")
     if levels[0] > limit:
-        raise MeasurementError(f"the driver's output is at {levels[0]:.4g} V with no load, over the "
+        raise SpiceError(f"the driver's output is at {levels[0]:.4g} V with no load, over the "
                                f"{limit:.4g} V limit, so it is not held low")
     held = 0
     for count in counts[1:]:
@@ -235,25 +211,25 @@ def liberty_max_fanout(path, cell, pin):
     """The max_fanout attribute of pin `pin` of cell `cell`, as a whole count."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such Liberty")
+        raise SpiceError(f"{path}: no such Liberty")
     text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.S).replace("\\\n", " ")
     cell_body = group_body(text, "cell", cell)
     if cell_body is None:
-        raise MeasurementError(f"{path} has no cell {cell}")
+        raise SpiceError(f"{path} has no cell {cell}")
     pin_body = group_body(cell_body, "pin", pin)
     if pin_body is None:
-        raise MeasurementError(f"{path}: cell {cell} has no pin {pin}")
+        raise SpiceError(f"{path}: cell {cell} has no pin {pin}")
     values = re.findall(r"(?<![\w.])max_fanout\s*:\s*\"?([^;\"\s]+)\"?\s*;", top_level(pin_body))
     if not values:
-        raise MeasurementError(f"{path}: pin {pin} of cell {cell} has no max_fanout")
+        raise SpiceError(f"{path}: pin {pin} of cell {cell} has no max_fanout")
     if len(values) > 1:
-        raise MeasurementError(f"{path}: pin {pin} of cell {cell} has {len(values)} max_fanout attributes")
+        raise SpiceError(f"{path}: pin {pin} of cell {cell} has {len(values)} max_fanout attributes")
     try:
         value = float(values[0])
     except ValueError:
-        raise MeasurementError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no number") from None
+        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no number") from None
     if not math.isfinite(value) or value < 0 or value != int(value):
-        raise MeasurementError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no whole count")
+        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no whole count")
     return int(value)
 
 
@@ -270,7 +246,7 @@ def group_body(text, kind, name):
             depth -= 1
             if depth == 0:
                 return text[match.end():position]
-    raise MeasurementError(f"{kind} ({name}) has no closing brace")
+    raise SpiceError(f"{kind} ({name}) has no closing brace")
 
 
 def top_level(body):
@@ -290,7 +266,7 @@ def json_max_fanout(path, corner):
     try:
         return json.loads(Path(path).read_text())["corners"][corner]["max_fanout"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise MeasurementError(f"{path} gives no max_fanout for corner {corner} ({error!r})") from None
+        raise SpiceError(f"{path} gives no max_fanout for corner {corner} ({error!r})") from None
 
 
 # characterisation
@@ -350,14 +326,6 @@ def report(result):
     return "\n".join(lines)
 
 
-def holds(text):
-    name, _, volts = text.partition("=")
-    try:
-        return name, float(volts)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is no NAME=VOLTS") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zuni.fanout")
     parser.add_argument("cell")
@@ -379,7 +347,7 @@ def main(argv=None):
     netlist = args.netlist or args.build / "zuni_extracted" / f"{args.cell}.spice"
     try:
         result = characterise(netlist, args.cell, args.input, args.output, dict(args.hold), args.cap, folder)
-    except (MeasurementError, OSError) as error:
+    except (SpiceError, OSError) as error:
         print(f"fanout: {error}", file=sys.stderr)
         return 1
     out.write_text(json.dumps(result, indent=2) + "\n")

@@ -4,7 +4,8 @@ import dataclasses
 import math
 import re
 
-from zuni.pincap import DEVICE_MODEL, MeasurementError, spice_number
+from zuni.pincap import DEVICE_MODEL
+from zuni.spice import SpiceError, spice_number
 
 KELVIN = 273.15
 K_OVER_Q = 8.617087e-5      # BSIM4's own constant
@@ -45,22 +46,22 @@ def devices_on(subckt, pin):
         if not words[0].lower().startswith("x"):
             continue
         if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
-            raise MeasurementError(f"the hand calculation takes kit transistors only, not {' '.join(words[:6])}")
+            raise SpiceError(f"the hand calculation takes kit transistors only, not {' '.join(words[:6])}")
         drain, gate, source, body = (net.lower() for net in words[1:5])
         if body != pin:
             continue
         try:
             geometry = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words[6:])}
         except ValueError:
-            raise MeasurementError(f"{words[0]} has a parameter that is no key=value") from None
+            raise SpiceError(f"{words[0]} has a parameter that is no key=value") from None
         missing = [key for key in ("w", "l", "as", "ps", "ad", "pd") if key not in geometry]
         if missing:
-            raise MeasurementError(f"{words[0]} has no {' '.join(missing)}, so its junctions are not physical")
+            raise SpiceError(f"{words[0]} has no {' '.join(missing)}, so its junctions are not physical")
         polarity = 1 if DEVICE_MODEL.fullmatch(words[5])[1].lower() == "n" else -1
         found.append(Device(words[0], words[5].lower(), polarity,
                             {"d": drain, "g": gate, "s": source, "b": body}, geometry))
     if not found:
-        raise MeasurementError(f"subckt {subckt.name} has no transistor with its body on {pin}")
+        raise SpiceError(f"subckt {subckt.name} has no transistor with its body on {pin}")
     return found
 
 
@@ -88,18 +89,18 @@ def read_parameters(log, devices):
     for k, device in enumerate(devices):
         block = re.search(rf"^bare device {k}\n(.*?)^(?:bare device |bare devices done$)", log, re.M | re.S)
         if not block:
-            raise MeasurementError(f"ngspice gave no model parameters for {device.name}")
+            raise SpiceError(f"ngspice gave no model parameters for {device.name}")
         values = {}
         for name in PARAMETERS:
             match = re.search(rf"^\s*{name}\s+(\S+)\s*$", block[1], re.M)
             if not match:
-                raise MeasurementError(f"ngspice gave no {name} for {device.name}")
+                raise SpiceError(f"ngspice gave no {name} for {device.name}")
             try:
                 values[name] = float(match[1])
             except ValueError:
-                raise MeasurementError(f"ngspice gave {name} = {match[1]} for {device.name}") from None
+                raise SpiceError(f"ngspice gave {name} = {match[1]} for {device.name}") from None
             if not math.isfinite(values[name]):
-                raise MeasurementError(f"ngspice gave {name} = {match[1]} for {device.name}")
+                raise SpiceError(f"ngspice gave {name} = {match[1]} for {device.name}")
         found.append(values)
     return found
 
@@ -138,7 +139,7 @@ def saturation_current(parameters, geometry, side, temp_c):
     if parameters["permod"] == 1 and perimeter > 0:
         perimeter = max(perimeter - width * fingers, 0.0)
     elif parameters["permod"] not in (0, 1):
-        raise MeasurementError(f"permod {parameters['permod']:g} is no BSIM4 perimeter convention")
+        raise SpiceError(f"permod {parameters['permod']:g} is no BSIM4 perimeter convention")
 
     at_tnom = area * area_density + perimeter * side_density + width * fingers * gate_density
     return at_tnom * temperature_scale(parameters, side, temp_c)
@@ -147,12 +148,12 @@ def saturation_current(parameters, geometry, side, temp_c):
 def diode_current(parameters, geometry, side, forward, temp_c, gmin):
     """Junction current in A for a forward bias in V, as BSIM4 dioMod 1 gives it below its linear knee."""
     if parameters["diomod"] != 1:
-        raise MeasurementError(f"diomod {parameters['diomod']:g} is not covered; the hand calculation takes dioMod 1")
+        raise SpiceError(f"diomod {parameters['diomod']:g} is not covered; the hand calculation takes dioMod 1")
     _, _, _, emission, _, knee_current = (parameters[name] for name in SIDES[side])
     saturation = saturation_current(parameters, geometry, side, temp_c)
     thermal = K_OVER_Q * (temp_c + KELVIN) * emission
     if saturation > 0 and forward >= thermal * math.log(knee_current / saturation + 1):
-        raise MeasurementError(f"{forward:.3f} V is past the junction's exponential range")
+        raise SpiceError(f"{forward:.3f} V is past the junction's exponential range")
 
     # ngspice puts gmin across every junction, so it is part of the device's current
     return saturation, saturation * math.expm1(forward / thermal) + gmin * forward
@@ -165,7 +166,7 @@ def input_current(devices, parameters, levels, temp_c, gmin):
         for side in ("s", "d"):
             net = device.nets[side]
             if net not in levels or device.nets["b"] not in levels:
-                raise MeasurementError(f"the hand calculation needs the level of net {net} ({device.name})")
+                raise SpiceError(f"the hand calculation needs the level of net {net} ({device.name})")
             # a PMOS junction conducts with its diffusion above the body, an NMOS one with it below
             forward = -device.polarity * (levels[net] - levels[device.nets["b"]])
             saturation, current = diode_current(values, device.geometry, side, forward, temp_c, gmin)

@@ -3,15 +3,13 @@
 import argparse
 import dataclasses
 import json
-import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from zuni.extracted import junction_capacitance
+from zuni.spice import SpiceError, model_library, read_values, run_batch, spice_number
 
 VDD = 0.4
 TEMP_C = 27
@@ -29,18 +27,8 @@ POWER = re.compile(r"VPWR|VPB|KAPWR|VDD\w*|VCC", re.I)
 GROUND = re.compile(r"VGND|VNB|VSS\w*|GND", re.I)
 DEVICE_MODEL = re.compile(r"sky130_fd_pr__([np])fet_\w+", re.I)
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted due to error|timestep too small|"
-                     r"no such command|unable to open|could not find|unknown subckt|too (few|many) parameters|"
-                     r"singular matrix|no simulations run|failed!|not a valid .* line", re.I)
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
 JUNCTION_PARAMETERS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs")
 OPERATING_POINT = ("cgs", "cgd", "cgb", "cbg", "cbs", "cbd", "cgso", "cgdo", "cgbo")
-
-
-class MeasurementError(Exception):
-    pass
 
 
 @dataclasses.dataclass(frozen=True)
@@ -74,21 +62,14 @@ class Subckt:
 
 # netlist reading
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not match:
-        raise MeasurementError(f"{text!r} is no number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
-
 def read_subckt(netlist, cell):
     path = Path(netlist)
     if not path.is_file():
-        raise MeasurementError(f"{path}: no such netlist")
+        raise SpiceError(f"{path}: no such netlist")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
+        raise SpiceError(f"{path}: {error}") from None
 
     cards = []
     for line in text.splitlines():
@@ -110,19 +91,19 @@ def read_subckt(netlist, cell):
         elif words[0].lower() == ".ends":
             return found
         elif words[0].lower() == ".subckt":
-            raise MeasurementError(f"{path}: subckt {cell} holds another .subckt")
+            raise SpiceError(f"{path}: subckt {cell} holds another .subckt")
         else:
             found.elements.append(words)
     if found is None:
-        raise MeasurementError(f"{path} holds no subckt {cell}")
-    raise MeasurementError(f"{path}: subckt {cell} has no .ends")
+        raise SpiceError(f"{path} holds no subckt {cell}")
+    raise SpiceError(f"{path}: subckt {cell} has no .ends")
 
 
 def rails(subckt):
     power = [port for port in subckt.ports if POWER.fullmatch(port)]
     ground = [port for port in subckt.ports if GROUND.fullmatch(port)]
     if not power or not ground:
-        raise MeasurementError(f"subckt {subckt.name} needs a supply and a ground port, and has {' '.join(subckt.ports)}")
+        raise SpiceError(f"subckt {subckt.name} needs a supply and a ground port, and has {' '.join(subckt.ports)}")
     return power, ground
 
 
@@ -130,47 +111,14 @@ def port_named(subckt, name):
     for port in subckt.ports:
         if port.lower() == name.lower():
             return port
-    raise MeasurementError(f"subckt {subckt.name} has no port {name}")
+    raise SpiceError(f"subckt {subckt.name} has no port {name}")
 
 
 # ngspice
 
-def model_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
 def run_ngspice(deck, timeout=TIMEOUT_S):
     with tempfile.TemporaryDirectory(prefix="zuni-pincap-") as folder:
-        Path(folder, ".spiceinit").write_text(SPICEINIT)
-        Path(folder, "deck.sp").write_text(deck)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise MeasurementError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"ngspice ran over {timeout} s") from None
-    log = done.stdout + "\n" + done.stderr
-    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if problems or done.returncode:
-        raise MeasurementError("ngspice failed: " + ("; ".join(problems[:4]) or f"exit code {done.returncode}"))
-    return done.stdout
-
-
-def read_measures(log, names):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.M | re.I)
-        if not found:
-            raise MeasurementError(f"ngspice gave no {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise MeasurementError(f"ngspice gave {name} = {found[-1]}") from None
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"ngspice gave {name} = {found[-1]}")
-    return values
+        return run_batch(deck, folder, timeout)
 
 
 def header(title, netlist=None):
@@ -221,7 +169,7 @@ def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT
               f"dc vpin 0 {vdd} {DC_STEP_V:g}",
               f"meas dc q_dc integ i(vpin) from=0 to={vdd}",
               ".endc", ".end"]
-    values = read_measures(run_ngspice("\n".join(lines) + "\n", timeout), ("q_rise", "q_fall", "q_dc"))
+    values = read_values(run_ngspice("\n".join(lines) + "\n", timeout), ("q_rise", "q_fall", "q_dc"))
 
     # ngspice's source current flows into the pin's source, so what the source delivers is its negative
     standing = ramp / vdd * values["q_dc"]
@@ -247,16 +195,16 @@ def devices_on_pin(subckt, pin):
         if not words[0].lower().startswith("x"):
             continue
         if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
-            raise MeasurementError(f"the hand estimate takes kit transistors only, not {' '.join(words[:6])}")
+            raise SpiceError(f"the hand estimate takes kit transistors only, not {' '.join(words[:6])}")
         drain, gate, source, body = (net.lower() for net in words[1:5])
         if pin not in (gate, body):
             continue
         if pin in (drain, source):
-            raise MeasurementError(f"{words[0]} has a diffusion on {pin}, which the hand estimate does not cover")
+            raise SpiceError(f"{words[0]} has a diffusion on {pin}, which the hand estimate does not cover")
         try:
             geometry = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words[6:])}
         except ValueError:
-            raise MeasurementError(f"{words[0]} has a parameter that is no key=value") from None
+            raise SpiceError(f"{words[0]} has a parameter that is no key=value") from None
         found.append({"name": words[0], "model": words[5].lower(), "geometry": geometry,
                       "nets": {"d": drain, "g": gate, "s": source, "b": body},
                       "polarity": 1 if DEVICE_MODEL.fullmatch(words[5])[1].lower() == "n" else -1})
@@ -290,13 +238,13 @@ def device_data(devices, fixed, vdd, timeout):
     for k, device in enumerate(devices):
         block = re.search(rf"^device xd{k}\n(.*?)^(?:device xd|end$)", log, re.M | re.S)
         if not block:
-            raise MeasurementError(f"ngspice gave nothing for {device['name']}")
-        values = read_measures(block[1], [f"op_{name}" for name in OPERATING_POINT])
+            raise SpiceError(f"ngspice gave nothing for {device['name']}")
+        values = read_values(block[1], [f"op_{name}" for name in OPERATING_POINT])
         values = {name[3:]: value for name, value in values.items()}
         for name in JUNCTION_PARAMETERS:
             found = re.search(rf"^\s*{name}\s+(\S+)\s*$", block[1], re.M)
             if not found:
-                raise MeasurementError(f"ngspice gave no {name} for {device['name']}")
+                raise SpiceError(f"ngspice gave no {name} for {device['name']}")
             values[name] = spice_number(found[1])
         data.append(values)
     return data
@@ -435,7 +383,7 @@ def main(argv=None):
             if not agrees(error):
                 print(f"pincap: the measured mean is {error * 100:+.1f}% off the estimate", file=sys.stderr)
                 return 1
-    except (MeasurementError, OSError, KeyError, ValueError) as error:
+    except (SpiceError, OSError, KeyError, ValueError) as error:
         print(f"pincap: {error}", file=sys.stderr)
         return 1
     return 0

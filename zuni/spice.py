@@ -52,6 +52,28 @@ def read_values(output, names):
     return values
 
 
+def run_batch(deck, folder, timeout=SAFETY_TIMEOUT_S):
+    """One deck in batch mode in its own folder; returns what ngspice printed, or fails on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran over {timeout} s in {folder}") from None
+    log = done.stdout + "\n" + done.stderr
+    (folder / "deck.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    if problems or done.returncode:
+        raise SpiceError(f"ngspice failed in {folder}: " + ("; ".join(problems[:4]) or f"exit code {done.returncode}"))
+    return done.stdout
+
+
 class Session:
     """One ngspice process in its own folder; every command and its output goes to transcript.txt."""
 
