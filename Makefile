@@ -13,7 +13,7 @@ TT_LIB := $(BUILD)/lib/zuni_wells__tt_027C_0v40.lib
 
 # the kit cells that the datasheets compare against, with their functions
 KIT_CELLS := sky130_fd_sc_hd__inv_1
-KIT_FUNCTIONS := --kit sky130_fd_sc_hd__inv_1 'Y=!A'
+KIT_FUNCTIONS := --kit sky130_fd_sc_hd__inv_1 'Y=!A' --kit-grid inv_dtp_1
 STAGE_LOG ?= $(BUILD)/stages.txt
 
 # stage stamps, read by .ci/run for the stage times

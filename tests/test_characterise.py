@@ -1,3 +1,4 @@
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -6,7 +7,7 @@ import pytest
 
 from zuni import characterise
 from zuni.characterise import CharacterisationError, NoSwitch
-from zuni.spice import Session, SpiceError, read_values
+from zuni.spice import Session, SpiceError, model_library, read_values, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -191,3 +192,37 @@ def test_corners_from_the_limits_file(tmp_path):
     empty.write_text('kind = "cells"\n')
     with pytest.raises(CharacterisationError, match="no \\[\\[corner\\]\\]"):
         characterise.read_corners(empty)
+
+
+# the kit cell's figures, which signoff does not simulate again
+
+KIT = "sky130_fd_sc_hd__inv_1"
+KIT_RESULT = ROOT / "build" / "char" / "tt_027C_0v40" / f"{KIT}.json"
+
+
+def test_kit_leakage_against_a_batch_run(tmp_path):
+    result = json.loads(KIT_RESULT.read_text())
+    netlist = ROOT / "build" / "extracted" / f"{KIT}.spice"
+    for state in result["leakage"]:
+        volts = 0.0 if state["when"] == "!A" else 0.4
+        deck = "\n".join([f"* {KIT} leakage, {state['when']}", f'.lib "{model_library()}" tt', f'.include "{netlist}"',
+                          ".option gmin=1e-15", ".temp 27", "vdd vdd 0 0.4", f"va a 0 {volts}",
+                          f"x1 a 0 0 vdd vdd y {KIT}", ".control", "op",
+                          f"let power = -0.4 * i(vdd) - {volts} * i(va)", "print power", ".endc", ".end"])
+        power = read_values(run_batch(deck, tmp_path / state["when"].replace("!", "not_")), ["power"])["power"]
+        assert state["watts"] == pytest.approx(power, rel=0.02)
+
+
+def test_kit_energy_against_a_longer_window(tmp_path):
+    result = json.loads(KIT_RESULT.read_text())
+    cell = characterise.make_cell(KIT, ROOT / "build" / "extracted" / f"{KIT}.spice", {"Y": "!A"})
+    arc = result["arcs"][0]
+    slew, load = result["slews"]["A"][2], result["loads"]["A"][3]
+    with Session(tmp_path, characterise.deck(cell, corner("tt_027C_0v40"), "A")) as spice:
+        rise = characterise.settled_edge(spice, cell, corner("tt_027C_0v40"), "Y", False, True, slew, load,
+                                         4 * (arc["cell_rise"][2][3] + arc["rise_transition"][2][3]))
+        fall = characterise.settled_edge(spice, cell, corner("tt_027C_0v40"), "Y", True, False, slew, load,
+                                         4 * (arc["cell_fall"][2][3] + arc["fall_transition"][2][3]))
+    assert arc["cell_rise"][2][3] == pytest.approx(rise["delay"], rel=0.02)
+    assert arc["rise_power"][2][3] == pytest.approx(rise["energy"], rel=0.15)
+    assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(rise["energy"] + fall["energy"], rel=0.15)

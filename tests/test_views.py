@@ -174,3 +174,18 @@ def test_side_states_group_by_sense():
     assert side_states(mux, ["A0", "A1", "S"], "A0") == {"positive_unate": [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]}
     assert condition({"A1": 1, "S": 0}) == "A1&!S"
     assert condition({}) == "1"
+
+
+def test_committed_liberty_reads_back():
+    fanouts = {"tt_027C_0v40": 13, "ss_n40C_0v40": 3}
+    for corner, fanout in fanouts.items():
+        library = parse_liberty((ROOT / "lib" / f"zuni_wells__{corner}.lib").read_text())
+        assert str(library["time_unit"]).strip('"') == "1ns"
+        cell = library.get_groups("cell")[0]
+        pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+        assert set(pins) == {"A", "Y"}
+        assert int(pins["Y"]["max_fanout"]) == fanout
+        timing = pins["Y"].get_groups("timing")[0]
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            values = timing.get_group(name).get_array("values")
+            assert values.shape == (5, 5) and (values > 0).all()

@@ -220,7 +220,8 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
     """One transition from the DC point: delay, output slew and internal energy.
 
     The time step is held to 1/200 of the expected delay plus slew where that is known, because an
-    abrupt edge is placed within about half a step.
+    abrupt edge is placed within about half a step. The ramp's corners are breakpoints, so it needs no
+    bound of its own.
     """
     vdd = corner.vdd
     # a straight ramp with a corner at its midpoint, so that a time point falls on the 50% crossing
@@ -228,7 +229,7 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
     start = 0.02 * window
     stop = start + ramp + window
     crossing = start + ramp / 2
-    step = min(ramp / 50, window / 2000, span / 200 if span else window)
+    step = min(window / 2000, span / 200 if span else window)
     first, last = (0.0, vdd) if input_rises else (vdd, 0.0)
     trigger = "rise" if input_rises else "fall"
     target = "rise" if output_rises else "fall"
@@ -260,10 +261,12 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
         f"meas tran zs trig v({out}) val={slew_from:g} {target}=1 targ v({out}) val={slew_to:g} {target}=1",
         "print zd zs"]), ["zd", "zs"])
 
-    # energy from the supply, less the leakage before and after the input's crossing and the load's charge
+    # energy from the supply, less the leakage before and after the input's crossing and the load's charge.
+    # The load's share is taken over the swing it really made, because an output still 2% short of its
+    # rail would otherwise leave 2% of C VDD^2 in the internal energy, which is most of it at large loads.
     supplied = -vdd * levels["zq"]
     standing = -vdd * (levels["zi0"] * crossing + levels["zi1"] * (stop - crossing))
-    energy = supplied - standing - (load * vdd * vdd if output_rises else 0.0)
+    energy = supplied - standing - (load * vdd * (levels["zv1"] - levels["zv0"]) if output_rises else 0.0)
     return {"delay": timing["zd"], "slew": timing["zs"], "energy": energy}
 
 
@@ -354,7 +357,7 @@ def slowest(tables):
              for column in range(columns)] for row in range(rows)]
 
 
-def characterise_pin(cell, corner, pin, folder, with_leakage):
+def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
     started = time.monotonic()
     result = {"cell": cell.name, "corner": corner.name, "pin": pin}
     with Session(folder, deck(cell, corner, pin)) as spice:
@@ -384,8 +387,11 @@ def characterise_pin(cell, corner, pin, folder, with_leakage):
         fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span)
         fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
                           max(fo1["rise"], fo1["fall"]))
-        slews = geometric(RANGE_BELOW * fo1["slew"], RANGE_ABOVE * fo8["slew"])
-        loads = geometric(RANGE_BELOW * fo1["load"], RANGE_ABOVE * fo8["load"])
+        if grid:
+            slews, loads = grid
+        else:
+            slews = geometric(RANGE_BELOW * fo1["slew"], RANGE_ABOVE * fo8["slew"])
+            loads = geometric(RANGE_BELOW * fo1["load"], RANGE_ABOVE * fo8["load"])
 
         arcs = []
         for sense, allowed in groups.items():
@@ -418,17 +424,19 @@ def characterise_pin(cell, corner, pin, folder, with_leakage):
 
 # cells and corners
 
-def characterise_cell(cell, corners, out, pool, kit=False):
+def characterise_cell(cell, corners, out, pool, kit=False, grids=None):
     """Every pin of a cell at every corner, as parallel jobs; returns the merged result of each corner.
 
-    A kit cell that does not switch at a corner is recorded there with the measurement.
+    A kit cell that does not switch at a corner is recorded there with the measurement. `grids` gives
+    fixed slew and load indices for each corner in place of the cell's own.
     """
     jobs = []
     for corner in corners:
         pins = cell.inputs or [None]
         for index, pin in enumerate(pins):
             folder = out / corner.name / cell.name / (pin or "leakage")
-            jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0)))
+            grid = grids[corner.name] if grids else None
+            jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid)))
     merged = {}
     for corner, job in jobs:
         try:
@@ -468,6 +476,20 @@ def write_results(merged, out):
     return paths
 
 
+def grids_of(out, corners, name):
+    """The slew and load indices of a characterised one-input cell at each corner."""
+    grids = {}
+    for corner in corners:
+        path = out / corner.name / f"{name}.json"
+        try:
+            data = json.loads(path.read_text())
+            (slews,), (loads,) = data["slews"].values(), data["loads"].values()
+        except (OSError, ValueError, KeyError, AttributeError) as error:
+            raise CharacterisationError(f"{path} gives no single slew and load index ({error})") from None
+        grids[corner.name] = (slews, loads)
+    return grids
+
+
 def parse_function(text):
     output, _, function = text.partition("=")
     if not output or not function:
@@ -482,6 +504,9 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
     parser.add_argument("--kit", nargs=2, action="append", default=[], metavar=("CELL", "OUTPUT=FUNCTION"),
                         help="a kit cell, on its netlist from signoff extract; one that does not switch is recorded")
+    parser.add_argument("--kit-grid", metavar="CELL",
+                        help="kit cells take the slew and load indices of this library cell, so that both are "
+                             "compared inside their tables")
     parser.add_argument("--corner", action="append", help="only these corners")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
@@ -502,14 +527,19 @@ def main(argv=None):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
+    # old results go first, so that a failed run leaves nothing for the Liberty writer or a kit grid
     out = args.build / "char"
+    for cell, _ in cells:
+        for corner in corners:
+            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
     jobs = sum(len(corners) * max(len(cell.inputs), 1) for cell, _ in cells)
     started = time.monotonic()
     failed = False
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, os.cpu_count() or 1, jobs))) as pool:
         for cell, kit in cells:
             try:
-                merged = characterise_cell(cell, corners, out, pool, kit)
+                grids = grids_of(out, corners, args.kit_grid) if kit and args.kit_grid else None
+                merged = characterise_cell(cell, corners, out, pool, kit, grids)
             except (CharacterisationError, SpiceError, OSError) as error:
                 print(f"characterise: {error}", file=sys.stderr)
                 failed = True
