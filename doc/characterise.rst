@@ -26,14 +26,14 @@ Each pin goes through these steps in its process.
 2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low.
 3. A FO1 and a FO8 run drive one and eight times that capacitance from a ramp whose slew is set twice to the output's own slew, as in a chain of the same cell.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
-5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load, and it is doubled (at most twice) if the output has not settled within 2% of its rail by the end. The maximum time step is the smallest of 1/50 of the ramp, 1/2000 of the window and 1/200 of that expected delay plus slew.
+5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load, and it is doubled (at most twice) if the output has not settled within 2% of its rail by the end. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
 
-A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or it has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window and the level reached, for its datasheet.
+A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or it has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables.
 
 Energy and leakage
 ------------------
 
-The internal energy of an edge is the energy that the supply delivers in the whole window, less the leakage power of the start state up to the input's 50% crossing and that of the end state after it, less C\ :sub:`load` VDD\ :sup:`2` where the output rises. It goes into the Liberty's ``rise_power`` or ``fall_power`` by the output's edge, in fJ (the library's voltage unit times its capacitance unit). In a DT cell the falling-output energy is often negative, because the rising well pushes charge through the PMOS junction capacitance back into VPWR, and the rising-output edge takes it back. Only their sum has a meaning of its own, and that is what signoff compares.
+The internal energy of an edge is the energy that the supply delivers in the whole window, less the leakage power of the start state up to the input's 50% crossing and that of the end state after it, less C\ :sub:`load` VDD times the swing that the output made where it rises. Taking the real swing matters because an output that has settled only to 2% of its rail would otherwise leave 2% of C\ :sub:`load` VDD\ :sup:`2` in the internal energy, which at the largest loads is more than the internal energy itself. It goes into the Liberty's ``rise_power`` or ``fall_power`` by the output's edge, in fJ (the library's voltage unit times its capacitance unit). In a DT cell the falling-output energy is often negative, because the rising well pushes charge through the PMOS junction capacitance back into VPWR, and the rising-output edge takes it back. Only their sum has a meaning of its own, and that is what signoff compares.
 
 Leakage is the power that every source delivers at the DC point of each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. ``cell_leakage_power`` is the mean over the states.
 
@@ -45,4 +45,4 @@ The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance 
 Checks
 ------
 
-``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%.
+``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. For the kit inverter, whose figures signoff does not simulate again, the same file holds its leakage within 2% of a separate batch run and its rising-output delay and energy against a run four times as long, and tests/test_datasheet.py holds the datasheet's interpolated delays and slews of both cells within 3% of direct runs at the comparison point.

@@ -19,7 +19,7 @@ Each process is one ngspice run, so the kit's models are loaded once (about 12 s
 
 ``max_fanout`` is the largest N for which N loads and every smaller count hold the limit. If the driver still holds it at the cap, ``max_fanout`` is the cap and the printout says so. A cell with more inputs takes ``--hold NAME=VOLTS`` for each of the others, and the same level is applied to the driver and to every load. The two processes run side by side, each with one ngspice thread, in ``build/fanout/CELL/PROCESS/``.
 
-The result is written to ``build/fanout/CELL.json``, and the characteriser takes ``corners.CORNER.max_fanout`` from it for the output pin. No file is written when a run fails.
+The result is written to ``build/fanout/CELL.json``, and the Liberty writer (``zuni/liberty.py``) takes ``corners.CORNER.max_fanout`` from it for the output pin. No file is written when a run fails.
 
 =============================  ====================================================================
 key                            value
@@ -43,7 +43,7 @@ Input current
 
 The same deck holds one more copy of the cell with its input held at 0 V. The cell itself pulls its output high, so both PMOS junctions are forward biased, and the current in the input source is the DT input's current at each temperature. It is positive out of the pin.
 
-``zuni/junction.py`` works out the same current by hand from the BSIM4 diode equation (dioMod 1) for each diffusion of each transistor whose body is on the pin:
+``zuni/junction.py`` computes the same current in closed form from the BSIM4 diode equation (dioMod 1) for each diffusion of each transistor whose body is on the pin:
 
 .. math::
 

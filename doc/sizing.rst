@@ -154,9 +154,11 @@ They are still far inside the limit.
 Low level with DT loads
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-We take the maximum fan-out of DT inputs as 4 for now. It will be set from the
-85 C load bench later. With its input high and four DT inputs on its output,
-the chosen size holds these low levels on the extracted netlist
+The sizing runs use four DT loads. The 85 C load bench (``doc/fanout.rst``)
+has since set max_fanout to 13 in the TT Liberty and 3 in the SS Liberty. No
+run at SS -40 C with 13 loads has been made. Scaling the four-load figure below
+in proportion gives about 0.4 mV, a hundredth of the limit. With its input high and four DT inputs on
+its output, the chosen size holds these low levels on the extracted netlist
 (``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``). The
 schematic column comes from ``python3 benches/sizing/inv_dtp_1_sizing.py``.
 

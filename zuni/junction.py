@@ -1,4 +1,4 @@
-"""Forward current of the diffusion junctions on a DT input, by hand from the kit's BSIM4 parameters."""
+"""Forward current of the diffusion junctions on a DT input, in closed form from the kit's BSIM4 parameters."""
 
 import dataclasses
 import math
