@@ -50,7 +50,7 @@ Design review of the architecture
    * - B2
      - At SS -40 C ngspice's default gmin (1e-12 S) is larger than any real junction conductance, so it sets leakage and DC levels there. Junction currents also peak hot, which a cold corner does not show.
      - high
-     - Built. The [spice] options of signoff/zuni.toml and the characteriser both use gmin = 1e-15 S, and each output's max_fanout comes from a DT load bench at 85 C with each Liberty corner's process (doc/fanout.rst). No run so far has needed 1e-18 S.
+     - Built. The [spice] options of signoff/zuni.toml, the characteriser, the fan-out bench and the sizing benches all use gmin = 1e-18 S from zuni/spice.py. At 1e-15 S the SS -40 C leakage of inv_dtp_1 with A high was still set by gmin (doc/characterise.rst). Each output's max_fanout comes from a DT load bench at 85 C with each Liberty corner's process (doc/fanout.rst).
      - tests/test_characterise.py lowers gmin tenfold on inv_dtp_1 at SS -40 C and holds every leakage state within 5%. tests/test_fanout.py holds the DT input's junction current at TT 27 C within 5% of the BSIM4 diode equation with the model's JSS, JSWS, JSWGS and NJS. signoff's spec row inv_dtp_1_dt_fanout_low runs the fan-out bench at 85 C at both corners. The SS and GDI levels under a tenfold gmin are not tested yet, because no cell with a stated level exists.
    * - B3
      - inv_dtp_1 has no VPWR well and the generator refuses an island that breaks the edge rule, so the island-in-VPWR-well fault would either stop the build or leave the layout clean.

@@ -6,7 +6,7 @@ A DT input that is low draws forward junction current. The PMOS source on VPWR a
 Fan-out search
 --------------
 
-``python -m zuni.fanout inv_dtp_1 A Y`` runs the search on ``build/zuni_extracted/inv_dtp_1.spice``. The driver has its input at VDD and its output on N copies of the cell, which take it on their DT input and leave their own outputs open. The low level is a DC operating point at 85 C with gmin 1e-15 S. Each Liberty corner is run with its own process:
+``python -m zuni.fanout inv_dtp_1 A Y`` runs the search on ``build/zuni_extracted/inv_dtp_1.spice``. The driver has its input at VDD and its output on N copies of the cell, which take it on their DT input and leave their own outputs open. The low level is a DC operating point at 85 C with the project's gmin of 1e-18 S. Each Liberty corner is run with its own process:
 
 ================  =======  ===================  ==============================
 Liberty corner    process  fan-out bench        input current
@@ -26,7 +26,7 @@ key                            value
 =============================  ====================================================================
 cell, input, output            the cell and the two pins
 netlist                        the netlist that was simulated
-vdd, gmin, cap                 0.4 V, 1e-15 S and the largest count tried
+vdd, gmin, cap                 0.4 V, 1e-18 S and the largest count tried
 limit_pct                      10
 corners.CORNER.process         tt or ss
 corners.CORNER.temperature     85 (C)
@@ -59,7 +59,7 @@ The kit's pfet_01v8 uses perMod 1, so PS includes the edge under the gate and BS
    \qquad
    E_g(T) = 1.16 - \frac{7.02 \times 10^{-4}\, T^2}{T + 1108}
 
-The parameters come from ``showmod`` on a bare copy of each device, in the same ngspice run. For the PMOS of inv_dtp_1 (W = 0.42 um, AS = AD = 0.2142 um2, PS = PD = 1.86 um) they are JSS = 2.1483e-5 A/m2, JSWS = 8.04e-10 A/m, NJS = 1.3632, XTIS = 5.2 and tnom = 30 C, which gives I_s = 1.162e-15 A per junction at 30 C and 8.00e-16 A at 27 C. The gmin term is 0.4 fA per junction, which only shows at SS -40 C.
+The parameters come from ``showmod`` on a bare copy of each device, in the same ngspice run. For the PMOS of inv_dtp_1 (W = 0.42 um, AS = AD = 0.2142 um2, PS = PD = 1.86 um) they are JSS = 2.1483e-5 A/m2, JSWS = 8.04e-10 A/m, NJS = 1.3632, XTIS = 5.2 and tnom = 30 C, which gives I_s = 1.162e-15 A per junction at 30 C and 8.00e-16 A at 27 C. The gmin term is 0.4 aA per junction at 1e-18 S, far below every figure here.
 
 The hand calculation puts the output exactly at VDD. Hot, the cell's own output sits a little below VDD, so its drain junction is less forward and ngspice gives a few percent less. The test holds the TT 27 C figure within 5% of the hand calculation.
 
@@ -80,7 +80,7 @@ condition   ngspice            hand calculation   difference
 ==========  =================  =================  ==========
 TT 27 C     0.1351 nA          0.1353 nA          -0.14%
 TT 85 C     10.29 nA           10.49 nA           -1.9%
-SS -40 C    84.07 fA           84.08 fA           -0.01%
+SS -40 C    83.27 fA           83.28 fA           -0.01%
 SS 85 C     10.08 nA           10.49 nA           -3.9%
 ==========  =================  =================  ==========
 

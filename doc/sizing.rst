@@ -79,8 +79,8 @@ The delay runs use the kit's combined ``sky130.lib.spice tt`` at 27 C and
 output, with a 10 us window per edge and a 2 ns maximum time step. A run fails
 if the output has not reached 95% (rise) or 5% (fall) of VDD by the end of its
 window. The low-level runs are DC operating points with A held at VDD and the
-four loads' inputs on Y. Every run uses ``.option gmin=1e-15``, ngspice 45 in
-batch mode and one thread.
+four loads' inputs on Y. Every run uses the project's ``.option gmin=1e-18``
+(``zuni/spice.py``), ngspice 45 in batch mode and one thread.
 
 Extracted sizing
 ~~~~~~~~~~~~~~~~
@@ -109,21 +109,21 @@ All figures in this section come from
 extracts the nine variants in about 12 s and then runs 36 ngspice jobs, one
 thread each and eight at a time, each worker in its own folder under
 ``build/sizing_extracted/runs/``. The whole run takes about 2 minutes on 8
-cores. The last two columns are the wiring capacitance that Magic extracts
+idle cores (186 s for the figures below, with other runs sharing the cores). The last two columns are the wiring capacitance that Magic extracts
 from A and from Y to every other net.
 
 =====  =====  ===========  ===========  =========  =============  =========  =========
 w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)  Cw A (fF)  Cw Y (fF)
 =====  =====  ===========  ===========  =========  =============  =========  =========
-0.42   1.68   376.8        497.6        0.757      0.257          1.418      0.676
-0.45   1.80   372.3        470.6        0.791      0.218          1.405      0.674
-0.50   2.00   367.4        435.4        0.844      0.171          1.383      0.670
-0.52   2.08   366.1        423.9        0.864      0.157          1.374      0.669
-0.55   2.20   364.8        408.6        0.893      0.139          1.361      0.667
-0.58   2.32   364.1        395.5        0.921      0.125          1.347      0.665
-0.60   2.40   363.9        387.7        0.938      0.117          1.339      0.663
-0.62   2.48   363.8        380.6        0.956      0.109          1.330      0.662
-0.65   2.60   364.1        371.0        0.981      0.100          1.317      0.659
+0.42   1.68   376.8        497.6        0.757      0.254          1.418      0.676
+0.45   1.80   372.3        470.6        0.791      0.215          1.405      0.674
+0.50   2.00   367.4        435.4        0.844      0.169          1.383      0.670
+0.52   2.08   366.1        423.9        0.864      0.155          1.374      0.669
+0.55   2.20   364.8        408.6        0.893      0.138          1.361      0.667
+0.58   2.32   364.1        395.5        0.921      0.124          1.347      0.665
+0.60   2.40   363.9        387.7        0.938      0.115          1.339      0.663
+0.62   2.48   363.8        380.6        0.956      0.108          1.330      0.662
+0.65   2.60   364.1        371.0        0.981      0.099          1.317      0.659
 =====  =====  ===========  ===========  =========  =============  =========  =========
 
 The smallest width that balances within 10% is again w_f = 0.58 um, so the
@@ -133,7 +133,7 @@ drawn size holds and the cell is not redrawn:
 * NMOS nf = 4, w_f = 0.58 um (W_n = 2.32 um)
 * t_rise = 364.1 ns, t_fall = 395.5 ns, rise/fall = 0.921 (the fall is 8.6%
   slower)
-* SS -40 C low level with four DT loads 0.125 mV, 0.031% of VDD
+* SS -40 C low level with four DT loads 0.124 mV, 0.031% of VDD
 
 The 0.58 um variant is the drawn cell. Its .mag, its CDL and its extracted
 netlist differ from the committed views and from ``make extract``'s netlist
@@ -165,7 +165,7 @@ schematic column comes from ``python3 benches/sizing/inv_dtp_1_sizing.py``.
 ==========  ================  ==========  ===================
 corner      V_low (mV)        % of VDD    schematic (mV)
 ==========  ================  ==========  ===================
-SS -40 C    0.125             0.031       0.087
+SS -40 C    0.124             0.031       0.086
 FF 85 C     4.99              1.25        3.57
 TT 85 C     16.0              4.01        11.9
 ==========  ================  ==========  ===================
@@ -208,28 +208,30 @@ Schematic sizing
 
 The first sizing ran on the schematic, before the cell was drawn. Its figures
 come from ``python3 benches/sizing/inv_dtp_1_sizing.py``, which writes its
-decks and logs to ``build/sizing/inv_dtp_1/``. It ran 60 ngspice jobs, 8 at a
-time, in 72 s of wall time on 8 cores. W_n is the NMOS total width nf w_f, and
+decks and logs to ``build/sizing/inv_dtp_1/``. It runs 60 ngspice jobs, 8 at a
+time, in 72 s of wall time on 8 idle cores. The SS column was run again with
+gmin at 1e-18 S, which moved it by at most 0.004 mV and left the delays as
+they were. W_n is the NMOS total width nf w_f, and
 the SS column is the low level with four DT loads.
 
 =====  ==  =====  =====  ===========  ===========  =========  ===============
 W_p    nf  w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)
 =====  ==  =====  =====  ===========  ===========  =========  ===============
-0.42   1   0.65   0.65   350.3        699.3        0.501      0.277
-0.42   2   0.65   1.30   292.7        419.3        0.698      0.139
-0.42   3   0.65   1.95   286.5        335.9        0.853      0.093
-0.42   4   0.42   1.68   289.5        384.5        0.753      0.179
-0.42   4   0.50   2.00   287.6        341.9        0.841      0.120
-0.42   4   0.55   2.20   288.6        323.8        0.891      0.097
-0.42   4   0.58   2.32   289.8        315.1        0.920      0.087
-0.42   4   0.65   2.60   293.6        299.0        0.982      0.070
-0.42   5   0.50   2.50   292.5        311.4        0.939      0.096
-0.42   6   0.42   2.52   293.5        318.9        0.920      0.120
+0.42   1   0.65   0.65   350.3        699.3        0.501      0.273
+0.42   2   0.65   1.30   292.7        419.3        0.698      0.137
+0.42   3   0.65   1.95   286.5        335.9        0.853      0.091
+0.42   4   0.42   1.68   289.5        384.5        0.753      0.177
+0.42   4   0.50   2.00   287.6        341.9        0.841      0.118
+0.42   4   0.55   2.20   288.6        323.8        0.891      0.096
+0.42   4   0.58   2.32   289.8        315.1        0.920      0.086
+0.42   4   0.65   2.60   293.6        299.0        0.982      0.069
+0.42   5   0.50   2.50   292.5        311.4        0.939      0.094
+0.42   6   0.42   2.52   293.5        318.9        0.920      0.118
 0.42   6   0.65   3.90   321.3        271.1        1.185      0.046
-0.60   6   0.65   3.90   225.7        251.2        0.898      0.055
-0.80   6   0.65   3.90   198.3        253.9        0.781      0.064
-1.00   4   0.65   2.60   195.7        319.8        0.612      0.110
-1.00   6   0.65   3.90   189.1        261.6        0.723      0.073
+0.60   6   0.65   3.90   225.7        251.2        0.898      0.054
+0.80   6   0.65   3.90   198.3        253.9        0.781      0.063
+1.00   4   0.65   2.60   195.7        319.8        0.612      0.108
+1.00   6   0.65   3.90   189.1        261.6        0.723      0.072
 =====  ==  =====  =====  ===========  ===========  =========  ===============
 
 All widths are in um. The forward-biased DTPMOS is far stronger than the LVT

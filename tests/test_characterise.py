@@ -42,16 +42,16 @@ def test_delays_are_ln2_rc_on_each_edge(switch_inverter):
         for column, load in enumerate(result["loads"]):
             rise = math.log(2) * R_UP * (C_OUT + load)
             fall = math.log(2) * R_DOWN * (C_OUT + load)
-            assert arc["cell_rise"][row][column] == pytest.approx(rise, rel=0.02)
-            assert arc["cell_fall"][row][column] == pytest.approx(fall, rel=0.02)
+            assert arc["cell_rise"][row][column] == pytest.approx(rise, rel=0.02, abs=0)
+            assert arc["cell_fall"][row][column] == pytest.approx(fall, rel=0.02, abs=0)
 
 
 def test_output_slew_is_ln4_rc(switch_inverter):
     result, _ = switch_inverter
     arc = result["arcs"][0]
     load = result["loads"][2]
-    assert arc["rise_transition"][2][2] == pytest.approx(math.log(4) * R_UP * (C_OUT + load), rel=0.02)
-    assert arc["fall_transition"][2][2] == pytest.approx(math.log(4) * R_DOWN * (C_OUT + load), rel=0.02)
+    assert arc["rise_transition"][2][2] == pytest.approx(math.log(4) * R_UP * (C_OUT + load), rel=0.02, abs=0)
+    assert arc["fall_transition"][2][2] == pytest.approx(math.log(4) * R_DOWN * (C_OUT + load), rel=0.02, abs=0)
 
 
 def test_energy_is_cv2_on_the_rise_only(switch_inverter):
@@ -60,25 +60,25 @@ def test_energy_is_cv2_on_the_rise_only(switch_inverter):
     switched = C_OUT * tt.vdd ** 2
     for row, _ in enumerate(result["slews"]):
         for column, _ in enumerate(result["loads"]):
-            assert arc["rise_power"][row][column] == pytest.approx(switched, rel=0.05)
+            assert arc["rise_power"][row][column] == pytest.approx(switched, rel=0.05, abs=0)
             assert abs(arc["fall_power"][row][column]) < 0.05 * switched
 
 
 def test_pin_capacitance_and_leakage(switch_inverter):
     result, tt = switch_inverter
-    assert result["capacitance"]["rise"] == pytest.approx(C_IN, rel=0.01)
-    assert result["capacitance"]["fall"] == pytest.approx(C_IN, rel=0.01)
+    assert result["capacitance"]["rise"] == pytest.approx(C_IN, rel=0.01, abs=0)
+    assert result["capacitance"]["fall"] == pytest.approx(C_IN, rel=0.01, abs=0)
     assert [state["when"] for state in result["leakage"]] == ["!A", "A"]
     for state in result["leakage"]:
-        assert state["watts"] == pytest.approx(tt.vdd ** 2 / R_OFF, rel=0.01)
+        assert state["watts"] == pytest.approx(tt.vdd ** 2 / R_OFF, rel=0.01, abs=0)
 
 
 def test_table_ranges_follow_fo1_and_fo8(switch_inverter):
     result, _ = switch_inverter
     survey = result["survey"]
-    assert result["loads"][0] == pytest.approx(0.5 * C_IN, rel=1e-3)
-    assert result["loads"][-1] == pytest.approx(1.5 * 8 * C_IN, rel=1e-3)
-    assert result["slews"][-1] == pytest.approx(1.5 * survey["fo8"]["slew"], rel=1e-3)
+    assert result["loads"][0] == pytest.approx(0.5 * C_IN, rel=1e-3, abs=0)
+    assert result["loads"][-1] == pytest.approx(1.5 * 8 * C_IN, rel=1e-3, abs=0)
+    assert result["slews"][-1] == pytest.approx(1.5 * survey["fo8"]["slew"], rel=1e-3, abs=0)
     assert result["slews"] == sorted(result["slews"]) and result["loads"] == sorted(result["loads"])
 
 
@@ -96,7 +96,7 @@ def test_ss_leakage_moves_under_5_percent_with_gmin_tenfold_lower(tmp_path):
         stated, lower = pool.map(run, (characterise.GMIN, characterise.GMIN / 10))
     for first, second in zip(stated, lower):
         assert first["when"] == second["when"]
-        assert second["watts"] == pytest.approx(first["watts"], rel=0.05)
+        assert second["watts"] == pytest.approx(first["watts"], rel=0.05, abs=0)
 
 
 # slowest side state
@@ -119,10 +119,10 @@ def test_slowest_side_state_in_either_order():
 def test_span_estimate_through_fo1_and_fo8_for_each_edge():
     fo1 = {"load": 1.0, "rise": 10.0, "fall": 30.0}
     fo8 = {"load": 8.0, "rise": 24.0, "fall": 30.0}
-    assert characterise.span_estimate(fo1, fo8, 4.5, "rise") == pytest.approx(17.0)
-    assert characterise.span_estimate(fo1, fo8, 4.5, "fall") == pytest.approx(30.0)
-    assert characterise.span_estimate(fo1, fo8, 0.0, "rise") == pytest.approx(8.0)
-    assert characterise.span_estimate(fo1, {"load": 8.0, "rise": 1.0}, 100.0, "rise") == pytest.approx(5.0)
+    assert characterise.span_estimate(fo1, fo8, 4.5, "rise") == pytest.approx(17.0, rel=1e-9, abs=0)
+    assert characterise.span_estimate(fo1, fo8, 4.5, "fall") == pytest.approx(30.0, rel=1e-9, abs=0)
+    assert characterise.span_estimate(fo1, fo8, 0.0, "rise") == pytest.approx(8.0, rel=1e-9, abs=0)
+    assert characterise.span_estimate(fo1, {"load": 8.0, "rise": 1.0}, 100.0, "rise") == pytest.approx(5.0, rel=1e-9, abs=0)
 
 
 # failures
@@ -206,11 +206,11 @@ def test_kit_leakage_against_a_batch_run(tmp_path):
     for state in result["leakage"]:
         volts = 0.0 if state["when"] == "!A" else 0.4
         deck = "\n".join([f"* {KIT} leakage, {state['when']}", f'.lib "{model_library()}" tt', f'.include "{netlist}"',
-                          ".option gmin=1e-15", ".temp 27", "vdd vdd 0 0.4", f"va a 0 {volts}",
+                          f".option gmin={characterise.GMIN:g}", ".temp 27", "vdd vdd 0 0.4", f"va a 0 {volts}",
                           f"x1 a 0 0 vdd vdd y {KIT}", ".control", "op",
                           f"let power = -0.4 * i(vdd) - {volts} * i(va)", "print power", ".endc", ".end"])
         power = read_values(run_batch(deck, tmp_path / state["when"].replace("!", "not_")), ["power"])["power"]
-        assert state["watts"] == pytest.approx(power, rel=0.02)
+        assert state["watts"] == pytest.approx(power, rel=0.02, abs=0)
 
 
 def test_kit_energy_against_a_longer_window(tmp_path):
@@ -223,6 +223,6 @@ def test_kit_energy_against_a_longer_window(tmp_path):
                                          4 * (arc["cell_rise"][2][3] + arc["rise_transition"][2][3]))
         fall = characterise.settled_edge(spice, cell, corner("tt_027C_0v40"), "Y", True, False, slew, load,
                                          4 * (arc["cell_fall"][2][3] + arc["fall_transition"][2][3]))
-    assert arc["cell_rise"][2][3] == pytest.approx(rise["delay"], rel=0.02)
-    assert arc["rise_power"][2][3] == pytest.approx(rise["energy"], rel=0.15)
-    assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(rise["energy"] + fall["energy"], rel=0.15)
+    assert arc["cell_rise"][2][3] == pytest.approx(rise["delay"], rel=0.02, abs=0)
+    assert arc["rise_power"][2][3] == pytest.approx(rise["energy"], rel=0.15, abs=0)
+    assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(rise["energy"] + fall["energy"], rel=0.15, abs=0)

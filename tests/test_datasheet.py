@@ -68,7 +68,7 @@ def test_comparison_point():
 
 def test_worst_and_mean_in_both_orders():
     assert datasheet.worst([1e-7, 3e-7]) == datasheet.worst([3e-7, 1e-7]) == 3e-7
-    assert datasheet.mean([1e-12, 4e-12]) == datasheet.mean([4e-12, 1e-12]) == pytest.approx(2.5e-12)
+    assert datasheet.mean([1e-12, 4e-12]) == datasheet.mean([4e-12, 1e-12]) == pytest.approx(2.5e-12, rel=1e-9, abs=0)
     for arcs in ([flat_arc(1.0), flat_arc(2.0)], [flat_arc(2.0), flat_arc(1.0)]):
         figures, extrapolated = datasheet.timing(result(arcs), {"A": {"slew": 3.0, "load": 15.0}})
         assert figures["rise_delay"] == figures["fall_slew"] == 2.0
@@ -78,7 +78,7 @@ def test_worst_and_mean_in_both_orders():
     for order in (states, states[::-1]):
         found = datasheet.leakage(result([flat_arc(1.0)], order))
         assert found == {"!A": 5e-11, "A": 1e-12}
-        assert datasheet.mean(list(found.values())) == pytest.approx(2.55e-11)
+        assert datasheet.mean(list(found.values())) == pytest.approx(2.55e-11, rel=1e-9, abs=0)
 
 
 def test_extrapolation_is_named():
@@ -189,5 +189,5 @@ def test_comparison_against_ngspice(tmp_path):
                 print(f"{cell} {corner.name} {edge}: delay {figures[f'{edge}_delay']:.4g} s from the table, "
                       f"{measured[edge]['delay']:.4g} s direct; slew {figures[f'{edge}_slew']:.4g} s, "
                       f"{measured[edge]['slew']:.4g} s")
-                assert figures[f"{edge}_delay"] == pytest.approx(measured[edge]["delay"], rel=0.03), (cell, corner.name)
-                assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03), (cell, corner.name)
+                assert figures[f"{edge}_delay"] == pytest.approx(measured[edge]["delay"], rel=0.03, abs=0), (cell, corner.name)
+                assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03, abs=0), (cell, corner.name)

@@ -48,7 +48,7 @@ def bench(*arguments, env=None):
 def signoff_environment(folder, header=None):
     if header is None:
         header = folder / "header.spice"
-        header.write_text(f'* tt at 85 C\n.lib "{model_library()}" tt\n.option gmin=1e-15\n.temp 85\n')
+        header.write_text(f'* tt at 85 C\n.lib "{model_library()}" tt\n.option gmin={fanout.GMIN:g}\n.temp 85\n')
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(PROJECT), "SIGNOFF_DIR": str(folder / "run"),
             "SIGNOFF_VDD": "0.4", "SIGNOFF_CORNER": "tt_027C_0v40", "SIGNOFF_TEMP": "85"}
 
@@ -279,8 +279,8 @@ def test_perimeter_convention():
     with_gate = junction.saturation_current(parameters, geometry, "s", 27)
     without_gate = junction.saturation_current(dict(parameters, permod=0), geometry, "s", 27)
     area = 0.2142e-12 * 2e-5
-    assert with_gate == pytest.approx(area + 1.44e-6 * 8e-10)
-    assert without_gate == pytest.approx(area + 1.86e-6 * 8e-10)
+    assert with_gate == pytest.approx(area + 1.44e-6 * 8e-10, rel=1e-9, abs=0)
+    assert without_gate == pytest.approx(area + 1.86e-6 * 8e-10, rel=1e-9, abs=0)
     assert junction.temperature_scale(parameters, "s", 27) == pytest.approx(1)
     assert junction.temperature_scale(parameters, "s", 85) > 50
 

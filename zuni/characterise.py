@@ -20,10 +20,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zuni.logic import Function, LogicError, condition, side_states, states
-from zuni.spice import Session, SpiceError, model_library, read_values
+from zuni.spice import GMIN, Session, SpiceError, model_library, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
-GMIN = 1e-15
 
 # thresholds, as fractions of VDD
 DELAY_POINT = 0.5

@@ -13,10 +13,9 @@ from pathlib import Path
 
 from zuni import junction
 from zuni.pincap import holds, port_named, rails, read_subckt
-from zuni.spice import SpiceError, model_library, read_values, run_batch
+from zuni.spice import GMIN, SpiceError, model_library, read_values, run_batch
 
 VDD = 0.4
-GMIN = 1e-15
 HOT_C = 85
 LIMIT = 0.10
 CAP = 64

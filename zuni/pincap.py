@@ -9,11 +9,10 @@ import tempfile
 from pathlib import Path
 
 from zuni.extracted import junction_capacitance
-from zuni.spice import SpiceError, model_library, read_values, run_batch, spice_number
+from zuni.spice import GMIN, SpiceError, model_library, read_values, run_batch, spice_number
 
 VDD = 0.4
 TEMP_C = 27
-GMIN = 1e-15
 TIMEOUT_S = 600
 
 # 10 us ramps: on inv_dtp_1, 2.5 us and 40 us ramps move the figure by under 0.05%

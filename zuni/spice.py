@@ -17,6 +17,11 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|interrupted due to err
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 
+# The stated gmin, the same as signoff's [spice] options. At SS -40 C the default 1e-12 S, and even
+# 1e-15 S, sets the leakage of a state whose junctions are reverse biased. At 1e-18 S every state of
+# inv_dtp_1 moves by under 1% when gmin is lowered tenfold.
+GMIN = 1e-18
+
 # a hung process fails; no measurement is ever cut short by this
 SAFETY_TIMEOUT_S = 3600
 

@@ -16,11 +16,11 @@ RUN_DIR = ROOT / "build" / "sizing" / "inv_dtp_1"
 
 sys.path.insert(0, str(ROOT))
 from zuni.extracted import LIBS_TECH, junction_capacitance  # noqa: E402
+from zuni.spice import GMIN  # noqa: E402
 
 MODELS = LIBS_TECH / "combined" / "sky130.lib.spice"
 
 VDD = 0.4
-GMIN = 1e-15
 LENGTH = 0.15
 MAX_FANOUT = 4
 JOBS = min(8, os.cpu_count() or 1)
