@@ -271,7 +271,7 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
 
 def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span):
     """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while it does not settle."""
-    window = WINDOW_SPAN * span + slew / (SLEW_HIGH - SLEW_LOW)
+    window = WINDOW_SPAN * span
     for attempt in range(SETTLE_TRIES):
         try:
             return edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span)

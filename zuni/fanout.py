@@ -5,15 +5,17 @@ import dataclasses
 import json
 import math
 import os
-import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from zuni import junction
 from zuni.pincap import holds, port_named, rails, read_subckt
 from zuni.spice import GMIN, SpiceError, model_library, read_values, run_batch
+from zuni.verilog import text
 
 VDD = 0.4
 HOT_C = 85
@@ -211,54 +213,26 @@ def liberty_max_fanout(path, cell, pin):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: no such Liberty")
-    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.S).replace("\\\n", " ")
-    cell_body = group_body(text, "cell", cell)
-    if cell_body is None:
-        raise SpiceError(f"{path} has no cell {cell}")
-    pin_body = group_body(cell_body, "pin", pin)
-    if pin_body is None:
-        raise SpiceError(f"{path}: cell {cell} has no pin {pin}")
-    values = re.findall(r"(?<![\w.])max_fanout\s*:\s*\"?([^;\"\s]+)\"?\s*;", top_level(pin_body))
-    if not values:
-        raise SpiceError(f"{path}: pin {pin} of cell {cell} has no max_fanout")
-    if len(values) > 1:
-        raise SpiceError(f"{path}: pin {pin} of cell {cell} has {len(values)} max_fanout attributes")
     try:
-        value = float(values[0])
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise SpiceError(f"{path}: liberty-parser cannot read it ({error})") from None
+    cells = {text(group.args[0]): group for group in library.get_groups("cell")}
+    if cell not in cells:
+        raise SpiceError(f"{path} has no cell {cell}")
+    pins = {text(group.args[0]): group for group in cells[cell].get_groups("pin")}
+    if pin not in pins:
+        raise SpiceError(f"{path}: cell {cell} has no pin {pin}")
+    value = pins[pin].get("max_fanout")
+    if value is None:
+        raise SpiceError(f"{path}: pin {pin} of cell {cell} has no max_fanout")
+    try:
+        count = float(text(value))
     except ValueError:
-        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no number") from None
-    if not math.isfinite(value) or value < 0 or value != int(value):
-        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {values[0]}, no whole count")
-    return int(value)
-
-
-def group_body(text, kind, name):
-    """The text between the braces of group kind (name) in text, or None."""
-    match = re.search(rf"(?<![\w.]){kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{", text)
-    if not match:
-        return None
-    depth = 1
-    for position in range(match.end(), len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[match.end():position]
-    raise SpiceError(f"{kind} ({name}) has no closing brace")
-
-
-def top_level(body):
-    """body with every nested group taken out."""
-    kept, depth = [], 0
-    for character in body:
-        if character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-        elif depth == 0:
-            kept.append(character)
-    return "".join(kept)
+        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {value}, no number") from None
+    if not math.isfinite(count) or count < 0 or count != int(count):
+        raise SpiceError(f"{path}: max_fanout of {cell}/{pin} is {value}, no whole count")
+    return int(count)
 
 
 def json_max_fanout(path, corner):

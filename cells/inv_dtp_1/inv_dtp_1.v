@@ -16,7 +16,7 @@ module inv_dtp_1 (Y, A
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (389.6490, 448.8900);
+        (A -=> Y) = (389.6500, 448.8890);
     endspecify
 endmodule
 `endcelldefine
