@@ -6,7 +6,7 @@ The first release holds eleven row cells and a filler. Three more inverters are 
 ==============  ==================  ==========================================================================  ========  ====================
 cell            function            circuit                                                                     islands   state
 ==============  ==================  ==========================================================================  ========  ====================
-inv_dtp_1       Y = !A              PMOS well tied to A                                                         1         drawn and characterised, 11 sites
+inv_dtp_1       Y = !A              PMOS well tied to A                                                         1         drawn and characterised, 9 sites 
 inv_scdtp_1     Y = !A              SC-DTPMOS: MOS capacitor from A to the well W, nfet switch (gate A) W to    1         not built yet
                                     VGND
 buf_scdtp_2     X = A               two SC-DTPMOS inverters, the second at drive 2                              2         not built yet

@@ -45,4 +45,4 @@ The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance 
 Checks
 ------
 
-``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on build/zuni_extracted/inv_dtp_1.spice at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. For the kit inverter, whose figures signoff does not simulate again, the same file holds its leakage within 2% of a separate batch run and its rising-output delay and energy against a run four times as long, and tests/test_datasheet.py holds the datasheet's interpolated delays and slews of both cells within 3% of direct runs at the comparison point.
+``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. For the kit inverter, whose figures signoff does not simulate again, the same file holds its leakage within 2% of a separate batch run and its rising-output delay and energy against a run four times as long, and tests/test_datasheet.py holds the datasheet's interpolated delays and slews of both cells within 3% of direct runs at the comparison point.

@@ -15,7 +15,7 @@ tt_027C_0v40      tt       85 C                 27 C and 85 C
 ss_n40C_0v40      ss       85 C                 -40 C and 85 C
 ================  =======  ===================  ==============================
 
-Each process is one ngspice run, so the kit's models are loaded once (about 12 s). The deck holds the cap plus one loads from the start (65 for the default cap of 64). A load that is not counted yet has its input parked on VPWR through 1 mOhm and linked to the driver's output through 1e15 Ohm, and every step swaps the two resistors of one more load with ``alter`` and runs the operating point again. All 65 open links together pass under 30 fA, against 10 nA for one DT input at 85 C. We do not use an ``m`` multiplier on the load's X line, because ngspice 45 ignores it there. At TT 85 C a load with ``m=4`` gave the same low level as ``m=1`` (4.78 mV), against 16.04 mV for four separate instances. The stepped loads agree with separate instances, and ``tests/test_fanout.py`` compares the two at five loads.
+Each process is one ngspice run, so the kit's models are loaded once (about 12 s). The deck holds the cap plus one loads from the start (65 for the default cap of 64). A load that is not counted yet has its input parked on VPWR through 1 mOhm and linked to the driver's output through 1e15 Ohm, and every step swaps the two resistors of one more load with ``alter`` and runs the operating point again. All 65 open links together pass under 30 fA, against 7 nA for one DT input at 85 C. We do not use an ``m`` multiplier on the load's X line, because ngspice 45 ignores it there. On the 11-site layout of inv_dtp_1 at TT 85 C, a load with ``m=4`` gave the same low level as ``m=1`` (4.78 mV), against 16.04 mV for four separate instances. The stepped loads agree with separate instances, and ``tests/test_fanout.py`` compares the two at five loads.
 
 ``max_fanout`` is the largest N for which N loads and every smaller count hold the limit. If the driver still holds it at the cap, ``max_fanout`` is the cap and the printout says so. A cell with more inputs takes ``--hold NAME=VOLTS`` for each of the others, and the same level is applied to the driver and to every load. The two processes run side by side, each with one ngspice thread, in ``build/fanout/CELL/PROCESS/``.
 
@@ -59,7 +59,7 @@ The kit's pfet_01v8 uses perMod 1, so PS includes the edge under the gate and BS
    \qquad
    E_g(T) = 1.16 - \frac{7.02 \times 10^{-4}\, T^2}{T + 1108}
 
-The parameters come from ``showmod`` on a bare copy of each device, in the same ngspice run. For the PMOS of inv_dtp_1 (W = 0.42 um, AS = AD = 0.2142 um2, PS = PD = 1.86 um) they are JSS = 2.1483e-5 A/m2, JSWS = 8.04e-10 A/m, NJS = 1.3632, XTIS = 5.2 and tnom = 30 C, which gives I_s = 1.162e-15 A per junction at 30 C and 8.00e-16 A at 27 C. The gmin term is 0.4 aA per junction at 1e-18 S, far below every figure here.
+The parameters come from ``showmod`` on a bare copy of each device, in the same ngspice run. For the PMOS of inv_dtp_1 (W = 0.42 um, AS = AD = 0.1176 um2, PS = PD = 1.40 um) they are JSS = 2.1483e-5 A/m2, JSWS = 8.04e-10 A/m, NJS = 1.3632, XTIS = 5.2 and tnom = 30 C, which gives I_s = 7.90e-16 A per junction at 30 C and 5.44e-16 A at 27 C. The gmin term is 0.4 aA per junction at 1e-18 S, far below every figure here.
 
 The hand calculation puts the output exactly at VDD. Hot, the cell's own output sits a little below VDD, so its drain junction is less forward and ngspice gives a few percent less. The test holds the TT 27 C figure within 5% of the hand calculation.
 
@@ -71,22 +71,22 @@ These come from ``python -m zuni.fanout inv_dtp_1 A Y`` on the extracted netlist
 ================  ==========  =========================  ===========================
 Liberty corner    max_fanout  low level at max_fanout    low level with one more
 ================  ==========  =========================  ===========================
-tt_027C_0v40      13          38.28 mV (9.57%)           40.18 mV (10.05%)
-ss_n40C_0v40      3           36.71 mV (9.18%)           44.29 mV (11.07%)
+tt_027C_0v40      20          39.53 mV (9.88%)           40.80 mV (10.20%)
+ss_n40C_0v40      4           34.56 mV (8.64%)           40.12 mV (10.03%)
 ================  ==========  =========================  ===========================
 
 ==========  =================  =================  ==========
 condition   ngspice            hand calculation   difference
 ==========  =================  =================  ==========
-TT 27 C     0.1351 nA          0.1353 nA          -0.14%
-TT 85 C     10.29 nA           10.49 nA           -1.9%
-SS -40 C    83.27 fA           83.28 fA           -0.01%
-SS 85 C     10.08 nA           10.49 nA           -3.9%
+TT 27 C     91.90 pA           91.99 pA           -0.09%
+TT 85 C     7.039 nA           7.131 nA           -1.3%
+SS -40 C    56.63 fA           56.63 fA           -0.01%
+SS 85 C     6.937 nA           7.131 nA           -2.7%
 ==========  =================  =================  ==========
 
-The junction parameters are the same in both processes, so the hot currents differ only through the output level. The SS NMOS at 85 C is much weaker than the TT one against nearly the same current, which is why the SS corner allows only three loads.
+The junction parameters are the same in both processes, so the hot currents differ only through the output level. The SS NMOS at 85 C is much weaker than the TT one against nearly the same current, which is why the SS corner allows only four loads.
 
 Sign-off bench
 --------------
 
-``benches/dt_fanout.py`` is a signoff command bench. signoff runs it at each corner with the temperature at 85 C. It reads ``max_fanout`` of the output pin from ``build/lib/zuni_wells__CORNER.lib``, the Liberty that signoff judges, builds a deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the driver and that many separate loads, and prints the low level as ``low_pct`` (for example ``low_pct = 9.57``). It exits non-zero, and prints no figure, when the Liberty, the cell, the pin or its ``max_fanout`` is missing or when ngspice fails. Until the Liberty exists, ``--loads N`` or ``--fanout-json build/fanout/CELL.json`` gives the count instead.
+``benches/dt_fanout.py`` is a signoff command bench. signoff runs it at each corner with the temperature at 85 C. It reads ``max_fanout`` of the output pin from ``build/lib/zuni_wells__CORNER.lib``, the Liberty that signoff judges, builds a deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the driver and that many separate loads, and prints the low level as ``low_pct`` (for example ``low_pct = 9.88``). It exits non-zero, and prints no figure, when the Liberty, the cell, the pin or its ``max_fanout`` is missing or when ngspice fails. Until the Liberty exists, ``--loads N`` or ``--fanout-json build/fanout/CELL.json`` gives the count instead.

@@ -93,37 +93,37 @@ the cell: ``zuni.generate`` draws the .mag and Magic's GDS, the plain writer
 configuration of the variant's own, and ``zuni.extracted`` adds ``Cisland_A``.
 The benches then instantiate the extracted subcircuit for the driver, the cell
 under test and all four loads, through a wrapper that maps Magic's port order
-onto the decks'. The PMOS stays at 0.42 um and the cell keeps its four fingers,
-two in each NMOS strip, so only w_f moves, from 0.42 um up to the strip's
-0.65 um.
+onto the decks'. The PMOS stays at 0.42 um and the cell keeps its four fingers
+in the lower NMOS strip at the kit's gate pitch, so only w_f moves, from
+0.42 um up to the strip's 0.65 um.
 
-The drawn layout, not the schematic estimate, now sets every diffusion. An
-outer NMOS finger has AD = 0.51 w_f um2 and a shared drain 0.385 w_f um2,
-against 0.29 w_f um2 in the schematic bench, and the PMOS has AD = AS =
-0.214 um2 against 0.122 um2. ``Cisland_A`` is 3.11 fF at every corner, because
-``zuni.extracted`` applies no corner multipliers. At TT, where the only delay
-runs are, the multipliers would lower it by about 1%.
+The drawn layout, not the schematic estimate, now sets every diffusion. At the
+kit's pitch an outer NMOS diffusion has 0.28 w_f um2 and a shared one
+0.155 w_f um2, against 0.29 w_f um2 in the schematic bench, and the PMOS has
+AD = AS = 0.118 um2 against 0.122 um2. ``Cisland_A`` is 2.57 fF at every
+corner, because ``zuni.extracted`` applies no corner multipliers. At TT, where
+the only delay runs are, the multipliers would lower it by about 1%.
 
 All figures in this section come from
 ``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``, which
-extracts the nine variants in about 12 s and then runs 36 ngspice jobs, one
+extracts the nine variants in about 10 s and then runs 36 ngspice jobs, one
 thread each and eight at a time, each worker in its own folder under
-``build/sizing_extracted/runs/``. The whole run takes about 2 minutes on 8
-idle cores (186 s for the figures below, with other runs sharing the cores). The last two columns are the wiring capacitance that Magic extracts
-from A and from Y to every other net.
+``build/sizing_extracted/runs/``. The whole run took 84 s for the figures
+below, on 8 cores shared with a signoff run. The last two columns are the
+wiring capacitance that Magic extracts from A and from Y to every other net.
 
 =====  =====  ===========  ===========  =========  =============  =========  =========
 w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)  Cw A (fF)  Cw Y (fF)
 =====  =====  ===========  ===========  =========  =============  =========  =========
-0.42   1.68   376.8        497.6        0.757      0.254          1.418      0.676
-0.45   1.80   372.3        470.6        0.791      0.215          1.405      0.674
-0.50   2.00   367.4        435.4        0.844      0.169          1.383      0.670
-0.52   2.08   366.1        423.9        0.864      0.155          1.374      0.669
-0.55   2.20   364.8        408.6        0.893      0.138          1.361      0.667
-0.58   2.32   364.1        395.5        0.921      0.124          1.347      0.665
-0.60   2.40   363.9        387.7        0.938      0.115          1.339      0.663
-0.62   2.48   363.8        380.6        0.956      0.108          1.330      0.662
-0.65   2.60   364.1        371.0        0.981      0.099          1.317      0.659
+0.42   1.68   306.5        406.8        0.753      0.173          1.073      0.465
+0.45   1.80   303.7        385.5        0.788      0.147          1.064      0.462
+0.50   2.00   301.0        357.9        0.841      0.115          1.048      0.456
+0.52   2.08   300.5        348.8        0.861      0.106          1.042      0.455
+0.55   2.20   300.2        336.9        0.891      0.094          1.033      0.452
+0.58   2.32   300.3        326.7        0.919      0.084          1.024      0.449
+0.60   2.40   300.6        320.6        0.937      0.079          1.017      0.447
+0.62   2.48   301.0        315.1        0.955      0.074          1.011      0.445
+0.65   2.60   301.9        307.6        0.981      0.067          1.002      0.442
 =====  =====  ===========  ===========  =========  =============  =========  =========
 
 The smallest width that balances within 10% is again w_f = 0.58 um, so the
@@ -131,32 +131,33 @@ drawn size holds and the cell is not redrawn:
 
 * W_p = 0.42 um, one finger
 * NMOS nf = 4, w_f = 0.58 um (W_n = 2.32 um)
-* t_rise = 364.1 ns, t_fall = 395.5 ns, rise/fall = 0.921 (the fall is 8.6%
+* t_rise = 300.3 ns, t_fall = 326.7 ns, rise/fall = 0.919 (the fall is 8.8%
   slower)
-* SS -40 C low level with four DT loads 0.124 mV, 0.031% of VDD
+* SS -40 C low level with four DT loads 0.084 mV, 0.021% of VDD
 
 The 0.58 um variant is the drawn cell. Its .mag, its CDL and its extracted
 netlist differ from the committed views and from ``make extract``'s netlist
 only in their header lines.
 
-Both delays came out 24 to 30% longer than at schematic level, at every width
-that both runs share. At the chosen size the rise went from 289.8 ns to
-364.1 ns and the fall from 315.1 ns to 395.5 ns, both 26% longer. The ratio
-moved by at most 0.004, so the balance, and with it the choice, is the same.
-That is what added load does to both edges alike. The extracted cell carries
-1.35 fF of wiring capacitance on A and 0.67 fF on Y, and its drawn diffusions
-are larger than the schematic estimate, while its island capacitor is 0.25 fF
-smaller. The margin to the 10% limit stays small, and the 0.65 um fingers (2%
-apart, at no cost in footprint) remain the fallback. The low levels rose by 35
-to 44%, which follows the larger drawn PMOS source junction of every DT load.
-They are still far inside the limit.
+At the chosen size the extracted delays are 4% (rise) and 4% (fall) longer than
+at schematic level, 300.3 against 289.8 ns and 326.7 against 315.1 ns. The
+ratio is within 0.002 of the schematic run at every width that both runs
+share, so the balance, and with it the choice, is the same. The extracted cell
+carries 1.02 fF of wiring capacitance on A and 0.45 fF on Y, while its island
+capacitor is 0.79 fF under the schematic bench's and its shared NMOS diffusions
+are half the schematic estimate. The margin to the 10% limit stays small, and
+the 0.65 um fingers (2% apart, at no cost in footprint) remain the fallback.
+
+The 11-site layout that came before the half-column grid gave 364.1 and
+395.5 ns at the same size (rise/fall 0.921) and 0.124 mV at SS -40 C. Its
+larger island (3.11 fF) and its wider contact pitch account for the 17%.
 
 Low level with DT loads
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The sizing runs use four DT loads. The 85 C load bench (``doc/fanout.rst``)
-has since set max_fanout to 13 in the TT Liberty and 3 in the SS Liberty. No
-run at SS -40 C with 13 loads has been made. Scaling the four-load figure below
+has since set max_fanout to 20 in the TT Liberty and 4 in the SS Liberty. No
+run at SS -40 C with 20 loads has been made. Scaling the four-load figure below
 in proportion gives about 0.4 mV, a hundredth of the limit. With its input high and four DT inputs on
 its output, the chosen size holds these low levels on the extracted netlist
 (``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``). The
@@ -165,9 +166,9 @@ schematic column comes from ``python3 benches/sizing/inv_dtp_1_sizing.py``.
 ==========  ================  ==========  ===================
 corner      V_low (mV)        % of VDD    schematic (mV)
 ==========  ================  ==========  ===================
-SS -40 C    0.124             0.031       0.086
-FF 85 C     4.99              1.25        3.57
-TT 85 C     16.0              4.01        11.9
+SS -40 C    0.084             0.021       0.086
+FF 85 C     3.51              0.88        3.57
+TT 85 C     11.7              2.92        11.9
 ==========  ================  ==========  ===================
 
 The SS -40 C level is far inside the 10% limit (40 mV), so the NMOS is not
@@ -241,5 +242,6 @@ wider than about 0.6 um balances. The rise delay hardly depends on the NMOS,
 because a wider NMOS pulls the input down faster but also adds gate load. The
 smallest total width that balanced was nf = 4 and w_f = 0.58 um, which is the
 size that was drawn. The drawn island came out smaller than this bench assumed
-(1.53 by 1.22 um, 3.11 fF), because the tap sits 0.27 um past the PMOS
-diffusion and is only one contact tall.
+(1.07 by 1.22 um, 2.57 fF), because the tap sits 0.27 um past the PMOS
+diffusion and is only one contact tall, and the PMOS contacts sit at the kit's
+pitch.

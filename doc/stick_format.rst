@@ -6,7 +6,7 @@ A stick file is the source of a cell's layout. It places devices, wells, taps, c
 The grid
 --------
 
-Columns are 0.46 um apart, one a site, and column ``c`` is centred on x = 0.23 + 0.46 c, which is a vertical track of the hd routing grid. A column holds either a gate or a diffusion contact at its centre. Tracks are numbered from 0 to 15 at y = 0.17 + 0.34 k, the horizontal tracks of both hd rows.
+Columns are 0.46 um apart, one a site, and column ``c`` is centred on x = 0.23 + 0.46 c, which is a vertical track of the hd routing grid. Gates, diffusion contacts, taps, poly contacts and route points may also sit on half columns (``5.5`` is x = 2.76 um, a site boundary), so every x on the grid is a multiple of 0.23 um. Signal pins stay on whole columns, where the router's tracks are. Tracks are numbered from 0 to 15 at y = 0.17 + 0.34 k, the horizontal tracks of both hd rows.
 
 The four strips of the template are the rows of the stick grid.
 
@@ -27,20 +27,22 @@ One statement a line, ``#`` starts a comment, and the first statement is ``cell`
 ``cell NAME sites N``
     The cell and its width in sites.
 
-``device NAME TYPE w=W l=L [nf=F] strip=S col=C [well=NET]``
-    A transistor of the kit (``pfet_01v8``, ``nfet_01v8_lvt`` or ``nfet_01v8``). ``w`` is the width of one finger in um. The gates sit at columns C, C+2, and so on, and the diffusion contacts at C-1, C+1, up to C+2F-1, so two devices of one strip share diffusion where a contact column is common to both. A PMOS names the net of its well.
+``device NAME TYPE w=W l=L [nf=F] [pitch=P] strip=S col=C [well=NET]``
+    A transistor of the kit (``pfet_01v8``, ``nfet_01v8_lvt`` or ``nfet_01v8``). ``w`` is the width of one finger in um. The first gate sits at column C and every finger has a diffusion contact on each side, so two devices of one strip share diffusion where a contact column is common to both. A PMOS names the net of its well.
+
+    Each contact sits ceil((L/2 + 0.14 um) / 0.23 um) half columns from its gate's centre, where 0.14 um is half a contact plus licon.11. For the usual 0.15 um gate that is one half column, so the gates are 0.46 um apart with a contact between each pair, the pitch of the kit's hd cells. Gates up to 0.18 um long keep that pitch. A 0.19 um gate puts its contacts two half columns (0.46 um) out and its fingers two columns apart. ``pitch`` sets the gate-to-gate distance in whole columns instead, with the contacts half way between, and the generator refuses a pitch that breaks licon.11.
 
 ``island NET cols A-B tap=C``
-    The n-well island of a body-biased PMOS. Its devices must lie within columns A to B, and its n-tap sits at column C, 0.27 um (difftap.3) past the diffusion on the side away from the NMOS. The island is drawn round the devices and the tap with the kit's enclosures, and must keep 1.46 um from both side edges and nwell.2a from every other island. ``well VPWR cols A-B tap=C`` is reserved for the middle VPWR well, which no cell draws yet.
+    The n-well island of a body-biased PMOS. Its devices' contacts must lie within columns A to B, and its n-tap sits at column C, 0.27 um (difftap.3) past the diffusion on the side away from the NMOS. The island is drawn round the devices and the tap with the kit's enclosures, and must keep 1.46 um from both side edges and nwell.2a from every other island. ``well VPWR cols A-B tap=C`` is reserved for the middle VPWR well, which no cell draws yet.
 
 ``ptap strip=n_low|n_high col=C``
     A P+ tap to VGND in an NMOS strip. Its column carries PSDM from 0.19 to 0.975 um, as the kit's tap cell does, so the nearest NMOS diffusion must keep nsd.5a from that column.
 
 ``polycont col=C band=low|high``
-    A poly contact in the NPC band between the NMOS and PMOS strips of one half. A gate that has a partner gate across the band, a poly contact or a poly route in its column runs on to the band.
+    A poly contact in the NPC band between the NMOS and PMOS strips of one half. A gate that has a partner gate across the band, a poly contact in its column, or a poly route along the band that passes its column runs on to the band.
 
 ``route LAYER NET: (col,row) (col,row) ...``
-    A wire on ``li1``, ``met1`` or ``poly``, through points joined by horizontal and vertical segments. A row is a track number or an anchor: a strip name (the diffusion contact stack in that column), ``npc_low`` or ``npc_high`` (the poly contact band), ``itap`` (the island tap in that column), ``vgnd_low``, ``vpwr`` or ``vgnd_high`` (the rails). An li1 route that ends on ``vpwr`` gets an mcon to the met1 rail, and a met1 route gets an mcon and an li1 pad at both ends.
+    A wire on ``li1``, ``met1`` or ``poly``, through points joined by horizontal and vertical segments. A row is a track number or an anchor: a strip name (the diffusion contact stack in that column), ``npc_low`` or ``npc_high`` (the poly contact band), ``itap`` (the height of the tap of the route's own island, in any column), ``vgnd_low``, ``vpwr`` or ``vgnd_high`` (the rails). An li1 route that ends on ``vpwr`` gets an mcon to the met1 rail, and a met1 route gets an mcon and an li1 pad at both ends.
 
 ``pin NAME LAYER col C track K input|output``
     A signal pin, centred on a track crossing, which must lie on a route of its net. The rails and their pins are drawn by the template.
@@ -48,37 +50,35 @@ One statement a line, ``#`` starts a comment, and the first statement is ``cell`
 Example
 -------
 
-The DTPMOS inverter ``inv_dtp_1`` holds one PMOS in island A and four NMOS fingers, two in each NMOS strip. Its stick file is short::
+The DTPMOS inverter ``inv_dtp_1`` holds one PMOS in island A and a four-finger NMOS along the lower VGND rail. Its stick file is short::
 
-    cell inv_dtp_1 sites 11
+    cell inv_dtp_1 sites 9
 
-    device mp pfet_01v8 w=0.42 l=0.15 strip=p_low col=5 well=A
-    device mn0 nfet_01v8_lvt w=0.65 l=0.15 nf=2 strip=n_low col=5
-    device mn1 nfet_01v8_lvt w=0.65 l=0.15 nf=2 strip=n_high col=5
+    device mp pfet_01v8 w=0.42 l=0.15 strip=p_low col=4 well=A
+    device mn nfet_01v8_lvt w=0.58 l=0.15 nf=4 strip=n_low col=2
 
-    island A cols 4-6 tap=5
+    island A cols 3.5-4.5 tap=4
     ptap strip=n_low col=0
     ptap strip=n_high col=0
 
-    polycont col=5 band=low
-    polycont col=5 band=high
-    route poly A: (5,npc_low) (7,npc_low)
-    route poly A: (5,npc_high) (7,npc_high)
-    route li1 A: (5,npc_low) (5,itap) (5,npc_high)
+    polycont col=6 band=low
+    route poly A: (2,npc_low) (6,npc_low)
+    route li1 A: (6,npc_low) (6,itap) (4,itap)
 
-    route li1 VPWR: (4,p_low) (4,vpwr)
-    route li1 VGND: (4,n_low) (4,vgnd_low)
-    route li1 Y: (6,n_low) (6,p_low) (6,n_high)
+    route li1 VPWR: (3.5,p_low) (3.5,4) (2.5,4) (2.5,vpwr)
+    route li1 VGND: (1.5,n_low) (1.5,vgnd_low)
+    route li1 Y: (2.5,n_low) (2.5,3) (4.5,3)
+    route li1 Y: (4.5,n_low) (4.5,p_low)
 
-    pin A li1 col 5 track 3 input
-    pin Y li1 col 6 track 3 output
+    pin A li1 col 6 track 3 input
+    pin Y li1 col 3 track 3 output
 
-The gate at column 5 runs from the lower NMOS through the poly contact to the PMOS, and the gates at column 7 reach it by the poly routes in the NPC bands. One li1 wire at column 5 joins both poly contacts to the island tap, so the well follows A. (The committed file also routes the other VGND contacts.)
+The NMOS gates sit at columns 2 to 5 with contacts on the half columns between them. The PMOS gate at column 4 runs down through the NPC band to the NMOS gate below it, and the poly route along the band picks up the other three gates and the poly contact at column 6. The PMOS contacts at 3.5 and 4.5 leave no room for an li1 wire over the gate (it would be 0.06 um from each, against li.3), so A's li1 goes round the PMOS on the right, from the poly contact up to the height of the island tap and across to it. VPWR leaves the PMOS on the left along track 4 for the same reason, since a wire straight up at column 3.5 would pass 0.06 um from the tap's li1. (The committed file also routes the other VGND contacts.)
 
 Errors
 ------
 
-The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a route point off the grid or a diagonal segment, a pin off its net, and li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2. The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
+The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a diffusion contact closer than licon.11 to a gate, a column that is neither whole nor half, a pin on a half column, a route point off the grid or a diagonal segment, a pin off its net, and li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2. Poly shapes with no net of their own (gates and poly contacts) are held to poly.2 against every poly shape they don't touch. The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
 
 Output
 ------

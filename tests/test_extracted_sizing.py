@@ -1,5 +1,4 @@
 import importlib.util
-import re
 from pathlib import Path
 
 import pytest
@@ -16,8 +15,8 @@ STICK = (ROOT / "cells" / "inv_dtp_1" / "inv_dtp_1.stick").read_text()
 SOURCE = (ROOT / "cells" / "inv_dtp_1" / "inv_dtp_1.py").read_text()
 NETLIST = (CASES / "inv_dtp_1_extracted.spice").read_text()
 
-# one NMOS strip drawn apart from the other
-SPLIT_STICK = re.sub(r"w=[0-9.]+( l=0.15 nf=2 strip=n_high)", r"w=0.615\1", STICK)
+# a second NMOS drawn at another width
+SPLIT_STICK = STICK + "device mx nfet_01v8_lvt w=0.615 l=0.15 nf=2 strip=n_high col=4\n"
 
 
 # variant sources
@@ -31,7 +30,7 @@ def test_variant_changes_only_the_nmos_fingers():
     stick, source = extracted.variant_sources(STICK, SOURCE, 0.5)
     assert extracted.drawn_size(stick, source) == (0.42, 4, 0.5)
     assert "device mp pfet_01v8 w=0.42 " in stick
-    assert stick.count("nfet_01v8_lvt w=0.5 ") == 2
+    assert stick.count("nfet_01v8_lvt w=0.5 ") == 1
     changed = [pair for pair in zip(SOURCE.splitlines(), source.splitlines()) if pair[0] != pair[1]]
     assert [new for _, new in changed] == ["NMOS_FINGER_W = 0.5"]
 

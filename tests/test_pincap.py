@@ -41,6 +41,21 @@ def femtofarads(farads):
     return farads * 1e15
 
 
+# Loading the models takes seconds with nothing printed, so this lowered limit always runs out. It is set
+# in a process of its own to keep it off the other runs.
+def timed_out(netlist, cell, pin):
+    code = ("from zuni import pincap, spice\nspice.SAFETY_TIMEOUT_S = 0.01\n"
+            f"pincap.measure({str(netlist)!r}, {cell!r}, {pin!r})\n")
+    return subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=900)
+
+
+def one_transistor(folder, model):
+    path = folder / f"{model}.spice"
+    path.write_text(f"* one transistor with its gate on A\n.subckt probe A VGND VPWR Y\n"
+                    f"X0 Y A VGND VGND {model} w=0.58 l=0.15 ad=0.2233 as=0.2233 pd=1.35 ps=1.35\n.ends probe\n")
+    return path
+
+
 def need_build():
     missing = [str(path.relative_to(ROOT)) for path in BUILT if not path.is_file()]
     if missing:
@@ -49,10 +64,13 @@ def need_build():
 
 # every ngspice run of this file starts at once, each on one thread
 @pytest.fixture(scope="module")
-def runs():
+def runs(tmp_path_factory):
+    unknown = one_transistor(tmp_path_factory.mktemp("unknown"), "sky130_fd_pr__nfet_01v8_none")
     jobs = {"five": (cli_measure, CASES / "pincap_5f.spice", "cap_probe", "A"),
             "ten": (pincap.measure, CASES / "pincap_10f.spice", "cap_probe", "A"),
-            "garbled": (pincap.measure, CASES / "pincap_garbled.spice", "cap_probe", "A")}
+            "garbled": (pincap.measure, CASES / "pincap_garbled.spice", "cap_probe", "A"),
+            "unknown model": (pincap.estimate, unknown, "probe", "A"),
+            "timed out": (timed_out, CASES / "pincap_5f.spice", "cap_probe", "A")}
     if all(path.is_file() for path in BUILT):
         jobs |= {"project": (pincap.measure, PROJECT, "inv_dtp_1", "A"),
                  "slow": (functools.partial(pincap.measure, ramp=4 * pincap.RAMP_S), PROJECT, "inv_dtp_1", "A"),
@@ -111,6 +129,11 @@ def test_garbled_netlist(runs):
         runs["garbled"].result()
 
 
+def test_unknown_model(runs):
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        runs["unknown model"].result()
+
+
 def test_missing_netlist(tmp_path):
     with pytest.raises(SpiceError, match="no such netlist"):
         pincap.measure(tmp_path / "none.spice", "cap_probe", "A")
@@ -144,15 +167,26 @@ def test_missing_or_garbled_measure():
         pincap.read_values(log + "q_fall = nan\n", ["q_fall"])
 
 
+def test_missing_model_library(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SpiceError, match="stopped during|could not find"):
+        pincap.measure(CASES / "pincap_5f.spice", "cap_probe", "A")
+    with pytest.raises(SpiceError, match="stopped during|could not find"):
+        pincap.estimate(one_transistor(tmp_path, "sky130_fd_pr__nfet_01v8"), "probe", "A")
+
+
 def test_ngspice_missing(monkeypatch, tmp_path):
+    netlist = one_transistor(tmp_path, "sky130_fd_pr__nfet_01v8")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="not installed"):
-        pincap.run_ngspice("* nothing\n.end\n")
+        pincap.measure(CASES / "pincap_5f.spice", "cap_probe", "A")
+    with pytest.raises(SpiceError, match="not installed"):
+        pincap.estimate(netlist, "probe", "A")
 
 
-def test_ngspice_time_out():
-    with pytest.raises(SpiceError, match="ran over"):
-        pincap.run_ngspice(f'* slow\n.lib "{pincap.model_library()}" tt\n.end\n', timeout=0.01)
+def test_ngspice_time_out(runs):
+    done = runs["timed out"].result()
+    assert done.returncode != 0 and "SpiceError" in done.stderr and "gave no answer" in done.stderr, done.stderr
 
 
 def test_agreement_limit():

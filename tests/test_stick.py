@@ -21,16 +21,21 @@ BAD = [
     ("too_tall", 3, 1, "does not fit strip n_low"),
     ("island_edge", 4, 1, "from a side edge"),
     ("no_tap", 2, 1, "has no tap"),
-    ("off_grid", 14, 24, "off the track grid"),
-    ("diagonal", 12, 24, "horizontal or vertical"),
+    ("off_grid", 13, 26, "off the track grid"),
+    ("diagonal", 12, 26, "horizontal or vertical"),
     ("narrow", 3, 1, "under the nfet_01v8_lvt minimum"),
     ("short_gate", 2, 1, "under poly.1a"),
     ("short", 13, 1, "shorts nets A, Y"),
-    ("ptap_close", 5, 1, "p-tap at column 3 is too close"),
+    ("ptap_close", 5, 1, "p-tap at column 1.5 is too close"),
     ("too_wide", 1, 1, "wider than 13.3 um"),
     ("diff_edge", 4, 1, "of a side edge"),
     ("garbled", 2, 1, "unknown token"),
     ("diff_spacing", 4, 1, "closer than difftap.3"),
+    # the kit's gate pitch, just past each rule
+    ("licon11", 3, 1, "the diffusion contact at column 2.5 is 0.050 um from the gate at column 3, under licon.11"),
+    ("poly2", 6, 1, "the poly contact at column 6 and the gate at column 5 of n_low are 0.205 um apart, under poly.2"),
+    ("li3", 8, 1, "the contact at column 3.5 of p_low and A are 0.060 um apart, under li.3"),
+    ("half_pin", 13, 15, "not a whole column"),
 ]
 
 
@@ -53,6 +58,43 @@ def test_bad_stick_names_place_and_writes_nothing(tmp_path, name, line, column, 
     assert f"{path}:{line}:{column}:" in result.stderr
     assert message in result.stderr
     assert not any(p.is_file() for p in tmp_path.rglob("*"))
+
+
+# the same cases at each limit build
+
+@pytest.mark.parametrize("name,old,new", [
+    ("licon11", "l=0.19", "l=0.18"),
+    ("poly2", "l=0.18", "l=0.17"),
+])
+def test_rule_cases_at_limit_build(tmp_path, name, old, new):
+    text = (CASES / f"{name}.stick").read_text()
+    assert old in text
+    at_limit = tmp_path / f"{name}.stick"
+    at_limit.write_text(text.replace(old, new))
+    result = run_generator(at_limit, tmp_path / "build")
+    assert result.returncode == 0, result.stderr
+
+
+def contact_and_gate_x(cell, strip_y):
+    contacts = sorted((s.x1 + s.x2) // 2 for s in cell.shapes if s.layer == "ndiffc" and s.y1 < strip_y)
+    gates = sorted((s.x1 + s.x2) // 2 for s in cell.shapes if s.layer == "nmoslvt" and s.y1 < strip_y)
+    return contacts, gates
+
+
+def test_long_gate_sets_contacts_two_half_columns_out():
+    cell = layout.build(parse(str(CASES / "long_gate.stick")))
+    contacts, gates = contact_and_gate_x(cell, 1000)
+    assert gates == [1610]
+    assert contacts == [1610 - 460, 1610 + 460]
+    # at 0.18 um one half column still holds licon.11
+    assert layout.contact_offset(180) == 1 and layout.contact_offset(190) == 2
+
+
+def test_default_pitch_is_the_kits():
+    cell = layout.build(parse(str(CASES / "good.stick")))
+    contacts, gates = contact_and_gate_x(cell, 1000)
+    assert gates == [1610, 2070]
+    assert contacts == [1380, 1840, 2300]
 
 
 def test_missing_file(tmp_path):

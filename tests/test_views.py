@@ -177,7 +177,7 @@ def test_side_states_group_by_sense():
 
 
 def test_committed_liberty_reads_back():
-    fanouts = {"tt_027C_0v40": 13, "ss_n40C_0v40": 3}
+    fanouts = {"tt_027C_0v40": 20, "ss_n40C_0v40": 4}
     for corner, fanout in fanouts.items():
         library = parse_liberty((ROOT / "lib" / f"zuni_wells__{corner}.lib").read_text())
         assert str(library["time_unit"]).strip('"') == "1ns"

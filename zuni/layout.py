@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zuni.stick import StickError
+from zuni.stick import StickError, shown
 
 _spec = importlib.util.spec_from_file_location("sky130_rules", Path(__file__).resolve().parent.parent / "tech" / "sky130_rules.py")
 rules = importlib.util.module_from_spec(_spec)
@@ -18,6 +18,7 @@ def nm(value):
 
 
 SITE = nm(rules.SITE_WIDTH)
+HALF = SITE // 2
 HEIGHT = nm(rules.CELL_HEIGHT)
 LICON = nm(R["licon.1"])
 HALF_LICON = LICON // 2
@@ -35,6 +36,7 @@ class Rect:
     y2: int
     net: str | None = None
     origin: tuple | None = None     # (line, column) of the stick statement that drew it
+    label: str | None = None        # what an unnamed shape is, for messages
 
     def touches(self, other):
         return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
@@ -77,8 +79,21 @@ def tap_length():
     return max(LICON + 2 * nm(R["licon.7"]), by_area)
 
 
-def col_x(col):
-    return nm(rules.TRACK_X0) + SITE * col
+def col_x(half):
+    return nm(rules.TRACK_X0) + HALF * half
+
+
+def contact_offset(length):
+    """Half columns from a gate's centre to its diffusion contacts: licon.11 from the gate's edge."""
+    return max(1, math.ceil((length / 2 + HALF_LICON + nm(R["licon.11"])) / HALF))
+
+
+def device_columns(device):
+    """Gate and contact columns of a device, in half columns."""
+    pitch = device.pitch or 2 * contact_offset(nm(device.l))
+    gates = [device.col + pitch * k for k in range(device.nf)]
+    offset = device.pitch // 2 if device.pitch else contact_offset(nm(device.l))
+    return gates, [gates[0] - offset] + [gate + offset for gate in gates]
 
 
 def track_y(track):
@@ -110,14 +125,15 @@ class Builder:
         self.cell = Cell(stick.name, SITE * stick.sites)
         self.contacts = {}      # (strip, col) -> li1 rect of a diffusion contact stack
         self.gates = {}         # (strip, col) -> device
-        self.taps = {}          # island tap column -> tap centre y
+        self.taps = {}          # island net -> tap centre y
+        self.origin = None      # (line, column) of the statement being drawn
         self.diffs = []         # (strip, rect, item) for spacing checks
 
     def fail(self, item, message, column=None):
         raise StickError(self.stick.path, item.line, column or item.column, message)
 
     def add(self, layer, x1, y1, x2, y2, net=None):
-        rect = Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net)
+        rect = Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net, self.origin)
         self.cell.shapes.append(rect)
         return rect
 
@@ -127,20 +143,28 @@ class Builder:
             raise StickError(stick.path, 1, 1, f"{stick.sites} sites is wider than {rules.MAX_WIDTH} um")
         self.rails()
         for device in stick.devices:
+            self.origin = (device.line, device.column)
             self.device(device)
         self.check_diffusions()
+        self.check_contact_to_gate()
         for tap in stick.taps:
+            self.origin = (tap.line, tap.column)
             self.substrate_tap(tap)
         for well in stick.wells:
+            self.origin = (well.line, well.column)
             self.well(well)
         for device in stick.devices:
             if device.kind == "pfet_01v8" and device.well not in {w.net for w in stick.wells}:
                 self.fail(device, f"well '{device.well}' has no tap")
         for contact in stick.poly_contacts:
+            self.origin = (contact.line, contact.column)
             self.poly_contact(contact)
         self.gate_poly()
+        self.origin = None
         for route in stick.routes:
-            self.route(route)
+            self.origin = (route.line, route.column)
+            self.draw_route(route)
+        self.origin = None
         self.pins()
         self.implants()
         check_spacing(self)
@@ -156,7 +180,7 @@ class Builder:
             self.add("metal1", 0, y - half, w, y + half, net)
             self.add("locali", 0, y - li_half, w, y + li_half, net)
             for col in range(self.stick.sites):
-                x = col_x(col)
+                x = col_x(2 * col)
                 self.add("viali", x - HALF_LICON, y - HALF_LICON, x + HALF_LICON, y + HALF_LICON, net)
         mid = nm(rules.ROW_HEIGHT)
         self.add("metal1", 0, mid - half, w, mid + half, "VPWR")
@@ -189,7 +213,8 @@ class Builder:
         upper = is_upper(device.strip)
         y1, y2 = span(low, low + width, upper)
 
-        first, last = device.contact_cols[0], device.contact_cols[-1]
+        gate_cols, contact_cols = device_columns(device)
+        first, last = contact_cols[0], contact_cols[-1]
         enclosure = HALF_LICON + nm(R["licon.5a"])
         x1, x2 = col_x(first) - enclosure, col_x(last) + enclosure
         edge = nm(rules.DIFF_EDGE_MIN)
@@ -198,9 +223,9 @@ class Builder:
         gate = MODEL[device.kind]
         diff = self.add(DIFF[gate], x1, y1, x2, y2)
         self.diffs.append((device.strip, diff, device))
-        for col in device.gate_cols:
+        for col in gate_cols:
             if (device.strip, col) in self.gates:
-                self.fail(device, f"column {col} of {device.strip} already holds a gate")
+                self.fail(device, f"column {shown(col)} of {device.strip} already holds a gate")
             x = col_x(col)
             self.add(gate, x - length // 2, y1, x + length - length // 2, y2)
             self.gates[(device.strip, col)] = device
@@ -217,17 +242,18 @@ class Builder:
             self.fail(device, f"w={device.w} holds no contact")
         stack = count * LICON + (count - 1) * nm(R["licon.2"])
         start = (low + high - stack) // 2 // 5 * 5
-        for col in device.contact_cols:
+        for col in contact_cols:
             x = col_x(col)
             for k in range(count):
                 b = start + k * (LICON + nm(R["licon.2"]))
                 self.add(CONTACT[gate], x - HALF_LICON, b, x + HALF_LICON, b + LICON)
             li = self.add("locali", x - HALF_LICON, start - nm(R["li.5"]), x + HALF_LICON, start + stack + nm(R["li.5"]))
+            li.label = f"the contact at column {shown(col)} of {device.strip}"
             key = (device.strip, col)
             if key in self.contacts:
                 old = self.contacts[key]
                 if (old.y1, old.y2) != (li.y1, li.y2):
-                    self.fail(device, f"devices sharing column {col} of {device.strip} differ in width")
+                    self.fail(device, f"devices sharing column {shown(col)} of {device.strip} differ in width")
             self.contacts[key] = li
 
     def check_diffusions(self):
@@ -236,10 +262,23 @@ class Builder:
             for strip_b, b, dev_b in items[i + 1:]:
                 if a.gap(b) >= nm(R["difftap.3"]):
                     continue
-                shared = strip_a == strip_b and (set(dev_a.contact_cols) & set(dev_b.contact_cols))
+                shared = strip_a == strip_b and (set(device_columns(dev_a)[1]) & set(device_columns(dev_b)[1]))
                 if shared and (a.y1, a.y2) == (b.y1, b.y2):
                     continue
                 self.fail(dev_b, f"diffusion of {dev_b.name} is closer than difftap.3 ({R['difftap.3']} um) to {dev_a.name}")
+
+    def check_contact_to_gate(self):
+        """licon.11 between every diffusion contact and every gate on the same diffusion."""
+        limit = nm(R["licon.11"])
+        for (strip, col), device in sorted(self.gates.items()):
+            half = nm(device.l) / 2
+            for (contact_strip, contact_col) in self.contacts:
+                if contact_strip != strip:
+                    continue
+                gap = abs(col_x(contact_col) - col_x(col)) - half - HALF_LICON
+                if gap < limit:
+                    self.fail(device, f"the diffusion contact at column {shown(contact_col)} is {gap / 1000:.3f} um from "
+                                      f"the gate at column {shown(col)}, under licon.11 ({R['licon.11']} um)")
 
     # taps
 
@@ -263,16 +302,16 @@ class Builder:
         for strip, other, device in self.diffs:
             if strip == tap.strip and (other.gap(diff) < nm(R["difftap.3"]) or
                                        max(band.x1 - other.x2, other.x1 - band.x2) < nm(R["nsd.5a"])):
-                self.fail(tap, f"p-tap at column {tap.col} is too close to {device.name}")
+                self.fail(tap, f"p-tap at column {shown(tap.col)} is too close to {device.name}")
 
     def well(self, well):
         members = [d for d in self.stick.devices if d.well == well.net]
         if not members:
             self.fail(well, f"no device sits in well {well.net}")
         for device in members:
-            cols = device.contact_cols
+            cols = device_columns(device)[1]
             if cols[0] < well.first or cols[-1] > well.last:
-                self.fail(device, f"{device.name} reaches outside columns {well.first}-{well.last} of its well")
+                self.fail(device, f"{device.name} reaches outside columns {shown(well.first)}-{shown(well.last)} of its well")
         if {is_upper(d.strip) for d in members} != {is_upper(members[0].strip)}:
             self.fail(well, "a well's devices must sit in one half of the cell")
         upper = is_upper(members[0].strip)
@@ -291,7 +330,9 @@ class Builder:
         self.add("nsubdiffcont", x - HALF_LICON, y1, x + HALF_LICON, y2)
         li = nm(R["li.5"])
         self.add("locali", x - HALF_LICON, y1 - li, x + HALF_LICON, y2 + li, well.net)
-        self.taps[well.tap] = ((y1 + y2) // 2, well)
+        if well.net in self.taps:
+            self.fail(well, f"net {well.net} has a second island")
+        self.taps[well.net] = (y1 + y2) // 2
         enclose = nm(R["nsd.5a"])
         self.cell.hints.setdefault("NSDM", []).append(Rect("NSDM", tap.x1 - enclose, tap.y1 - enclose, tap.x2 + enclose, tap.y2 + enclose))
 
@@ -317,9 +358,9 @@ class Builder:
         y1, y2 = span(nm(rules.POLY_CONTACT_Y[0]), nm(rules.POLY_CONTACT_Y[1]), upper)
         self.add("polycont", x - HALF_LICON, y1, x + HALF_LICON, y2)
         ex, ey = HALF_LICON + nm(R["licon.8a"]), nm(R["licon.8"])
-        self.add("poly", x - ex, y1 - ey, x + ex, y2 + ey)
+        self.add("poly", x - ex, y1 - ey, x + ex, y2 + ey).label = f"the poly contact at column {shown(contact.col)}"
         li = nm(R["li.5"])
-        self.add("locali", x - HALF_LICON, y1 - li, x + HALF_LICON, y2 + li)
+        self.add("locali", x - HALF_LICON, y1 - li, x + HALF_LICON, y2 + li).label = f"the poly contact at column {shown(contact.col)}"
 
     def band_y(self, upper):
         y1, y2 = span(nm(rules.POLY_CONTACT_Y[0]), nm(rules.POLY_CONTACT_Y[1]), upper)
@@ -329,8 +370,13 @@ class Builder:
         """Each gate runs past its diffusion by poly.8, and on to the contact band where it is joined."""
         joins = {(c.col, c.band == "high") for c in self.stick.poly_contacts}
         for route in self.stick.routes:
-            if route.layer == "poly":
-                joins |= {(p[0], p[1] == "npc_high") for p in route.points if p[1] in ("npc_low", "npc_high")}
+            if route.layer != "poly":
+                continue
+            # a gate joins a band route that it meets anywhere along the route, not only at its points
+            for a, b in zip(route.points, route.points[1:]):
+                if a[1] == b[1] and a[1] in ("npc_low", "npc_high"):
+                    joins |= {(col, a[1] == "npc_high") for col in range(min(a[0], b[0]), max(a[0], b[0]) + 1)}
+            joins |= {(p[0], p[1] == "npc_high") for p in route.points if p[1] in ("npc_low", "npc_high")}
         endcap = nm(R["poly.8"])
         for (strip, col), device in sorted(self.gates.items()):
             upper = is_upper(strip)
@@ -339,17 +385,18 @@ class Builder:
             x = col_x(col)
             half = nm(device.l) // 2
             y1, y2 = diff.y1 - endcap, diff.y2 + endcap
+            self.origin = (device.line, device.column)
             if (col, upper) in joins or (partner, col) in self.gates:
                 band = self.band_y(upper)
                 y1, y2 = min(y1, band), max(y2, band)
-            self.add("poly", x - half, y1, x + nm(device.l) - half, y2)
+            self.add("poly", x - half, y1, x + nm(device.l) - half, y2).label = f"the gate at column {shown(col)} of {strip}"
 
     # routes
 
     def anchor(self, route, point):
         col, row, line, column = point
-        if not 0 <= col < self.stick.sites:
-            raise StickError(self.stick.path, line, column, f"column {col} is off the cell")
+        if not 0 <= col <= 2 * (self.stick.sites - 1):
+            raise StickError(self.stick.path, line, column, f"column {shown(col)} is off the cell")
         x = col_x(col)
         if isinstance(row, int):
             if not 0 <= row <= 15:
@@ -358,21 +405,15 @@ class Builder:
         if row in ("n_low", "p_low", "p_high", "n_high"):
             li = self.contacts.get((row, col))
             if li is None:
-                raise StickError(self.stick.path, line, column, f"no diffusion contact at column {col} of {row}")
+                raise StickError(self.stick.path, line, column, f"no diffusion contact at column {shown(col)} of {row}")
             return x, (li.y1 + li.y2) // 2
         if row in ("npc_low", "npc_high"):
             return x, self.band_y(row == "npc_high")
         if row == "itap":
-            if col not in self.taps:
-                raise StickError(self.stick.path, line, column, f"no island tap at column {col}")
-            return x, self.taps[col][0]
+            if route.net not in self.taps:
+                raise StickError(self.stick.path, line, column, f"net {route.net} has no island tap")
+            return x, self.taps[route.net]
         return x, {"vgnd_low": 0, "vpwr": nm(rules.ROW_HEIGHT), "vgnd_high": HEIGHT}[row]
-
-    def route(self, route):
-        first = len(self.cell.shapes)
-        self.draw_route(route)
-        for shape in self.cell.shapes[first:]:
-            shape.origin = (route.line, route.column)
 
     def draw_route(self, route):
         points = [self.anchor(route, p) for p in route.points]
@@ -524,7 +565,7 @@ def spacing_problem(shapes):
                 b = mine[j]
                 if find(i) != find(j) and a.gap(b) < limit:
                     origins = [o for o in (a.origin, b.origin) if o]
-                    return (f"{layer} shapes of {a.net or 'an unrouted contact'} and {b.net or 'an unrouted contact'}"
+                    return (f"{layer} shapes of {a.net or a.label or 'an unnamed shape'} and {b.net or b.label or 'an unnamed shape'}"
                             f" are {a.gap(b) / 1000:.3f} um apart, under {rule} ({R[rule]} um)"), max(origins, default=None)
     return None
 

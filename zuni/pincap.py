@@ -6,19 +6,18 @@ import json
 import re
 import sys
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
+from zuni import characterise
 from zuni.extracted import junction_capacitance
-from zuni.spice import GMIN, SpiceError, model_library, read_values, run_batch, spice_number
+from zuni.spice import GMIN, Session, SpiceError, model_library, read_values, spice_number
 
 VDD = 0.4
 TEMP_C = 27
-TIMEOUT_S = 600
 
 # 10 us ramps: on inv_dtp_1, 2.5 us and 40 us ramps move the figure by under 0.05%
 RAMP_S = 10e-6
-SETTLE_S = 2e-6
-DC_STEP_V = 1e-3
 
 HAND_CHECK_TOLERANCE = 0.10
 
@@ -115,11 +114,6 @@ def port_named(subckt, name):
 
 # ngspice
 
-def run_ngspice(deck, timeout=TIMEOUT_S):
-    with tempfile.TemporaryDirectory(prefix="zuni-pincap-") as folder:
-        return run_batch(deck, folder, timeout)
-
-
 def header(title, netlist=None):
     lines = [f"* {title}", f'.lib "{model_library()}" tt']
     if netlist:
@@ -128,9 +122,21 @@ def header(title, netlist=None):
     return lines
 
 
+@contextmanager
+def session(lines):
+    """An ngspice session on a deck of our own, in a run folder that goes when the session ends."""
+    with tempfile.TemporaryDirectory(prefix="zuni-pincap-") as folder:
+        with Session(folder, "\n".join(lines + [".end"]) + "\n") as spice:
+            yield spice
+
+
+def corner(vdd):
+    return characterise.Corner(f"tt_{TEMP_C:03d}C_{vdd:.2f}".replace(".", "v"), "tt", vdd, TEMP_C)
+
+
 # measurement
 
-def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT_S):
+def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S):
     subckt = read_subckt(netlist, cell)
     pin = port_named(subckt, pin)
     power, ground = rails(subckt)
@@ -139,7 +145,7 @@ def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT
     nodes = []
     for port in subckt.ports:
         if port == pin:
-            nodes.append("pin")
+            nodes.append("in")
         elif port in power:
             nodes.append("vdd")
         elif port in ground:
@@ -149,32 +155,15 @@ def measure(netlist, cell, pin, hold=None, vdd=VDD, ramp=RAMP_S, timeout=TIMEOUT
         else:
             nodes.append(f"open_{port}")
 
-    rise_start = SETTLE_S
-    fall_start = 2 * SETTLE_S + ramp
-    stop = 3 * SETTLE_S + 2 * ramp
-    corners = [(0, 0), (rise_start, 0), (rise_start + ramp, vdd), (fall_start, vdd), (fall_start + ramp, 0), (stop, 0)]
     lines = header(f"{cell} pin {pin}: charge over swing", netlist)
-    lines.append(f"vdd vdd 0 {vdd}")
-    lines.append("vpin pin 0 dc 0 pwl(" + " ".join(f"{time:.6g} {volts:g}" for time, volts in corners) + ")")
-    lines += [f"vheld_{port} held_{port} 0 {volts}" for port, volts in held.items()]
+    lines += [f"vdd vdd 0 {vdd:g}", "vin in 0 dc 0 pwl(0 0 1 0)"]
+    lines += [f"vheld_{port} held_{port} 0 dc {volts:g}" for port, volts in held.items()]
     lines.append(f"xcell {' '.join(nodes)} {subckt.name}")
 
-    # A DT input draws forward junction current while it is low, which is no capacitance. We take out the
-    # DC sweep's pin current integrated over the same ramp: exact when quasi-static, and one transient only.
-    lines += [".control",
-              f"tran {ramp / 500:.6g} {stop:.6g}",
-              f"meas tran q_rise integ i(vpin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
-              f"meas tran q_fall integ i(vpin) from={fall_start:.6g} to={fall_start + ramp:.6g}",
-              f"dc vpin 0 {vdd} {DC_STEP_V:g}",
-              f"meas dc q_dc integ i(vpin) from=0 to={vdd}",
-              ".endc", ".end"]
-    values = read_values(run_ngspice("\n".join(lines) + "\n", timeout), ("q_rise", "q_fall", "q_dc"))
-
-    # ngspice's source current flows into the pin's source, so what the source delivers is its negative
-    standing = ramp / vdd * values["q_dc"]
-    rise = (-values["q_rise"] + standing) / vdd
-    fall = (values["q_fall"] - standing) / vdd
-    return PinCapacitance(pin, rise, fall)
+    # the characteriser's ramp and DC sweep
+    with session(lines) as spice:
+        found = characterise.pin_capacitance(spice, corner(vdd), ramp)
+    return PinCapacitance(pin, found["rise"], found["fall"])
 
 
 # hand estimate
@@ -214,7 +203,7 @@ def mid_swing(net, fixed, vdd):
     return fixed.get(net, vdd / 2)
 
 
-def device_data(devices, fixed, vdd, timeout):
+def device_data(devices, fixed, vdd):
     """The mid-swing operating point caps and the junction parameters of each bare device."""
     nets = sorted({net for device in devices for net in device["nets"].values()})
     lines = header("bare devices at mid-swing")
@@ -223,30 +212,28 @@ def device_data(devices, fixed, vdd, timeout):
         terminals = " ".join(device["nets"][terminal] for terminal in "dgsb")
         geometry = " ".join(f"{key}={value:.6g}" for key, value in device["geometry"].items())
         lines.append(f"xd{k} {terminals} {device['model']} {geometry}")
-    lines += [".control", "op"]
-    for k, device in enumerate(devices):
-        inner = f"m.xd{k}.m{device['model']}"
-        lines.append(f"echo device xd{k}")
-        lines += [f"let op_{name} = @{inner}[{name}]" for name in OPERATING_POINT]
-        lines.append("print " + " ".join(f"op_{name}" for name in OPERATING_POINT))
-        lines.append(f"showmod {inner} : {' '.join(JUNCTION_PARAMETERS)}")
-    lines += ["echo end", ".endc", ".end"]
-    log = run_ngspice("\n".join(lines) + "\n", timeout)
 
     data = []
-    for k, device in enumerate(devices):
-        block = re.search(rf"^device xd{k}\n(.*?)^(?:device xd|end$)", log, re.M | re.S)
-        if not block:
-            raise SpiceError(f"ngspice gave nothing for {device['name']}")
-        values = read_values(block[1], [f"op_{name}" for name in OPERATING_POINT])
-        values = {name[3:]: value for name, value in values.items()}
-        for name in JUNCTION_PARAMETERS:
-            found = re.search(rf"^\s*{name}\s+(\S+)\s*$", block[1], re.M)
-            if not found:
-                raise SpiceError(f"ngspice gave no {name} for {device['name']}")
-            values[name] = spice_number(found[1])
-        data.append(values)
+    with session(lines) as spice:
+        spice.command("op")
+        for k, device in enumerate(devices):
+            inner = f"m.xd{k}.m{device['model']}"
+            log = spice.command("\n".join([*(f"let op_{name} = @{inner}[{name}]" for name in OPERATING_POINT),
+                                           "print " + " ".join(f"op_{name}" for name in OPERATING_POINT),
+                                           f"showmod {inner} : {' '.join(JUNCTION_PARAMETERS)}"]))
+            data.append(device_values(device, log))
     return data
+
+
+def device_values(device, log):
+    values = read_values(log, [f"op_{name}" for name in OPERATING_POINT])
+    values = {name[3:]: value for name, value in values.items()}
+    for name in JUNCTION_PARAMETERS:
+        found = re.search(rf"^\s*{name}\s+(\S+)\s*$", log, re.M)
+        if not found:
+            raise SpiceError(f"ngspice gave no {name} for {device['name']}")
+        values[name] = spice_number(found[1])
+    return values
 
 
 def junction(parameters, area, perimeter, width, forward):
@@ -262,7 +249,7 @@ def junction(parameters, area, perimeter, width, forward):
     return total
 
 
-def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEOUT_S):
+def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD):
     """Terms of an input's capacitance for one inverting stage, from the netlist and the kit's models.
 
     Gate and body caps come from an ngspice .op of the bare devices with the pin and every other
@@ -281,7 +268,7 @@ def estimate(netlist, cell, pin, islands=None, hold=None, vdd=VDD, timeout=TIMEO
 
     # transistors with the gate or the body on the pin
     devices = devices_on_pin(subckt, pin)
-    data = device_data(devices, fixed, vdd, timeout) if devices else []
+    data = device_data(devices, fixed, vdd) if devices else []
     for device, values in zip(devices, data):
         nets, name = device["nets"], device["name"]
         on_pin = [terminal for terminal in "gb" if nets[terminal] == pin]

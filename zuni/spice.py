@@ -98,7 +98,11 @@ class Session:
             raise SpiceError("ngspice is not installed") from None
         self.lines = queue.Queue()
         threading.Thread(target=self.read, daemon=True).start()
-        self.command("source deck.sp")
+        try:
+            self.command("source deck.sp")
+        except SpiceError:
+            self.close()
+            raise
 
     def read(self):
         for line in self.process.stdout:

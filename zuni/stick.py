@@ -15,6 +15,12 @@ class StickError(Exception):
         self.path, self.line, self.column = path, line, column
 
 
+# Every column below is counted in half columns (0.23 um), so column 5.5 of a stick file is 11 here.
+
+def shown(half):
+    return f"{half // 2}" if half % 2 == 0 else f"{half / 2:.1f}"
+
+
 @dataclass
 class Device:
     name: str
@@ -27,14 +33,7 @@ class Device:
     well: str | None
     line: int
     column: int
-
-    @property
-    def gate_cols(self):
-        return [self.col + 2 * k for k in range(self.nf)]
-
-    @property
-    def contact_cols(self):
-        return [self.col - 1 + 2 * k for k in range(self.nf + 1)]
+    pitch: int | None = None     # gate to gate, when the file gives it
 
 
 @dataclass
@@ -97,7 +96,7 @@ class Stick:
 
 
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
-POINT = re.compile(r"\(\s*(-?\d+)\s*,\s*([A-Za-z_0-9]+)\s*\)")
+POINT = re.compile(r"\(\s*(-?[\d.]+)\s*,\s*([A-Za-z_0-9]+)\s*\)")
 
 
 class _Line:
@@ -132,6 +131,13 @@ def _number(line, value, column, integer=False):
         line.fail(column, f"'{value}' is not a {'whole number' if integer else 'number'}")
 
 
+def _half(line, value, column):
+    """A column given as a whole or half number, in half columns."""
+    if not re.fullmatch(r"-?\d+(\.[05]0*)?", value):
+        line.fail(column, f"'{value}' is not a whole or half column")
+    return round(2 * float(value))
+
+
 def _name(line, value, column):
     if not re.fullmatch(NAME, value):
         line.fail(column, f"'{value}' is not a name")
@@ -139,10 +145,10 @@ def _name(line, value, column):
 
 
 def _col_range(line, token, column):
-    match = re.fullmatch(r"(\d+)-(\d+)", token)
-    if not match or int(match.group(1)) > int(match.group(2)):
+    match = re.fullmatch(r"(\d+(?:\.5)?)-(\d+(?:\.5)?)", token)
+    if not match or float(match.group(1)) > float(match.group(2)):
         line.fail(column, f"'{token}' is not a column range")
-    return int(match.group(1)), int(match.group(2))
+    return round(2 * float(match.group(1))), round(2 * float(match.group(2)))
 
 
 def parse(path):
@@ -185,7 +191,7 @@ def _statement(stick, line):
         name = _name(line, words[1], line.tokens[1][1])
         if words[2] not in DEVICE_TYPES:
             line.fail(line.tokens[2][1], f"unknown device type '{words[2]}'")
-        values = line.keywords(3, ("w", "l", "nf", "strip", "col", "well"), ("w", "l", "strip", "col"))
+        values = line.keywords(3, ("w", "l", "nf", "strip", "col", "well", "pitch"), ("w", "l", "strip", "col"))
         strip, strip_column = values["strip"]
         if strip not in STRIPS:
             line.fail(strip_column, f"unknown strip '{strip}'")
@@ -193,9 +199,14 @@ def _statement(stick, line):
         if nf < 1:
             line.fail(values["nf"][1], "nf must be at least 1")
         well = _name(line, *values["well"]) if "well" in values else None
+        pitch = None
+        if "pitch" in values:
+            pitch = _half(line, *values["pitch"])
+            if pitch < 2 or pitch % 2:
+                line.fail(values["pitch"][1], "pitch is a whole number of columns, so that contacts fall on half columns")
         stick.devices.append(Device(
             name, words[2], _number(line, *values["w"]), _number(line, *values["l"]), nf, strip,
-            _number(line, *values["col"], integer=True), well, line.number, column))
+            _half(line, *values["col"]), well, line.number, column, pitch))
 
     elif head in ("island", "well"):
         # island NET cols A-B tap=C, or well VPWR cols A-B tap=C
@@ -205,9 +216,9 @@ def _statement(stick, line):
         if (net == "VPWR") != (head == "well"):
             line.fail(line.tokens[1][1], "an island's net is a signal, and 'well' is for VPWR")
         first, last = _col_range(line, words[3], line.tokens[3][1])
-        tap = _number(line, words[4][4:], line.tokens[4][1] + 4, integer=True)
+        tap = _half(line, words[4][4:], line.tokens[4][1] + 4)
         if not first <= tap <= last:
-            line.fail(line.tokens[4][1], f"tap column {tap} is outside columns {first}-{last}")
+            line.fail(line.tokens[4][1], f"tap column {shown(tap)} is outside columns {shown(first)}-{shown(last)}")
         stick.wells.append(Well(net, first, last, tap, line.number, column))
 
     elif head == "ptap":
@@ -215,14 +226,14 @@ def _statement(stick, line):
         strip, strip_column = values["strip"]
         if strip not in ("n_low", "n_high"):
             line.fail(strip_column, f"a p-tap goes in n_low or n_high, not '{strip}'")
-        stick.taps.append(SubstrateTap(strip, _number(line, *values["col"], integer=True), line.number, column))
+        stick.taps.append(SubstrateTap(strip, _half(line, *values["col"]), line.number, column))
 
     elif head == "polycont":
         values = line.keywords(1, ("col", "band"), ("col", "band"))
         band, band_column = values["band"]
         if band not in ("low", "high"):
             line.fail(band_column, f"unknown band '{band}'")
-        stick.poly_contacts.append(PolyContact(_number(line, *values["col"], integer=True), band, line.number, column))
+        stick.poly_contacts.append(PolyContact(_half(line, *values["col"]), band, line.number, column))
 
     elif head == "route":
         match = re.fullmatch(rf"route\s+(\S+)\s+({NAME})\s*:\s*(.*)", line.text.strip())
@@ -244,7 +255,7 @@ def _statement(stick, line):
                 row = int(row)
             elif row not in ANCHORS:
                 line.fail(where, f"unknown row '{row}'")
-            points.append((int(point.group(1)), row, line.number, where))
+            points.append((_half(line, point.group(1), where), row, line.number, where))
             position = item.end()
         if len(points) < 2:
             line.fail(offset + position + 1, "a route needs two points or more")
@@ -258,9 +269,10 @@ def _statement(stick, line):
             line.fail(line.tokens[2][1], f"unknown pin layer '{words[2]}'")
         if words[7] not in ("input", "output"):
             line.fail(line.tokens[7][1], f"unknown direction '{words[7]}'")
+        if not re.fullmatch(r"\d+", words[4]):
+            line.fail(line.tokens[4][1], f"pin column '{words[4]}' is not a whole column, so not on an hd track")
         stick.pins.append(Pin(
-            _name(line, words[1], line.tokens[1][1]), words[2],
-            _number(line, words[4], line.tokens[4][1], integer=True),
+            _name(line, words[1], line.tokens[1][1]), words[2], 2 * int(words[4]),
             _number(line, words[6], line.tokens[6][1], integer=True), words[7], line.number, column))
 
     else:

@@ -16,7 +16,7 @@ module inv_dtp_1 (Y, A
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (389.6500, 448.8890);
+        (A -=> Y) = (319.6580, 368.3820);
     endspecify
 endmodule
 `endcelldefine
