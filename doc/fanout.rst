@@ -66,7 +66,7 @@ The hand calculation puts the output exactly at VDD. Hot, the cell's own output 
 Results
 -------
 
-These come from ``python -m zuni.fanout inv_dtp_1 A Y`` on the extracted netlist, which took 26 s of wall time.
+These come from ``python -m zuni.fanout inv_dtp_1 A Y`` on the extracted netlist, which took 21 s of wall time (timed with ``/usr/bin/time`` on 8 cores).
 
 ================  ==========  =========================  ===========================
 Liberty corner    max_fanout  low level at max_fanout    low level with one more

@@ -36,6 +36,8 @@ BAD = [
     ("poly2", 6, 1, "the poly contact at column 6 and the gate at column 5 of n_low are 0.205 um apart, under poly.2"),
     ("li3", 8, 1, "the contact at column 3.5 of p_low and A are 0.060 um apart, under li.3"),
     ("half_pin", 13, 15, "not a whole column"),
+    ("quarter", 3, 56, "'3.25' is not a whole or half column"),
+    ("bad_pitch", 3, 44, "pitch is a whole number of columns"),
 ]
 
 
