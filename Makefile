@@ -11,9 +11,14 @@ CELLS := $(sort $(notdir $(wildcard cells/*)))
 CORNERS := tt_027C_0v40 ss_n40C_0v40
 TT_LIB := $(BUILD)/lib/zuni_wells__tt_027C_0v40.lib
 
-# the kit cells that the datasheets compare against, with their functions
-KIT_CELLS := sky130_fd_sc_hd__inv_1
-KIT_FUNCTIONS := --kit sky130_fd_sc_hd__inv_1 'Y=!A' --kit-grid inv_dtp_1
+# the kit cells that the datasheets compare against: inv_* with inv_1, buf_* with buf_2
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
+INV_CELLS := $(filter inv_%,$(CELLS))
+BUF_CELLS := $(filter buf_%,$(CELLS))
+
+# fan-out runs as CELL:INPUT:OUTPUT, every output loaded with inv_dtp_1's A, the library's DT input
+DT_LOAD := inv_dtp_1:A
+FANOUT_RUNS := inv_dtp_1:A:Y inv_scdtp_1:A:Y buf_scdtp_2:A:X
 STAGE_LOG ?= $(BUILD)/stages.txt
 
 # stage stamps, read by .ci/run for the stage times
@@ -66,15 +71,25 @@ extract: netlists views
 	$(PY) -m zuni.extracted --build $(BUILD) $(CELLS)
 	$(call stamp,extract,end)
 
-# DT fan-out at 85 C, then Liberty, Verilog and datasheets from the characteriser's runs
+# DT fan-out at 85 C, then Liberty, Verilog, the SC well history and datasheets from the characteriser's runs
 
 characterise: extract
 	$(call stamp,characterise,start)
-	$(PY) -m zuni.fanout --build $(BUILD) inv_dtp_1 A Y
-	$(PY) -m zuni.characterise --build $(BUILD) $(CELLS) $(KIT_FUNCTIONS)
-	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS)
+	@test -z "$(filter-out $(INV_CELLS) $(BUF_CELLS),$(CELLS))" || \
+	  { echo "no kit counterpart for $(filter-out $(INV_CELLS) $(BUF_CELLS),$(CELLS))"; exit 1; }
+	for run in $(FANOUT_RUNS); do \
+	  set -- $$(echo $$run | tr : ' '); \
+	  $(PY) -m zuni.fanout --build $(BUILD) $$1 $$2 $$3 --load $(DT_LOAD) || exit 1; \
+	done
+	$(PY) -m zuni.characterise --build $(BUILD) $(CELLS)
+	$(PY) -m zuni.characterise --build $(BUILD) --kit sky130_fd_sc_hd__inv_1 'Y=!A' $(addprefix --kit-grid ,$(INV_CELLS))
+	$(PY) -m zuni.characterise --build $(BUILD) --kit sky130_fd_sc_hd__buf_2 'X=A' $(addprefix --kit-grid ,$(BUF_CELLS))
+	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS) $(foreach run,$(FANOUT_RUNS),--fanout $(firstword $(subst :, ,$(run))))
 	$(PY) -m zuni.verilog $(TT_LIB) $(CELLS) -o $(BUILD)/verilog
-	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(CELLS) --kit $(KIT_CELLS)
+	$(PY) benches/sc_history.py inv_scdtp_1 A Y --input-edge fall --output-edge rise --build $(BUILD) \
+	  --out $(BUILD)/cells/inv_scdtp_1/inv_scdtp_1.history
+	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(INV_CELLS) --kit sky130_fd_sc_hd__inv_1
+	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(BUF_CELLS) --kit sky130_fd_sc_hd__buf_2
 	$(call stamp,characterise,end)
 
 signoff: characterise
@@ -92,6 +107,7 @@ update-views: characterise
 	for c in $(CELLS); do \
 	  cp $(BUILD)/cdl/$$c.cdl $(BUILD)/mag/$$c.mag $(BUILD)/lef/$$c.lef $(BUILD)/verilog/$$c.v cells/$$c/; \
 	  cp $(BUILD)/cells/$$c/$$c.rst $(BUILD)/cells/$$c/$$c_delay.png cells/$$c/; \
+	  if [ -f $(BUILD)/cells/$$c/$$c.history ]; then cp $(BUILD)/cells/$$c/$$c.history cells/$$c/; fi; \
 	done
 	mkdir -p lib
 	cp $(foreach c,$(CORNERS),$(BUILD)/lib/zuni_wells__$(c).lib) lib/

@@ -1,45 +1,36 @@
 #!/usr/bin/env python3
-"""signoff command bench: a DT driver's low level with its Liberty max_fanout of its own inputs on its output."""
+"""signoff command bench: a driver's low level with its Liberty max_fanout of DT inputs on its output."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from zuni import fanout  # noqa: E402
-from zuni.spice import SpiceError, read_values, run_batch  # noqa: E402
+from zuni.spice import SpiceError, command_bench, environment, read_values, run_batch  # noqa: E402
 
 LIBERTY = "build/lib/zuni_wells__{corner}.lib"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SpiceError(f"{name} is not set; signoff sets it for a command bench")
-    return value
+LOAD_NETLIST = "build/zuni_extracted/{cell}.spice"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/dt_fanout.py")
     parser.add_argument("cell")
-    parser.add_argument("input", help="the DT input pin")
+    parser.add_argument("input", help="the input pin, which is also the load unless --load is given")
     parser.add_argument("output", help="the output pin, whose max_fanout is read")
     parser.add_argument("--loads", type=int, help="in place of the Liberty's max_fanout, while no Liberty exists")
     parser.add_argument("--fanout-json", type=Path, help="in place of the Liberty, the corner's max_fanout from zuni.fanout")
     parser.add_argument("--liberty", help=f"default {LIBERTY} from SIGNOFF_CORNER")
     parser.add_argument("--hold", type=fanout.holds, action="append", default=[], metavar="NAME=VOLTS")
+    parser.add_argument("--load", type=fanout.load_pin, metavar="CELL:PIN",
+                        help="the DT input of another cell that makes up the loads")
+    parser.add_argument("--load-netlist", help=f"default {LOAD_NETLIST} of the load cell")
+    parser.add_argument("--load-hold", type=fanout.holds, action="append", default=[], metavar="NAME=VOLTS")
     args = parser.parse_args(argv)
 
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise SpiceError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, no number") from None
+        header, netlist, folder, vdd = command_bench()
 
         if args.fanout_json:
             loads = fanout.json_max_fanout(args.fanout_json, environment("SIGNOFF_CORNER"))
@@ -51,8 +42,12 @@ def main(argv=None):
         else:
             loads = args.loads
 
-        cell, _ = fanout.describe(netlist, args.cell, args.input, args.output, dict(args.hold))
-        log = run_batch(fanout.bench_deck(cell, header, netlist, loads, vdd), folder)
+        cell, subckt = fanout.describe(netlist, args.cell, args.input, args.output, dict(args.hold))
+        load_netlist = ROOT / (args.load_netlist or LOAD_NETLIST.format(cell=args.load[0])) if args.load else None
+        load = fanout.load_of(cell, subckt, netlist, args.load, load_netlist, dict(args.load_hold))
+        fanout.dt_devices(load)
+        drive = fanout.low_drive(fanout.cell_function(cell.name, cell.output), cell, vdd)
+        log = run_batch(fanout.bench_deck(cell, load, header, netlist, loads, drive, vdd), folder)
         level = read_values(log, ["level"])["level"]
     except (SpiceError, OSError) as error:
         print(f"dt_fanout: {error}", file=sys.stderr)

@@ -7,9 +7,9 @@ The first release holds eleven row cells and a filler. Three more inverters are 
 cell            function            circuit                                                                     islands   state
 ==============  ==================  ==========================================================================  ========  ====================
 inv_dtp_1       Y = !A              PMOS well tied to A                                                         1         drawn and characterised, 9 sites 
-inv_scdtp_1     Y = !A              SC-DTPMOS: MOS capacitor from A to the well W, nfet switch (gate A) W to    1         not built yet
+inv_scdtp_1     Y = !A              SC-DTPMOS: MOS capacitor from A to the well W, nfet switch (gate A) W to    1         drawn and characterised, 14 sites
                                     VGND
-buf_scdtp_2     X = A               two SC-DTPMOS inverters, the second at drive 2                              2         not built yet
+buf_scdtp_2     X = A               two SC-DTPMOS inverters, the second at drive 2                              2         drawn and characterised, 20 sites
 nor2_ncbdtp_1   Y = !(A + B)        series PMOS, the one at VPWR DTPMOS, the one at Y with NCB                  2         not built yet
 mux2_gdi_1      X = S ? A1 : A0     restored GDI mux                                                            2         not built yet
 nor2_gbb_1      Y = !(A + B)        both PMOS in one island tied to Y                                           1         not built yet

@@ -28,7 +28,7 @@ Each pin goes through these steps in its process.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
 5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load, and it is doubled (at most twice) if the output has not settled within 2% of its rail by the end. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
 
-A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or it has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables.
+A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or it has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
 
 Energy and leakage
 ------------------

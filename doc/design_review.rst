@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture and the second follows the second review of the architecture (issue 6).
+This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture, the second follows the second review of the architecture (issue 6), and the third the review of the half-column grid and the locked margin rows.
 
 Where a row says "not built yet", it names the later part that will bring the fix and the test.
 
@@ -40,13 +40,13 @@ Design review of the architecture
    * - A5
      - An LVTN band across an NMOS strip also covers the SC capacitor, which then extracts as an lvt device, and LVS fails on device type in each SC cell.
      - medium
-     - The generator cuts LVTN around each nfet_01v8 (lvtn.3a, lvtn.13).
-     - Not built yet: comes with the SC cells. ``signoff run --only lvs`` on inv_scdtp_1, and a rules-table case just past lvtn.3a that the generator must refuse.
+     - Built, in a stricter form than planned. LVTN runs the full width of the lower half only, at one height in every cell, and every nfet_01v8_lvt sits in the lower strip. The SC capacitors sit in the upper strip, where there is no LVTN. An nfet_01v8 in the lower strip gets the band cut round it at site boundaries, lvtn.3b (0.235 um) from its gate. Bands drawn only round the gates failed lvtn.1a in abutment where two stacked cells' bands met at a rail (doc/template.rst).
+     - signoff's lvs and abutment pass on inv_scdtp_1 and buf_scdtp_2 in every CI run. tests/test_stick.py refuses an lvt device that shares diffusion with an nfet_01v8 and an lvt device in the upper strip, checks the cut's position, and holds lvtn.3a, lvtn.3b and lvtn.1a each at and just past its limit. The rule check works on rectangles, because on the stick grid difftap.3 between two diffusions always binds before lvtn.3a does.
    * - B1
      - While A is low the SC well drifts up to its leakage balance. After A rises a minimum switch needs over 100 us at SS -40 C to pull it back to ground, so a rise arc that follows a short high pulse is much slower than the Liberty, which starts from the DC point.
      - high
-     - The switch is sized so that the well resets within the cell's fall delay at SS -40 C. A margin row reports the reset time, and the datasheet states the shortest A-high pulse for which the rise arc holds within 5%.
-     - Not built yet: comes with the SC cells and their margin benches. A bench on the extracted cell sweeps the high pulse from one to fifty fall delays at TT and SS -40 C and compares each rise delay with the Liberty.
+     - Built. The switch is sized on layouts for reset within two fall delays at SS -40 C and TT (doc/sizing.rst), the locked row inv_scdtp_1_reset (and buf_scdtp_2_reset) holds it at both corners, and the datasheet states the shortest A-high pulse for which the rise arc holds within 5%.
+     - The history study (benches/sc_history.py, zuni/history.py) on the extracted inv_scdtp_1 at TT and SS -40 C, with tests/test_history.py holding its 50-fall-delay point against the characteriser's own edge. The margin bench in signoff at both corners.
    * - B2
      - At SS -40 C ngspice's default gmin (1e-12 S) is larger than any real junction conductance, so it sets leakage and DC levels there. Junction currents also peak hot, which a cold corner does not show.
      - high
@@ -65,13 +65,13 @@ Design review of the architecture
    * - B5
      - signoff renumbers extracted devices, so a deck cannot name the SC switch to measure its peak current. One failed measure voids the whole margin run, and with the switch deleted the same gap becomes a crash.
      - medium
-     - Margin benches run as command benches that find the switch in the netlist by its terminals and put a zero-volt source in series with it. The switch-deletion fault targets the row for the well's highest voltage while A is high.
-     - Not built yet: comes with the SC margin benches. ``signoff sim`` of the margin bench at TT and SS -40 C, and the peak current checked against the well capacitance times the slope of the well voltage at the start of reset.
+     - Built. benches/sc_margin.py runs in two modes. The margin mode needs no device name, so the switch-deleted fault still gets a figure for the well-high row. The ``--switch`` mode finds each switch by its terminals, puts a zero-volt source in series with it and fails with a message when it finds none or two.
+     - The [[fault]] sc_switch_deleted, which must fail inv_scdtp_1_well_high. tests/test_sc_margin.py holds the peak current against the well capacitance (a 1 GHz AC run) times the well's slope just after the ramp, and the bench's failures on no switch, two switches and a garbled netlist.
    * - C1
      - The finding was that a forward PMOS junction at 0.4 V leaks 22 nA per um at SS -40 C, which would leave the SC well at about 0.2 V and a DT chain's low level at 0.24 V.
      - refuted
      - None. The DC runs behind the architecture give 0.9 pA per um at SS -40 C, an SC well at 1.3 mV with a 0.42 um switch and a DT chain low level of 0.7 mV. The finding's point on finger height did hold. NMOS fingers beside a well are about 0.66 um tall because of difftap.9, which is in the rules table.
-     - Not built yet: the SS -40 C DC benches of the DT chain and of the SC well, kept as tests, come with the characteriser and with the SC cells.
+     - The SC well at SS -40 C is covered by the margin bench, whose well_high_mv includes the DC point with A high (doc/sizing.rst gives the figures). The DC bench of the DT chain is not built yet.
    * - C2
      - GDI outputs never cross the 20% and 80% slew thresholds at TT and sit near mid-rail at SS -40 C, so neither the characteriser nor signoff's arcs could measure them.
      - high
@@ -86,7 +86,7 @@ Design review of the architecture
      - As A1. The margin benches also could not add the diode themselves, because the SC well is no port and signoff drops a deck's own copy of the cell.
      - medium
      - As A1 for the capacitance. The margin benches run as command benches on our netlist and add the ps2nw diode with zero capacitance to report its current.
-     - tests/test_pincap.py, as A1. Not built yet: the margin benches come with the SC cells.
+     - tests/test_pincap.py, as A1. tests/test_sc_margin.py holds the bench's ps2nw current against the model's area and perimeter terms.
    * - C5
      - On a 2-core CI machine the architecture's stage estimates add up to 83 to 125 minutes against the 60 allowed, and each ngspice process spends about 10 s loading models.
      - medium
@@ -122,3 +122,41 @@ These cases were found by reading the architecture and were not simulated in tha
      - fixed in the specification
      - The locked limits now hold three rows for each SC cell, judged on every SC stage against its own input: the well at most 10 mV while the input is high, reset within two of the cell's delays on that edge, and the output within 10% of each rail down to 0.2 V. The well's lowest voltage, the diode current and the switch's peak current keep rows of the project's own, with limits from the sizing study.
      - The nine zuni:spec rows, listed as pending until the SC cells and their margin benches exist.
+
+Review of the half-column grid and the locked margin rows
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In buf_scdtp_2 the output stage's switch is gated by the inner node, so its well floats while A is high and resets on A's falling edge. Rows written for A would fail a correct buffer or leave that stage unjudged.
+     - high
+     - Built. Every margin row is judged on each SC stage against its own input, worst over the stages, and each switch is sized on its own input's rising edge. The output stage's switch of buf_scdtp_2 has two fingers, because one finger reset its well in 2.05 of the buffer's delays at SS -40 C.
+     - The margin bench of buf_scdtp_2 at both corners, which prints every well.
+   * - D2
+     - A correct well sits between microvolts and 0.6 mV while its input is high, which signoff would take for a figure missing its unit prefix.
+     - medium
+     - Built. The bench lists well_high_mv in as_printed and measures only after the reset.
+     - tests/test_sc_margin.py prints a value inside that band, and the sc_switch_deleted fault.
+   * - D3
+     - With contacts one half column from a gate, licon.11 holds only up to L = 0.18 um, and the SC capacitor's gate is longer.
+     - medium
+     - Built (issue 8). Contacts sit ceil((L/2 + 0.14 um) / 0.23 um) half columns from a gate. The sizing study's long capacitors used it.
+     - tests/test_stick.py at L = 0.19 um, and lvs on every SC cell.
+   * - D4
+     - The well reaches only about -0.1 V and the ps2nw current there is femtoamps, so locked rows at -0.2 V and 10 pA could never fail.
+     - medium
+     - Built. Those rows left the lock. The project reports the lowest well voltage, the ps2nw current and the total junction current into the well in rows of its own, with the limits of doc/sizing.rst.
+     - The hand checks in tests/test_sc_margin.py. The total junction current has no hand check yet, only a test that it exceeds the ps2nw share (pending row release:bench:sc_junction_hand_check).
+   * - D5
+     - With the well at 25 mV when A falls, the rise delay grows past the 5% that arcs allows.
+     - low
+     - Built. Well high and reset use 10 mV, and reset is allowed two of the cell's delays on that edge.
+     - The history study's rise delays against the Liberty.

@@ -19,6 +19,8 @@ Each process is one ngspice run, so the kit's models are loaded once (about 12 s
 
 ``max_fanout`` is the largest N for which N loads and every smaller count hold the limit. If the driver still holds it at the cap, ``max_fanout`` is the cap and the printout says so. A cell with more inputs takes ``--hold NAME=VOLTS`` for each of the others, and the same level is applied to the driver and to every load. The two processes run side by side, each with one ngspice thread, in ``build/fanout/CELL/PROCESS/``.
 
+An SC cell has no DT input, since its A drives gates only, but its output drives DT inputs in a block. ``--load inv_dtp_1:A`` makes the loads copies of another cell's DT input, from that cell's extracted netlist, and ``make characterise`` runs it so for inv_scdtp_1 (Y) and buf_scdtp_2 (X). The driver's input is set from the cell's function so that its output is low, which holds A low for the buffer. With ``--load`` the JSON gives the load's current (``load_current``) and no ``input_current``, because the driver has no DT input of its own. ``benches/dt_fanout.py`` takes the same option, so the spec rows inv_scdtp_1_dt_fanout_low and buf_scdtp_2_dt_fanout_low judge the SC outputs in signoff.
+
 The result is written to ``build/fanout/CELL.json``, and the Liberty writer (``zuni/liberty.py``) takes ``corners.CORNER.max_fanout`` from it for the output pin. No file is written when a run fails.
 
 =============================  ====================================================================

@@ -245,3 +245,289 @@ size that was drawn. The drawn island came out smaller than this bench assumed
 (1.07 by 1.22 um, 2.57 fF), because the tap sits 0.27 um past the PMOS
 diffusion and is only one contact tall, and the PMOS contacts sit at the kit's
 pitch.
+
+inv_scdtp_1
+-----------
+
+The cell is a switched-capacitor DTPMOS (SC-DTPMOS) inverter. Its PMOS
+(``pfet_01v8``, 0.42/0.15 um) has its body on W, an n-well island of its own.
+The capacitor mc is an ``nfet_01v8`` with its gate on A and its source and
+drain both on W, so when A falls it pulls W below ground and strengthens the
+PMOS for the rising edge. The switch ms (``nfet_01v8_lvt``, gate A) holds W at
+ground while A is high. While A is low, W drifts up to the balance of its
+junction leakages (about 0.19 V at TT). The PMOS is then weaker by the time A
+rises again, which helps the NMOS pull Y down. The NMOS mn
+(``nfet_01v8_lvt``) has its body on VGND.
+
+As drawn for this study, the cell is 14 sites wide. Every lvt NMOS sits in the
+lower strip: mn in eight 0.58 um fingers, then ms in two 0.58 um fingers that
+share mn's last VGND contact. mc sits in the upper strip right above the
+switch drain, so one li1 wire joins the switch drain, the capacitor and the
+island tap.
+
+The SC cell follows the architecture's own five sizing steps rather than the
+DT procedure above. Like the architecture, we start from the 180 nm sizes of
+the SC-DTPMOS paper (Mn 1 um, Mp 2 um, Ms 1 um and C 1.5 fF), and we run every
+step on extracted layout variants.
+
+Bench
+~~~~~
+
+The delay bench is a FO4 stage. The cell under test is driven by a copy of
+itself and drives four copies, and every copy is the extracted netlist with
+its ``Cisland_W``. Each edge starts from the DC operating point, as the
+characteriser's arcs do, so a falling output begins with W at its leakage
+balance and a rising output with W at ground. Delays are taken at 50% of VDD
+from the cell's input to its output. The time scale comes from the expected
+fall delay of each corner (0.25 us at TT 27 C and 35 us at SS -40 C). The
+driver's input ramp is 0.2 of it, the window is 20 of it, and the time step is
+held to 1/200 of it. A run fails unless Y starts within 10% of its rail and
+ends within 5% of the other one. A 0 V source is placed in series with the
+switch on its VGND side, so its current is the switch current. In a one-off
+check at a quarter of that time step, the delays and the well's reset time of
+the drawn cell moved by under 0.05% and the switch's peak current by 0.4%.
+
+The capacitor's effective capacitance is its charge over swing. We take its
+extracted fingers alone, with the gate on a source and the source, drain and
+body at ground, and run the characteriser's pin-capacitance routine over a
+10 us ramp from 0 to 0.4 V and back at TT 27 C. The figure is the mean of the
+two ramps. Over this swing the channel of the ``nfet_01v8`` stays in
+depletion or weak inversion, so the figure is well below the oxide
+capacitance of the gate.
+
+Every run uses the kit's combined models at 0.4 V, the project's
+``.option gmin=1e-18``, ngspice 45 in batch mode and one thread.
+
+Layout variants
+~~~~~~~~~~~~~~~
+
+Every candidate is a layout variant of the drawn cell. The script copies the
+stick file and the Hdl21 source into ``build/sizing_sc/<variant>/``, edits the
+copies, and builds the variant in the same way as the inv_dtp_1 variants
+(``zuni.generate``, ``zuni.cdl``, ``signoff extract`` with a small
+configuration of its own, then ``zuni.extracted``). The cell's own files are
+never edited. Before a variant is simulated, its extracted transistors are
+checked against the size it was drawn at.
+
+The edits keep the drawn arrangement and move everything to the right of the
+part that changed:
+
+* More NMOS fingers move the switch, the capacitor and A's poly contact
+  column to the right. With an odd count the last NMOS contact is a drain, so
+  the switch cannot share it and starts its own diffusion 1.5 columns further
+  on (difftap.3). The same happens when the switch is narrower than the NMOS,
+  because a shared contact needs equal widths.
+* A third switch finger puts a second W contact in the lower strip, which is
+  joined to the first along track 3, and A's contact column moves two columns
+  right to keep li.3.
+* A capacitor longer than 0.18 um has its contacts further from its gate, as
+  the stick format's contact rule sets, so the cell grows to the right.
+
+The site count follows the rightmost column. The generator drew every variant
+of this study, so none had to be replaced by another.
+
+All figures in this section come from
+``.venv/bin/python benches/sizing/inv_scdtp_1_extracted_sizing.py``. It built
+18 variants and made 51 ngspice runs, three at a time, in 264 s of wall time
+on 8 cores shared with other work. It prints every table below and leaves its
+decks, logs and waveforms in ``build/sizing_sc/``.
+
+Step 1, NMOS fingers
+~~~~~~~~~~~~~~~~~~~~
+
+The PMOS is capped at the 0.42 um minimum by its island, so the NMOS alone sets
+the balance. We sweep the number of 0.58 um fingers with the drawn capacitor
+and switch.
+
+==  =========  =====  ===========  ===========  =========
+nf  W_n (um)   sites  t_rise (ns)  t_fall (ns)  fall/rise
+==  =========  =====  ===========  ===========  =========
+6   3.48       12     207.7        246.1        1.185
+7   4.06       15     231.5        251.2        1.085
+8   4.64       14     236.9        243.0        1.026
+9   5.22       17     261.9        251.6        0.961
+10  5.80       16     268.2        247.3        0.922
+==  =========  =====  ===========  ===========  =========
+
+The fall delay hardly moves, because every extra finger adds as much gate load
+to the four loads as it adds current. The rise slows as the loads grow. Seven
+fingers balance within 10% as well, but with an odd count the switch needs its
+own diffusion and the cell grows to 15 sites. The script takes the narrowest
+balanced cell and then the fewest fingers, which gives eight fingers, the
+drawn size, with the fall 2.6% slower than the rise.
+
+Step 2, island
+~~~~~~~~~~~~~~
+
+The island W holds the one PMOS and its tap. The generator reports an area of
+1.305 um2 and a perimeter of 4.58 um, and ``zuni.extracted`` adds
+``Cisland_W`` = 2.57 fF to VGND, taken at 0.2 V reverse bias. In operation W
+moves between about -0.06 and +0.23 V, so this is a mid-range figure. The
+island is the same in every variant of this study.
+
+Step 3, capacitor
+~~~~~~~~~~~~~~~~~
+
+With eight NMOS fingers and the drawn switch, we sweep the gate of mc from the
+kit's minimum to 1.3 um2. C_eff is the capacitor's charge over swing from 0 to
+0.4 V, the mean delay is the mean of t_rise and t_fall, and W min is the
+well's lowest voltage after A falls.
+
+=====  =====  ==  =========  =====  =========  ===========  ===========  =========  ==========
+w      l      nf  area       sites  C_eff      t_rise (ns)  t_fall (ns)  mean (ns)  W min (mV)
+(um)   (um)       (um2)             (fF)
+=====  =====  ==  =========  =====  =========  ===========  ===========  =========  ==========
+0.42   0.15   1   0.063      14     0.364      236.9        243.0        239.9      -55.1
+0.65   0.15   1   0.098      14     0.565      237.1        245.4        241.3      -57.8
+0.42   0.15   2   0.126      15     0.727      238.6        249.5        244.1      -61.2
+0.42   0.50   1   0.210      15     0.736      235.0        249.8        242.4      -64.0
+0.65   0.50   1   0.325      15     1.059      237.0        254.7        245.8      -67.2
+0.42   1.00   1   0.420      16     1.355      232.9        262.0        247.5      -78.2
+0.65   1.00   1   0.650      16     1.902      238.7        271.7        255.2      -82.0
+0.42   2.00   1   0.840      18     2.679      231.0        288.6        259.8      -104.6
+0.65   2.00   1   1.300      18     3.911      236.1        309.7        272.9      -116.5
+0.65   1.00   2   1.300      19     3.804      255.7        313.8        284.7      -101.9
+=====  =====  ==  =========  =====  =========  ===========  ===========  =========  ==========
+
+The layout runs confirm that the smallest capacitor gives the least mean
+delay. A larger capacitor does kick W deeper, but the rise is never more than
+2.5% faster for it. Every input carries its own capacitor, so the output also has to
+charge and discharge the capacitors of its four loads, and the fall slows by
+up to 29%. We keep the drawn 0.42/0.15 um capacitor. At this size W falls to
+-55.1 mV after A falls at TT, and the capacitor's effective capacitance from 0
+to 0.4 V is 0.364 fF.
+
+Step 4, switch
+~~~~~~~~~~~~~~
+
+The switch must bring W back to ground after A rises. Each run starts from
+the DC point with A low, where W sits at its leakage balance, and then raises
+A through the driver. The rule is that W is within 10 mV of ground within two
+of the cell's fall delays and stays there while A is high. We apply it at both
+corners, each against its own fall delay from the same run. At SS -40 C this
+is the rule as stated, and at TT it is the stricter reading (two TT fall
+delays rather than two SS ones). The reset time is taken from A's 50% crossing
+to the moment from which W stays within 10 mV until the end of the window.
+W before is the well at the DC point with A low, and W after is the well at
+the end of the window (5.1 us at TT, 714 us at SS), with A still high. The
+ratio is the reset time over two fall delays, so it must not exceed 1.
+
+==========  =====  ========  ========  ==========  ==========  =====  ========  ========
+switch      sites  corner    W before  t_fall      reset       ratio  peak      W after
+(nf x w)                     (mV)                                     (nA)      (mV)
+==========  =====  ========  ========  ==========  ==========  =====  ========  ========
+1 x 0.58    14     TT 27 C   209.7     231.5 ns    499.1 ns    1.08   4.472     0.416
+1 x 0.58    14     SS -40 C  189.9     31.98 us    79.16 us    1.24   0.026     0.042
+2 x 0.58    14     TT 27 C   187.0     243.0 ns    294.8 ns    0.61   8.212     0.209
+2 x 0.58    14     SS -40 C  175.8     33.46 us    44.66 us    0.67   0.049     0.021
+3 x 0.58    16     TT 27 C   173.6     262.8 ns    241.0 ns    0.46   11.517    0.139
+3 x 0.58    16     SS -40 C  163.5     36.27 us    35.06 us    0.48   0.070     0.014
+1 x 0.42    16     TT 27 C   218.6     233.7 ns    686.9 ns    1.47   3.172     0.586
+1 x 0.42    16     SS -40 C  209.4     32.35 us    162.92 us   2.52   0.013     0.087
+2 x 0.42    16     TT 27 C   195.9     242.0 ns    380.5 ns    0.79   5.897     0.295
+2 x 0.42    16     SS -40 C  191.5     33.42 us    83.33 us    1.25   0.025     0.043
+==========  =====  ========  ========  ==========  ==========  =====  ========  ========
+
+W starts near 0.2 V at both corners, and a stronger switch lowers that start
+as well, because its own leakage pulls W down. In this run SS -40 C is the
+harder corner for every switch. One 0.58 um finger misses at both corners, and
+two 0.42 um fingers pass at TT but miss at SS. The 0.42 um switches also need
+their own diffusion, so they cost two sites. The script takes the narrowest
+cell that passes and then the least switch width, which gives the drawn two
+fingers of 0.58 um. They reset W in 0.61 (TT) and 0.67 (SS) of the allowed
+time and leave it within 0.21 mV of ground while A is high.
+
+At this size the switch's peak current is 8.2 nA at TT and 0.049 nA at
+SS -40 C, as it empties the well after A rises. When A falls at TT, the
+switch conducts the other way while W is below ground, with a peak of 3.3 nA.
+
+Step 5, fan-out
+~~~~~~~~~~~~~~~
+
+The SC inputs are gates only. A drives the gates of mp, mn, ms and mc and no
+well, so unlike a DT input it draws no junction current from its driver. The
+output's max_fanout of DT loads comes from the DT load bench (``doc/fanout.rst``)
+with inv_dtp_1's input A as the load, ``python -m zuni.fanout inv_scdtp_1 A Y
+--load inv_dtp_1:A`` in ``make characterise``. Y holds its low level within 10%
+of VDD at 85 C with 40 such loads with the TT process and 9 with the SS
+process, about twice what inv_dtp_1 holds, because eight NMOS fingers sink the
+loads' junction current. The spec row inv_scdtp_1_dt_fanout_low holds that
+figure in signoff.
+
+Result
+~~~~~~
+
+The drawn cell holds at every step, so it is not redrawn. The sizes compare
+with the paper's as follows:
+
+======  ==============  =====================================================
+device  paper (180 nm)  SKY130
+======  ==============  =====================================================
+Mn      1 um            8 x 0.58 um ``nfet_01v8_lvt`` (4.64 um)
+Mp      2 um            0.42 um ``pfet_01v8``, one finger
+Ms      1 um            2 x 0.58 um ``nfet_01v8_lvt`` (1.16 um)
+C       1.5 fF          0.42/0.15 um ``nfet_01v8``, 0.364 fF from 0 to 0.4 V
+======  ==============  =====================================================
+
+The PMOS is held at its island's minimum. At 0.4 V the body-biased PMOS is far
+stronger per um than the LVT NMOS, as in inv_dtp_1, so the NMOS grows to
+4.64 um to balance it. The NMOS is 11 times as wide as the PMOS here, where
+the paper has it at half the PMOS width. The switch lands close to the
+paper's, because the well reset at SS -40 C needs about 1.2 um of LVT width.
+The capacitor lands at the kit's smallest device, about a quarter of the
+paper's 1.5 fF. A capacitor near 1.5 fF (0.42/1.0 um, 1.36 fF) would slow the
+FO4 mean delay by 3% for a 23 mV deeper kick.
+
+Margin limits
+~~~~~~~~~~~~~
+
+The locked rows hold every SC well within 10 mV of ground while its input is
+high, its reset within two of the cell's delays on that edge, and the output's
+swing down to a 0.2 V supply. The margin bench (``benches/sc_margin.py``) also
+reports four figures that get rows of the project's own in
+``signoff/zuni.toml``. Their limits come from what each figure protects, not
+from the value it happens to take.
+
+=====================  ===================  =================================================================
+figure                 limit                reason
+=====================  ===================  =================================================================
+well_low_v             -0.2 to -0.02 V      The capacitor must still kick the well below ground (a cut link
+                                            or a lost capacitor shows up here), and the kick must stay well
+                                            short of forward conduction of the n+ diffusions on the well.
+diode_current_a        at most 1 fA         The ps2nw junction carries femtoamps at the kick, far under any
+                                            current in the cell, so the capacitor-only island model holds.
+junction_current_a     at most 1 nA         The junctions that the kick forward-biases (mostly the PMOS source,
+                                            0.44 V forward at the lowest point) carry current from VPWR into
+                                            the well while Y rises. At 1 nA that is under 3% of the
+                                            pull-up's own current (about 41 nA for 0.42 um of PMOS with its
+                                            body at ground), so it takes no noticeable share of the edge.
+switch_peak_a          at most 20 nA        The switch resets the well without drawing more than half the
+                                            pull-down's own current (about 47 nA for 4.64 um of LVT NMOS
+                                            at 0.4 V), so it adds little to the cell's switching current.
+=====================  ===================  =================================================================
+
+buf_scdtp_2
+-----------
+
+The buffer is two SC-DTPMOS stages. Stage 1 (A to the inner node mid, well
+W1) has a 0.42 um PMOS, four 0.58 um NMOS fingers, one switch finger and the
+0.42/0.15 um capacitor. Stage 2 (mid to X, well W2) is at drive 2, with two
+0.42 um PMOS fingers, eight NMOS fingers, two switch fingers and the same
+capacitor. Every lvt device sits along the lower rail and both capacitors in
+the upper strip, so the cell is 20 sites wide. The two islands are 1.69 um
+apart, past nwell.2a.
+
+A buffer's rising output follows a falling mid, and its falling output a
+rising mid, so each edge of X uses one pull-up and one pull-down. The stages
+therefore need not be balanced on their own, and each keeps a ratio of one
+PMOS finger to four NMOS fingers, half of inv_scdtp_1's. At the datasheet's TT
+point (136 ns input slew, 21.5 fF, from ``make characterise``) X rises in
+369 ns and falls in 352 ns, within 5% of each other. This buffer was not swept
+on layout variants as inv_scdtp_1 was.
+
+Stage 2's switch is gated by mid, so its well floats while A is high and is
+reset when A falls. With one finger the margin bench found the reset at SS
+-40 C took 2.05 of the buffer's delays on A's falling edge, past the locked 2,
+so stage 2 got a second finger. The capacitors stay at the smallest size for
+the same reason as in inv_scdtp_1. The figures of both stages are in the
+margin bench's output, which signoff prints per well.

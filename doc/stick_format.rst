@@ -28,12 +28,12 @@ One statement a line, ``#`` starts a comment, and the first statement is ``cell`
     The cell and its width in sites.
 
 ``device NAME TYPE w=W l=L [nf=F] [pitch=P] strip=S col=C [well=NET]``
-    A transistor of the kit (``pfet_01v8``, ``nfet_01v8_lvt`` or ``nfet_01v8``). ``w`` is the width of one finger in um. The first gate sits at column C and every finger has a diffusion contact on each side, so two devices of one strip share diffusion where a contact column is common to both. A PMOS names the net of its well.
+    A transistor of the kit (``pfet_01v8``, ``nfet_01v8_lvt`` or ``nfet_01v8``). ``w`` is the width of one finger in um. The first gate sits at column C and every finger has a diffusion contact on each side, so two devices of one strip share diffusion where a contact column is common to both. A PMOS names the net of its well. An ``nfet_01v8_lvt`` belongs in ``n_low`` only, because that is the one strip with LVTN (see ``doc/template.rst``). An ``nfet_01v8`` is the SC cells' MOS capacitor. It may sit in ``n_high``, or in ``n_low`` with the LVTN band cut round it at site boundaries.
 
     Each contact sits ceil((L/2 + 0.14 um) / 0.23 um) half columns from its gate's centre, where 0.14 um is half a contact plus licon.11. For the usual 0.15 um gate that is one half column, so the gates are 0.46 um apart with a contact between each pair, the pitch of the kit's hd cells. Gates up to 0.18 um long keep that pitch. A 0.19 um gate puts its contacts two half columns (0.46 um) out and its fingers two columns apart. ``pitch`` sets the gate-to-gate distance in whole columns instead, with the contacts half way between, and the generator refuses a pitch that breaks licon.11.
 
 ``island NET cols A-B tap=C``
-    The n-well island of a body-biased PMOS. Its devices' contacts must lie within columns A to B, and its n-tap sits at column C, 0.27 um (difftap.3) past the diffusion on the side away from the NMOS. The island is drawn round the devices and the tap with the kit's enclosures, and must keep 1.46 um from both side edges and nwell.2a from every other island. ``well VPWR cols A-B tap=C`` is reserved for the middle VPWR well, which no cell draws yet.
+    The n-well island of a body-biased PMOS. Its net may be a pin (A in a DTPMOS cell) or a net inner to the cell (W in an SC cell). Its devices' contacts must lie within columns A to B, and its n-tap sits at column C, 0.27 um (difftap.3) past the diffusion on the side away from the NMOS. The island is drawn round the devices and the tap with the kit's enclosures, and must keep 1.46 um from both side edges and nwell.2a from every other island. ``well VPWR cols A-B tap=C`` is reserved for the middle VPWR well, which no cell draws yet.
 
 ``ptap strip=n_low|n_high col=C``
     A P+ tap to VGND in an NMOS strip. Its column carries PSDM from 0.19 to 0.975 um, as the kit's tap cell does, so the nearest NMOS diffusion must keep nsd.5a from that column.
@@ -78,7 +78,7 @@ The NMOS gates sit at columns 2 to 5 with contacts on the half columns between t
 Errors
 ------
 
-The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a diffusion contact closer than licon.11 to a gate, a column that is neither whole nor half, a pin on a half column, a route point off the grid or a diagonal segment, a pin off its net, and li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2. Poly shapes with no net of their own (gates and poly contacts) are held to poly.2 against every poly shape they don't touch. The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
+The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a diffusion contact closer than licon.11 to a gate, a column that is neither whole nor half, a pin on a half column, a route point off the grid or a diagonal segment, a pin off its net, li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2, a drawn li1, met1 or poly shape closer to a side edge than half of that spacing (a mirrored neighbour would meet it), an nfet_01v8_lvt outside ``n_low``, and an lvt gate within lvtn.4b of the LVTN cut round an nfet_01v8 (which is what happens when the two share diffusion). Every gate that is not lvt is checked against the LVTN left after the cuts, lvtn.3b (0.235 um) along its S/D direction and lvtn.3a (0.18 um) otherwise. Poly shapes with no net of their own (gates and poly contacts) are held to poly.2 against every poly shape they don't touch. Spacing within one net is not checked, so a notch between a poly contact's li1 and a route beside it passes the generator and fails Magic's li.3 in signoff's DRC (the case ``notch.stick`` is a listed miss). The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
 
 Output
 ------

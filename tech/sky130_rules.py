@@ -56,7 +56,9 @@ RULES = {
     "psd.10b": 0.07011,   # P+ tap area, um2
     "lvtn.1a": 0.380,     # LVTN width
     "lvtn.2": 0.380,      # LVTN spacing
-    "lvtn.3a": 0.235,     # LVTN to a gate that is not lvt
+    "lvtn.3a": 0.180,     # LVTN to a gate that is not lvt
+    "lvtn.3b": 0.235,     # the same in the gate's S/D direction (Magic's edge rule)
+    "lvtn.13": 0.265,     # LVTN area, um2
     "lvtn.4b": 0.180,     # LVTN enclosure of lvt gate
 
     # devices
@@ -83,6 +85,7 @@ NMOS_TOP_LIMIT = 0.890     # NSDM band edge less nsd.5a
 PMOS_BOTTOM = 1.485        # P diffusion starts here below the VPWR rail
 POLY_CONTACT_Y = (1.075, 1.245)
 KIT_WELL_EDGE = 1.305      # the kit's n-well starts here
+LVTN_TOP = 1.065           # the tallest NMOS strip plus lvtn.4b, in every cell alike
 
 NSDM_BAND = (-0.190, 1.015)
 NPC_BAND = (0.975, 1.345)

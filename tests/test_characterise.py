@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -197,7 +198,7 @@ def test_corners_from_the_limits_file(tmp_path):
 # the kit cell's figures, which signoff does not simulate again
 
 KIT = "sky130_fd_sc_hd__inv_1"
-KIT_RESULT = ROOT / "build" / "char" / "tt_027C_0v40" / f"{KIT}.json"
+KIT_RESULT = ROOT / "build" / "char" / "tt_027C_0v40" / f"{characterise.kit_label(KIT, 'inv_dtp_1')}.json"
 
 
 def test_kit_leakage_against_a_batch_run(tmp_path):
@@ -226,3 +227,60 @@ def test_kit_energy_against_a_longer_window(tmp_path):
     assert arc["cell_rise"][2][3] == pytest.approx(rise["delay"], rel=0.02, abs=0)
     assert arc["rise_power"][2][3] == pytest.approx(rise["energy"], rel=0.15, abs=0)
     assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(rise["energy"] + fall["energy"], rel=0.15, abs=0)
+
+
+# kit cells on the grids of library cells
+
+def test_kit_on_two_grids(tmp_path):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "switch_inverter.spice", build / "extracted")
+    tt = corner("tt_027C_0v40")
+    grids = {"grid_a": ([50e-9, 100e-9], [5e-15, 10e-15]), "grid_b": ([60e-9, 120e-9], [8e-15, 16e-15])}
+    (build / "char" / tt.name).mkdir(parents=True)
+    for name, (slews, loads) in grids.items():
+        grid = {"slews": {"A": slews}, "loads": {"A": loads}}
+        (build / "char" / tt.name / f"{name}.json").write_text(json.dumps(grid))
+    assert characterise.main(["--build", str(build), "--corner", tt.name, "--kit", "switch_inverter", "Y=!A",
+                              "--kit-grid", "grid_a", "--kit-grid", "grid_b"]) == 0
+    for name, (slews, loads) in grids.items():
+        data = json.loads((build / "char" / tt.name / f"switch_inverter_on_{name}.json").read_text())
+        assert data["grid"] == name and data["slews"] == {"A": slews} and data["loads"] == {"A": loads}
+        assert (build / "char" / tt.name / f"switch_inverter_on_{name}" / "A" / "deck.sp").is_file()
+    assert not (build / "char" / tt.name / "switch_inverter.json").exists()
+    assert characterise.kit_label("switch_inverter") == "switch_inverter"
+
+
+def test_kit_grid_needs_a_kit_and_a_grid(tmp_path, capsys):
+    assert characterise.main(["--build", str(tmp_path), "--kit-grid", "inv_dtp_1"]) == 1
+    assert "--kit-grid is given without a --kit cell" in capsys.readouterr().err
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(CASES / "switch_inverter.spice", tmp_path / "extracted")
+    assert characterise.main(["--build", str(tmp_path), "--corner", "tt_027C_0v40", "--kit", "switch_inverter", "Y=!A",
+                              "--kit-grid", "grid_none"]) == 1
+    assert "grid_none.json gives no single slew and load index" in capsys.readouterr().err
+
+
+def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):
+    tt, ss = corner("tt_027C_0v40"), corner("ss_n40C_0v40")
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+    failing = {ss.name}
+
+    def measured(cell, at, pin, folder, with_leakage, grid=None):
+        if at.name in failing:
+            raise SpiceError(f"{folder}: ngspice failed: Warning: Dynamic gmin stepping failed")
+        return {"cell": cell.name, "corner": at.name, "pin": pin, "leakage": [{"when": "!A", "watts": 1e-15}],
+                "capacitance": {"rise": 1e-15, "fall": 1e-15}, "slews": [1e-7], "loads": [1e-15], "arcs": [],
+                "survey": {}, "seconds": 1.0}
+
+    monkeypatch.setattr(characterise, "characterise_pin", measured)
+    with ThreadPoolExecutor(2) as pool:
+        merged = characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=True)
+        assert merged[tt.name]["switches"] is True and "failed" not in merged[tt.name]
+        assert merged[ss.name]["switches"] is False and merged[ss.name]["failed"] is True
+        assert "gmin stepping failed" in merged[ss.name]["reason"]
+        with pytest.raises(SpiceError, match="gmin stepping failed"):
+            characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=False)
+        failing.add(tt.name)
+        with pytest.raises(CharacterisationError, match="failed at every corner"):
+            characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=True)

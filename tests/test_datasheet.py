@@ -1,7 +1,7 @@
 """Tests of the datasheet writer, and of its comparison point against a direct ngspice run."""
 
 import json
-import os
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,9 +12,13 @@ from zuni.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "datasheet"
 CELL, KIT = "inv_dtp_1", "sky130_fd_sc_hd__inv_1"
-NETLISTS = {CELL: BUILD / "zuni_extracted" / f"{CELL}.spice", KIT: BUILD / "extracted" / f"{KIT}.spice"}
 CORNERS = characterise.read_corners(ROOT / "signoff" / "zuni.limits.toml")
+
+# each library cell, its kit counterpart and the function both share
+PAIRS = [("inv_dtp_1", KIT, "Y", "!A"), ("inv_scdtp_1", KIT, "Y", "!A"),
+         ("buf_scdtp_2", "sky130_fd_sc_hd__buf_2", "X", "A")]
 
 SLEWS = [1.0, 2.0, 4.0]
 LOADS = [10.0, 20.0]
@@ -98,6 +102,13 @@ def test_no_switch_sentence():
     del record["level_v"]
     with pytest.raises(DatasheetError, match="has no level_v"):
         datasheet.no_switch(record, "Y")
+    failed = {"cell": KIT, "corner": record["corner"], "switches": False, "failed": True,
+              "reason": "A: ngspice failed: Warning: source stepping failed"}
+    assert datasheet.no_switch(failed, "Y") == (f"{KIT} has no figures at ss_n40C_0v40, because its run there "
+                                                "failed (A: ngspice failed: Warning: source stepping failed).")
+    del failed["reason"]
+    with pytest.raises(DatasheetError, match="has no reason"):
+        datasheet.no_switch(failed, "Y")
 
 
 # missing and garbled inputs
@@ -117,6 +128,25 @@ def test_garbled_json(tmp_path):
         datasheet.read_result(path, CELL, "tt_027C_0v40")
 
 
+CURRENTS = {27: 2.8e-9, -40: 1e-12, 85: 8.6e-9}
+
+
+def fanout_entry(count=6, at_cap=False, key="input_current"):
+    return {"max_fanout": count, "at_cap": at_cap, "temperature": 85, "key": key}
+
+
+def fanout_data(entries, load=("inv_dtp_1", "A")):
+    """zuni.fanout's results for buf_probe X, one entry for each corner, with currents at 85 C and its own temperature."""
+    corners = {}
+    for corner, entry in zip(CORNERS, entries):
+        entry = dict(entry)
+        corners[corner.name] = entry
+        entry[entry.pop("key")] = [{"temperature": temperature, "ngspice_a": CURRENTS[temperature]}
+                                   for temperature in (corner.temp, 85)]
+    return {"cell": "buf_probe", "input": "A", "output": "X", "netlist": "buf_probe.spice", "limit_pct": 10.0,
+            "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners}
+
+
 def test_missing_keys():
     broken = result([flat_arc(1.0)])
     del broken["arcs"][0]["cell_fall"]
@@ -126,7 +156,7 @@ def test_missing_keys():
         datasheet.leakage(result([flat_arc(1.0)], [{"when": "A"}]))
     typical, slow = CORNERS
     hot = {"temperature": 85, "ngspice_a": 1e-8}
-    fanout = {"corners": {typical.name: {"max_fanout": 6, "temperature": 85, "input_current": [hot]}}}
+    fanout = {"corners": {typical.name: {"max_fanout": 6, "at_cap": False, "temperature": 85, "input_current": [hot]}}}
     with pytest.raises(DatasheetError, match=f"fanout.json {typical.name} has no input_current at 27 C"):
         datasheet.fanout_figures(fanout, typical, "fanout.json")
     del fanout["corners"][typical.name]["max_fanout"]
@@ -150,44 +180,248 @@ def test_garbled_run_writes_nothing(tmp_path, capsys):
 
 # comparison point against ngspice
 
-def direct(folder, cell, corner, slew, load, span):
-    """Both edges of one inverter at exactly this slew and load, each from its DC point."""
-    path = NETLISTS[cell]
+def netlist_of(cell):
+    folder = "extracted" if cell.startswith("sky130_") else "zuni_extracted"
+    path = BUILD / folder / f"{cell}.spice"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} missing: run make extract first")
-    subject = characterise.make_cell(cell, path, {"Y": "!A"})
+    return path
+
+
+def direct(folder, cell, output, function, corner, slew, load, span):
+    """Both output edges of one cell at exactly this slew and load, each from its DC point."""
+    subject = characterise.make_cell(cell, netlist_of(cell), {output: function})
+    inverting = function.startswith("!")
     with characterise.Session(folder, characterise.deck(subject, corner, "A")) as spice:
-        return {("fall" if rises else "rise"): characterise.settled_edge(spice, subject, corner, "Y", rises, not rises,
-                                                                         slew, load, span)
-                for rises in (True, False)}
+        edges = {}
+        for rises in (True, False):
+            output_rises = rises != inverting
+            edges["rise" if output_rises else "fall"] = characterise.settled_edge(
+                spice, subject, corner, output, rises, output_rises, slew, load, span)
+        return edges
 
 
-def test_comparison_against_ngspice(tmp_path):
-    """The interpolated delays and slews of the datasheet, against a run at exactly the comparison point.
-
-    The kit cell's TT figures lie outside its own table, so this also checks the extrapolation.
-    """
+@pytest.fixture(scope="module")
+def direct_runs(tmp_path_factory):
+    """The datasheet figures of every library cell and its kit counterpart, each with a run at exactly the
+    comparison point. The kit cell was characterised on the library cell's own grid."""
+    folder = tmp_path_factory.mktemp("direct")
     jobs = []
-    for corner in CORNERS:
-        own = datasheet.read_result(BUILD / "char" / corner.name / f"{CELL}.json", CELL, corner.name)
-        at = datasheet.conditions(own)
-        kit = datasheet.read_result(BUILD / "char" / corner.name / f"{KIT}.json", KIT, corner.name)
-        for cell, entry in ((CELL, own), (KIT, kit)):
-            if entry["switches"]:
-                figures, _ = datasheet.timing(entry, at)
-                jobs.append((cell, corner, figures, at["A"]))
+    for cell, kit, output, function in PAIRS:
+        for corner in CORNERS:
+            path = BUILD / "char" / corner.name
+            own = datasheet.read_result(path / f"{cell}.json", cell, corner.name)
+            at = datasheet.conditions(own)
+            record = datasheet.read_result(path / f"{characterise.kit_label(kit, cell)}.json", kit, corner.name)
+            for name, entry in ((cell, own), (kit, record)):
+                if entry["switches"]:
+                    figures, _ = datasheet.timing(entry, at)
+                    jobs.append(((cell, name, corner.name), output, function, corner, figures, at["A"]))
 
-    with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
-        runs = []
-        for cell, corner, figures, at in jobs:
+    # three ngspice processes at most, each on one thread
+    with ThreadPoolExecutor(3) as pool:
+        runs = {}
+        for key, output, function, corner, figures, at in jobs:
             longest = max(figures["rise_delay"] + figures["rise_slew"], figures["fall_delay"] + figures["fall_slew"])
-            runs.append(pool.submit(direct, tmp_path / corner.name / cell, cell, corner, at["slew"], at["load"],
-                                    longest))
-        for (cell, corner, figures, at), run in zip(jobs, runs):
-            measured = run.result()
-            for edge in ("rise", "fall"):
-                print(f"{cell} {corner.name} {edge}: delay {figures[f'{edge}_delay']:.4g} s from the table, "
-                      f"{measured[edge]['delay']:.4g} s direct; slew {figures[f'{edge}_slew']:.4g} s, "
-                      f"{measured[edge]['slew']:.4g} s")
-                assert figures[f"{edge}_delay"] == pytest.approx(measured[edge]["delay"], rel=0.03, abs=0), (cell, corner.name)
-                assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03, abs=0), (cell, corner.name)
+            run = pool.submit(direct, folder / "_".join(key), key[1], output, function, corner, at["slew"], at["load"],
+                              longest)
+            runs[key] = (figures, run)
+        yield {key: (figures, run.result()) for key, (figures, run) in runs.items()}
+
+
+def compared(direct_runs, cell, name):
+    found = {key[2]: value for key, value in direct_runs.items() if key[:2] == (cell, name)}
+    assert found, f"no figures of {name} beside {cell}"
+    return found
+
+
+@pytest.mark.parametrize("cell,name", [(cell, name) for cell, kit, _, _ in PAIRS for name in (cell, kit)])
+def test_timing_against_ngspice(direct_runs, cell, name):
+    """The interpolated delays and slews of the datasheet, against a run at exactly the comparison point."""
+    for corner, (figures, measured) in compared(direct_runs, cell, name).items():
+        for edge in ("rise", "fall"):
+            print(f"{name} beside {cell}, {corner} {edge}: delay {figures[f'{edge}_delay']:.4g} s from the table, "
+                  f"{measured[edge]['delay']:.4g} s direct; slew {figures[f'{edge}_slew']:.4g} s, "
+                  f"{measured[edge]['slew']:.4g} s")
+            assert figures[f"{edge}_delay"] == pytest.approx(measured[edge]["delay"], rel=0.03, abs=0), (corner, edge)
+            assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03, abs=0), (corner, edge)
+
+
+# The falling-output energy of a kit cell at TT moves with the window: inv_1 beside inv_scdtp_1 gave
+# +29, -11, -37 and -88 aJ with windows of 6, 12, 24 and 48 spans, because its supply current at the end
+# of the window is still far above its DC leakage and is subtracted as leakage over the whole window.
+KIT_ENERGY = pytest.mark.xfail(reason="listed miss: a kit cell's internal energy at TT depends on the window by "
+                                      "up to about 30%, so its table and a direct run differ by 5 to 11%")
+
+
+@pytest.mark.parametrize("cell,name", [pytest.param(cell, name, marks=[KIT_ENERGY] if name == kit else [])
+                                       for cell, kit, _, _ in PAIRS for name in (cell, kit)])
+def test_energy_against_ngspice(direct_runs, cell, name):
+    """The interpolated rise plus fall energy of the datasheet, against a run at exactly the comparison point."""
+    for corner, (figures, measured) in compared(direct_runs, cell, name).items():
+        energy = measured["rise"]["energy"] + measured["fall"]["energy"]
+        print(f"{name} beside {cell}, {corner}: energy {figures['energy']:.4g} J from the tables, "
+              f"{energy:.4g} J direct ({figures['energy'] / energy - 1:+.1%})")
+        assert figures["energy"] == pytest.approx(energy, rel=0.05, abs=0), corner
+
+
+# fan-out of a cell with a DT input and of one without
+
+def test_fanout_figures_of_a_load():
+    typical, _ = CORNERS
+    found = datasheet.fanout_figures(fanout_data([fanout_entry(key="load_current")] * 2), typical, "fanout.json")
+    assert found["own"] is False and found["max_fanout"] == 6
+    assert found["hot"] == pytest.approx(8.6e-9, rel=1e-9, abs=0)
+    assert found["current"] == pytest.approx(2.8e-9, rel=1e-9, abs=0)
+    assert datasheet.fanout_figures(fanout_data([fanout_entry()] * 2), typical, "fanout.json")["own"] is True
+    assert datasheet.fanout_figures(fanout_data([fanout_entry(count=1)] * 2), typical, "fanout.json")["max_fanout"] == 1
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda entry: entry.update(max_fanout=0), "max_fanout is 0, not a positive whole number"),
+    (lambda entry: entry.update(max_fanout=True), "max_fanout is True"),
+    (lambda entry: entry.update(input_current=entry["load_current"]), "holds input_current and load_current"),
+    (lambda entry: entry.pop("load_current"), "holds neither"),
+    (lambda entry: entry.pop("at_cap"), "has no at_cap"),
+    (lambda entry: entry.update(at_cap="no"), "at_cap is 'no'"),
+    (lambda entry: entry["load_current"].pop(), "has no load_current at 85 C"),
+])
+def test_fanout_figures_that_fail(change, message):
+    typical, _ = CORNERS
+    data = fanout_data([fanout_entry(key="load_current")] * 2)
+    change(data["corners"][typical.name])
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.fanout_figures(data, typical, "fanout.json")
+
+
+def fanout_section(data, results=None):
+    fanout = {corner.name: datasheet.fanout_figures(data, corner, "build/fanout/buf_probe.json") for corner in CORNERS}
+    fanout |= {"path": "build/fanout/buf_probe.json", "data": data}
+    return "\n".join(datasheet.fanout_lines("buf_probe", CORNERS, results, fanout))
+
+
+def test_fanout_section_for_a_gate_input():
+    typical, slow = CORNERS
+    text = fanout_section(fanout_data([fanout_entry(40, key="load_current"), fanout_entry(9, True, "load_current")]))
+    print(text)
+    assert "A drives transistor gates only" in text
+    assert "``python -m zuni.fanout buf_probe A X --load inv_dtp_1:A``" in text
+    assert "the number of inv_dtp_1 inputs (A) that one X output can drive" in text
+    assert "within 10% of VDD" in text and "leakage" not in text
+    assert f"{typical.name}  40          8.60 nA" in text and f"{slow.name}  9           8.60 nA" in text
+    assert f"At {slow.name} the bench still held the limit at its cap of 64 loads" in text
+
+
+def test_fanout_section_for_a_dt_input():
+    typical, _ = CORNERS
+    own = result([flat_arc(1.0)], [{"when": "!A", "watts": 2.8e-9 * 0.4 / 0.5}, {"when": "A", "watts": 1e-12}])
+    results = {corner.name: own for corner in CORNERS}
+    text = fanout_section(fanout_data([fanout_entry(20), fanout_entry(4)]), results)
+    assert "A DT input draws a junction current" in text and "--load" not in text
+    assert f"{typical.name}  20          2.80 nA at 27 C" in text
+    assert f"With A low it makes up 50% at {typical.name}" in text
+    assert "cap of" not in text
+
+
+def test_fanout_section_needs_one_kind():
+    entries = [fanout_entry(20), fanout_entry(4, key="load_current")]
+    with pytest.raises(DatasheetError, match="some corners hold input_current and others load_current"):
+        fanout_section(fanout_data(entries))
+    data = fanout_data([fanout_entry(key="load_current")] * 2)
+    del data["load"]
+    with pytest.raises(DatasheetError, match="buf_probe.json has no load"):
+        fanout_section(data)
+
+
+# well history
+
+def test_history_section():
+    study = datasheet.read_history(CASES / "inv_scdtp_1.history", "inv_scdtp_1")
+    assert (study["input"], study["input_edge"], study["output"], study["output_edge"]) == ("A", "fall", "Y", "rise")
+    assert study["limit_pct"] == 5
+    typical, slow = CORNERS
+    text = "\n".join(datasheet.history_lines(study, [typical.name, slow.name], "Y"))
+    print(text)
+    assert "holds A high for a pulse of growing length and measures the rise delay" in text
+    assert "within 5% of the Liberty's cell_rise" in text
+    # the time at the high level, plus one 358 ns ramp for the width at 50%
+    assert f"{typical.name}  500 ns      858 ns        2" in text
+    assert f"{slow.name}  40.0 us     90.0 us       1" in text
+    assert f"At {slow.name} this is the shortest pulse that was run" in text
+
+
+def garbled_history(tmp_path, old, new):
+    text = (CASES / "inv_scdtp_1.history").read_text()
+    assert old in text
+    path = tmp_path / "inv_scdtp_1.history"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("shortest_us 0.5", "shortest_us 0.25", "the shortest pulse is given as 0.25 us"),
+    ("arc A fall Y rise", "arc A fall Y", "the arc 'A fall Y' is not INPUT EDGE OUTPUT EDGE"),
+    ("arc A fall Y rise", "arc A low Y rise", "the arc 'A low Y rise'"),
+    ("cell inv_scdtp_1", "cell inv_other", "a study of inv_other, not of inv_scdtp_1"),
+    ("limit_pct 5", "limit_pct five", "no number"),
+    ("          2       0.5  289.772     4.990", "          2       0.5  289.772     5.010", "given as 0.5 us"),
+])
+def test_history_that_fails(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_history(garbled_history(tmp_path, old, new), "inv_scdtp_1")
+
+
+def test_history_of_another_output_or_corner():
+    study = datasheet.read_history(CASES / "inv_scdtp_1.history", "inv_scdtp_1")
+    names = [corner.name for corner in CORNERS]
+    with pytest.raises(DatasheetError, match="studies output Y, not X"):
+        datasheet.history_lines(study, names, "X")
+    with pytest.raises(DatasheetError, match="covers"):
+        datasheet.history_lines(study, names[:1], "Y")
+
+
+def test_committed_history_needs_the_build_copy(tmp_path):
+    root, build = tmp_path / "root", tmp_path / "build"
+    assert datasheet.built_history(build, "inv_scdtp_1", root) is None
+    (root / "cells" / "inv_scdtp_1").mkdir(parents=True)
+    shutil.copy(CASES / "inv_scdtp_1.history", root / "cells" / "inv_scdtp_1")
+    with pytest.raises(DatasheetError, match="exists and .*build/cells/inv_scdtp_1/inv_scdtp_1.history does not"):
+        datasheet.built_history(build, "inv_scdtp_1", root)
+    (build / "cells" / "inv_scdtp_1").mkdir(parents=True)
+    shutil.copy(CASES / "inv_scdtp_1.history", build / "cells" / "inv_scdtp_1")
+    assert datasheet.built_history(build, "inv_scdtp_1", root)["limit_pct"] == 5
+    with pytest.raises(DatasheetError, match="No such file"):
+        datasheet.read_history(build / "none.history", "inv_scdtp_1")
+
+
+# the kit counterpart on the cell's own grid
+
+def char_build(folder, kit_grid="probe", kit_slews=SLEWS, switches=True):
+    for corner in CORNERS:
+        own = dict(result([flat_arc(1.0)]), corner={"name": corner.name})
+        kit = dict(own, cell="kit_probe", grid=kit_grid, slews={"A": kit_slews}, switches=switches)
+        folder.joinpath("char", corner.name).mkdir(parents=True, exist_ok=True)
+        (folder / "char" / corner.name / "probe.json").write_text(json.dumps(own))
+        (folder / "char" / corner.name / "kit_probe_on_probe.json").write_text(json.dumps(kit))
+    return folder
+
+
+def test_kit_on_the_cells_grid(tmp_path):
+    results, kits = datasheet.collect(char_build(tmp_path), "probe", "kit_probe", CORNERS)
+    assert {record["grid"] for record in kits.values()} == {"probe"}
+    with pytest.raises(DatasheetError, match="run on the grid of other, not of probe"):
+        datasheet.collect(char_build(tmp_path, kit_grid="other"), "probe", "kit_probe", CORNERS)
+    with pytest.raises(DatasheetError, match="the slew index is not that of"):
+        datasheet.collect(char_build(tmp_path, kit_slews=[1.0, 2.0, 4.1]), "probe", "kit_probe", CORNERS)
+    datasheet.collect(char_build(tmp_path, kit_slews=None, switches=False), "probe", "kit_probe", CORNERS)
+    (tmp_path / "char" / CORNERS[0].name / "kit_probe_on_probe.json").unlink()
+    with pytest.raises(DatasheetError, match="kit_probe_on_probe.json: No such file"):
+        datasheet.collect(tmp_path, "probe", "kit_probe", CORNERS)
+
+
+def test_kit_areas_from_the_kit_lef():
+    # the hd site is 0.46 by 2.72 um: inv_1 takes three sites and buf_2 four
+    for name, sites in (("sky130_fd_sc_hd__inv_1", 3), ("sky130_fd_sc_hd__buf_2", 4)):
+        macro = datasheet.lef_macro(datasheet.kit_lef(), name)
+        assert (macro["width"], macro["height"]) == (pytest.approx(sites * 0.46), pytest.approx(2.72))
+        assert {"A", "VGND", "VPWR"} <= set(macro["pins"])

@@ -29,10 +29,22 @@ def test_island_capacitor_added_before_ends():
     assert lines[-1].startswith(".ends")
 
 
+def test_inner_island_net_gets_its_capacitor():
+    netlist = NETLIST.replace("X0 Y A VPWR A", "X0 Y A VPWR w")
+    text = add_islands(netlist, {"cell": "inv_dtp_1", "islands": [{"net": "W", "area_um2": 1.8666, "perimeter_um": 5.5}]})
+    assert "Cisland_W w VGND 3.11" in text
+
+
+def test_island_net_spelled_two_ways_fails():
+    netlist = NETLIST.replace("X0 Y A VPWR A", "X0 Y w VPWR W")
+    with pytest.raises(ValueError, match="matches W, w"):
+        add_islands(netlist, {"cell": "inv_dtp_1", "islands": [{"net": "W", "area_um2": 1, "perimeter_um": 4}]})
+
+
 @pytest.mark.parametrize("netlist,report,message", [
     (NETLIST.replace(".ends inv_dtp_1\n", ""), REPORT, "exactly one .ends"),
     (NETLIST.replace("inv_dtp_1 A", "inv_other A"), REPORT, "not of cell"),
-    (NETLIST, {"cell": "inv_dtp_1", "islands": [{"net": "W", "area_um2": 1, "perimeter_um": 4}]}, "no port"),
+    (NETLIST, {"cell": "inv_dtp_1", "islands": [{"net": "W", "area_um2": 1, "perimeter_um": 4}]}, "not in the netlist"),
     (add_islands(NETLIST, REPORT), REPORT, "already holds island"),
     ("garbage\x00\n", REPORT, "exactly one .ends"),
 ])

@@ -1,5 +1,6 @@
 """Tests of the DT fan-out search, its signoff bench, the Liberty reader and the junction current hand calculation."""
 
+import argparse
 import json
 import os
 import re
@@ -16,6 +17,7 @@ from zuni.spice import SpiceError, model_library, run_batch
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PROJECT = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
+SC_NETLIST = ROOT / "build" / "zuni_extracted" / "buf_scdtp_2.spice"
 LIBERTY = CASES / "fanout.lib"
 BENCH = ROOT / "benches" / "dt_fanout.py"
 
@@ -23,6 +25,7 @@ LIMIT = 0.04
 CAP = 8
 SHORT_CAP = 4
 BENCH_LOADS = 5
+TT_ONLY = {"tt_027C_0v40": ("tt", 27)}
 
 
 def levels_passing_at(count, cap=CAP, step=0.004):
@@ -45,11 +48,12 @@ def bench(*arguments, env=None):
                           env=dict(os.environ, **(env or {})))
 
 
-def signoff_environment(folder, header=None):
+def signoff_environment(folder, header=None, netlist=PROJECT):
+    folder.mkdir(parents=True, exist_ok=True)
     if header is None:
         header = folder / "header.spice"
         header.write_text(f'* tt at 85 C\n.lib "{model_library()}" tt\n.option gmin={fanout.GMIN:g}\n.temp 85\n')
-    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(PROJECT), "SIGNOFF_DIR": str(folder / "run"),
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder / "run"),
             "SIGNOFF_VDD": "0.4", "SIGNOFF_CORNER": "tt_027C_0v40", "SIGNOFF_TEMP": "85"}
 
 
@@ -57,19 +61,48 @@ def figures(stdout):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
 
 
-# both ngspice runs with the kit's models start at once, each on one thread
+def tiny_netlist(folder, text):
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+PFET = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1176 ps=1.4 ad=0.1176 pd=1.4"
+NFET = "sky130_fd_pr__nfet_01v8_lvt w=0.58 l=0.15 as=0.0899 ps=0.89 ad=0.0899 pd=0.89"
+CELLS = f"""* driver and loads for the deck tests
+.subckt buf_probe A VGND VPWR X
+.ends buf_probe
+.subckt nor_probe A B VGND VPWR Y
+.ends nor_probe
+.subckt dt_probe A VGND VPWR Y
+X0 Y A VPWR A {PFET}
+X1 Y A VGND VGND {NFET}
+.ends dt_probe
+.subckt gate_probe A VGND VPWR Y
+X0 Y A VPWR VPWR {PFET}
+X1 Y A VGND VGND {NFET}
+.ends gate_probe
+"""
+
+
+# at most three ngspice runs with the kit's models at once, each on one thread
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    if not PROJECT.is_file():
-        pytest.fail(f"{PROJECT.relative_to(ROOT)} missing: run make extract first")
+    for path in (PROJECT, SC_NETLIST):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} missing: run make extract first")
     folder = tmp_path_factory.mktemp("fanout")
     cell, subckt = fanout.describe(PROJECT, "inv_dtp_1", "A", "Y")
     devices = junction.devices_on(subckt, "A")
-    with ThreadPoolExecutor(2) as pool:
-        switched = pool.submit(fanout.run_process, PROJECT, cell, devices, "tt", SHORT_CAP, [27, 85], folder / "tt")
+    own = fanout.Load(cell, subckt, PROJECT, True)
+    with ThreadPoolExecutor(3) as pool:
+        switched = pool.submit(fanout.run_process, PROJECT, cell, own, devices, "tt", SHORT_CAP, [27, 85], 0.4,
+                               folder / "tt")
         separate = pool.submit(bench, "inv_dtp_1", "A", "Y", "--loads", BENCH_LOADS,
-                               env=signoff_environment(folder))
-        yield {"cell": cell, "devices": devices, "switched": switched, "separate": separate}
+                               env=signoff_environment(folder / "own"))
+        buffer = pool.submit(fanout.characterise, SC_NETLIST, "buf_scdtp_2", "A", "X", folder=folder / "sc",
+                             corners=TT_ONLY, load=("inv_dtp_1", "A"), load_netlist=PROJECT)
+        yield {"cell": cell, "devices": devices, "switched": switched, "separate": separate, "buffer": buffer}
 
 
 # search
@@ -291,3 +324,143 @@ def test_json_schema(tmp_path):
     assert fanout.json_max_fanout(path, "tt_027C_0v40") == 13
     with pytest.raises(SpiceError, match="no max_fanout for corner ss_n40C_0v40"):
         fanout.json_max_fanout(path, "ss_n40C_0v40")
+
+
+# loads of another cell
+
+@pytest.mark.parametrize("text", ["inv_dtp_1", ":A", "inv_dtp_1:", "inv_dtp_1:A:Y"])
+def test_garbled_load_pin(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="no CELL:PIN"):
+        fanout.load_pin(text)
+
+
+def test_load_pin():
+    assert fanout.load_pin("inv_dtp_1:A") == ("inv_dtp_1", "A")
+
+
+def test_load_leaves_one_output_open(tmp_path):
+    netlist = tiny_netlist(tmp_path, CELLS)
+    with pytest.raises(SpiceError, match="exactly one open output besides A, and has B Y"):
+        fanout.describe_load(netlist, "nor_probe", "A")
+    cell, _ = fanout.describe_load(netlist, "nor_probe", "a", {"b": 0.0})
+    assert (cell.input, cell.output, cell.held) == ("A", "Y", {"B": 0.0})
+    with pytest.raises(SpiceError, match="must be a signal"):
+        fanout.describe_load(netlist, "dt_probe", "VPWR")
+
+
+@pytest.mark.parametrize("function,hold,drive", [
+    ("!A", {}, 0.4),
+    ("A", {}, 0.0),
+    ("!(A|B)", {"B": 0.0}, 0.4),
+    ("!(A|B)", {"B": 0.2}, 0.4),
+])
+def test_driver_input_holds_the_output_low(tmp_path, function, hold, drive):
+    cell, _ = fanout.describe(tiny_netlist(tmp_path, CELLS), "nor_probe", "A", "Y", hold or {"B": 0.0})
+    assert fanout.low_drive(function, cell, 0.4) == drive
+
+
+@pytest.mark.parametrize("function,hold,message", [
+    # B just above mid-supply is a logic one, and then A no longer moves the output
+    ("!(A|B)", {"B": 0.2001}, "does not follow A"),
+    ("!(A|C)", {"B": 0.0}, "needs C held"),
+    ("!(A", {"B": 0.0}, "ends too early|unbalanced"),
+])
+def test_driver_input_that_fails(tmp_path, function, hold, message):
+    cell, _ = fanout.describe(tiny_netlist(tmp_path, CELLS), "nor_probe", "A", "Y", hold)
+    with pytest.raises(SpiceError, match=message):
+        fanout.low_drive(function, cell, 0.4)
+
+
+def test_functions_from_the_cell_sources():
+    assert fanout.cell_function("buf_scdtp_2", "X") == "A"
+    assert fanout.cell_function("inv_scdtp_1", "y") == "!A"
+    with pytest.raises(SpiceError, match="no function for Z"):
+        fanout.cell_function("inv_scdtp_1", "Z")
+    with pytest.raises(SpiceError, match="No such file|no_such_cell"):
+        fanout.cell_function("no_such_cell", "Y")
+
+
+def test_gate_input_is_no_load_of_its_own(tmp_path):
+    netlist = tiny_netlist(tmp_path, CELLS)
+    cell, subckt = fanout.describe(netlist, "gate_probe", "A", "Y")
+    with pytest.raises(SpiceError, match="A of gate_probe is no DT input.*--load CELL:PIN"):
+        fanout.dt_devices(fanout.load_of(cell, subckt, netlist))
+    with pytest.raises(SpiceError, match="no transistor with its body on y"):
+        fanout.dt_devices(fanout.load_of(cell, subckt, netlist, ("dt_probe", "Y"), netlist))
+    loaded = fanout.load_of(cell, subckt, netlist, ("dt_probe", "A"), netlist)
+    assert [device.name for device in fanout.dt_devices(loaded)] == ["X0"]
+
+
+def test_deck_with_loads_of_another_cell(tmp_path):
+    netlist = tiny_netlist(tmp_path, CELLS)
+    other = tmp_path / "other.spice"
+    other.write_text(CELLS)
+    driver, subckt = fanout.describe(netlist, "nor_probe", "A", "Y", {"B": 0.0})
+    load = fanout.load_of(driver, subckt, netlist, ("nor_probe", "B"), other, {"A": 0.4})
+    devices = []
+    deck = fanout.process_deck(driver, load, devices, netlist, "tt", 2, [27], 0.4).splitlines()
+    assert deck.count(f'.include "{netlist.resolve()}"') == 1 and deck.count(f'.include "{other.resolve()}"') == 1
+    assert "vheld_B held_B 0 0.0" in deck and "vload_held_A load_held_A 0 0.4" in deck
+    assert "xdriver drive held_B 0 supply out nor_probe" in deck
+    assert "xload3 load_held_A in3 0 supply open3 nor_probe" in deck
+    assert "xprobe load_held_A probe 0 supply probe_out nor_probe" in deck
+
+    buffer, subckt = fanout.describe(netlist, "buf_probe", "A", "X")
+    load = fanout.load_of(buffer, subckt, netlist, ("dt_probe", "A"), netlist)
+    deck = fanout.bench_deck(buffer, load, "header.spice", netlist, 2, 0.0, 0.4).splitlines()
+    assert deck.count(f'.include "{netlist.resolve()}"') == 1
+    assert "vdrive drive 0 0" in deck and "xdriver drive 0 supply out buf_probe" in deck
+    assert [line for line in deck if line.startswith("xload")] == ["xload1 out 0 supply open1 dt_probe",
+                                                                   "xload2 out 0 supply open2 dt_probe"]
+
+
+def test_bench_with_a_load_that_is_no_dt_input(tmp_path):
+    done = bench("buf_scdtp_2", "A", "X", "--load", "inv_dtp_1:Y", "--loads", 2,
+                 env=signoff_environment(tmp_path, netlist=SC_NETLIST))
+    assert done.returncode != 0 and "no transistor with its body on y" in done.stderr
+    assert figures(done.stdout) == {}
+    done = bench("buf_scdtp_2", "A", "X", "--load", "inv_none:A", "--loads", 2,
+                 env=signoff_environment(tmp_path, netlist=SC_NETLIST))
+    assert done.returncode != 0 and "inv_none.spice: no such netlist" in done.stderr
+    done = bench("buf_scdtp_2", "A", "X", "--loads", 2, env=signoff_environment(tmp_path, netlist=SC_NETLIST))
+    assert done.returncode != 0 and "A of buf_scdtp_2 is no DT input" in done.stderr
+
+
+def test_own_load_refused_before_any_run(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "zuni.fanout", "buf_scdtp_2", "A", "X", "--netlist", SC_NETLIST,
+                           "--build", tmp_path], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "A of buf_scdtp_2 is no DT input" in done.stderr
+    assert not (tmp_path / "fanout").exists() or not any((tmp_path / "fanout").iterdir())
+
+
+def test_sc_result_names_its_load(runs):
+    result = runs["buffer"].result()
+    print(fanout.report(result))
+    assert result["load"] == {"cell": "inv_dtp_1", "pin": "A", "netlist": str(PROJECT)}
+    assert result["input_v"] == 0.0
+    corner = result["corners"]["tt_027C_0v40"]
+    assert "input_current" not in corner
+    assert [row["temperature"] for row in corner["load_current"]] == [27, 85]
+    assert "inv_dtp_1 A low, 27 C" in fanout.report(result)
+
+
+def test_sc_load_current_against_hand_calculation(runs):
+    for row in runs["buffer"].result()["corners"]["tt_027C_0v40"]["load_current"]:
+        if row["temperature"] == 27:
+            assert row["ngspice_a"] / row["hand_a"] - 1 == pytest.approx(0, abs=fanout.HAND_CHECK_TOLERANCE)
+
+
+def test_sc_switched_loads_match_separate_instances(runs, tmp_path):
+    """The buffer's low level at its max_fanout of inv_dtp_1 loads: the stepped deck against the signoff bench."""
+    for name in ("switched", "separate"):
+        runs[name].result()
+    corner = runs["buffer"].result()["corners"]["tt_027C_0v40"]
+    assert 1 < corner["max_fanout"] < fanout.CAP
+    done = bench("buf_scdtp_2", "A", "X", "--load", "inv_dtp_1:A", "--loads", corner["max_fanout"],
+                 env=signoff_environment(tmp_path, netlist=SC_NETLIST))
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    print(f"buf_scdtp_2 X with {corner['max_fanout']} inv_dtp_1 loads: switched {corner['low_pct']:.4f}%, "
+          f"separate {printed['low_pct']}%")
+    assert printed["loads"] == corner["max_fanout"]
+    assert printed["low_pct"] == pytest.approx(corner["low_pct"], rel=1e-3)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from zuni import generate, layout
-from zuni.layout import Rect, island_problem, spacing_problem
+from zuni.layout import Rect, edge_problem, island_problem, lvtn_problem, spacing_problem
 from zuni.stick import StickError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +38,10 @@ BAD = [
     ("half_pin", 13, 15, "not a whole column"),
     ("quarter", 3, 56, "'3.25' is not a whole or half column"),
     ("bad_pitch", 3, 44, "pitch is a whole number of columns"),
+    # LVTN stays in the lower half, cut at site boundaries round each nfet_01v8
+    ("lvtn_shared", 2, 1, "the lvt gate at x = 1.150 um is within lvtn.4b (0.18 um) of the LVTN cut"),
+    ("lvt_upper", 2, 1, "nfet_01v8_lvt sits in strip n_low only"),
+    ("poly_edge", 4, 1, "poly of the poly contact at column 8 is 0.065 um from a side edge, under half of poly.2"),
 ]
 
 
@@ -198,3 +202,54 @@ def test_xor_fails_on_missing_file(tmp_path):
     result = subprocess.run([klayout_python, str(ROOT / "zuni" / "gdsxor.py"), str(tmp_path / "a.gds"), str(tmp_path / "b.gds")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("gate,rule", [
+    # beside the band, along the gate's S/D direction: lvtn.3b
+    (Rect("nmos", 1235, 235, 1385, 655), None),
+    (Rect("nmos", 1230, 235, 1380, 655), "lvtn.3b"),
+    # above the band: lvtn.3a
+    (Rect("nmos", 500, 1245, 650, 1665), None),
+    (Rect("nmos", 500, 1240, 650, 1660), "lvtn.3a"),
+])
+def test_lvtn_spacing_at_limit(gate, rule):
+    band = Rect("LVTN", 0, 0, 1000, 1065)
+    problem = lvtn_problem([band], [gate])
+    if rule is None:
+        assert problem is None
+    else:
+        assert rule in problem[0]
+
+
+def test_lvtn_piece_under_width_is_refused():
+    assert lvtn_problem([Rect("LVTN", 0, 0, 380, 1065)], []) is None
+    assert "lvtn.1a" in lvtn_problem([Rect("LVTN", 0, 0, 375, 1065)], [])[0]
+
+
+def test_lvtn_band_is_full_width_and_cut_at_site_boundaries():
+    cell = layout.build(parse(str(ROOT / "cells" / "inv_scdtp_1" / "inv_scdtp_1.stick")))
+    bands = cell.hints["LVTN"]
+    assert [(b.x1, b.y1, b.x2, b.y2) for b in bands] == [(0, 0, cell.width, 1065)]
+
+
+@pytest.mark.parametrize("x1,refused", [(105, False), (100, True)])
+def test_edge_rule_at_limit(x1, refused):
+    shape = Rect("poly", x1, 0, x1 + 150, 500, "A", (3, 1))
+    assert (edge_problem([shape], 4140) is not None) == refused
+    mirrored = Rect("poly", 4140 - x1 - 150, 0, 4140 - x1, 500, "A", (3, 1))
+    assert (edge_problem([mirrored], 4140) is not None) == refused
+
+
+def test_lvtn_cut_round_an_nfet_01v8_in_the_lower_strip():
+    cell = layout.build(parse(str(CASES / "lvtn_cut.stick")))
+    bands = sorted((b.x1, b.y1, b.x2, b.y2) for b in cell.hints["LVTN"])
+    # the gate at 2.455 to 2.605 um, lvtn.3b out and on to the site boundaries
+    assert bands == [(0, 0, 1840, 1065), (3220, 0, 4140, 1065)]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: spacing inside one net (a notch) is not checked; Magic's li.3 found "
+                                       "this one, 0.06 um between the poly contact's li1 and the route beside it")
+def test_notch_in_one_net_is_refused(tmp_path):
+    result = run_generator(CASES / "notch.stick", tmp_path)
+    assert result.returncode != 0
+    assert "li.3" in result.stderr

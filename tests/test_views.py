@@ -34,7 +34,8 @@ RESULT = {
 
 
 def written(result=RESULT, fanout=13):
-    return liberty.library(TT, {result["cell"]: result}, {result["cell"]: 27.5264}, {result["cell"]: fanout}, "a test")
+    fanouts = {result["cell"]: {} if fanout is None else {"Y": fanout}}
+    return liberty.library(TT, {result["cell"]: result}, {result["cell"]: 27.5264}, fanouts, "a test")
 
 
 # Liberty
@@ -92,18 +93,91 @@ def test_area_from_lef(tmp_path):
         liberty.lef_area(tmp_path / "missing.lef")
 
 
+def fanout_build(folder, island="A", fanout=None):
+    """A build folder with the island report of cell probe and, if given, its fan-out result."""
+    (folder / "cells" / "probe").mkdir(parents=True, exist_ok=True)
+    (folder / "cells" / "probe" / "probe.islands.json").write_text(
+        json.dumps({"islands": [{"net": island, "area_um2": 1, "perimeter_um": 4}]}))
+    if fanout is not None:
+        (folder / "fanout").mkdir(exist_ok=True)
+        (folder / "fanout" / "probe.json").write_text(fanout if isinstance(fanout, str) else json.dumps(fanout))
+    return folder
+
+
+def probe_result(inputs=("A",)):
+    return {"cell": "probe", "inputs": {pin: {} for pin in inputs}, "functions": {"Y": "!A"}}
+
+
+def fanout_data(counts, cell="probe", output="Y"):
+    corners = {corner: {"max_fanout": count} for corner, count in counts.items()}
+    return {"cell": cell, "output": output, "corners": corners}
+
+
 def test_dt_cell_needs_its_fanout(tmp_path):
-    (tmp_path / "cells" / "probe").mkdir(parents=True)
-    (tmp_path / "cells" / "probe" / "probe.islands.json").write_text(
-        json.dumps({"islands": [{"net": "A", "area_um2": 1, "perimeter_um": 4}]}))
-    with pytest.raises(liberty.LibertyError, match="DT input"):
-        liberty.max_fanout(tmp_path, "probe", {"A": {}}, "tt_027C_0v40")
-    (tmp_path / "fanout").mkdir()
-    (tmp_path / "fanout" / "probe.json").write_text(json.dumps({"corners": {"ss_n40C_0v40": {"max_fanout": 3}}}))
+    fanout_build(tmp_path)
+    with pytest.raises(liberty.LibertyError, match="probe has a DT input"):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40")
+    fanout_build(tmp_path, fanout=fanout_data({"ss_n40C_0v40": 3}))
     with pytest.raises(liberty.LibertyError, match="no max_fanout for tt_027C_0v40"):
-        liberty.max_fanout(tmp_path, "probe", {"A": {}}, "tt_027C_0v40")
-    assert liberty.max_fanout(tmp_path, "probe", {"A": {}}, "ss_n40C_0v40") == 3
-    assert liberty.max_fanout(tmp_path, "probe", {"B": {}}, "tt_027C_0v40") is None
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40")
+    assert liberty.max_fanout(tmp_path, "probe", probe_result(), "ss_n40C_0v40") == {"Y": 3}
+
+
+def test_cell_without_dt_input(tmp_path):
+    # the island W is an inner net, as in an SC cell
+    fanout_build(tmp_path, island="W")
+    assert liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40") == {}
+    with pytest.raises(liberty.LibertyError, match="probe is on the fan-out list"):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40", listed=True)
+    fanout_build(tmp_path, island="W", fanout=fanout_data({"tt_027C_0v40": 31}))
+    for listed in (False, True):
+        assert liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40", listed) == {"Y": 31}
+    with pytest.raises(liberty.LibertyError, match="probe has a fan-out result, and .* no max_fanout for ss_n40C_0v40"):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "ss_n40C_0v40")
+
+
+@pytest.mark.parametrize("fanout,message", [
+    (fanout_data({"tt_027C_0v40": -1}), "is -1, no whole count"),
+    (fanout_data({"tt_027C_0v40": 2.5}), "is 2.5, no whole count"),
+    (fanout_data({"tt_027C_0v40": True}), "is True, no whole count"),
+    (fanout_data({"tt_027C_0v40": 4}, cell="other"), "fan-out of other/Y, not of an output of probe"),
+    (fanout_data({"tt_027C_0v40": 4}, output="X"), "fan-out of probe/X, not of an output of probe"),
+    ('{"cell": "probe", "output": "Y", "corners": {', "no max_fanout for tt_027C_0v40"),
+])
+def test_garbled_fanout_result(tmp_path, fanout, message):
+    fanout_build(tmp_path, island="W", fanout=fanout)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40")
+
+
+def test_fanout_of_zero_is_written(tmp_path):
+    fanout_build(tmp_path, fanout=fanout_data({"tt_027C_0v40": 0}))
+    assert liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40") == {"Y": 0}
+    assert "max_fanout : 0 ;" in written(fanout=0)
+
+
+def test_missing_island_report(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="probe.islands.json"):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40")
+    fanout_build(tmp_path)
+    (tmp_path / "cells" / "probe" / "probe.islands.json").write_text('{"islands": [{"area_um2": 1}]}')
+    with pytest.raises(liberty.LibertyError, match="probe.islands.json"):
+        liberty.max_fanout(tmp_path, "probe", probe_result(), "tt_027C_0v40")
+
+
+def test_fanout_goes_on_its_own_output():
+    result = copy.deepcopy(RESULT)
+    result["functions"] = {"Y": "!A", "Z": "A"}
+    result["arcs"].append(dict(result["arcs"][0], output="Z", sense="positive_unate"))
+    library = parse_liberty(liberty.library(TT, {"inv_probe": result}, {"inv_probe": 1.0}, {"inv_probe": {"Z": 9}},
+                                            "a test"))
+    pins = {str(pin.args[0]).strip('"'): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+    assert pins["Z"]["max_fanout"] == 9 and pins["Y"]["max_fanout"] is None
+
+
+def test_fanout_list_names_only_cells(tmp_path, capsys):
+    assert liberty.main(["--build", str(tmp_path), "inv_probe", "--fanout", "buf_probe"]) == 1
+    assert "--fanout names buf_probe, which is not among the cells" in capsys.readouterr().err
 
 
 # Verilog
@@ -176,16 +250,21 @@ def test_side_states_group_by_sense():
     assert condition({}) == "1"
 
 
-def test_committed_liberty_reads_back():
-    fanouts = {"tt_027C_0v40": 20, "ss_n40C_0v40": 4}
-    for corner, fanout in fanouts.items():
+# cell, output and max_fanout at TT and SS, as the DT load bench gave them
+FANOUTS = [("inv_dtp_1", "Y", 20, 4), ("inv_scdtp_1", "Y", 40, 9), ("buf_scdtp_2", "X", 39, 9)]
+
+
+@pytest.mark.parametrize("cell_name,output,tt,ss", FANOUTS)
+def test_committed_liberty_reads_back(cell_name, output, tt, ss):
+    for corner, fanout in (("tt_027C_0v40", tt), ("ss_n40C_0v40", ss)):
         library = parse_liberty((ROOT / "lib" / f"zuni_wells__{corner}.lib").read_text())
         assert str(library["time_unit"]).strip('"') == "1ns"
-        cell = library.get_groups("cell")[0]
-        pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
-        assert set(pins) == {"A", "Y"}
-        assert int(pins["Y"]["max_fanout"]) == fanout
-        timing = pins["Y"].get_groups("timing")[0]
+        cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell_name]
+        assert len(cells) == 1
+        pins = {str(pin.args[0]).strip('"'): pin for pin in cells[0].get_groups("pin")}
+        assert set(pins) == {"A", output}
+        assert int(pins[output]["max_fanout"]) == fanout
+        timing = pins[output].get_groups("timing")[0]
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             values = timing.get_group(name).get_array("values")
             assert values.shape == (5, 5) and (values > 0).all()

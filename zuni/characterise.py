@@ -423,17 +423,23 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
 
 # cells and corners
 
-def characterise_cell(cell, corners, out, pool, kit=False, grids=None):
+def kit_label(kit, grid=None):
+    """The name of a kit cell's results and run folders, which carry the library cell whose grid it took."""
+    return f"{kit}_on_{grid}" if grid else kit
+
+
+def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=None):
     """Every pin of a cell at every corner, as parallel jobs; returns the merged result of each corner.
 
-    A kit cell that does not switch at a corner is recorded there with the measurement. `grids` gives
-    fixed slew and load indices for each corner in place of the cell's own.
+    A kit cell that does not switch at a corner is recorded there with the measurement, and one whose run
+    fails there with the error, as long as some corner has a measurement. `grids` gives fixed slew and load
+    indices for each corner in place of the cell's own.
     """
     jobs = []
     for corner in corners:
         pins = cell.inputs or [None]
         for index, pin in enumerate(pins):
-            folder = out / corner.name / cell.name / (pin or "leakage")
+            folder = out / corner.name / (label or cell.name) / (pin or "leakage")
             grid = grids[corner.name] if grids else None
             jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid)))
     merged = {}
@@ -446,6 +452,15 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None):
             merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
                                    "reason": str(error), "window_s": error.window, "level_v": error.level,
                                    "leakage": getattr(error, "leakage", None)}
+            continue
+        except (CharacterisationError, SpiceError) as error:
+            # A kit cell is only a reference, so its datasheet states the error instead. At SS -40 C the DC
+            # sweep of buf_2's pin capacitance step only converges through ngspice's transient op, which the
+            # runner refuses.
+            if not kit:
+                raise
+            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
+                                   "failed": True, "reason": str(error)}
             continue
         entry = merged.setdefault(corner.name, {
             "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "switches": True,
@@ -462,13 +477,16 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None):
             entry["slews"][result["pin"]] = result["slews"]
             entry["loads"][result["pin"]] = result["loads"]
             entry["survey"][result["pin"]] = result["survey"]
+    if merged and all(entry.get("failed") for entry in merged.values()):
+        raise CharacterisationError(f"{cell.name} failed at every corner: "
+                                    + "; ".join(entry["reason"] for entry in merged.values()))
     return merged
 
 
-def write_results(merged, out):
+def write_results(merged, out, label=None):
     paths = []
     for corner, entry in merged.items():
-        path = out / corner / f"{entry['cell']}.json"
+        path = out / corner / f"{label or entry['cell']}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(entry, indent=1) + "\n")
         paths.append(path)
@@ -503,14 +521,17 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
     parser.add_argument("--kit", nargs=2, action="append", default=[], metavar=("CELL", "OUTPUT=FUNCTION"),
                         help="a kit cell, on its netlist from signoff extract; one that does not switch is recorded")
-    parser.add_argument("--kit-grid", metavar="CELL",
+    parser.add_argument("--kit-grid", action="append", default=[], metavar="CELL",
                         help="kit cells take the slew and load indices of this library cell, so that both are "
-                             "compared inside their tables")
+                             "compared inside their tables, and are written as KIT_on_CELL.json; given more than "
+                             "once, every kit cell runs on each grid")
     parser.add_argument("--corner", action="append", help="only these corners")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
     try:
+        if args.kit_grid and not args.kit:
+            raise CharacterisationError("--kit-grid is given without a --kit cell to run on it")
         corners = read_corners(args.limits)
         if args.corner:
             unknown = set(args.corner) - {corner.name for corner in corners}
@@ -518,35 +539,41 @@ def main(argv=None):
                 raise CharacterisationError(f"no corner named {' '.join(sorted(unknown))} in {args.limits}")
             corners = [corner for corner in corners if corner.name in args.corner]
         cells = [(make_cell(name, args.build / "zuni_extracted" / f"{name}.spice",
-                            cell_functions(ROOT / "cells" / name / f"{name}.py")), False) for name in args.cells]
+                            cell_functions(ROOT / "cells" / name / f"{name}.py")), False, None) for name in args.cells]
         for name, function in args.kit:
             output, text = parse_function(function)
-            cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output: text}), True))
+            kit = make_cell(name, args.build / "extracted" / f"{name}.spice", {output: text})
+            cells += [(kit, True, grid) for grid in args.kit_grid or [None]]
     except (CharacterisationError, argparse.ArgumentTypeError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
     # old results go first, so that a failed run leaves nothing for the Liberty writer or a kit grid
     out = args.build / "char"
-    for cell, _ in cells:
+    for cell, _, grid in cells:
         for corner in corners:
-            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
-    jobs = sum(len(corners) * max(len(cell.inputs), 1) for cell, _ in cells)
+            (out / corner.name / f"{kit_label(cell.name, grid)}.json").unlink(missing_ok=True)
+    jobs = sum(len(corners) * max(len(cell.inputs), 1) for cell, _, _ in cells)
     started = time.monotonic()
     failed = False
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, os.cpu_count() or 1, jobs))) as pool:
-        for cell, kit in cells:
+        for cell, kit, grid in cells:
+            label = kit_label(cell.name, grid)
             try:
-                grids = grids_of(out, corners, args.kit_grid) if kit and args.kit_grid else None
-                merged = characterise_cell(cell, corners, out, pool, kit, grids)
+                grids = grids_of(out, corners, grid) if grid else None
+                merged = characterise_cell(cell, corners, out, pool, kit, grids, label)
             except (CharacterisationError, SpiceError, OSError) as error:
                 print(f"characterise: {error}", file=sys.stderr)
                 failed = True
                 continue
             for corner, entry in merged.items():
-                if not entry["switches"]:
-                    print(f"{cell.name} does not switch at {corner}: {entry['reason']}")
-            for path in write_results(merged, out):
+                if grid:
+                    entry["grid"] = grid
+                if entry.get("failed"):
+                    print(f"{label} has no figures at {corner}, because its run failed: {entry['reason']}")
+                elif not entry["switches"]:
+                    print(f"{label} does not switch at {corner}: {entry['reason']}")
+            for path in write_results(merged, out, label):
                 print(f"wrote {path}")
     print(f"characterised {len(cells)} cells at {len(corners)} corners, {jobs} ngspice runs, "
           f"{time.monotonic() - started:.1f} s")

@@ -1,4 +1,4 @@
-"""Datasheet writer: a reStructuredText page and a delay plot for each cell, beside a kit cell."""
+"""Datasheet writer: a reStructuredText page and a delay plot for each cell, beside its kit counterpart."""
 
 import argparse
 import ast
@@ -9,7 +9,8 @@ import re
 import sys
 from pathlib import Path
 
-from zuni.characterise import ROOT, CharacterisationError, read_corners
+from zuni import history
+from zuni.characterise import ROOT, CharacterisationError, kit_label, read_corners
 
 GENERATOR = "zuni.datasheet"
 
@@ -74,25 +75,64 @@ def read_result(path, cell, corner):
 
 
 def fanout_figures(data, corner, where):
-    """max_fanout and the DT input's current at one corner of zuni.fanout's results.
+    """max_fanout and the current of one DT load at one corner of zuni.fanout's results.
 
-    The current is given at the corner's own temperature and at the bench's, where max_fanout is set.
+    A cell loaded with its own DT input has that input's current (input_current). A cell loaded with another
+    cell's DT input has the load's current (load_current) and none of its own. Either is given at the
+    corner's own temperature and at the bench's, where max_fanout is set.
     """
     entry = need(need(data, "corners", where), corner.name, f"{where} corners")
     where = f"{where} {corner.name}"
     fanout = need(entry, "max_fanout", where)
     if isinstance(fanout, bool) or not isinstance(fanout, int) or fanout < 1:
         raise DatasheetError(f"{where}: max_fanout is {fanout!r}, not a positive whole number")
+    at_cap = need(entry, "at_cap", where)
+    if not isinstance(at_cap, bool):
+        raise DatasheetError(f"{where}: at_cap is {at_cap!r}, not true or false")
     hot = number(need(entry, "temperature", where), f"{where} temperature")
-    currents = {}
-    for item in need(entry, "input_current", where):
-        temperature = number(need(item, "temperature", f"{where} input_current"), f"{where} input_current temperature")
-        currents[temperature] = number(need(item, "ngspice_a", f"{where} input_current at {temperature:g} C"),
-                                       f"{where} input_current at {temperature:g} C")
+    kinds = [key for key in ("input_current", "load_current") if key in entry]
+    if len(kinds) != 1:
+        raise DatasheetError(f"{where} must hold exactly one of input_current and load_current, and holds "
+                             f"{' and '.join(kinds) or 'neither'}")
+    kind, currents = kinds[0], {}
+    for item in need(entry, kind, where):
+        temperature = number(need(item, "temperature", f"{where} {kind}"), f"{where} {kind} temperature")
+        currents[temperature] = number(need(item, "ngspice_a", f"{where} {kind} at {temperature:g} C"),
+                                       f"{where} {kind} at {temperature:g} C")
     for temperature in (corner.temp, hot):
         if temperature not in currents:
-            raise DatasheetError(f"{where} has no input_current at {temperature:g} C")
-    return {"max_fanout": fanout, "temperature": hot, "current": currents[corner.temp], "hot": currents[hot]}
+            raise DatasheetError(f"{where} has no {kind} at {temperature:g} C")
+    return {"max_fanout": fanout, "at_cap": at_cap, "temperature": hot, "own": kind == "input_current",
+            "current": currents[corner.temp], "hot": currents[hot]}
+
+
+def read_history(path, cell):
+    """The shortest pulse of each corner of a well history study, with the study's arc and limit."""
+    try:
+        shortest = history.read_shortest(path)
+        settings = dict(re.findall(r"^(cell|arc|limit_pct) +(\S.*?)\s*$", Path(path).read_text(), re.M))
+        limit = history.number(settings.get("limit_pct", ""), f"{path} limit_pct")
+    except history.HistoryError as error:
+        raise DatasheetError(str(error)) from None
+    if settings.get("cell") != cell:
+        raise DatasheetError(f"{path} is a study of {settings.get('cell')}, not of {cell}")
+    arc = settings.get("arc", "").split()
+    if len(arc) != 4 or arc[1] not in ("rise", "fall") or arc[3] not in ("rise", "fall"):
+        raise DatasheetError(f"{path}: the arc {settings.get('arc')!r} is not INPUT EDGE OUTPUT EDGE")
+    return {"path": str(path), "input": arc[0], "input_edge": arc[1], "output": arc[2], "output_edge": arc[3],
+            "limit_pct": limit, "corners": shortest}
+
+
+def built_history(build, cell, root=ROOT):
+    """The well history study in the build, which a cell with a committed study must have."""
+    path = build / "cells" / cell / f"{cell}.history"
+    committed = root / "cells" / cell / f"{cell}.history"
+    if path.exists():
+        return read_history(path, cell)
+    if committed.exists():
+        raise DatasheetError(f"{committed} exists and {path} does not, so run benches/sc_history.py "
+                             f"with --out {path} first")
+    return None
 
 
 def description(source):
@@ -238,8 +278,13 @@ def leakage(result):
 
 
 def no_switch(record, output):
-    """A sentence for a kit cell that does not switch, with the window tried and the level reached."""
+    """A sentence for a kit cell that does not switch, with the window tried and the level reached, or for one
+    whose run failed."""
     path = record.get("path", "the kit record")
+    if record.get("failed"):
+        reason = need(record, "reason", path)
+        return (f"{record['cell']} has no figures at {record['corner']['name']}, because its run there failed "
+                f"({reason.rstrip('.')}).")
     window = number(need(record, "window_s", path), f"{path} window_s")
     level = number(need(record, "level_v", path), f"{path} level_v")
     vdd = number(need(need(record, "corner", path), "vdd", f"{path} corner"), f"{path} corner vdd")
@@ -282,12 +327,20 @@ def heading(text, mark):
 # page
 
 def collect(build, cell, kit, corners):
+    """The cell's results and those of its kit counterpart, which must have run on the cell's own grid."""
     results, kits = {}, {}
     for corner in corners:
-        results[corner.name] = read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
-        if not results[corner.name]["switches"]:
-            raise DatasheetError(f"{results[corner.name]['path']}: {cell} does not switch at {corner.name}")
-        kits[corner.name] = read_result(build / "char" / corner.name / f"{kit}.json", kit, corner.name)
+        result = results[corner.name] = read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
+        if not result["switches"]:
+            raise DatasheetError(f"{result['path']}: {cell} does not switch at {corner.name}")
+        record = kits[corner.name] = read_result(build / "char" / corner.name / f"{kit_label(kit, cell)}.json",
+                                                 kit, corner.name)
+        if record.get("grid") != cell:
+            raise DatasheetError(f"{record['path']} was run on the grid of {record.get('grid')}, not of {cell}")
+        if record["switches"]:
+            for name in ("slews", "loads"):
+                if need(record, name, record["path"]) != need(result, name, result["path"]):
+                    raise DatasheetError(f"{record['path']}: the {name[:-1]} index is not that of {result['path']}")
     return results, kits
 
 
@@ -298,7 +351,7 @@ def output_of(results):
     return next(iter(functions[0].items()))
 
 
-def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources):
+def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources, study=None):
     output, function = output_of(results)
     for record in kits.values():
         if record["switches"] and need(record, "functions", record["path"]) != {output: function}:
@@ -338,7 +391,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
     lines += heading("Pins", "-") + [""]
     lines += table(["pin", "direction", "function", *[f"capacitance, {corner}" for corner in names]], pin_rows)
     lines += ["", "An input's capacitance is the mean of the rise and fall figures that zuni.characterise "
-                  f"measures as charge over swing on a slow ramp, with {kit}'s beside it where that cell switches.",
+                  f"measures as charge over swing on a slow ramp, with {kit}'s beside it where that cell has figures.",
               ""]
 
     # area
@@ -351,9 +404,11 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
     # timing, energy and leakage
     lines += heading("Timing, energy and leakage", "-") + [""]
     kit_netlist = f" and {next(iter(kit_netlists))}" if kit_netlists else ""
-    lines += [f"These tables come from ``python -m zuni.characterise {cell} --kit {kit} '{output}={function}'``, "
-              f"which simulates {next(iter(netlists))}{kit_netlist} in ngspice and writes "
-              f"build/char/CORNER/CELL.json. Both cells are compared at one point per corner, a load of {FANOUT} times "
+    lines += [f"These tables come from ``python -m zuni.characterise {cell}`` and ``python -m zuni.characterise "
+              f"--kit {kit} '{output}={function}' --kit-grid {cell}``, which simulate {next(iter(netlists))}"
+              f"{kit_netlist} in ngspice and write build/char/CORNER/{cell}.json and "
+              f"build/char/CORNER/{kit_label(kit, cell)}.json. The kit cell is run on {cell}'s own slew and load "
+              f"indices. Both cells are compared at one point per corner, a load of {FANOUT} times "
               f"{cell}'s own input capacitance and the middle slew of {cell}'s table, read from each table by "
               "bilinear interpolation as STA does. Rise and fall name the output's edge. Delays are taken at 50% "
               "of VDD and slews from 20% to 80%. "
@@ -410,33 +465,98 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
               "middle of that cell's slew index, with the slew in the legend, so no point on it is interpolated.",
               ""]
 
-    # fan-out
-    data = fanout["data"]
-    pin, driver = need(data, "input", fanout["path"]), need(data, "output", fanout["path"])
+    if study:
+        lines += history_lines(study, names, output) + [""]
+    lines += fanout_lines(cell, corners, results, fanout)
+    return "\n".join(lines) + "\n"
+
+
+def history_lines(study, names, output):
+    """The shortest pulse after which the studied arc holds its Liberty delay, at each corner."""
+    if set(study["corners"]) != set(names):
+        raise DatasheetError(f"{study['path']} covers {sorted(study['corners'])}, not {sorted(names)}")
+    if study["output"] != output:
+        raise DatasheetError(f"{study['path']} studies output {study['output']}, not {output}")
+    pin, edge = study["input"], study["output_edge"]
+    level = "high" if study["input_edge"] == "fall" else "low"
+    unit = "fall" if edge == "rise" else "rise"
+    lines = heading("Well history", "-") + [""]
+    lines += [f"The {edge} delay in the Liberty assumes that {pin} has been {level} long enough for the cell's "
+              f"wells to settle. ``benches/sc_history.py`` starts each run from the DC point, holds {pin} {level} "
+              f"for a pulse of growing length and measures the {edge} delay that follows at the middle slew and "
+              f"load of the Liberty's table. The table gives the shortest pulse after which that delay, and the "
+              f"delay after every longer pulse, stays within {study['limit_pct']:g}% of the Liberty's cell_{edge}. "
+              f"The time at the {level} level leaves out the two input ramps, so the pulse is one ramp wider at "
+              f"50% of VDD. The study is {study['path']}.", ""]
+    rows = [[name, si(study["corners"][name].pulse, "s"), si(study["corners"][name].width, "s"),
+             f"{study['corners'][name].delays:g}"] for name in names]
+    lines += table(["corner", f"{pin} {level} for", "width at 50%", f"in {unit} delays"], rows)
+    first = [name for name in names if study["corners"][name].first]
+    if first:
+        where = "every corner" if len(first) == len(names) else " and ".join(first)
+        lines += ["", f"At {where} this is the shortest pulse that was run, so shorter pulses may hold as well."]
+    return lines
+
+
+def fanout_lines(cell, corners, results, fanout):
+    data, path = fanout["data"], fanout["path"]
+    names = [corner.name for corner in corners]
+    pin, driver = need(data, "input", path), need(data, "output", path)
     hot = {fanout[name]["temperature"] for name in names}
     if len(hot) != 1:
-        raise DatasheetError(f"{fanout['path']}: the corners' benches ran at {sorted(hot)} C, not one temperature")
+        raise DatasheetError(f"{path}: the corners' benches ran at {sorted(hot)} C, not one temperature")
     hot = hot.pop()
-    limit = number(need(data, "limit_pct", fanout["path"]), f"{fanout['path']} limit_pct")
-    lines += heading("Fan-out", "-") + [""]
-    lines += [f"A DT input draws a junction current from the PMOS source while it is low, and the output driving "
-              f"it must sink that current. ``python -m zuni.fanout {cell} {pin} {driver}`` runs the DT load bench "
-              f"on {need(data, 'netlist', fanout['path'])} with each corner's process at {hot:g} C, where the "
-              f"current is largest, and writes {fanout['path']}. Its max_fanout is the number of {cell} inputs that "
-              f"one {driver} output can drive while holding its low level within {limit:g}% of VDD.", ""]
-    rows = [[name, str(fanout[name]["max_fanout"]),
-             f"{si(fanout[name]['current'], 'A')} at {corner.temp:g} C", si(fanout[name]["hot"], "A")]
-            for name, corner in zip(names, corners)]
-    lines += table(["corner", "max_fanout", f"{pin} current while low", f"the same at {hot:g} C"], rows)
+    own = {fanout[name]["own"] for name in names}
+    if len(own) != 1:
+        raise DatasheetError(f"{path}: some corners hold input_current and others load_current")
+    own = own.pop()
+    limit = number(need(data, "limit_pct", path), f"{path} limit_pct")
+    netlist = need(data, "netlist", path)
+    lines = heading("Fan-out", "-") + [""]
+    if own:
+        lines += [f"A DT input draws a junction current from the PMOS source while it is low, and the output driving "
+                  f"it must sink that current. ``python -m zuni.fanout {cell} {pin} {driver}`` runs the DT load "
+                  f"bench on {netlist} with each corner's process at {hot:g} C, where the current is largest, and "
+                  f"writes {path}. Its max_fanout is the number of {cell} inputs that one {driver} output can drive "
+                  f"while holding its low level within {limit:g}% of VDD.", ""]
+        rows = [[name, str(fanout[name]["max_fanout"]),
+                 f"{si(fanout[name]['current'], 'A')} at {corner.temp:g} C", si(fanout[name]["hot"], "A")]
+                for name, corner in zip(names, corners)]
+        lines += table(["corner", "max_fanout", f"{pin} current while low", f"the same at {hot:g} C"], rows)
+    else:
+        load = need(data, "load", path)
+        load_cell, load_pin = need(load, "cell", f"{path} load"), need(load, "pin", f"{path} load")
+        lines += [f"{pin} drives transistor gates only, so unlike a DT input it draws no junction current from the "
+                  f"output that drives it. {driver}, however, will drive DT inputs in a block. Each DT input draws "
+                  f"a forward junction current while it is low, and {driver} must sink the current of all of them "
+                  f"while it is low itself. ``python -m zuni.fanout {cell} {pin} {driver} --load "
+                  f"{load_cell}:{load_pin}`` runs the DT load bench on {netlist} and "
+                  f"{need(load, 'netlist', f'{path} load')} with each corner's process at {hot:g} C, where the "
+                  f"current is largest, and writes {path}. Its max_fanout is the number of {load_cell} inputs "
+                  f"({load_pin}) that one {driver} output can drive while holding its low level within {limit:g}% "
+                  "of VDD.", ""]
+        rows = [[name, str(fanout[name]["max_fanout"]), si(fanout[name]["hot"], "A")] for name in names]
+        lines += table(["corner", "max_fanout", f"current of one {load_cell} {load_pin} at {hot:g} C"], rows)
+    capped = [name for name in names if fanout[name]["at_cap"]]
+    if capped:
+        cap = need(data, "cap", path)
+        lines += ["", f"At {' and '.join(capped)} the bench still held the limit at its cap of {cap} loads, so "
+                      "max_fanout is the cap and the output may be able to drive more."]
+    if own:
+        lines += leakage_share(pin, corners, results, fanout)
+    return lines
+
+
+def leakage_share(pin, corners, results, fanout):
     shares = []
-    for name, corner in zip(names, corners):
+    for corner in corners:
+        name = corner.name
         low = [watts for when, watts in leakage(results[name]).items() if f"!{pin}" in when.split("&")]
         if low:
             shares.append(f"{fanout[name]['current'] * corner.vdd / worst(low):.0%} at {name}")
-    if shares:
-        lines += ["", f"This current is also in the cell's own leakage. With {pin} low it makes up "
-                      f"{' and '.join(shares)}."]
-    return "\n".join(lines) + "\n"
+    if not shares:
+        return []
+    return ["", f"This current is also in the cell's own leakage. With {pin} low it makes up {' and '.join(shares)}."]
 
 
 def range_text(record, pin):
@@ -485,7 +605,8 @@ def plot(path, cell, kit, corners, results, kits):
                 panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
                            marker=marker, markersize=3, color=colour, label=f"{label} {edge}, slew {si(slew, 's')}")
         if not kits[corner.name]["switches"]:
-            panel.text(0.97, 0.03, f"{short} does not switch", fontsize=7, transform=panel.transAxes,
+            remark = "has no figures" if kits[corner.name].get("failed") else "does not switch"
+            panel.text(0.97, 0.03, f"{short} {remark}", fontsize=7, transform=panel.transAxes,
                        ha="right", va="bottom")
         panel.set_xscale("log")
         panel.set_yscale("log")
@@ -506,7 +627,8 @@ def plot(path, cell, kit, corners, results, kits):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zuni.datasheet")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--kit", required=True, help="the kit cell to compare with, characterised the same way")
+    parser.add_argument("--kit", required=True,
+                        help="the kit counterpart of every cell given, characterised on each cell's grid (--kit-grid)")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
     parser.add_argument("--kit-lef", type=Path, default=kit_lef())
@@ -525,9 +647,13 @@ def main(argv=None):
             own = lef_macro(lef, cell)
             areas = {cell: own, args.kit: lef_macro(args.kit_lef, args.kit)}
             source = ROOT / "cells" / cell / f"{cell}.py"
-            sources = [f"{args.build / 'char'}/{{{','.join(corner.name for corner in corners)}}}/{{{cell},{args.kit}}}.json",
+            sources = [f"{args.build / 'char'}/{{{','.join(corner.name for corner in corners)}}}/"
+                       f"{{{cell},{kit_label(args.kit, cell)}}}.json",
                        str(fanout_path), str(lef), pdk_path(args.kit_lef), str(source.relative_to(ROOT))]
-            text = page(cell, args.kit, corners, results, kits, fanout, areas, own["pins"], source, sources)
+            study = built_history(args.build, cell)
+            if study:
+                sources.append(study["path"])
+            text = page(cell, args.kit, corners, results, kits, fanout, areas, own["pins"], source, sources, study)
 
             folder = args.out / cell
             folder.mkdir(parents=True, exist_ok=True)

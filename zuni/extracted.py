@@ -50,12 +50,21 @@ def add_islands(netlist_text, report):
     subckt = next((line.split() for line in lines if line.lower().startswith(".subckt")), None)
     if not subckt or subckt[1] != report["cell"]:
         raise ValueError(f"the extracted netlist is not of cell {report['cell']}")
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    nets = set(subckt[2:])
+    for line in lines[start + 1:ends[0]]:
+        if line[:1].upper() in ("X", "M", "C", "R", "D"):
+            nets.update(word for word in line.split()[1:] if "=" not in word)
     added = []
     for island in report["islands"]:
-        if island["net"] not in subckt[2:]:
-            raise ValueError(f"island net {island['net']} is no port of {report['cell']}")
+        # signoff's extraction writes inner nets in lower case, ports as the schematic spells them
+        spelled = [net for net in nets if net.lower() == island["net"].lower()]
+        if not spelled:
+            raise ValueError(f"island net {island['net']} is not in the netlist of {report['cell']}")
+        if len(spelled) > 1:
+            raise ValueError(f"island net {island['net']} matches {', '.join(sorted(spelled))} in the netlist of {report['cell']}")
         value = junction_capacitance(island["area_um2"], island["perimeter_um"])
-        added.append(f"Cisland_{island['net']} {island['net']} VGND {value:.5e}")
+        added.append(f"Cisland_{island['net']} {spelled[0]} VGND {value:.5e}")
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 

@@ -196,6 +196,9 @@ class Builder:
         is_p = device.kind == "pfet_01v8"
         if is_p != device.strip.startswith("p_"):
             self.fail(device, f"{device.kind} does not belong in strip {device.strip}")
+        # an upper LVTN band would meet the lower band of the cell above across the rail, corner to corner
+        if device.kind == "nfet_01v8_lvt" and device.strip != "n_low":
+            self.fail(device, "nfet_01v8_lvt sits in strip n_low only, so that no LVTN reaches the upper rail")
         if is_p and not device.well:
             self.fail(device, "a pfet needs well=NET")
         if not is_p and device.well:
@@ -482,20 +485,57 @@ class Builder:
         for upper in (False, True):
             y1, y2 = span(nm(rules.NPC_BAND[0]), nm(rules.NPC_BAND[1]), upper)
             hints["NPC"].append(Rect("NPC", 0, y1, w, y2))
-        lvtn = []
-        grow = nm(R["lvtn.4b"])
-        for upper in (False, True):
-            gates = [s for s in cell.shapes if s.layer == "nmoslvt" and ((s.y1 > HEIGHT // 2) == upper)]
-            if gates:
-                x1 = min(g.x1 for g in gates) - grow
-                x2 = max(g.x2 for g in gates) + grow
-                if upper:
-                    lvtn.append(Rect("LVTN", x1, min(g.y1 for g in gates) - grow, x2, HEIGHT))
-                else:
-                    lvtn.append(Rect("LVTN", x1, 0, x2, max(g.y2 for g in gates) + grow))
+        lvtn = self.lvtn_bands(False) + self.lvtn_bands(True)
+        self.check_lvtn(lvtn)
         if lvtn:
             hints["LVTN"] = lvtn
         hints["STDCELL"] = [Rect("STDCELL", 0, 0, w, HEIGHT)]
+
+
+    def lvtn_bands(self, upper):
+        """One half's LVTN: the full width at one height in every cell, so that bands meeting at a rail or a side edge
+        line up, less a cut at site boundaries round each nfet_01v8 gate."""
+        cell = self.cell
+        mine = [s for s in cell.shapes if s.layer in ("nmoslvt", "nmos") and ((s.y1 > HEIGHT // 2) == upper)]
+        if not any(s.layer == "nmoslvt" for s in mine):
+            return []
+        y1, y2 = span(0, nm(rules.LVTN_TOP), upper)
+        cuts = []
+        for gate in (s for s in mine if s.layer == "nmos"):
+            x1 = max(0, (gate.x1 - nm(R["lvtn.3b"])) // SITE * SITE)
+            x2 = min(cell.width, -(-(gate.x2 + nm(R["lvtn.3b"])) // SITE) * SITE)
+            cuts.append(Rect("cut", x1, y1, x2, y2))
+        bands = [Rect("LVTN", b.x1, b.y1, b.x2, b.y2) for b in subtract([Rect("LVTN", 0, y1, cell.width, y2)], cuts)]
+        grow = nm(R["lvtn.4b"])
+        for gate in (s for s in mine if s.layer == "nmoslvt"):
+            if not any(b.x1 <= gate.x1 - grow and gate.x2 + grow <= b.x2 for b in bands):
+                line, column = gate.origin or (1, 1)
+                raise StickError(self.stick.path, line, column,
+                                 f"the lvt gate at x = {(gate.x1 + gate.x2) / 2000:.3f} um is within lvtn.4b "
+                                 f"({R['lvtn.4b']} um) of the LVTN cut round an nfet_01v8")
+        return bands
+
+    def check_lvtn(self, bands):
+        problem = lvtn_problem(bands, [s for s in self.cell.shapes if s.layer in ("nmos", "pmos")])
+        if problem:
+            message, origin = problem
+            line, column = origin or (1, 1)
+            raise StickError(self.stick.path, line, column, message)
+
+
+def lvtn_problem(bands, gates):
+    """An LVTN piece too small, or a gate that is not lvt within lvtn.3a of LVTN (lvtn.3b along its S/D direction), or None."""
+    for band in bands:
+        if (band.x2 - band.x1) * (band.y2 - band.y1) < R["lvtn.13"] * 1e6 or band.x2 - band.x1 < nm(R["lvtn.1a"]):
+            return f"an LVTN piece is under lvtn.1a ({R['lvtn.1a']} um) or lvtn.13 ({R['lvtn.13']} um2)", None
+        for gate in gates:
+            beside = gate.y1 < band.y2 and band.y1 < gate.y2
+            rule = "lvtn.3b" if beside else "lvtn.3a"
+            gap = band.gap(gate)
+            if gap < nm(R[rule]):
+                return (f"the {gate.layer} gate at x = {(gate.x1 + gate.x2) / 2000:.3f} um is {gap / 1000:.3f} um "
+                        f"from LVTN, under {rule} ({R[rule]} um)"), gate.origin
+    return None
 
 
 def island_problem(rect, width, others):
@@ -570,8 +610,21 @@ def spacing_problem(shapes):
     return None
 
 
+def edge_problem(shapes, width):
+    """A drawn shape closer to a side edge than half its layer's spacing, so too close to a mirrored neighbour, or None."""
+    for shape in shapes:
+        if shape.layer not in SPACING or shape.origin is None:
+            continue
+        rule = SPACING[shape.layer][0]
+        near = min(shape.x1, width - shape.x2)
+        if near < nm(R[rule]) / 2:
+            return (f"{shape.layer} of {shape.net or shape.label or 'an unnamed shape'} is {near / 1000:.3f} um from a side edge, "
+                    f"under half of {rule} ({R[rule]} um)"), shape.origin
+    return None
+
+
 def check_spacing(builder):
-    problem = spacing_problem(builder.cell.shapes)
+    problem = spacing_problem(builder.cell.shapes) or edge_problem(builder.cell.shapes, builder.cell.width)
     if problem:
         message, origin = problem
         line, column = origin or (1, 1)

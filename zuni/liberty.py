@@ -55,21 +55,40 @@ def lef_area(path):
     return round(float(match[1]) * float(match[2]), 6)
 
 
-def max_fanout(build, cell, inputs, corner):
-    """The DT load bench's figure, which every cell with an island on an input must have."""
+def dt_input(build, cell, inputs):
     report = build / "cells" / cell / f"{cell}.islands.json"
     try:
         islands = json.loads(report.read_text())["islands"]
-    except (OSError, ValueError, KeyError) as error:
+        return any(island["net"] in inputs for island in islands)
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise LibertyError(f"{report}: {error}") from None
-    if not any(island["net"] in inputs for island in islands):
-        return None
+
+
+def max_fanout(build, cell, result, corner, listed=False):
+    """The DT load bench's count for one output, as {output: count}.
+
+    A cell with an island on an input must have a result, and so must a listed cell. Any other cell takes
+    its result where one exists, and gets an empty mapping otherwise.
+    """
     path = build / "fanout" / f"{cell}.json"
+    if dt_input(build, cell, result.get("inputs", {})):
+        reason = f"{cell} has a DT input"
+    elif listed:
+        reason = f"{cell} is on the fan-out list"
+    elif not path.exists():
+        return {}
+    else:
+        reason = f"{cell} has a fan-out result"
     try:
         data = json.loads(path.read_text())
-        return int(data["corners"][corner]["max_fanout"])
+        named, output, count = data["cell"], data["output"], data["corners"][corner]["max_fanout"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LibertyError(f"{cell} has a DT input, and {path} gives no max_fanout for {corner} ({error})") from None
+        raise LibertyError(f"{reason}, and {path} gives no max_fanout for {corner} ({error})") from None
+    if named != cell or output not in result.get("functions", {}):
+        raise LibertyError(f"{path} is the fan-out of {named}/{output}, not of an output of {cell}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise LibertyError(f"{path}: max_fanout at {corner} is {count!r}, no whole count")
+    return {output: count}
 
 
 def check(result, cell, corner):
@@ -115,8 +134,8 @@ def cell_lines(result, area, fanout):
         if arcs:
             largest = max(max(result["loads"][arc["related"]]) for arc in arcs)
             lines.append(f"      max_capacitance : {number(largest * CAPACITANCE[1])} ;")
-        if fanout is not None:
-            lines.append(f"      max_fanout : {fanout} ;")
+        if output in fanout:
+            lines.append(f"      max_fanout : {fanout[output]} ;")
         for arc in arcs:
             slews, loads = result["slews"][arc["related"]], result["loads"][arc["related"]]
             lines += ["      timing () {", f'        related_pin : "{arc["related"]}" ;',
@@ -178,7 +197,7 @@ def library(corner, results, areas, fanouts, source):
               f'    index_1 ("{placeholder}") ;', f'    index_2 ("{placeholder}") ;', "  }"]
     for cell in sorted(results):
         check(results[cell], cell, corner.name)
-        lines += cell_lines(results[cell], areas[cell], fanouts.get(cell))
+        lines += cell_lines(results[cell], areas[cell], fanouts.get(cell, {}))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -188,8 +207,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
+    parser.add_argument("--fanout", action="append", default=[], metavar="CELL",
+                        help="a cell that must have a fan-out result, as a cell with a DT input must")
     args = parser.parse_args(argv)
     try:
+        strays = sorted(set(args.fanout) - set(args.cells))
+        if strays:
+            raise LibertyError(f"--fanout names {' '.join(strays)}, which is not among the cells")
         corners = read_corners(args.limits)
         areas = {cell: lef_area(args.build / "lef" / f"{cell}.lef") for cell in args.cells}
         out = args.build / "lib"
@@ -202,8 +226,12 @@ def main(argv=None):
                     results[cell] = json.loads(path.read_text())
                 except (OSError, ValueError) as error:
                     raise LibertyError(f"{path}: {error}") from None
-            fanouts = {cell: max_fanout(args.build, cell, results[cell].get("inputs", {}), corner.name)
+            fanouts = {cell: max_fanout(args.build, cell, results[cell], corner.name, cell in args.fanout)
                        for cell in args.cells}
+            for cell, found in fanouts.items():
+                if not found:
+                    print(f"{cell} has no DT input and no fan-out result, so its outputs have no max_fanout "
+                          f"at {corner.name}")
             text = library(corner, results, areas, fanouts, f"the characteriser's results at {corner.name}")
             path = out / f"{LIBRARY}__{corner.name}.lib"
             path.write_text(text)

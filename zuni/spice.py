@@ -30,6 +30,26 @@ class SpiceError(Exception):
     pass
 
 
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set; signoff sets it for a command bench")
+    return value
+
+
+def command_bench():
+    """The header, netlist, run folder and supply that signoff hands a command bench."""
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']}, no number") from None
+    return header, netlist, folder, vdd
+
+
 def model_library():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 

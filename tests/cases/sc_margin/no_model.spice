@@ -1,0 +1,2 @@
+* margin bench case: a model file that holds no diode model
+.param unrelated = 1
