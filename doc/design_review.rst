@@ -154,7 +154,7 @@ Review of the half-column grid and the locked margin rows
      - The well reaches only about -0.1 V and the ps2nw current there is femtoamps, so locked rows at -0.2 V and 10 pA could never fail.
      - medium
      - Built. Those rows left the lock. The project reports the lowest well voltage, the ps2nw current and the total junction current into the well in rows of its own, with the limits of doc/sizing.rst.
-     - The hand checks in tests/test_sc_margin.py. The total junction current has no hand check yet, only a test that it exceeds the ps2nw share (pending row release:bench:sc_junction_hand_check).
+     - The hand checks in tests/test_sc_margin.py, and tests/test_sc_junction.py, which holds the total junction current within 0.1% of the BSIM4 diode equation summed over every junction on the well. That check found the bench reading its device currents at the end of the run, 15 times too low, before the rows landed.
    * - D5
      - With the well at 25 mV when A falls, the rise delay grows past the 5% that arcs allows.
      - low

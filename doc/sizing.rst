@@ -522,8 +522,8 @@ rising mid, so each edge of X uses one pull-up and one pull-down. The stages
 therefore need not be balanced on their own, and each keeps a ratio of one
 PMOS finger to four NMOS fingers, half of inv_scdtp_1's. At the datasheet's TT
 point (136 ns input slew, 21.5 fF, from ``make characterise``) X rises in
-369 ns and falls in 352 ns, within 5% of each other. This buffer was not swept
-on layout variants as inv_scdtp_1 was.
+369 ns and falls in 352 ns, within 5% of each other. The sizes have since
+been swept on layout variants as inv_scdtp_1's were, as described below.
 
 Stage 2's switch is gated by mid, so its well floats while A is high and is
 reset when A falls. With one finger the margin bench found the reset at SS
@@ -531,3 +531,193 @@ reset when A falls. With one finger the margin bench found the reset at SS
 so stage 2 got a second finger. The capacitors stay at the smallest size for
 the same reason as in inv_scdtp_1. The figures of both stages are in the
 margin bench's output, which signoff prints per well.
+
+Layout variants
+~~~~~~~~~~~~~~~
+
+The buffer is swept on extracted layout variants in the same way as
+inv_scdtp_1. The script copies the stick file and the Hdl21 source into
+``build/sizing_buf/<variant>/``, edits the copies and builds each variant
+with ``zuni.generate``, ``zuni.cdl``, ``signoff extract`` and
+``zuni.extracted``. Stage 1 stays where it is drawn. Stage 2 keeps its
+distance from the last contact of stage 1 and moves right by whole columns,
+so the X pin stays on a track. Each switch shares the last NMOS contact of
+its stage, as drawn, except after an odd finger count, where it starts its
+own diffusion 1.5 columns on, as in inv_scdtp_1. A switch takes at most two
+fingers here, because a third would put a second well contact in the strip
+and the buffer has no free track to join the two.
+
+Where the generator refuses a variant as drawn, the script tries the nearest
+legal arrangement, and it moves a capacitor before it widens the cell. Two
+refusals came up in this study:
+
+* With 3 + 6 NMOS fingers the cell would shrink to 19 sites, which leaves
+  island W2 1.450 um from the right edge, under the 1.46 um the generator
+  keeps. These variants get one more site, so they are 20 sites wide like
+  the drawn cell.
+* An mc1 longer than 0.15 um comes too close to the p-tap at column 4 of the
+  upper strip. It then sits above the ms1 drain, as mc does in inv_scdtp_1,
+  and A's upper poly runs out to its gate.
+
+A longer mc2 grows to the right from the ms2 drain, and at 1.0 um it widens
+the cell to 21 sites. The generator accepts it as it is.
+
+All figures in the subsections below come from
+``.venv/bin/python benches/sizing/buf_scdtp_2_extracted_sizing.py``. It
+built 18 variants and made 46 ngspice runs, three at a time, in 243 s of
+wall time on 8 cores shared with other work. It prints every table below
+and leaves its decks, logs and waveforms in ``build/sizing_buf/``.
+
+Bench
+~~~~~
+
+The bench is the inv_scdtp_1 FO4 stage with the buffer in place of the
+inverter. A copy of the buffer drives the buffer under test, which drives
+four copies, and every copy is the variant's extracted netlist with
+``Cisland_W1`` and ``Cisland_W2``. Delays run from A to X at 50% of VDD.
+The time scale is the drawn buffer's FO4 delay, 0.32 us at TT 27 C and
+45 us at SS -40 C, and the ramp, window and time step are the same
+fractions of it as for inv_scdtp_1. A 0 V source is placed on the ground
+side of each switch, so its current is the switch current.
+
+At SS -40 C Newton's method finds no DC point, because W1 (A low) or W2
+(A high) floats in every copy. Those runs start from ngspice's transient op
+over 10 s, in steps of at most 10 ms, as the margin bench's runs do. In
+one-off checks on the drawn cell, a 100 s transient op moved the wells'
+starting points by under 1 uV, and a quarter of the time step moved the
+delays, reset times and switch peaks by under 0.1%.
+
+Step 1, NMOS fingers
+~~~~~~~~~~~~~~~~~~~~
+
+Stage 2 keeps twice the NMOS fingers of stage 1, and the PMOS, switches and
+capacitors stay as drawn.
+
+===  ===  =====  ===========  ===========  =========  ========
+nf1  nf2  sites  t_rise (ns)  t_fall (ns)  fall/rise  balanced
+===  ===  =====  ===========  ===========  =========  ========
+3    6    20     333.5        308.6        0.925      yes
+4    8    20     318.8        310.8        0.975      yes
+5    10   25     327.2        335.6        1.026      yes
+===  ===  =====  ===========  ===========  =========  ========
+
+All three balance within 10%. With fewer stage 1 fingers mid falls more
+slowly, so X rises later. With more fingers every input is larger, which
+loads X, and stage 2 is larger, which loads mid, so both edges slow down at
+5 + 10.
+
+The script keeps the rule of inv_scdtp_1, the narrowest balanced cell and
+then the fewest fingers, and so it picks 3 + 6 at the drawn 20 sites. That
+saves a quarter of the NMOS width in each stage and of the NMOS gate on A.
+On the other hand X rises 4.6% later, the mean delay is 2.0% longer, and
+the rise is 8.1% slower than the fall, against 2.6% in the drawn 4 + 8. The
+cell has not been redrawn. Steps 3 and 4 run on 3 + 6, and step 4 also
+shows the drawn cell for reference.
+
+Step 3, capacitors
+~~~~~~~~~~~~~~~~~~
+
+With 3 + 6 fingers and the drawn switches, each capacitor is swept on its
+own from the kit's minimum to 0.65 um2, and both are swept together. The
+area is the sum of both gates. W1 min is the lowest W1 after A falls, and W2
+min the lowest W2 after A rises (and mid falls).
+
+=========  =========  =====  =====  ===========  ===========  =========  ==========  ==========
+mc1        mc2        area   sites  t_rise (ns)  t_fall (ns)  mean (ns)  W1 min      W2 min
+(um)       (um)       (um2)                                              (mV)        (mV)
+=========  =========  =====  =====  ===========  ===========  =========  ==========  ==========
+0.42/0.15  0.42/0.15  0.126  20     333.5        308.6        321.0      -38.2       -45.4
+0.65/0.15  0.42/0.15  0.161  20     336.1        309.6        322.9      -42.1       -45.6
+0.42/0.15  0.65/0.15  0.161  20     335.7        310.9        323.3      -38.3       -47.3
+0.65/0.15  0.65/0.15  0.195  20     338.4        311.9        325.1      -42.1       -47.5
+0.42/0.5   0.42/0.15  0.273  20     344.6        325.5        335.0      -48.8       -46.5
+0.42/0.15  0.42/0.5   0.273  20     340.0        313.1        326.5      -38.3       -50.9
+0.42/0.5   0.42/0.5   0.420  20     351.0        329.9        340.5      -48.9       -52.0
+0.42/1.0   0.42/0.15  0.483  20     353.5        336.9        345.2      -65.2       -47.1
+0.42/0.15  0.42/1.0   0.483  21     351.6        321.2        336.4      -38.3       -60.2
+0.42/1.0   0.42/1.0   0.840  21     371.3        348.3        359.8      -65.3       -62.3
+0.65/1.0   0.42/0.15  0.713  20     359.8        347.8        353.8      -69.8       -47.6
+0.42/0.15  0.65/1.0   0.713  21     360.8        326.8        343.8      -38.4       -62.7
+0.65/1.0   0.65/1.0   1.300  21     387.0        363.7        375.3      -70.2       -65.3
+=========  =========  =====  =====  ===========  ===========  =========  ==========  ==========
+
+Every larger capacitor slows both edges of X, so the smallest pair gives the
+least mean delay and is kept. A larger mc1 adds to every input, which loads
+X through the four loads as well as the driver. A larger mc2 kicks W2
+deeper, down to -62.7 mV at 0.65/1.0 um against -45.4 mV, but it loads mid,
+and X still rises 8% later. Each capacitor is the same device as mc in
+inv_scdtp_1, so its effective capacitance is in that study's step 3 table.
+
+Step 4, switches
+~~~~~~~~~~~~~~~~
+
+Each switch is held to the locked reset rule. W1 is reset when A rises, and
+W2 when A falls, because mid then rises. Each run starts from the DC point
+before its edge, where the stage's input is low and its well sits at its
+leakage balance (W before). The reset time runs from the 50% crossing of
+the stage's own input (A or mid), as in the margin bench, to the moment from
+which the well stays within 10 mV of ground. It must not exceed two of the
+buffer's delays from A to X on that edge at the same corner, so the ratio
+(reset over two delays) must not exceed 1. The level is the highest well
+voltage while the input is high, taken over the second half of the window
+and at the DC point of the other edge, and it must stay under 10 mV. The
+peak is the switch current as it empties its well, which the project's own
+row holds to 20 nA. The last four rows are the drawn cell, which is not a
+candidate.
+
+=====  ========  =====  ====  ========  ========  ==========  ==========  =====  =====  ======  ====
+NMOS   switches  sites  well  corner    W before  delay       reset       ratio  level  peak    pass
+       (ms1 +                           (mV)                                     (mV)   (nA)
+       ms2)
+=====  ========  =====  ====  ========  ========  ==========  ==========  =====  =====  ======  ====
+3 + 6  1 + 1     20     W1    TT 27 C   209.5     323.12 ns   457.99 ns   0.71   0.417  4.684   yes
+3 + 6  1 + 1     20     W2    TT 27 C   218.7     300.36 ns   585.10 ns   0.97   0.265  4.605   yes
+3 + 6  1 + 1     20     W1    SS -40 C  192.8     51.26 us    78.49 us    0.77   0.042  0.025   yes
+3 + 6  1 + 1     20     W2    SS -40 C  198.9     42.27 us    95.69 us    1.13   0.027  0.026   no
+3 + 6  1 + 2     20     W1    TT 27 C   209.5     333.45 ns   458.51 ns   0.69   0.417  4.690   yes
+3 + 6  1 + 2     20     W2    TT 27 C   196.0     308.57 ns   329.74 ns   0.53   0.133  8.404   yes
+3 + 6  1 + 2     20     W1    SS -40 C  192.8     52.97 us    78.48 us    0.74   0.042  0.025   yes
+3 + 6  1 + 2     20     W2    SS -40 C  180.6     42.78 us    51.33 us    0.60   0.013  0.050   yes
+3 + 6  2 + 1     21     W1    TT 27 C   186.9     334.02 ns   257.36 ns   0.39   0.209  8.750   yes
+3 + 6  2 + 1     21     W2    TT 27 C   218.7     313.78 ns   580.33 ns   0.92   0.265  4.661   yes
+3 + 6  2 + 1     21     W1    SS -40 C  174.6     52.37 us    43.54 us    0.42   0.021  0.048   yes
+3 + 6  2 + 1     21     W2    SS -40 C  194.5     44.73 us    93.72 us    1.05   0.027  0.026   no
+3 + 6  2 + 2     21     W1    TT 27 C   186.9     344.50 ns   258.76 ns   0.38   0.209  8.738   yes
+3 + 6  2 + 2     21     W2    TT 27 C   196.0     321.85 ns   327.43 ns   0.51   0.133  8.527   yes
+3 + 6  2 + 2     21     W1    SS -40 C  174.6     54.12 us    43.74 us    0.40   0.021  0.048   yes
+3 + 6  2 + 2     21     W2    SS -40 C  182.5     45.21 us    51.47 us    0.57   0.013  0.051   yes
+4 + 8  1 + 2     20     W1    TT 27 C   209.6     318.80 ns   456.85 ns   0.72   0.417  4.667   yes
+4 + 8  1 + 2     20     W2    TT 27 C   196.1     310.84 ns   346.02 ns   0.56   0.133  8.070   yes
+4 + 8  1 + 2     20     W1    SS -40 C  193.6     49.46 us    78.29 us    0.79   0.042  0.025   yes
+4 + 8  1 + 2     20     W2    SS -40 C  180.6     40.97 us    52.61 us    0.64   0.013  0.049   yes
+=====  ========  =====  ====  ========  ========  ==========  ==========  =====  =====  ======  ====
+
+One ms2 finger misses at SS -40 C, where W2 takes 95.7 us against the 84.5 us
+allowed, which agrees with the margin bench's finding above, so stage 2
+keeps two fingers. One ms1 finger resets W1 in 0.74 of the allowed time at
+SS -40 C. A second finger nearly halves that, but it costs a site. The script
+takes the narrowest cell that passes and then the fewest switch fingers,
+which gives the drawn 1 + 2. Every level stays under 0.5 mV and every peak
+under 9 nA. The drawn 4 + 8 cell passes as well, with its worst reset at
+0.79 of the allowed time (W1 at SS -40 C).
+
+Result
+~~~~~~
+
+========  =============================  =============================
+device    drawn                          sweep
+========  =============================  =============================
+mn1, mn2  4 and 8 x 0.58 um              3 and 6 x 0.58 um
+ms1, ms2  1 and 2 x 0.58 um              1 and 2 x 0.58 um
+mc1, mc2  0.42/0.15 um each              0.42/0.15 um each
+========  =============================  =============================
+
+The capacitors and the switches hold as drawn. The one change the sweep
+suggests is 3 + 6 NMOS fingers, which wins only on the tie-break of the step
+1 rule at the same 20 sites. It draws less switching charge at its input,
+while the drawn 4 + 8 is 2.0% faster on the mean and better balanced (fall
+2.6% faster than rise, against 8.1%). Both meet step 1. We keep the drawn
+4 + 8, because the buffer exists to drive loads and its own edges count for
+more than its input's charge, and a redraw would buy no area. The run leaves
+the other variant, with its own stick file, source and extracted netlist, in
+``build/sizing_buf/n3s1_n6s2_c042x015_c042x015/``.

@@ -230,7 +230,7 @@ def drawn_layout(stick_text, py_text):
 # variant editing
 
 def switch_columns(logic, logic_fingers, switch, fingers):
-    """A switch shares the last logic contact when that is VGND and the widths agree; else it starts 1.5 columns on."""
+    """A switch shares the last logic contact when that is VGND and the widths agree, or else starts 1.5 columns on."""
     shared = logic_fingers % 2 == 0 and switch["w"] == logic["w"]
     _, contacts = sc.contact_columns(logic["col"], logic["l"], logic_fingers)
     first = contacts[-1] if shared else contacts[-1] + 3
@@ -298,7 +298,7 @@ def drain_routes(net, drains, pmos_drains):
 
 
 def plan(drawn, size, arrangement=DRAWN):
-    """The statements that change with the size, keyed by the role of the drawn lines they replace."""
+    """New statements for each group of drawn lines that moves or changes with the size."""
     point, route, device_line = sc.point, sc.route, sc.device_line
     devices = drawn.devices
     place = placement(drawn, size, arrangement)
@@ -358,7 +358,7 @@ def plan(drawn, size, arrangement=DRAWN):
 
 
 def role(line, drawn):
-    """Which planned group a drawn statement belongs to, or None for a line that stays."""
+    """The group of a drawn statement in plan(), or None when the variants keep it as it is."""
     text = line.split("#")[0].strip()
     words = text.split()
     if not words:
@@ -401,14 +401,14 @@ def role(line, drawn):
     return None
 
 
-def edited_source(py_text, drawn, size):
+def edited_source(py_text, original, size):
     """The Hdl21 source of a variant: finger counts by name, and a capacitor that changes in its own call."""
     source = py_text
     for name, value in (("NMOS1_FINGERS", size.nmos1), ("SWITCH1_FINGERS", size.switch1),
                         ("NMOS2_FINGERS", size.nmos2), ("SWITCH2_FINGERS", size.switch2)):
         dtp_extracted.source_value(source, name)
         source = re.sub(dtp_extracted.SOURCE_VALUE.format(name=name), f"{name} = {value}", source, flags=re.M)
-    for name, (width, length), drawn_cap in (("mc1", size.cap1, drawn.cap1), ("mc2", size.cap2, drawn.cap2)):
+    for name, (width, length), drawn_cap in (("mc1", size.cap1, original.cap1), ("mc2", size.cap2, original.cap2)):
         if (width, length) == drawn_cap:
             continue
         pattern = rf"^(\s*{name} = NMOS_1p8V_STD\()w=[^,]+, l=[^,]+(, nf=1\))"
@@ -468,7 +468,7 @@ def variant_sources(stick_text, py_text, size, arrangement=None):
 # layout variants
 
 def build_variant(size, stick_text, py_text):
-    """Draw, netlist and extract one variant in its own folder, as make extract does for the cell."""
+    """One variant drawn, netlisted and extracted in a folder of its own, by the steps of make extract."""
     variant = variant_sources(stick_text, py_text, size)
     folder = RUN_ROOT / size.name
     if folder.exists():
@@ -506,7 +506,7 @@ def build_variant(size, stick_text, py_text):
 
 
 def check_devices(netlist_text, size, py_text):
-    """Every extracted transistor where the variant put it, at the variant's size."""
+    """Each extracted transistor on the nets of its device, in the count and size the variant asked for."""
     source = source_devices(py_text)
     expected = {}
     for name, device in source.items():
@@ -587,7 +587,7 @@ def timing(corner):
 
 
 def edge_deck(cell_text, ports, corner, a_rises):
-    """A copy of the buffer drives the one under test, which drives four copies; one edge of A from the DC point."""
+    """One edge of A from the DC point, into a copy of the buffer that drives the one under test and its four loads."""
     process, temp = corner
     scale = timing(corner)
     first, last = (0.0, VDD) if a_rises else (VDD, 0.0)
@@ -617,7 +617,7 @@ def crossing(time_points, values, level, rising, after=None):
 
 
 def edge_figures(time_points, waves, a_rises):
-    """Delay of X and the figures of each well on one edge of A; an X that never reaches its rail fails."""
+    """Delay of X and the figures of each well on one edge of A. An X that never reaches its rail fails."""
     x = waves["v(x)"]
     start, end = (0.0, VDD) if a_rises else (VDD, 0.0)
     if abs(x[0] - start) > sc.START_MARGIN * VDD:
@@ -673,7 +673,7 @@ def reset_passes(result):
 
 
 def switch_passes(results):
-    """Every stage passes at both corners; a missing corner or stage does not pass."""
+    """Whether every stage passes at both corners. A missing corner or stage fails the run."""
     for corner in (TT, SS):
         for stage in STAGES:
             result = results.get((corner, stage.well))
@@ -695,7 +695,7 @@ def worst_ratio(results):
 # choices
 
 def pick_fingers(rows):
-    """The narrowest cell whose FO4 edges of X balance within 10%, then the fewest fingers; else the closest."""
+    """The narrowest cell whose FO4 edges of X balance within 10%, then the fewest fingers, or else the closest."""
     if not rows:
         return None, None
     balanced = [row for row in rows if sizing.balanced(row["rise"], row["fall"])]
@@ -706,7 +706,7 @@ def pick_fingers(rows):
 
 
 def pick_capacitors(rows):
-    """Least FO4 mean delay of X; a tie goes to the smaller total gate area."""
+    """Least FO4 mean delay of X, and on a tie the smaller total gate area."""
     if not rows:
         return None
     return min(rows, key=lambda row: ((row["rise"] + row["fall"]) / 2, row["size"].cap_area))
@@ -724,7 +724,7 @@ def pick_switches(rows):
 # running
 
 class Runner:
-    """Variants built once, runs made once, at most JOBS ngspice processes at a time."""
+    """Each variant is built and each run made only once, with at most JOBS ngspice processes going."""
 
     def __init__(self, stick_text, py_text):
         self.stick_text, self.py_text = stick_text, py_text
@@ -759,6 +759,31 @@ class Runner:
         for job, figures in self.pool.map(one, todo):
             self.figures[job] = figures
         self.runs += len(todo)
+
+
+def switch_row(runner, size):
+    results = {}
+    for corner in (TT, SS):
+        rise, fall = runner.figures[(size, "rise", corner)], runner.figures[(size, "fall", corner)]
+        for stage in STAGES:
+            results[(corner, stage.well)] = stage_reset(rise, fall, stage)
+    return {"size": size, "sites": sites_of(size), "results": results}
+
+
+def print_switch_row(row):
+    size = row["size"]
+    for corner in (TT, SS):
+        scale, unit = (1e9, "ns") if corner == TT else (1e6, "us")
+        for stage in STAGES:
+            result = row["results"][(corner, stage.well)]
+            reset = result["reset"]
+            ratio = reset / (SETTLE_DELAYS * result["delay"]) if reset is not None else float("inf")
+            print(f"{size.nmos1:3d} {size.switch1:3d} {size.switch2:3d} {row['sites']:5d} {stage.well:>4} "
+                  f"{sizing.corner_name(corner):>10} {result['start'] * 1e3:11.1f} "
+                  f"{result['delay'] * scale:9.2f} {unit} "
+                  f"{(float('nan') if reset is None else reset) * scale:9.2f} {unit} {ratio:6.2f} "
+                  f"{result['level'] * 1e3:9.3f} {result['peak'] * 1e9:8.3f} "
+                  f"{'yes' if reset_passes(result) else 'no':>5}")
 
 
 def sites_of(size):
@@ -854,35 +879,19 @@ def study():
 
     # step 4, switches against the reset rule, each run from the DC point before its edge of A
     candidates = [dataclasses.replace(base, switch1=first, switch2=second) for first, second in SWITCHES]
-    sizes = runner.build(candidates)
+    reference = [] if drawn in candidates else [drawn]
+    sizes = runner.build(candidates + reference)
     runner.run([(size, edge, corner) for size in sizes for corner in (TT, SS) for edge in ("rise", "fall")])
-    rows = []
-    for size in sizes:
-        results = {}
-        for corner in (TT, SS):
-            rise, fall = runner.figures[(size, "rise", corner)], runner.figures[(size, "fall", corner)]
-            for stage in STAGES:
-                results[(corner, stage.well)] = stage_reset(rise, fall, stage)
-        rows.append({"size": size, "sites": sites_of(size), "results": results})
+    rows = [switch_row(runner, size) for size in sizes]
     print(f"\nstep 4: switches, each well after its stage's input rises from the DC point with it low, FO{FANOUT}")
-    print(f"{'ms1':>3} {'ms2':>3} {'sites':>5} {'well':>4} {'corner':>10} {'W before mV':>11} {'delay':>12} "
-          f"{'reset':>12} {'ratio':>6} {'level mV':>9} {'peak nA':>8} {'pass':>5}")
+    print(f"{'nf1':>3} {'ms1':>3} {'ms2':>3} {'sites':>5} {'well':>4} {'corner':>10} {'W before mV':>11} "
+          f"{'delay':>12} {'reset':>12} {'ratio':>6} {'level mV':>9} {'peak nA':>8} {'pass':>5}")
     for row in rows:
-        size = row["size"]
-        for corner in (TT, SS):
-            scale, unit = (1e9, "ns") if corner == TT else (1e6, "us")
-            for stage in STAGES:
-                result = row["results"][(corner, stage.well)]
-                reset = result["reset"]
-                ratio = reset / (SETTLE_DELAYS * result["delay"]) if reset is not None else float("inf")
-                print(f"{size.switch1:3d} {size.switch2:3d} {row['sites']:5d} {stage.well:>4} "
-                      f"{sizing.corner_name(corner):>10} {result['start'] * 1e3:11.1f} "
-                      f"{result['delay'] * scale:9.2f} {unit} "
-                      f"{(float('nan') if reset is None else reset) * scale:9.2f} {unit} {ratio:6.2f} "
-                      f"{result['level'] * 1e3:9.3f} {result['peak'] * 1e9:8.3f} "
-                      f"{'yes' if reset_passes(result) else 'no':>5}")
-    print_arrangements(runner, candidates)
-    chosen = pick_switches(rows)
+        print_switch_row(row)
+    print_arrangements(runner, candidates + reference)
+    if reference:
+        print("  the last rows are the drawn cell, for reference, and not a candidate")
+    chosen = pick_switches([row for row in rows if row["size"] in candidates])
     if chosen is None:
         problems.append("no pair of switches resets both wells in time")
     else:
