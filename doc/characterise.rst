@@ -26,16 +26,47 @@ Each pin goes through these steps in its process.
 2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low.
 3. A FO1 and a FO8 run drive one and eight times that capacitance from a ramp whose slew is set twice to the output's own slew, as in a chain of the same cell.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
-5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load, and it is doubled (at most twice) if the output has not settled within 2% of its rail by the end. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
+5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
+6. A kit cell is then held in each input state for the longest window of its grid, so that its supply current in a transient can be compared with the one at the DC point (see Kit cells at SS -40 C).
 
-A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or it has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
+A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
 
 Energy and leakage
 ------------------
 
-The internal energy of an edge is the energy that the supply delivers in the whole window, less the leakage power of the start state up to the input's 50% crossing and that of the end state after it, less C\ :sub:`load` VDD times the swing that the output made where it rises. Taking the real swing matters because an output that has settled only to 2% of its rail would otherwise leave 2% of C\ :sub:`load` VDD\ :sup:`2` in the internal energy, which at the largest loads is more than the internal energy itself. It goes into the Liberty's ``rise_power`` or ``fall_power`` by the output's edge, in fJ (the library's voltage unit times its capacitance unit). In a DT cell the falling-output energy is often negative, because the rising well pushes charge through the PMOS junction capacitance back into VPWR, and the rising-output edge takes it back. Only their sum has a meaning of its own, and that is what signoff compares.
+The internal energy of an edge is the energy that the supply delivers in the whole window, less VDD times the supply's DC current of the start state up to the input's 50% crossing and that of the end state after it, less C\ :sub:`load` VDD times the swing that the output made where it rises. The start state's current is the first point of the transient, which starts from its DC point, and the end state's comes from an ``op`` with the input at its final level, run just before the transient. Taking the real swing matters because an output that has settled only to 2% of its rail would otherwise leave 2% of C\ :sub:`load` VDD\ :sup:`2` in the internal energy, which at the largest loads is more than the internal energy itself. It goes into the Liberty's ``rise_power`` or ``fall_power`` by the output's edge, in fJ (the library's voltage unit times its capacitance unit). In a DT cell the falling-output energy is often negative, because the rising well pushes charge through the PMOS junction capacitance back into VPWR, and the rising-output edge takes it back. Only their sum has a meaning of its own, and that is what signoff compares.
+
+We don't read the end state's current off the last time point of the transient. Once a cell has settled, trapezoidal integration leaves i(vdd) ringing from one step to the next, and over the whole window a single sample of it is a poor measure of the leakage. For sky130_fd_sc_hd__inv_1 at TT it alternated between -39.8 fA and +35.6 fA around the -2.11 fA of its DC point. In runs of the edge step alone on inv_1 at inv_scdtp_1's grid point of slew 215 ns and load 48.9 fF, the falling-output energy taken with the last sample came out at 16.7, 10.3, 5.6, -1.9 and -9.5 aJ in windows of 6, 12, 24, 48 and 96 spans, and with the DC point it is 15.1 aJ at 6 spans and 15.8 aJ in all the others. The mean over many steps is not affected, because the trapezoidal rule pairs each step with the next.
+
+The window must also be long enough for the supply to finish delivering the edge's energy. We take the mean supply current over the last eighth of the window, and its excess over the end state's DC current, held for one more window, must be under 10% of the edge's energy plus C\ :sub:`load` VDD\ :sup:`2`. Otherwise the window is doubled as for an output that has not settled, and the run fails after the last try.
+
+An SC cell passes this rule although its rising-output energy still grows with the window. Once A falls, the well is below ground and the supply recharges it through the forward-biased junctions of the PMOS, and that current decays slowly, so each doubling of the window adds about the same energy. These are runs of the edge step alone on inv_scdtp_1's extracted netlist at the middle of its grid, the rising output with slew 215 ns and load 22.1 fF at TT, and with slew 30.4 us and load 20.8 fF at SS -40 C.
+
+===========  ===========  ===========================  ===========  ===========================
+window       energy, TT   supply current at the end,   energy, SS   supply current at the end,
+(spans)                   TT, over its DC value                     SS, over its DC value
+===========  ===========  ===========================  ===========  ===========================
+6            0.964 fJ     18.7                         0.863 fJ     165
+12           1.008 fJ     11.5                         0.875 fJ     140
+24           1.057 fJ     6.7                          0.893 fJ     108
+48           1.108 fJ     4.0                          0.919 fJ     74
+96           1.161 fJ     2.5                          0.953 fJ     45
+192          1.212 fJ     1.7                          0.991 fJ     26
+768          1.301 fJ     1.1                          1.076 fJ     7.8
+===========  ===========  ===========================  ===========  ===========================
+
+buf_scdtp_2 behaves the same way on both edges (each edge has a stage whose input falls). Its rising-output energy at TT went from 1.191 fJ at 12 spans to 1.542 fJ at 768. In a full run of the characteriser that logged every edge, the excess held for one more window came to at most 3% of the edge's energy plus C\ :sub:`load` VDD\ :sup:`2` in inv_scdtp_1 and 5% in buf_scdtp_2, so the Liberty gives the energy drawn within the grid's window. How much of the well's recharge belongs in the internal energy is still open.
 
 Leakage is the power that every source delivers at the DC point of each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. ``cell_leakage_power`` is the mean over the states.
+
+Kit cells at SS -40 C
+---------------------
+
+sky130_fd_sc_hd__inv_1 does not switch at SS -40 C (its output is at 271 mV after 210 ms). sky130_fd_sc_hd__buf_2 does, slowly, with delays from 67 ms to 686 ms on buf_scdtp_2's grid, and two things need care there.
+
+First, Newton's method does not find the first point of the DC sweep in the pin capacitance step, and gmin and source stepping fail as well. ngspice then falls back on its default transient op, which runs for only 10 us. At this corner that left -1.2 pA on the input, where the gate draws next to nothing in DC, so the standing charge that the step subtracts came to over 100 times the pin's own charge. A kit cell's session therefore starts with the margin bench's transient op (``optran 1 0 0 10m 10 0``, 10 s in steps of at most 10 ms, with no gmin or source stepping). Every step in which ngspice used it is listed as ``transient_op`` in the cell's JSON, printed by the characteriser and stated in the datasheet. For buf_2 it is only the pin capacitance step, and the result (1.4829 fF rising and 1.4827 fF falling) agrees with a 40 s transient op within 0.01%. A library cell never gets this fallback, and a library cell whose run uses a transient op fails.
+
+Second, buf_2's supply current at SS is 1.73 aA with A low and 17.3 aA with A high at the DC point. That is only a few steps of the resolution with which ngspice gives it there (the DC values are multiples of 2\ :sup:`-59` A, 1.73 aA). So every kit cell is held in each input state for the longest window of its grid, and the transient's mean supply current is compared with the DC point's. Where they differ by more than 5% the JSON says ``supply_resolved: false``, and the datasheet gives timing and pin capacitance but no leakage or energy for that corner. In a ``make characterise`` run with this characteriser, both kit cells agreed within 0.3% at TT. buf_2 at SS drew a mean of 10.4 aA against 1.73 aA with A low, and 36.4 aA against 17.3 aA with A high, over 27.2 s. Its energy at the datasheet's comparison point came to 1.22 fJ from its tables and 0.99 fJ from a direct run, so it is not given.
 
 Liberty and Verilog
 -------------------
@@ -45,4 +76,6 @@ The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance 
 Checks
 ------
 
-``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. For the kit inverter, whose figures signoff does not simulate again, the same file holds its leakage within 2% of a separate batch run and its rising-output delay and energy against a run four times as long, and tests/test_datasheet.py holds the datasheet's interpolated delays and slews of both cells within 3% of direct runs at the comparison point.
+``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. The same file runs two tail inverters (``tests/cases/characterise/tail_inverter.spice``). Each has a node t that is held at ground while A is high and recharges from VPWR through R\ :sub:`tail` into C\ :sub:`tail` (20 fF) when A falls. With R\ :sub:`tail` C\ :sub:`tail` at 200 ns, about half a span, the rising-output energy must be (C\ :sub:`out` + C\ :sub:`tail`) VDD\ :sup:`2` within 2%. With 12 us, as long as the second window and more than half the third (20 us), the edge must fail.
+
+For the kit cells, whose figures signoff does not simulate again, the same file holds inv_1's leakage within 2% of a separate batch run. At TT it holds the rising-output delay of inv_1 and buf_2 within 2%, and their rising and rise plus fall energy within 5%, of a run four times as long. It holds buf_2's pin capacitance at SS within 1% of a run with a 40 s transient op, and requires its supply current there to be flagged as not resolved while the TT one is not. tests/test_datasheet.py holds the datasheet's interpolated delays and slews of every cell within 3%, and its energies within 5%, of direct runs at the comparison point, except the energy of a kit corner that is not resolved, which the built datasheet of buf_scdtp_2 must mark as such.

@@ -20,6 +20,10 @@ R_UP, R_DOWN = 10e6, 4e6
 C_OUT, C_IN = 10e-15, 2e-15
 R_OFF = 1e15
 
+# tail_inverter.spice: the switch inverter with t recharged from VPWR through Rtail once A falls
+C_TAIL = 20e-15
+TAIL_LOAD = 10e-15
+
 
 def corner(name):
     return next(item for item in characterise.read_corners(LIMITS) if item.name == name)
@@ -81,6 +85,64 @@ def test_table_ranges_follow_fo1_and_fo8(switch_inverter):
     assert result["loads"][-1] == pytest.approx(1.5 * 8 * C_IN, rel=1e-3, abs=0)
     assert result["slews"][-1] == pytest.approx(1.5 * survey["fo8"]["slew"], rel=1e-3, abs=0)
     assert result["slews"] == sorted(result["slews"]) and result["loads"] == sorted(result["loads"])
+
+
+# energy windows
+
+def tail_edges(folder, name):
+    """Both edges of a tail inverter through settled_edge, or the error that stopped them."""
+    cell = characterise.make_cell(name, CASES / "tail_inverter.spice", {"Y": "!A"})
+    tt = corner("tt_027C_0v40")
+    span = (math.log(2) + math.log(4)) * R_UP * (C_OUT + TAIL_LOAD)
+    try:
+        with characterise.Run(folder / name, characterise.deck(cell, tt, "A")) as spice:
+            return [characterise.settled_edge(spice, cell, tt, "Y", rises, not rises, 50e-9, TAIL_LOAD, span)
+                    for rises in (False, True)]
+    except CharacterisationError as error:
+        return error
+
+
+@pytest.fixture(scope="module")
+def tails(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tails")
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip(("tail_fast", "tail_slow"), pool.map(lambda name: tail_edges(folder, name),
+                                                              ("tail_fast", "tail_slow"))))
+
+
+def test_energy_takes_in_a_supply_tail_that_settles(tails):
+    rise, fall = tails["tail_fast"]
+    switched = (C_OUT + C_TAIL) * 0.4 ** 2
+    assert rise["energy"] == pytest.approx(switched, rel=0.02, abs=0)
+    assert abs(fall["energy"]) < 0.05 * switched
+
+
+def test_supply_tail_past_the_longest_window_fails(tails):
+    error = tails["tail_slow"]
+    assert isinstance(error, CharacterisationError)
+    assert "supply still gives" in str(error)
+
+
+def test_supply_settled_at_its_share_in_either_direction():
+    # 0.4 V and 1 fF: the limit is 10% of 0.04 + 0.16 fJ over a 1 us window, an excess of 50 pA
+    found = {"energy": -4e-17, "supply_end": -1e-12, "window": 1e-6}
+    for sign in (1, -1):
+        assert characterise.supply_settled(dict(found, supply_tail=-1e-12 + sign * 49.5e-12), 1e-15, 0.4)
+        assert not characterise.supply_settled(dict(found, supply_tail=-1e-12 + sign * 50.5e-12), 1e-15, 0.4)
+    assert not characterise.supply_settled(dict(found, supply_tail=math.nan), 1e-15, 0.4)
+    with pytest.raises(KeyError):
+        characterise.supply_settled(found, 1e-15, 0.4)
+
+
+def test_supply_resolved_at_five_percent_in_either_order():
+    inside = {"when": "!A", "dc_a": -1e-14, "transient_a": -1.049e-14}
+    past = {"when": "A", "dc_a": -2e-15, "transient_a": -2.102e-15}
+    assert characterise.supply_resolved([inside])
+    assert not characterise.supply_resolved([inside, past])
+    assert not characterise.supply_resolved([past, inside])
+    assert not characterise.supply_resolved([dict(inside, transient_a=math.nan)])
+    with pytest.raises(CharacterisationError, match="no steady supply run"):
+        characterise.supply_resolved([])
 
 
 # gmin
@@ -199,6 +261,14 @@ def test_corners_from_the_limits_file(tmp_path):
 
 KIT = "sky130_fd_sc_hd__inv_1"
 KIT_RESULT = ROOT / "build" / "char" / "tt_027C_0v40" / f"{characterise.kit_label(KIT, 'inv_dtp_1')}.json"
+BUF = "sky130_fd_sc_hd__buf_2"
+
+
+def kit_record(kit, grid, corner_name):
+    path = ROOT / "build" / "char" / corner_name / f"{characterise.kit_label(kit, grid)}.json"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
+    return json.loads(path.read_text())
 
 
 def test_kit_leakage_against_a_batch_run(tmp_path):
@@ -214,19 +284,56 @@ def test_kit_leakage_against_a_batch_run(tmp_path):
         assert state["watts"] == pytest.approx(power, rel=0.02, abs=0)
 
 
-def test_kit_energy_against_a_longer_window(tmp_path):
-    result = json.loads(KIT_RESULT.read_text())
-    cell = characterise.make_cell(KIT, ROOT / "build" / "extracted" / f"{KIT}.spice", {"Y": "!A"})
+@pytest.mark.parametrize("kit,grid,output,function", [(KIT, "inv_dtp_1", "Y", "!A"), (BUF, "buf_scdtp_2", "X", "A")])
+def test_kit_energy_against_a_longer_window(tmp_path, kit, grid, output, function):
+    tt = corner("tt_027C_0v40")
+    result = kit_record(kit, grid, tt.name)
+    cell = characterise.make_cell(kit, ROOT / "build" / "extracted" / f"{kit}.spice", {output: function})
     arc = result["arcs"][0]
     slew, load = result["slews"]["A"][2], result["loads"]["A"][3]
-    with Session(tmp_path, characterise.deck(cell, corner("tt_027C_0v40"), "A")) as spice:
-        rise = characterise.settled_edge(spice, cell, corner("tt_027C_0v40"), "Y", False, True, slew, load,
-                                         4 * (arc["cell_rise"][2][3] + arc["rise_transition"][2][3]))
-        fall = characterise.settled_edge(spice, cell, corner("tt_027C_0v40"), "Y", True, False, slew, load,
-                                         4 * (arc["cell_fall"][2][3] + arc["fall_transition"][2][3]))
-    assert arc["cell_rise"][2][3] == pytest.approx(rise["delay"], rel=0.02, abs=0)
-    assert arc["rise_power"][2][3] == pytest.approx(rise["energy"], rel=0.15, abs=0)
-    assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(rise["energy"] + fall["energy"], rel=0.15, abs=0)
+    found = {}
+    with Session(tmp_path, characterise.deck(cell, tt, "A")) as spice:
+        for input_rises in (True, False):
+            rises = input_rises != function.startswith("!")
+            kind = "rise" if rises else "fall"
+            found[kind] = characterise.settled_edge(spice, cell, tt, output, input_rises, rises, slew, load,
+                                                    4 * (arc[f"cell_{kind}"][2][3] + arc[f"{kind}_transition"][2][3]))
+    print(f"{kit}: rise {arc['rise_power'][2][3]:.4g} J in the table, {found['rise']['energy']:.4g} J in 4 times the "
+          f"window; fall {arc['fall_power'][2][3]:.4g} J, {found['fall']['energy']:.4g} J")
+    assert arc["cell_rise"][2][3] == pytest.approx(found["rise"]["delay"], rel=0.02, abs=0)
+    assert arc["rise_power"][2][3] == pytest.approx(found["rise"]["energy"], rel=0.05, abs=0)
+    assert arc["rise_power"][2][3] + arc["fall_power"][2][3] == pytest.approx(
+        found["rise"]["energy"] + found["fall"]["energy"], rel=0.05, abs=0)
+
+
+# buf_2 at SS -40 C: DC points through the transient op, a supply current that ngspice does not resolve
+
+def test_kit_pin_capacitance_through_the_transient_op_against_a_longer_one(tmp_path):
+    ss = corner("ss_n40C_0v40")
+    result = kit_record(BUF, "buf_scdtp_2", ss.name)
+    assert result["switches"] is True and result["transient_op"] == ["pin capacitance"]
+    cell = characterise.make_cell(BUF, ROOT / "build" / "extracted" / f"{BUF}.spice", {"X": "A"})
+    ramp = max(characterise.PIN_RAMP_S, characterise.PIN_RAMP_SPAN * result["survey"]["A"]["first_span_s"])
+    longer = characterise.KIT_TRANSIENT_OP.replace(" 10 0", " 40 0")
+    assert longer != characterise.KIT_TRANSIENT_OP
+    with characterise.Run(tmp_path, characterise.deck(cell, ss, "A"), longer) as spice:
+        spice.step = "pin capacitance"
+        found = characterise.pin_capacitance(spice, ss, ramp)
+        assert spice.transient_op == ["pin capacitance"]
+    for edge in ("rise", "fall"):
+        print(f"{BUF} at {ss.name}, {edge}: {result['inputs']['A'][edge]:.5g} F, {found[edge]:.5g} F with 40 s")
+        assert result["inputs"]["A"][edge] == pytest.approx(found[edge], rel=0.01, abs=0)
+
+
+def test_kit_supply_at_ss_is_not_resolved():
+    ss = corner("ss_n40C_0v40")
+    result = kit_record(BUF, "buf_scdtp_2", ss.name)
+    states = result["steady_supply"]["A"]
+    assert [state["when"] for state in states] == ["!A", "A"]
+    assert result["supply_resolved"] is False
+    assert not characterise.supply_resolved(states)
+    typical = kit_record(BUF, "buf_scdtp_2", "tt_027C_0v40")
+    assert typical["supply_resolved"] is True and characterise.supply_resolved(typical["steady_supply"]["A"])
 
 
 # kit cells on the grids of library cells
@@ -266,12 +373,12 @@ def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):
     cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
     failing = {ss.name}
 
-    def measured(cell, at, pin, folder, with_leakage, grid=None):
+    def measured(cell, at, pin, folder, with_leakage, grid=None, kit=False):
         if at.name in failing:
             raise SpiceError(f"{folder}: ngspice failed: Warning: Dynamic gmin stepping failed")
         return {"cell": cell.name, "corner": at.name, "pin": pin, "leakage": [{"when": "!A", "watts": 1e-15}],
                 "capacitance": {"rise": 1e-15, "fall": 1e-15}, "slews": [1e-7], "loads": [1e-15], "arcs": [],
-                "survey": {}, "seconds": 1.0}
+                "survey": {}, "transient_op": [], "seconds": 1.0}
 
     monkeypatch.setattr(characterise, "characterise_pin", measured)
     with ThreadPoolExecutor(2) as pool:
@@ -284,3 +391,20 @@ def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):
         failing.add(tt.name)
         with pytest.raises(CharacterisationError, match="failed at every corner"):
             characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=True)
+
+
+def test_transient_op_only_for_a_kit_cell(monkeypatch, tmp_path):
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+
+    def measured(cell, at, pin, folder, with_leakage, grid=None, kit=False):
+        return {"cell": cell.name, "corner": at.name, "pin": pin, "leakage": [{"when": "!A", "watts": 1e-15}],
+                "capacitance": {"rise": 1e-15, "fall": 1e-15}, "slews": [1e-7], "loads": [1e-15], "arcs": [],
+                "survey": {}, "transient_op": ["pin capacitance"], "seconds": 1.0}
+
+    monkeypatch.setattr(characterise, "characterise_pin", measured)
+    with ThreadPoolExecutor(1) as pool:
+        merged = characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=True)
+        assert merged[tt.name]["transient_op"] == ["pin capacitance"]
+        with pytest.raises(CharacterisationError, match="only a kit cell may use"):
+            characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=False)

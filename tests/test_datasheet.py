@@ -111,6 +111,55 @@ def test_no_switch_sentence():
         datasheet.no_switch(failed, "Y")
 
 
+# kit cell whose supply current is not resolved, and DC points from the transient op
+
+def steady(when, dc, transient):
+    return {"when": when, "dc_a": dc, "transient_a": transient, "window_s": 27.2}
+
+
+def test_unresolved_sentence_names_the_worst_state_in_either_order():
+    corner = {"name": "ss_n40C_0v40", "process": "ss", "vdd": 0.4, "temp": -40.0}
+    states = [steady("!A", -1.73e-18, -1.04e-17), steady("A", -1.73e-17, -3.64e-17)]
+    for order in (states, states[::-1]):
+        record = {"cell": KIT, "corner": corner, "switches": True, "supply_resolved": False,
+                  "steady_supply": {"A": order}}
+        assert datasheet.unresolved(record) == (
+            f"At ss_n40C_0v40 ngspice does not resolve {KIT}'s supply current. Held with !A for 27.2 s, the cell "
+            "drew a mean of 10.4 aA against 1.73 aA at its DC point, so its leakage and energy are not given at "
+            "this corner.")
+    for broken, message in (({"A": []}, "holds no state"), ({"A": [{"when": "A", "dc_a": -1e-17}]}, "has no transient_a"),
+                            ({"A": [steady("A", -1e-17, "x")]}, "is 'x', not a number")):
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.unresolved({"cell": KIT, "corner": corner, "steady_supply": broken})
+    with pytest.raises(DatasheetError, match="has no steady_supply"):
+        datasheet.unresolved({"cell": KIT, "corner": corner})
+
+
+def test_transient_op_sentence():
+    record = {"cell": KIT, "corner": {"name": "ss_n40C_0v40"}, "transient_op": ["pin capacitance"]}
+    assert datasheet.transient_op(record) == (
+        f"At ss_n40C_0v40 Newton's method does not find all of {KIT}'s DC points, so ngspice took them from its "
+        f"transient op (``{characterise.KIT_TRANSIENT_OP}``, 10 s with the sources held) in the pin capacitance step.")
+    for steps in ([], "pin capacitance", [3]):
+        with pytest.raises(DatasheetError, match="not a list of steps"):
+            datasheet.transient_op(dict(record, transient_op=steps))
+
+
+def test_built_page_of_buf_scdtp_2_at_ss():
+    """buf_2 switches at SS -40 C: the page gives its timing and marks its leakage and energy as not resolved."""
+    path = BUILD / "cells" / "buf_scdtp_2" / "buf_scdtp_2.rst"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
+    slow = CORNERS[1].name
+    section = path.read_text().split(f"\n{slow}\n", 1)[-1].split("\n.. image::", 1)[0]
+    rows = {line[:23].strip(): line[23:].split("  ") for line in section.splitlines() if line[:1].isalpha()}
+    for figure in ("rise delay", "fall delay", "rise slew", "fall slew"):
+        assert figure in rows and len([cell for cell in rows[figure] if cell.strip()]) == 2, figure
+    for figure in ("rise plus fall energy", "leakage when !A", "leakage when A", "leakage, mean of states"):
+        assert rows[figure][-1].strip() == datasheet.UNRESOLVED, figure
+    assert "ngspice does not resolve sky130_fd_sc_hd__buf_2's supply current" in section
+
+
 # missing and garbled inputs
 
 def test_missing_json(tmp_path):
@@ -192,7 +241,8 @@ def direct(folder, cell, output, function, corner, slew, load, span):
     """Both output edges of one cell at exactly this slew and load, each from its DC point."""
     subject = characterise.make_cell(cell, netlist_of(cell), {output: function})
     inverting = function.startswith("!")
-    with characterise.Session(folder, characterise.deck(subject, corner, "A")) as spice:
+    transient_op = characterise.KIT_TRANSIENT_OP if cell.startswith("sky130_") else None
+    with characterise.Run(folder, characterise.deck(subject, corner, "A"), transient_op) as spice:
         edges = {}
         for rises in (True, False):
             output_rises = rises != inverting
@@ -216,17 +266,18 @@ def direct_runs(tmp_path_factory):
             for name, entry in ((cell, own), (kit, record)):
                 if entry["switches"]:
                     figures, _ = datasheet.timing(entry, at)
-                    jobs.append(((cell, name, corner.name), output, function, corner, figures, at["A"]))
+                    resolved = entry["supply_resolved"] if name == kit else True
+                    jobs.append(((cell, name, corner.name), output, function, corner, figures, resolved, at["A"]))
 
     # three ngspice processes at most, each on one thread
     with ThreadPoolExecutor(3) as pool:
         runs = {}
-        for key, output, function, corner, figures, at in jobs:
+        for key, output, function, corner, figures, resolved, at in jobs:
             longest = max(figures["rise_delay"] + figures["rise_slew"], figures["fall_delay"] + figures["fall_slew"])
             run = pool.submit(direct, folder / "_".join(key), key[1], output, function, corner, at["slew"], at["load"],
                               longest)
-            runs[key] = (figures, run)
-        yield {key: (figures, run.result()) for key, (figures, run) in runs.items()}
+            runs[key] = (figures, resolved, run)
+        yield {key: (figures, run.result(), resolved) for key, (figures, resolved, run) in runs.items()}
 
 
 def compared(direct_runs, cell, name):
@@ -238,7 +289,7 @@ def compared(direct_runs, cell, name):
 @pytest.mark.parametrize("cell,name", [(cell, name) for cell, kit, _, _ in PAIRS for name in (cell, kit)])
 def test_timing_against_ngspice(direct_runs, cell, name):
     """The interpolated delays and slews of the datasheet, against a run at exactly the comparison point."""
-    for corner, (figures, measured) in compared(direct_runs, cell, name).items():
+    for corner, (figures, measured, _) in compared(direct_runs, cell, name).items():
         for edge in ("rise", "fall"):
             print(f"{name} beside {cell}, {corner} {edge}: delay {figures[f'{edge}_delay']:.4g} s from the table, "
                   f"{measured[edge]['delay']:.4g} s direct; slew {figures[f'{edge}_slew']:.4g} s, "
@@ -247,22 +298,21 @@ def test_timing_against_ngspice(direct_runs, cell, name):
             assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03, abs=0), (corner, edge)
 
 
-# The falling-output energy of a kit cell at TT moves with the window: inv_1 beside inv_scdtp_1 gave
-# +29, -11, -37 and -88 aJ with windows of 6, 12, 24 and 48 spans, because its supply current at the end
-# of the window is still far above its DC leakage and is subtracted as leakage over the whole window.
-KIT_ENERGY = pytest.mark.xfail(reason="listed miss: a kit cell's internal energy at TT depends on the window by "
-                                      "up to about 30%, so its table and a direct run differ by 5 to 11%")
-
-
-@pytest.mark.parametrize("cell,name", [pytest.param(cell, name, marks=[KIT_ENERGY] if name == kit else [])
-                                       for cell, kit, _, _ in PAIRS for name in (cell, kit)])
+@pytest.mark.parametrize("cell,name", [(cell, name) for cell, kit, _, _ in PAIRS for name in (cell, kit)])
 def test_energy_against_ngspice(direct_runs, cell, name):
-    """The interpolated rise plus fall energy of the datasheet, against a run at exactly the comparison point."""
-    for corner, (figures, measured) in compared(direct_runs, cell, name).items():
+    """The interpolated rise plus fall energy of the datasheet, against a run at exactly the comparison point.
+    A kit corner whose supply current ngspice does not resolve has no energy in the datasheet."""
+    found = compared(direct_runs, cell, name)
+    unresolved = [corner for corner, (_, _, resolved) in found.items() if not resolved]
+    assert name != cell or not unresolved, f"{cell} has corners flagged unresolved: {unresolved}"
+    assert len(unresolved) < len(found), f"no corner of {name} beside {cell} has a resolved energy"
+    for corner, (figures, measured, resolved) in found.items():
         energy = measured["rise"]["energy"] + measured["fall"]["energy"]
         print(f"{name} beside {cell}, {corner}: energy {figures['energy']:.4g} J from the tables, "
-              f"{energy:.4g} J direct ({figures['energy'] / energy - 1:+.1%})")
-        assert figures["energy"] == pytest.approx(energy, rel=0.05, abs=0), corner
+              f"{energy:.4g} J direct ({figures['energy'] / energy - 1:+.1%})"
+              + ("" if resolved else ", not resolved and not in the datasheet"))
+        if resolved:
+            assert figures["energy"] == pytest.approx(energy, rel=0.05, abs=0), corner
 
 
 # fan-out of a cell with a DT input and of one without

@@ -2,8 +2,9 @@
 
 One ngspice process runs for each cell, corner and input pin, loads the models once and steps
 through the whole pin in its control block: a first run to find the time scale, the pin's
-capacitance, a FO1 and a FO8 run that set the table ranges, then every grid point of every arc.
-Each arc starts from the DC operating point with its inputs at their start values.
+capacitance, a FO1 and a FO8 run that set the table ranges, then every grid point of every arc, and for
+a kit cell a steady run of each input state. Each arc starts from the DC operating point with its inputs
+at their start values.
 """
 
 import argparse
@@ -44,6 +45,22 @@ WINDOW_SPAN = 12
 SETTLE_TRIES = 3
 SETTLED = 0.02
 STARTS_AT_RAIL = 0.10
+
+# The supply current's excess over the end state's DC current, as a mean over the last eighth of the
+# window and held for one more window, must stay under 10% of the edge's energy plus C VDD^2.
+SUPPLY_TAIL = 1 / 8
+SUPPLY_SHARE = 0.10
+
+# A kit cell is held in each input state for the pin's longest window. Where the transient's mean supply
+# current and the DC point's differ by over 5%, ngspice does not resolve it, and the datasheet gives no
+# leakage or energy at that corner.
+SUPPLY_AGREEMENT = 0.05
+
+# A kit cell's DC points at SS -40 C can need ngspice's transient op. We give it the margin bench's
+# setting, 10 s in steps of at most 10 ms with no gmin or source stepping, because the default 10 us
+# leaves buf_2's input current at -1.2 pA in place of the aA it draws. Each step that used it is recorded.
+KIT_TRANSIENT_OP = "optran 1 0 0 10m 10 0"
+TRANSIENT_OP_NOTE = "Transient op started"
 
 # pin capacitance ramp: at least 10 us, and 50 delay-plus-slew spans at slow corners
 PIN_RAMP_S = 10e-6
@@ -162,6 +179,23 @@ def make_cell(name, netlist, functions):
 
 # deck
 
+class Run(Session):
+    """A characteriser's ngspice session, which notes each step where a DC point came from the transient op."""
+
+    def __init__(self, folder, text, transient_op=None):
+        self.step = "deck"
+        self.transient_op = []
+        super().__init__(folder, text)
+        if transient_op:
+            self.command(transient_op)
+
+    def command(self, text):
+        log = super().command(text)
+        if TRANSIENT_OP_NOTE in log and self.step not in self.transient_op:
+            self.transient_op.append(self.step)
+        return log
+
+
 def node(cell, port, pin):
     if port in cell.power:
         return "vdd"
@@ -228,6 +262,7 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
     start = 0.02 * window
     stop = start + ramp + window
     crossing = start + ramp / 2
+    tail = SUPPLY_TAIL * window
     step = min(window / 2000, span / 200 if span else window)
     first, last = (0.0, vdd) if input_rises else (vdd, 0.0)
     trigger = "rise" if input_rises else "fall"
@@ -235,8 +270,19 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     slew_from, slew_to = (low, high) if output_rises else (high, low)
     out = f"out_{output}"
-    log = spice.command("\n".join([
+
+    # The end state's supply current comes from its own DC point. The last time point is no measure of it,
+    # because trapezoidal integration leaves i(vdd) ringing from step to step once the cell has settled
+    # (inv_1 at TT alternates between -40 fA and +36 fA about its 2.1 fA).
+    held = spice.values("\n".join([
         f"alter cload_{output} = {load:.6g}",
+        f"alter @vin[dc] = {last:g}",
+        f"alter @vin[pwl] = [ 0 {last:g} 1 {last:g} ]",
+        "op",
+        "let zi1 = i(vdd)",
+        "print zi1"]), ["zi1"])["zi1"]
+
+    log = spice.command("\n".join([
         f"alter @vin[dc] = {first:g}",
         f"alter @vin[pwl] = [ 0 {first:g} {start:.6g} {first:g} {crossing:.6g} {vdd / 2:g} "
         f"{start + ramp:.6g} {last:g} {stop:.6g} {last:g} ]",
@@ -244,10 +290,10 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
         f"let zv0 = v({out})[0]",
         f"let zv1 = v({out})[length(time)-1]",
         f"let zi0 = i(vdd)[0]",
-        f"let zi1 = i(vdd)[length(time)-1]",
         f"meas tran zq integ i(vdd) from=0 to={stop:.6g}",
-        "print zv0 zv1 zi0 zi1 zq"]))
-    levels = read_values(log, ["zv0", "zv1", "zi0", "zi1", "zq"])
+        f"meas tran zqt integ i(vdd) from={stop - tail:.6g} to={stop:.6g}",
+        "print zv0 zv1 zi0 zq zqt"]))
+    levels = read_values(log, ["zv0", "zv1", "zi0", "zq", "zqt"])
     begin, end = (0.0, vdd) if output_rises else (vdd, 0.0)
     if abs(levels["zv0"] - begin) > STARTS_AT_RAIL * vdd:
         raise CharacterisationError(f"{cell.name} {output} starts at {levels['zv0']:.4g} V, not within "
@@ -264,21 +310,58 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
     # The load's share is taken over the swing it really made, because an output still 2% short of its
     # rail would otherwise leave 2% of C VDD^2 in the internal energy, which is most of it at large loads.
     supplied = -vdd * levels["zq"]
-    standing = -vdd * (levels["zi0"] * crossing + levels["zi1"] * (stop - crossing))
+    standing = -vdd * (levels["zi0"] * crossing + held * (stop - crossing))
     energy = supplied - standing - (load * vdd * (levels["zv1"] - levels["zv0"]) if output_rises else 0.0)
-    return {"delay": timing["zd"], "slew": timing["zs"], "energy": energy}
+    return {"delay": timing["zd"], "slew": timing["zs"], "energy": energy,
+            "supply_end": held, "supply_tail": levels["zqt"] / tail, "window": window}
+
+
+def supply_settled(found, load, vdd):
+    """Whether the energy that the supply still delivers at the end of the window is small beside the edge's."""
+    still = vdd * abs(found["supply_tail"] - found["supply_end"]) * found["window"]
+    return still <= SUPPLY_SHARE * (abs(found["energy"]) + load * vdd ** 2)
 
 
 def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span):
-    """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while it does not settle."""
+    """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while the output has not
+    settled or the supply current has not come back to the end state's own."""
     window = WINDOW_SPAN * span
     for attempt in range(SETTLE_TRIES):
+        final = attempt == SETTLE_TRIES - 1
         try:
-            return edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span)
+            found = edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span)
         except NoSwitch:
-            if attempt == SETTLE_TRIES - 1:
+            if final:
                 raise
-            window *= 2
+        else:
+            if supply_settled(found, load, corner.vdd):
+                return found
+            if final:
+                raise CharacterisationError(
+                    f"{cell.name} {output}: the supply still gives {found['supply_tail']:.4g} A at the end of "
+                    f"{window:.3g} s, against {found['supply_end']:.4g} A at the end state's DC point, which over "
+                    f"one more window is over {SUPPLY_SHARE:.0%} of the edge's energy plus C VDD^2 (see {spice.folder})")
+        window *= 2
+
+
+def steady_supply(spice, cell, corner, pin, window):
+    """Each input state held for a window: the supply current at its DC point and the transient's mean."""
+    found = []
+    for state in states(cell.inputs):
+        set_inputs(spice, cell, corner, state, pin)
+        held = spice.values("op\nlet zi1 = i(vdd)\nprint zi1", ["zi1"])["zi1"]
+        charge = spice.values("\n".join([
+            f"tran {window / 2000:.6g} {window:.6g} 0 {window / 2000:.6g}",
+            f"meas tran zqs integ i(vdd) from=0 to={window:.6g}"]), ["zqs"])["zqs"]
+        found.append({"when": condition(state), "dc_a": held, "transient_a": charge / window, "window_s": window})
+    return found
+
+
+def supply_resolved(found):
+    """Whether every state's transient supply current agrees with its DC point's."""
+    if not found:
+        raise CharacterisationError("no steady supply run to judge")
+    return all(abs(item["transient_a"] - item["dc_a"]) <= SUPPLY_AGREEMENT * abs(item["dc_a"]) for item in found)
 
 
 def first_window(spice, cell, corner, output, sense):
@@ -356,11 +439,13 @@ def slowest(tables):
              for column in range(columns)] for row in range(rows)]
 
 
-def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
+def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=False):
     started = time.monotonic()
     result = {"cell": cell.name, "corner": corner.name, "pin": pin}
-    with Session(folder, deck(cell, corner, pin)) as spice:
+    with Run(folder, deck(cell, corner, pin), KIT_TRANSIENT_OP if kit else None) as spice:
+        result["transient_op"] = spice.transient_op
         if with_leakage:
+            spice.step = "leakage"
             result["leakage"] = leakage(spice, cell, corner, pin)
         if pin is None:
             result["seconds"] = time.monotonic() - started
@@ -373,16 +458,20 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
         sense, first_states = next(iter(groups.items()))
         set_inputs(spice, cell, corner, first_states[0])
 
+        spice.step = "first run"
         try:
             span, slew = first_window(spice, cell, corner, output, sense)
         except NoSwitch as error:
             error.leakage = result.get("leakage")
+            error.transient_op = spice.transient_op
             raise
+        spice.step = "pin capacitance"
         ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
         capacitance = pin_capacitance(spice, corner, ramp)
         pin_load = (capacitance["rise"] + capacitance["fall"]) / 2
         if pin_load <= 0:
             raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {pin_load:.3g} F is not positive")
+        spice.step = "FO1 and FO8"
         fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span)
         fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
                           max(fo1["rise"], fo1["fall"]))
@@ -392,7 +481,9 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
             slews = geometric(RANGE_BELOW * fo1["slew"], RANGE_ABOVE * fo8["slew"])
             loads = geometric(RANGE_BELOW * fo1["load"], RANGE_ABOVE * fo8["load"])
 
+        spice.step = "grid"
         arcs = []
+        longest = 0.0
         for sense, allowed in groups.items():
             tables = {}
             for input_rises in (True, False):
@@ -404,6 +495,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
                     per_state.append([[settled_edge(spice, cell, corner, output, input_rises, output_rises, slew,
                                                     load, span_estimate(fo1, fo8, load, kind))
                                        for load in loads] for slew in slews])
+                longest = max(longest, *(entry["window"] for row in per_state[-1] for entry in row))
                 chosen = slowest(per_state)
                 tables[f"cell_{kind}"] = [[entry["delay"] for entry in row] for row in chosen]
                 tables[f"{kind}_transition"] = [[entry["slew"] for entry in row] for row in chosen]
@@ -413,6 +505,10 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None):
                 when = "|".join(f"({condition(state)})" for state in allowed)
             arcs.append({"output": output, "related": pin, "sense": sense, "when": when,
                          "states": [condition(state) for state in allowed], **tables})
+
+        if kit:
+            spice.step = "steady supply"
+            result["steady_supply"] = steady_supply(spice, cell, corner, pin, longest)
 
     result.update({"capacitance": capacitance, "pin_ramp_s": ramp,
                    "survey": {"first_span_s": span, "fo1": fo1, "fo8": fo8},
@@ -441,7 +537,7 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
         for index, pin in enumerate(pins):
             folder = out / corner.name / (label or cell.name) / (pin or "leakage")
             grid = grids[corner.name] if grids else None
-            jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid)))
+            jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid, kit)))
     merged = {}
     for corner, job in jobs:
         try:
@@ -451,12 +547,11 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
                 raise
             merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
                                    "reason": str(error), "window_s": error.window, "level_v": error.level,
-                                   "leakage": getattr(error, "leakage", None)}
+                                   "leakage": getattr(error, "leakage", None),
+                                   "transient_op": getattr(error, "transient_op", [])}
             continue
         except (CharacterisationError, SpiceError) as error:
-            # A kit cell is only a reference, so its datasheet states the error instead. At SS -40 C the DC
-            # sweep of buf_2's pin capacitance step only converges through ngspice's transient op, which the
-            # runner refuses.
+            # a kit cell is only a reference, so its datasheet states the error instead
             if not kit:
                 raise
             merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
@@ -465,9 +560,14 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
         entry = merged.setdefault(corner.name, {
             "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "switches": True,
             "functions": {output: function.text for output, function in cell.functions.items()},
-            "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "seconds": 0.0})
+            "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "transient_op": [],
+            "seconds": 0.0})
         if not entry["switches"]:
             continue
+        if result["transient_op"] and not kit:
+            raise CharacterisationError(f"{cell.name} at {corner.name}: ngspice took a DC point from its transient "
+                                        f"op in the {result['transient_op'][0]} step, which only a kit cell may use")
+        entry["transient_op"] += [step for step in result["transient_op"] if step not in entry["transient_op"]]
         if result.get("leakage") is not None:
             entry["leakage"] = result["leakage"]
         entry["seconds"] += result["seconds"]
@@ -477,6 +577,9 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             entry["slews"][result["pin"]] = result["slews"]
             entry["loads"][result["pin"]] = result["loads"]
             entry["survey"][result["pin"]] = result["survey"]
+            if "steady_supply" in result:
+                entry.setdefault("steady_supply", {})[result["pin"]] = result["steady_supply"]
+                entry["supply_resolved"] = all(supply_resolved(found) for found in entry["steady_supply"].values())
     if merged and all(entry.get("failed") for entry in merged.values()):
         raise CharacterisationError(f"{cell.name} failed at every corner: "
                                     + "; ".join(entry["reason"] for entry in merged.values()))
@@ -573,6 +676,12 @@ def main(argv=None):
                     print(f"{label} has no figures at {corner}, because its run failed: {entry['reason']}")
                 elif not entry["switches"]:
                     print(f"{label} does not switch at {corner}: {entry['reason']}")
+                if entry.get("supply_resolved") is False:
+                    print(f"{label} at {corner}: ngspice does not resolve its supply current, so its leakage and "
+                          f"energy are not for the datasheet")
+                if entry.get("transient_op"):
+                    print(f"{label} at {corner} has DC points from ngspice's transient op ({KIT_TRANSIENT_OP}) "
+                          f"in these steps: {', '.join(entry['transient_op'])}")
             for path in write_results(merged, out, label):
                 print(f"wrote {path}")
     print(f"characterised {len(cells)} cells at {len(corners)} corners, {jobs} ngspice runs, "

@@ -10,12 +10,14 @@ import sys
 from pathlib import Path
 
 from zuni import history
-from zuni.characterise import ROOT, CharacterisationError, kit_label, read_corners
+from zuni.characterise import KIT_TRANSIENT_OP, ROOT, CharacterisationError, kit_label, read_corners
 
 GENERATOR = "zuni.datasheet"
 
 # comparison point: four copies of the cell's own input at the middle of its slew index
 FANOUT = 4
+
+UNRESOLVED = "not resolved"
 
 PREFIXES = ((1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
 
@@ -294,6 +296,37 @@ def no_switch(record, output):
             f"{level / vdd:.0%} of VDD, so it has no figures at this corner.")
 
 
+def unresolved(record):
+    """A sentence for a kit cell whose supply current ngspice does not resolve at a corner, from the state whose
+    steady run differs most from its DC point."""
+    path = record.get("path", "the kit record")
+    found = [item for items in need(record, "steady_supply", path).values() for item in items]
+    if not found:
+        raise DatasheetError(f"{path}: steady_supply holds no state")
+    figures = []
+    for item in found:
+        where = f"{path} steady_supply"
+        dc = abs(number(need(item, "dc_a", where), f"{where} dc_a"))
+        transient = abs(number(need(item, "transient_a", where), f"{where} transient_a"))
+        window = number(need(item, "window_s", where), f"{where} window_s")
+        figures.append((abs(transient - dc) / dc if dc else math.inf, need(item, "when", where), dc, transient, window))
+    _, when, dc, transient, window = max(figures)
+    return (f"At {record['corner']['name']} ngspice does not resolve {record['cell']}'s supply current. Held with "
+            f"{when} for {si(window, 's')}, the cell drew a mean of {si(transient, 'A')} against {si(dc, 'A')} at "
+            "its DC point, so its leakage and energy are not given at this corner.")
+
+
+def transient_op(record):
+    """A sentence for a kit cell some of whose DC points came from ngspice's transient op."""
+    path = record.get("path", "the kit record")
+    steps = need(record, "transient_op", path)
+    if not isinstance(steps, list) or not steps or not all(isinstance(step, str) for step in steps):
+        raise DatasheetError(f"{path}: transient_op is {steps!r}, not a list of steps")
+    return (f"At {record['corner']['name']} Newton's method does not find all of {record['cell']}'s DC points, so "
+            f"ngspice took them from its transient op (``{KIT_TRANSIENT_OP}``, 10 s with the sources held) in "
+            f"the {' and '.join(steps)} step.")
+
+
 # text
 
 def si(value, unit, prefix=None, digits=3):
@@ -431,6 +464,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
         header = ["figure", cell]
         columns = [own_timing]
         leakages = [own_leakage]
+        resolved = [True]
         notes = []
         if record["switches"]:
             kit_timing, kit_outside = timing(record, at[name])
@@ -441,6 +475,14 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
             header.append(kit)
             columns.append(kit_timing)
             leakages.append(kit_leakage)
+            flag = need(record, "supply_resolved", record["path"])
+            if not isinstance(flag, bool):
+                raise DatasheetError(f"{record['path']}: supply_resolved is {flag!r}, not true or false")
+            resolved.append(flag)
+            if record.get("transient_op"):
+                notes.append(transient_op(record))
+            if not resolved[-1]:
+                notes.append(unresolved(record))
             if kit_outside:
                 notes.append(f"The point lies outside {kit}'s table in {' and '.join(kit_outside)} "
                              f"({range_text(record, pin)}), so its timing and energy here are "
@@ -451,10 +493,13 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
                 ["fall delay", *[si(figures["fall_delay"], "s") for figures in columns]],
                 ["rise slew", *[si(figures["rise_slew"], "s") for figures in columns]],
                 ["fall slew", *[si(figures["fall_slew"], "s") for figures in columns]],
-                ["rise plus fall energy", *[si(figures["energy"], "J", "f") for figures in columns]]]
+                ["rise plus fall energy", *[si(figures["energy"], "J", "f") if ok else UNRESOLVED
+                                            for figures, ok in zip(columns, resolved)]]]
         for when in own_leakage:
-            rows.append([f"leakage when {when}", *[si(found[when], "W") for found in leakages]])
-        rows.append(["leakage, mean of states", *[si(mean(list(found.values())), "W") for found in leakages]])
+            rows.append([f"leakage when {when}", *[si(found[when], "W") if ok else UNRESOLVED
+                                                   for found, ok in zip(leakages, resolved)]])
+        rows.append(["leakage, mean of states", *[si(mean(list(found.values())), "W") if ok else UNRESOLVED
+                                                  for found, ok in zip(leakages, resolved)]])
         lines += table(header, rows) + [""]
         for note in notes:
             lines += [note, ""]
@@ -617,7 +662,7 @@ def plot(path, cell, kit, corners, results, kits):
         panel.set_xlabel("load (fF)", fontsize=8)
         panel.tick_params(labelsize=7)
         panel.grid(True, which="both", linewidth=0.3)
-        panel.legend(fontsize=6, loc="upper left")
+        panel.legend(fontsize=6, loc="best")
     panels[0].set_ylabel("delay (us)", fontsize=8)
     figure.savefig(path, format="png", metadata={"Software": GENERATOR, "Title": f"{cell} delay against load"})
 
