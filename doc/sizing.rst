@@ -491,19 +491,24 @@ from the value it happens to take.
 =====================  ===================  =================================================================
 figure                 limit                reason
 =====================  ===================  =================================================================
-well_low_v             -0.2 to -0.02 V      The capacitor must still kick the well below ground (a cut link
-                                            or a lost capacitor shows up here), and the kick must stay well
-                                            short of forward conduction of the n+ diffusions on the well.
-diode_current_a        at most 1 fA         The ps2nw junction carries femtoamps at the kick, far under any
-                                            current in the cell, so the capacitor-only island model holds.
+well_low_v             -0.2 to -0.02 V      The falling input must still kick the well below ground, and the
+                                            kick must stay well short of forward conduction of the n+
+                                            diffusions on the well. Most of the kick comes through the PMOS's
+                                            own gate-to-well capacitance, so this row does not catch a cut
+                                            capacitor link (see ``doc/sc_margins.rst``).
+diode_current_a        at most 1 fA         The ps2nw junction carries well under a femtoamp at the kick, far
+                                            under any current in the cell, so the capacitor-only island model
+                                            holds.
 junction_current_a     at most 1 nA         The junctions that the kick forward-biases (mostly the PMOS source,
                                             0.44 V forward at the lowest point) carry current from VPWR into
                                             the well while Y rises. At 1 nA that is under 3% of the
                                             pull-up's own current (about 41 nA for 0.42 um of PMOS with its
-                                            body at ground), so it takes no noticeable share of the edge.
+                                            body at ground, from the architecture's 98 nA per um in its
+                                            device figures), so it takes no noticeable share of the edge.
 switch_peak_a          at most 20 nA        The switch resets the well without drawing more than half the
                                             pull-down's own current (about 47 nA for 4.64 um of LVT NMOS
-                                            at 0.4 V), so it adds little to the cell's switching current.
+                                            at 0.4 V, from the architecture's 4.3 nA per 0.42 um), so it adds
+                                            little to the cell's switching current.
 =====================  ===================  =================================================================
 
 buf_scdtp_2

@@ -209,23 +209,34 @@ def fall_waves(y_end=0.0, well_end=0.0):
     return [time_points, numpy.where(time_points > 1e-6, 0, VDD), a, y, well, current]
 
 
-def test_waves_read_by_name():
-    waves = sc.read_waves(table(fall_waves()))
+def waves_file(folder, text):
+    path = folder / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_waves_read_by_name(tmp_path):
+    waves = sc.read_waves(waves_file(tmp_path, table(fall_waves())))
     assert set(waves) == {"time", *sc.WAVES} and len(waves["time"]) == 1001
 
 
 @pytest.mark.parametrize("text,message", [
-    (table(fall_waves(), names=("time",) + sc.WAVES[:-1] + ("i(vdd)",)), "columns"),
-    (table(fall_waves()).replace("0.000000000e+00", "nan", 1), "non-finite"),
-    (table(fall_waves()) + "1.0 2.0\n", "ragged"),
-    (table(fall_waves()).replace("e-06 ", "e-06x ", 1), "no number"),
-    (table([[0.0]] * 6), "fewer than two"),
+    (table(fall_waves(), names=("time",) + sc.WAVES[:-1] + ("i(vdd)",)), "does not hold the vectors"),
+    (table(fall_waves()).replace("0.000000000e+00", "nan", 1), "not finite"),
+    (table(fall_waves()) + "1.0 2.0\n", "wave.txt: "),
+    (table(fall_waves()).replace("e-06 ", "e-06x ", 1), "wave.txt: "),
+    (table([[0.0]] * 6), "does not hold the vectors"),
     (table([[0.0, 0.0, 1.0], *([[0.0, 0.0, 0.0]] * 5)]), "does not increase"),
-    ("\x00garbled\n", "fewer than two"),
+    ("\x00garbled\n", "does not hold the vectors"),
 ])
-def test_bad_waves_fail(text, message):
+def test_bad_waves_fail(tmp_path, text, message):
     with pytest.raises(sc.MeasureError, match=message):
-        sc.read_waves(text)
+        sc.read_waves(waves_file(tmp_path, text))
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(sc.MeasureError, match="No such file"):
+        sc.read_waves(tmp_path / "none.txt")
 
 
 def test_crossing_interpolates_in_its_direction():
@@ -255,8 +266,8 @@ def test_well_outside_the_band_at_the_end_never_settles(end, settled):
     assert (sc.settle_time(time_points, well, 0.0, band=0.01) is not None) == settled
 
 
-def test_fall_figures():
-    figures = sc.edge_figures(sc.read_waves(table(fall_waves())), output_rises=False)
+def test_fall_figures(tmp_path):
+    figures = sc.edge_figures(sc.read_waves(waves_file(tmp_path, table(fall_waves()))), output_rises=False)
     assert figures["delay"] == pytest.approx(0.5e-6 - 0.05e-6, rel=1e-3)
     assert figures["well_start"] == pytest.approx(0.2) and figures["switch_peak"] == pytest.approx(1e-9, abs=0)
     # 0.2 exp(-t / 0.1 us) reaches 10 mV 0.1 us ln 20 after 1.05 us; A crossed at 1.05 us
@@ -264,8 +275,8 @@ def test_fall_figures():
 
 
 @pytest.mark.parametrize("y_end,settled", [(0.0499 * 0.4, True), (0.0501 * 0.4, False)])
-def test_output_short_of_its_rail_fails(y_end, settled):
-    waves = sc.read_waves(table(fall_waves(y_end=y_end)))
+def test_output_short_of_its_rail_fails(tmp_path, y_end, settled):
+    waves = sc.read_waves(waves_file(tmp_path, table(fall_waves(y_end=y_end))))
     if settled:
         assert sc.edge_figures(waves, output_rises=False)["delay"] > 0
     else:
@@ -273,9 +284,9 @@ def test_output_short_of_its_rail_fails(y_end, settled):
             sc.edge_figures(waves, output_rises=False)
 
 
-def test_output_that_starts_off_its_rail_fails():
+def test_output_that_starts_off_its_rail_fails(tmp_path):
     with pytest.raises(sc.MeasureError, match="Y starts at"):
-        sc.edge_figures(sc.read_waves(table(fall_waves())), output_rises=True)
+        sc.edge_figures(sc.read_waves(waves_file(tmp_path, table(fall_waves()))), output_rises=True)
 
 
 # choices

@@ -2,17 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from zuni.spice import GMIN, model_library, read_values, run_batch
+from zuni.spice import GMIN, SpiceError, model_library, read_values, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "tests" / "cases" / "sc_margin" / "inv_scdtp_1.spice"
 
 
-def well_levels(folder, process, temp_c):
+def well_levels(folder, process, temp_c, netlist=NETLIST):
     deck = "\n".join([
         f"* inv_scdtp_1 well at its DC point, {process} {temp_c} C",
         f'.lib "{model_library()}" {process}',
-        f'.include "{NETLIST}"',
+        f'.include "{netlist}"',
         f".option gmin={GMIN:g}",
         f".temp {temp_c}",
         "vsupply supply 0 0.4",
@@ -36,8 +36,6 @@ def test_ss_well_held_at_ground_while_a_is_high(tmp_path):
     assert levels["out_low"] < 0.04
 
 
-def test_missing_netlist_fails(tmp_path, monkeypatch):
-    from zuni.spice import SpiceError
-    monkeypatch.setattr(__import__(__name__), "NETLIST", tmp_path / "none.spice")
+def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SpiceError):
-        well_levels(tmp_path, "ss", -40)
+        well_levels(tmp_path, "ss", -40, tmp_path / "none.spice")

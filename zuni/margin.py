@@ -394,6 +394,8 @@ def read_waveforms(path, names):
         raise MarginError(f"{path} does not hold the vectors {' '.join(expected)}")
     if not np.all(np.isfinite(data)):
         raise MarginError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MarginError(f"{path}: its time does not increase")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(expected[1:])}
 
 

@@ -23,7 +23,7 @@ RUN_ROOT = ROOT / "build" / "sizing_sc"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 import inv_dtp_1_extracted_sizing as dtp_extracted  # noqa: E402
-from zuni import characterise, layout, pincap  # noqa: E402
+from zuni import characterise, layout, margin, pincap  # noqa: E402
 from zuni.spice import GMIN, Session, SpiceError, model_library, run_batch  # noqa: E402
 from zuni.stick import shown  # noqa: E402
 
@@ -489,50 +489,29 @@ def edge_deck(cell_text, ports, corner, output_rises):
 
 # waveforms and figures
 
-def read_waves(text):
-    """wrdata columns by name; a short, ragged or non-numeric table fails."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise MeasureError("the waveform table has fewer than two points")
-    names = rows[0]
-    if names[0] != "time" or any(name not in names for name in WAVES):
-        raise MeasureError(f"the waveform table has columns {' '.join(names)}")
-    if any(len(row) != len(names) for row in rows[1:]):
-        raise MeasureError("the waveform table is ragged")
+def read_waves(path):
+    """wrdata columns by name, read by the margin bench's reader."""
     try:
-        data = numpy.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError:
-        raise MeasureError("the waveform table holds a value that is no number") from None
-    if not numpy.all(numpy.isfinite(data)):
-        raise MeasureError("the waveform table holds a non-finite value")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise MeasureError("the waveform table's time does not increase")
-    return {name: data[:, k] for k, name in enumerate(names)}
+        time_points, values = margin.read_waveforms(path, WAVES)
+    except margin.MarginError as error:
+        raise MeasureError(str(error)) from None
+    return {"time": time_points, **values}
 
 
 def crossing(time_points, values, level, rising, after=0.0):
-    """First time at or after `after` at which values cross level in the given direction, interpolated."""
-    for k in range(1, len(values)):
-        if time_points[k] < after:
-            continue
-        below, above = values[k - 1] < level, values[k] >= level
-        if (rising and below and above) or (not rising and not below and not above):
-            fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
-            return time_points[k - 1] + fraction * (time_points[k] - time_points[k - 1])
-    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    found = margin.crossing(time_points, values, level, rising, after)
+    if found is None:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    return found
 
 
 def settle_time(time_points, well, start, band=WELL_BAND):
     """Time after start from which the well stays within band of ground, or None if it is outside at the end."""
-    if abs(well[-1]) > band:
-        return None
-    outside = [k for k in range(len(well)) if time_points[k] >= start and abs(well[k]) > band]
-    if not outside:
-        return 0.0
-    k = outside[-1]
-    level = band if well[k] > 0 else -band
-    fraction = (level - well[k]) / (well[k + 1] - well[k])
-    return time_points[k] + fraction * (time_points[k + 1] - time_points[k]) - start
+    try:
+        settled = margin.settle_time(time_points, well, band, start)
+    except margin.MarginError as error:
+        raise MeasureError(str(error)) from None
+    return None if settled is None else settled - start
 
 
 def edge_figures(waves, output_rises):
@@ -556,7 +535,7 @@ def run_edge(size, netlist, corner, output_rises):
     if folder.exists():
         shutil.rmtree(folder)
     run_batch(edge_deck(cell_text, ports, corner, output_rises), folder)
-    return edge_figures(read_waves((folder / "wave.txt").read_text()), output_rises)
+    return edge_figures(read_waves(folder / "wave.txt"), output_rises)
 
 
 def capacitor_lines(netlist_text):
