@@ -93,4 +93,4 @@ sc_switch_deleted     ``tests/faults/sc_switch_deleted.patch``: the switch leave
                       the stick file and the source together
 ====================  ===========================================================  ======================================
 
-The link cut does not move the delays enough to be caught by them. ``benches/sc_link_cut.py`` puts the capacitor's source and drain on a net of their own in the extracted netlist and measures both arcs at the Liberty's middle point. The rise arc moves +1.34% at TT and +0.41% at SS -40 C, and the fall arc -0.10% and -0.12%, all inside the 5% that arcs allows. signoff's arcs could not run on the fault anyway, because ``signoff extract`` writes no netlist for a layout that fails its match. The well's kick hardly shows it either. The margin bench run by hand on that cut netlist at TT (``benches/sc_margin.py inv_scdtp_1 --output Y --stage A:W`` with the SIGNOFF_* variables set to the cut netlist and signoff's TT header) gives a lowest well voltage of -38.8 mV against -42.8 mV, because most of the kick comes through the PMOS's own gate-to-well capacitance, and every locked row still passes. The delay half is a listed miss in ``signoff/pending`` (release:fault:sc_link_cut_delay), and the capacitor stays at the size that the sizing study chose.
+The link cut does not move the delays enough to be caught by them. ``benches/sc_link_cut.py`` puts the capacitor's source and drain on a net of their own in the extracted netlist and measures both arcs at the Liberty's middle point. The rise arc moves +1.34% at TT and +0.41% at SS -40 C, and the fall arc -0.10% and -0.12%, all inside the 5% that arcs allows. signoff's arcs could not run on the fault anyway, because ``signoff extract`` writes no netlist for a layout that fails its match. The well's kick hardly shows it either. The margin bench, run outside signoff on that cut netlist at TT (``benches/sc_margin.py inv_scdtp_1 --output Y --stage A:W`` with the SIGNOFF_* variables set to the cut netlist and signoff's TT header) gives a lowest well voltage of -38.8 mV against -42.8 mV, because most of the kick comes through the PMOS's own gate-to-well capacitance, and every locked row still passes. The delay half is a listed miss in ``signoff/pending`` (release:fault:sc_link_cut_delay), and the capacitor stays at the size that the sizing study chose.
