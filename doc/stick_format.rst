@@ -36,7 +36,7 @@ One statement a line, ``#`` starts a comment, and the first statement is ``cell`
     The n-well island of a body-biased PMOS. Its net may be a pin (A in a DTPMOS cell) or a net inner to the cell (W in an SC cell). Its devices' contacts must lie within columns A to B, and its n-tap sits at column C, 0.27 um (difftap.3) past the diffusion on the side away from the NMOS. The island is drawn round the devices and the tap with the kit's enclosures, and must keep 1.46 um from both side edges and nwell.2a from every other island. ``well VPWR cols A-B tap=C`` is reserved for the middle VPWR well, which no cell draws yet.
 
 ``ptap strip=n_low|n_high col=C``
-    A P+ tap to VGND in an NMOS strip. Its column carries PSDM from 0.19 to 0.975 um, as the kit's tap cell does, so the nearest NMOS diffusion must keep nsd.5a from that column.
+    A P+ tap to VGND in an NMOS strip. Its column carries PSDM from 0.19 to 0.975 um, as the kit's tap cell does, so the nearest NMOS diffusion must keep nsd.5a from that column. Every NMOS strip that holds a device, the nfet_01v8 capacitor included, needs a p-tap of its own, and a strip with no device needs none.
 
 ``polycont col=C band=low|high``
     A poly contact in the NPC band between the NMOS and PMOS strips of one half. A gate that has a partner gate across the band, a poly contact in its column, or a poly route along the band that passes its column runs on to the band.
@@ -78,7 +78,9 @@ The NMOS gates sit at columns 2 to 5 with contacts on the half columns between t
 Errors
 ------
 
-The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a diffusion contact closer than licon.11 to a gate, a column that is neither whole nor half, a pin on a half column, a route point off the grid or a diagonal segment, a pin off its net, li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2, a drawn li1, met1 or poly shape closer to a side edge than half of that spacing (a mirrored neighbour would meet it), an nfet_01v8_lvt outside ``n_low``, and an lvt gate within lvtn.4b of the LVTN cut round an nfet_01v8 (which is what happens when the two share diffusion). Every gate that is not lvt is checked against the LVTN left after the cuts, lvtn.3b (0.235 um) along its S/D direction and lvtn.3a (0.18 um) otherwise. Poly shapes with no net of their own (gates and poly contacts) are held to poly.2 against every poly shape they don't touch. Spacing within one net is not checked, so a notch between a poly contact's li1 and a route beside it passes the generator and fails Magic's li.3 in signoff's DRC (the case ``notch.stick`` is a listed miss). The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
+The generator refuses a file rather than draw a layout that breaks a rule it knows. The message names the file, line and column, and nothing is written. It refuses an unknown token or statement, a device narrower than its model's smallest bin (0.42 um) or too wide for its strip, a gate shorter than poly.1a, diffusion closer than difftap.3 to another device or 0.135 um to a side edge, a p-tap too close to an NMOS, an island too near an edge or another island, a PMOS whose well has no island (so no tap), a diffusion contact closer than licon.11 to a gate, an NMOS strip that holds a device but no p-tap (the message stands at the strip's first device), a column that is neither whole nor half, a pin on a half column, a route point off the grid or a diagonal segment, a pin off its net, li1, met1 or poly of two nets that touch (a short) or come closer than li.3, met1.2 or poly.2, a drawn li1, met1 or poly shape closer to a side edge than half of that spacing (a mirrored neighbour would meet it), an nfet_01v8_lvt outside ``n_low``, and an lvt gate within lvtn.4b of the LVTN cut round an nfet_01v8 (which is what happens when the two share diffusion). Every gate that is not lvt is checked against the LVTN left after the cuts, lvtn.3b (0.235 um) along its S/D direction and lvtn.3a (0.18 um) otherwise. Poly shapes with no net of their own (gates and poly contacts) are held to poly.2 against every poly shape they don't touch. Spacing within one net is not checked, so a notch between a poly contact's li1 and a route beside it passes the generator and fails Magic's li.3 in signoff's DRC (the case ``notch.stick`` is a listed miss). The cases are in ``tests/cases/stick`` and ``tests/test_stick.py`` runs them.
+
+When two statements conflict, the message stands at one of them and names the other at its end, for example ``short.stick:13:1: locali shorts nets A, Y (the other statement is line 8, column 1)``. That covers a short or a spacing error between two shapes, two devices on one gate column or sharing a contact column at different widths, a contact too close to another device's gate, diffusion too close to another device, a p-tap too close to an NMOS, a device outside its island, a well whose devices sit in both halves, a second island on one net, two islands too close, and a gate too close to LVTN or to the LVTN cut round an nfet_01v8. The message stands at the later of two devices, or of two shapes that touch or come too close, and otherwise at the gate (licon.11 and LVTN), the p-tap, the island or the device outside its island. For a short we name the two shapes that touch across nets, and for a gate too close to LVTN the lvt device nearest that LVTN. The rails are drawn by the template and have no statement, so a conflict with a rail names one line only.
 
 Output
 ------

@@ -52,7 +52,7 @@ Wells
 
 A body-biased PMOS sits in an n-well island of its own, whose net is a signal. The island is drawn round its devices and its tap with difftap.8 and difftap.10 (0.18 um), and we keep it at least 1.46 um from both side edges. A kit cell's n-well reaches 0.19 um past its own boundary, so 1.46 um is nwell.2a (1.27 um) from any neighbour, kit cell or our own, and no neighbour can merge with it. Two islands in one cell keep nwell.2a from each other. A PMOS with its body on VPWR would sit in the middle VPWR well instead, which may run to the side edges and merge with the neighbours' wells. No cell draws one yet.
 
-Every cell taps itself. signoff's DRC gives a lone cell no kit tap, and Magic flags an n-well with no N+ tap (nwell.4). Each island has an n-tap to its own net, placed 0.27 um (difftap.3) past the PMOS diffusion on the side away from the NMOS, and each NMOS strip has a p-tap to VGND. A tap holding one contact is 0.42 um long, since a 0.41 um tap is under the tap area rule (nsd.10b and psd.10b, 0.07011 um2). The block still uses the kit's tap cells in its single rows.
+Every cell taps itself. signoff's DRC gives a lone cell no kit tap, and Magic flags an n-well with no N+ tap (nwell.4). Each island has an n-tap to its own net, placed 0.27 um (difftap.3) past the PMOS diffusion on the side away from the NMOS, and each NMOS strip that holds a device has a p-tap to VGND. A tap holding one contact is 0.42 um long, since a 0.41 um tap is under the tap area rule (nsd.10b and psd.10b, 0.07011 um2). The block still uses the kit's tap cells in its single rows.
 
 Extraction
 ----------

@@ -25,23 +25,54 @@ BAD = [
     ("diagonal", 12, 26, "horizontal or vertical"),
     ("narrow", 3, 1, "under the nfet_01v8_lvt minimum"),
     ("short_gate", 2, 1, "under poly.1a"),
-    ("short", 13, 1, "shorts nets A, Y"),
-    ("ptap_close", 5, 1, "p-tap at column 1.5 is too close"),
+    ("short", 13, 1, "shorts nets A, Y (the other statement is line 8, column 1)"),
+    ("ptap_close", 5, 1, "p-tap at column 1.5 is too close to mn (the other statement is line 3, column 1)"),
     ("too_wide", 1, 1, "wider than 13.3 um"),
     ("diff_edge", 4, 1, "of a side edge"),
     ("garbled", 2, 1, "unknown token"),
-    ("diff_spacing", 4, 1, "closer than difftap.3"),
+    ("diff_spacing", 4, 1, "diffusion of mx is closer than difftap.3 (0.27 um) to mn (the other statement is line 3, column 1)"),
     # the kit's gate pitch, just past each rule
     ("licon11", 3, 1, "the diffusion contact at column 2.5 is 0.050 um from the gate at column 3, under licon.11"),
-    ("poly2", 6, 1, "the poly contact at column 6 and the gate at column 5 of n_low are 0.205 um apart, under poly.2"),
-    ("li3", 8, 1, "the contact at column 3.5 of p_low and A are 0.060 um apart, under li.3"),
+    ("poly2", 6, 1, "the poly contact at column 6 and the gate at column 5 of n_low are 0.205 um apart, under poly.2 (0.21 um) "
+                    "(the other statement is line 3, column 1)"),
+    ("li3", 8, 1, "the contact at column 3.5 of p_low and A are 0.060 um apart, under li.3 (0.17 um) "
+                  "(the other statement is line 2, column 1)"),
     ("half_pin", 13, 15, "not a whole column"),
     ("quarter", 3, 56, "'3.25' is not a whole or half column"),
     ("bad_pitch", 3, 44, "pitch is a whole number of columns"),
     # LVTN stays in the lower half, cut at site boundaries round each nfet_01v8
-    ("lvtn_shared", 2, 1, "the lvt gate at x = 1.150 um is within lvtn.4b (0.18 um) of the LVTN cut"),
+    ("lvtn_shared", 2, 1, "the lvt gate at x = 1.150 um is within lvtn.4b (0.18 um) of the LVTN cut round an nfet_01v8 "
+                          "(the other statement is line 3, column 1)"),
     ("lvt_upper", 2, 1, "nfet_01v8_lvt sits in strip n_low only"),
     ("poly_edge", 4, 1, "poly of the poly contact at column 8 is 0.065 um from a side edge, under half of poly.2"),
+    # every NMOS strip that holds a device holds a p-tap
+    ("ptap_missing", 3, 1, "strip n_low holds mn but no p-tap; every cell taps its own substrate"),
+    ("cap_untapped", 2, 1, "strip n_high holds mc but no p-tap; every cell taps its own substrate"),
+    # two statements in conflict
+    ("width_clash", 3, 1, "devices sharing column 4.5 of n_low differ in width (the other statement is line 2, column 1)"),
+    ("gate_twice", 3, 1, "column 4 of n_low already holds a gate (the other statement is line 2, column 1)"),
+    ("licon11_shared", 3, 1, "the diffusion contact at column 3.5 is 0.050 um from the gate at column 3, under licon.11 "
+                             "(0.055 um) (the other statement is line 2, column 1)"),
+    ("island_twice", 4, 1, "net A has a second island (the other statement is line 3, column 1)"),
+    ("island_spacing", 5, 1, "island B is closer than nwell.2a (1.27 um) to island A (the other statement is line 4, column 1)"),
+    ("well_reach", 2, 1, "mp reaches outside columns 4-5 of its well (the other statement is line 3, column 1)"),
+    ("well_halves", 4, 1, "a well's devices must sit in one half of the cell (the other statement is line 3, column 1)"),
+]
+
+# a conflict with its two statements swapped: case, the lines swapped, then where the refusal stands and the other line
+SWAPPED = [
+    ("short", 8, 13, 13, 8),
+    ("li3", 2, 8, 8, 2),
+    ("poly2", 3, 6, 6, 3),
+    ("diff_spacing", 3, 4, 4, 3),
+    ("ptap_close", 3, 5, 3, 5),
+    ("width_clash", 2, 3, 3, 2),
+    ("gate_twice", 2, 3, 3, 2),
+    ("licon11_shared", 2, 3, 2, 3),
+    ("island_twice", 3, 4, 4, 3),
+    ("island_spacing", 4, 5, 5, 4),
+    ("well_halves", 2, 3, 4, 3),
+    ("lvtn_shared", 2, 3, 3, 2),
 ]
 
 
@@ -64,6 +95,51 @@ def test_bad_stick_names_place_and_writes_nothing(tmp_path, name, line, column, 
     assert f"{path}:{line}:{column}:" in result.stderr
     assert message in result.stderr
     assert not any(p.is_file() for p in tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("name,first,second,line,other", SWAPPED)
+def test_conflict_names_both_statements_either_order(tmp_path, name, first, second, line, other):
+    lines = (CASES / f"{name}.stick").read_text().splitlines(keepends=True)
+    lines[first - 1], lines[second - 1] = lines[second - 1], lines[first - 1]
+    path = tmp_path / f"{name}.stick"
+    path.write_text("".join(lines))
+    result = run_generator(path, tmp_path / "build")
+    assert result.returncode != 0
+    assert f"{path}:{line}:1:" in result.stderr
+    assert f"(the other statement is line {other}, column 1)" in result.stderr
+
+
+def test_one_statement_names_no_other():
+    with pytest.raises(StickError) as error:
+        layout.build(parse(str(CASES / "licon11.stick")))
+    assert error.value.other is None
+    assert "other statement" not in str(error.value)
+    assert StickError("a.stick", 3, 1, "clash", (3, 1)).other is None
+    assert StickError("a.stick", 3, 1, "clash", (2, 5)).other == (2, 5)
+
+
+# p-taps
+
+def test_strip_with_neither_devices_nor_ptap_builds(tmp_path):
+    result = run_generator(CASES / "empty_strip.stick", tmp_path)
+    assert result.returncode == 0, result.stderr
+    cell = layout.build(parse(str(CASES / "empty_strip.stick")))
+    assert all(s.y1 > layout.HEIGHT // 2 for s in cell.shapes if s.layer == "psubdiff")
+
+
+def test_cell_without_its_lower_ptap_is_refused(tmp_path):
+    source = ROOT / "cells" / "inv_scdtp_1" / "inv_scdtp_1.stick"
+    lines = source.read_text().splitlines(keepends=True)
+    tap = [k for k, text in enumerate(lines) if text.split() == ["ptap", "strip=n_low", "col=0"]]
+    device = next(k for k, text in enumerate(lines) if text.startswith("device") and "strip=n_low" in text)
+    assert len(tap) == 1 and device < tap[0]
+    del lines[tap[0]]
+    path = tmp_path / source.name
+    path.write_text("".join(lines))
+    result = run_generator(path, tmp_path / "build")
+    assert result.returncode != 0
+    assert f"{path}:{device + 1}:1: strip n_low holds mn but no p-tap" in result.stderr
+    assert not (tmp_path / "build").exists() or not any(p.is_file() for p in (tmp_path / "build").rglob("*"))
 
 
 # the same cases at each limit build
@@ -127,15 +203,19 @@ def island(x1, x2, net="A"):
 def test_island_edge_rule_at_limit():
     width = 5060
     assert island_problem(island(1460, width - 1460), width, []) is None
-    assert "1.455 um from a side edge" in island_problem(island(1455, width - 1460), width, [])
-    assert "1.455 um from a side edge" in island_problem(island(1460, width - 1455), width, [])
+    assert "1.455 um from a side edge" in island_problem(island(1455, width - 1460), width, [])[0]
+    assert "1.455 um from a side edge" in island_problem(island(1460, width - 1455), width, [])[0]
 
 
 def test_island_spacing_rule_at_limit():
     width = 13000
     first = island(1460, 3000, "A")
+    first.origin = (4, 1)
+    second = island(4265, 6000, "B")
+    second.origin = (5, 1)
     assert island_problem(island(4270, 6000, "B"), width, [first]) is None
-    assert "nwell.2a" in island_problem(island(4265, 6000, "B"), width, [first])
+    message, origin, other = island_problem(second, width, [first])
+    assert "nwell.2a" in message and (origin, other) == ((5, 1), (4, 1))
 
 
 @pytest.mark.parametrize("layer,limit", [("locali", 170), ("metal1", 140), ("poly", 210)])
@@ -143,15 +223,40 @@ def test_spacing_rule_at_limit(layer, limit):
     def pair(gap):
         return [Rect(layer, 0, 0, 170, 500, "A"), Rect(layer, 170 + gap, 0, 340 + gap, 500, "Y")]
     assert spacing_problem(pair(limit)) is None
-    message, _ = spacing_problem(pair(limit - 5))
-    assert "apart, under" in message
+    assert "apart, under" in spacing_problem(pair(limit - 5))[0]
+
+
+def test_spacing_names_both_statements_either_order():
+    a = Rect("poly", 0, 0, 170, 500, None, (3, 1), "the gate")
+    b = Rect("poly", 370, 0, 540, 500, None, (6, 1), "the poly contact")
+    assert spacing_problem([a, b])[1:] == ((6, 1), (3, 1))
+    assert spacing_problem([b, a])[1:] == ((6, 1), (3, 1))
+    # a rail of the template has no statement
+    rail = Rect("poly", 370, 0, 540, 500, "VGND")
+    assert spacing_problem([a, rail])[1:] == ((3, 1), None)
 
 
 def test_short_between_nets_is_found_either_order():
-    a = Rect("locali", 0, 0, 170, 500, "A")
-    y = Rect("locali", 100, 400, 900, 570, "Y")
-    assert "shorts nets A, Y" in spacing_problem([a, y])[0]
-    assert "shorts nets A, Y" in spacing_problem([y, a])[0]
+    a = Rect("locali", 0, 0, 170, 500, "A", (8, 1))
+    y = Rect("locali", 100, 400, 900, 570, "Y", (13, 1))
+    assert spacing_problem([a, y]) == ("locali shorts nets A, Y", (13, 1), (8, 1))
+    assert spacing_problem([y, a]) == ("locali shorts nets A, Y", (13, 1), (8, 1))
+
+
+def test_short_names_the_shapes_that_touch():
+    a = Rect("locali", 0, 0, 170, 500, "A", (2, 1))
+    y = Rect("locali", 100, 400, 900, 570, "Y", (5, 1))
+    later = Rect("locali", 0, -300, 170, 0, "A", (9, 1))
+    assert spacing_problem([later, a, y])[1:] == ((5, 1), (2, 1))
+    assert spacing_problem([y, a, later])[1:] == ((5, 1), (2, 1))
+
+
+def test_short_through_an_unnamed_shape_names_both_nets():
+    a = Rect("locali", 0, 0, 170, 500, "A", (8, 1))
+    contact = Rect("locali", 0, 500, 170, 900, None, (3, 1), "the contact")
+    y = Rect("locali", 0, 900, 170, 1300, "Y", (13, 1))
+    assert spacing_problem([a, contact, y])[1:] == ((13, 1), (8, 1))
+    assert spacing_problem([y, contact, a])[1:] == ((13, 1), (8, 1))
 
 
 def test_tap_area_rule():
@@ -219,6 +324,12 @@ def test_lvtn_spacing_at_limit(gate, rule):
         assert problem is None
     else:
         assert rule in problem[0]
+
+
+def test_lvtn_spacing_names_the_gate_and_the_band():
+    band = Rect("LVTN", 0, 0, 1000, 1065, origin=(2, 1))
+    gate = Rect("nmos", 1230, 235, 1380, 655, origin=(3, 1))
+    assert lvtn_problem([band], [gate])[1:] == ((3, 1), (2, 1))
 
 
 def test_lvtn_piece_under_width_is_refused():

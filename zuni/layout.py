@@ -113,6 +113,16 @@ def is_upper(strip):
     return strip.endswith("high")
 
 
+def place(item):
+    return item.line, item.column
+
+
+def later_first(*origins):
+    """The later and the earlier of the statements that drew two shapes, either None when unknown."""
+    known = sorted({o for o in origins if o})
+    return (known[-1] if known else None), (known[0] if len(known) > 1 else None)
+
+
 def port_order(pins):
     inputs = sorted(p.name for p in pins if p.direction == "input")
     outputs = sorted(p.name for p in pins if p.direction == "output")
@@ -129,8 +139,13 @@ class Builder:
         self.origin = None      # (line, column) of the statement being drawn
         self.diffs = []         # (strip, rect, item) for spacing checks
 
-    def fail(self, item, message, column=None):
-        raise StickError(self.stick.path, item.line, column or item.column, message)
+    def fail(self, item, message, column=None, other=None):
+        raise StickError(self.stick.path, item.line, column or item.column, message, other)
+
+    def refuse(self, problem):
+        message, origin, other = problem
+        line, column = origin or (1, 1)
+        raise StickError(self.stick.path, line, column, message, other)
 
     def add(self, layer, x1, y1, x2, y2, net=None):
         rect = Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net, self.origin)
@@ -150,6 +165,10 @@ class Builder:
         for tap in stick.taps:
             self.origin = (tap.line, tap.column)
             self.substrate_tap(tap)
+        for strip in ("n_low", "n_high"):
+            devices = [d for d in stick.devices if d.strip == strip]
+            if devices and not any(t.strip == strip for t in stick.taps):
+                self.fail(devices[0], f"strip {strip} holds {devices[0].name} but no p-tap; every cell taps its own substrate")
         for well in stick.wells:
             self.origin = (well.line, well.column)
             self.well(well)
@@ -228,7 +247,8 @@ class Builder:
         self.diffs.append((device.strip, diff, device))
         for col in gate_cols:
             if (device.strip, col) in self.gates:
-                self.fail(device, f"column {shown(col)} of {device.strip} already holds a gate")
+                self.fail(device, f"column {shown(col)} of {device.strip} already holds a gate",
+                          other=place(self.gates[(device.strip, col)]))
             x = col_x(col)
             self.add(gate, x - length // 2, y1, x + length - length // 2, y2)
             self.gates[(device.strip, col)] = device
@@ -256,7 +276,7 @@ class Builder:
             if key in self.contacts:
                 old = self.contacts[key]
                 if (old.y1, old.y2) != (li.y1, li.y2):
-                    self.fail(device, f"devices sharing column {shown(col)} of {device.strip} differ in width")
+                    self.fail(device, f"devices sharing column {shown(col)} of {device.strip} differ in width", other=old.origin)
             self.contacts[key] = li
 
     def check_diffusions(self):
@@ -268,20 +288,24 @@ class Builder:
                 shared = strip_a == strip_b and (set(device_columns(dev_a)[1]) & set(device_columns(dev_b)[1]))
                 if shared and (a.y1, a.y2) == (b.y1, b.y2):
                     continue
-                self.fail(dev_b, f"diffusion of {dev_b.name} is closer than difftap.3 ({R['difftap.3']} um) to {dev_a.name}")
+                self.fail(dev_b, f"diffusion of {dev_b.name} is closer than difftap.3 ({R['difftap.3']} um) to {dev_a.name}",
+                          other=place(dev_a))
 
     def check_contact_to_gate(self):
         """licon.11 between every diffusion contact and every gate on the same diffusion."""
         limit = nm(R["licon.11"])
         for (strip, col), device in sorted(self.gates.items()):
             half = nm(device.l) / 2
-            for (contact_strip, contact_col) in self.contacts:
+            for (contact_strip, contact_col), li in self.contacts.items():
                 if contact_strip != strip:
                     continue
                 gap = abs(col_x(contact_col) - col_x(col)) - half - HALF_LICON
                 if gap < limit:
+                    # a contact of the gate's own device needs no other statement, even where another shares it
+                    own = contact_col in device_columns(device)[1]
                     self.fail(device, f"the diffusion contact at column {shown(contact_col)} is {gap / 1000:.3f} um from "
-                                      f"the gate at column {shown(col)}, under licon.11 ({R['licon.11']} um)")
+                                      f"the gate at column {shown(col)}, under licon.11 ({R['licon.11']} um)",
+                              other=None if own else li.origin)
 
     # taps
 
@@ -305,19 +329,24 @@ class Builder:
         for strip, other, device in self.diffs:
             if strip == tap.strip and (other.gap(diff) < nm(R["difftap.3"]) or
                                        max(band.x1 - other.x2, other.x1 - band.x2) < nm(R["nsd.5a"])):
-                self.fail(tap, f"p-tap at column {shown(tap.col)} is too close to {device.name}")
+                self.fail(tap, f"p-tap at column {shown(tap.col)} is too close to {device.name}", other=place(device))
 
     def well(self, well):
+        if well.net in self.taps:
+            first = next(w for w in self.stick.wells if w.net == well.net)
+            self.fail(well, f"net {well.net} has a second island", other=place(first))
         members = [d for d in self.stick.devices if d.well == well.net]
         if not members:
             self.fail(well, f"no device sits in well {well.net}")
         for device in members:
             cols = device_columns(device)[1]
             if cols[0] < well.first or cols[-1] > well.last:
-                self.fail(device, f"{device.name} reaches outside columns {shown(well.first)}-{shown(well.last)} of its well")
-        if {is_upper(d.strip) for d in members} != {is_upper(members[0].strip)}:
-            self.fail(well, "a well's devices must sit in one half of the cell")
+                self.fail(device, f"{device.name} reaches outside columns {shown(well.first)}-{shown(well.last)} of its well",
+                          other=place(well))
         upper = is_upper(members[0].strip)
+        for device in members:
+            if is_upper(device.strip) != upper:
+                self.fail(well, "a well's devices must sit in one half of the cell", other=place(device))
         diffs = [rect for _, rect, device in self.diffs if device in members]
 
         # tap past the far end of the diffusion, away from the NMOS
@@ -333,8 +362,6 @@ class Builder:
         self.add("nsubdiffcont", x - HALF_LICON, y1, x + HALF_LICON, y2)
         li = nm(R["li.5"])
         self.add("locali", x - HALF_LICON, y1 - li, x + HALF_LICON, y2 + li, well.net)
-        if well.net in self.taps:
-            self.fail(well, f"net {well.net} has a second island")
         self.taps[well.net] = (y1 + y2) // 2
         enclose = nm(R["nsd.5a"])
         self.cell.hints.setdefault("NSDM", []).append(Rect("NSDM", tap.x1 - enclose, tap.y1 - enclose, tap.x2 + enclose, tap.y2 + enclose))
@@ -346,10 +373,10 @@ class Builder:
         y2 = max(r.y2 for r in diffs + [tap]) + grow
         if well.net == "VPWR":
             self.fail(well, "VPWR wells are not drawn by this generator yet")
-        rect = Rect("nwell", x1, y1, x2, y2, well.net)
+        rect = Rect("nwell", x1, y1, x2, y2, well.net, place(well))
         problem = island_problem(rect, self.cell.width, [i.rect for i in self.cell.islands])
         if problem:
-            self.fail(well, problem)
+            self.refuse(problem)
         self.cell.shapes.append(rect)
         self.cell.islands.append(Island(well.net, rect, tap))
 
@@ -504,37 +531,38 @@ class Builder:
         for gate in (s for s in mine if s.layer == "nmos"):
             x1 = max(0, (gate.x1 - nm(R["lvtn.3b"])) // SITE * SITE)
             x2 = min(cell.width, -(-(gate.x2 + nm(R["lvtn.3b"])) // SITE) * SITE)
-            cuts.append(Rect("cut", x1, y1, x2, y2))
+            cuts.append(Rect("cut", x1, y1, x2, y2, origin=gate.origin))
+        lvt = [s for s in mine if s.layer == "nmoslvt"]
         bands = [Rect("LVTN", b.x1, b.y1, b.x2, b.y2) for b in subtract([Rect("LVTN", 0, y1, cell.width, y2)], cuts)]
+        # a band piece is there for the lvt gates, so the nearest one stands for it in messages
+        for band in bands:
+            band.origin = min(lvt, key=band.gap).origin
         grow = nm(R["lvtn.4b"])
-        for gate in (s for s in mine if s.layer == "nmoslvt"):
+        for gate in lvt:
             if not any(b.x1 <= gate.x1 - grow and gate.x2 + grow <= b.x2 for b in bands):
-                line, column = gate.origin or (1, 1)
-                raise StickError(self.stick.path, line, column,
-                                 f"the lvt gate at x = {(gate.x1 + gate.x2) / 2000:.3f} um is within lvtn.4b "
-                                 f"({R['lvtn.4b']} um) of the LVTN cut round an nfet_01v8")
+                cut = min(cuts, key=gate.gap, default=None)
+                self.refuse((f"the lvt gate at x = {(gate.x1 + gate.x2) / 2000:.3f} um is within lvtn.4b "
+                             f"({R['lvtn.4b']} um) of the LVTN cut round an nfet_01v8", gate.origin, cut and cut.origin))
         return bands
 
     def check_lvtn(self, bands):
         problem = lvtn_problem(bands, [s for s in self.cell.shapes if s.layer in ("nmos", "pmos")])
         if problem:
-            message, origin = problem
-            line, column = origin or (1, 1)
-            raise StickError(self.stick.path, line, column, message)
+            self.refuse(problem)
 
 
 def lvtn_problem(bands, gates):
     """An LVTN piece too small, or a gate that is not lvt within lvtn.3a of LVTN (lvtn.3b along its S/D direction), or None."""
     for band in bands:
         if (band.x2 - band.x1) * (band.y2 - band.y1) < R["lvtn.13"] * 1e6 or band.x2 - band.x1 < nm(R["lvtn.1a"]):
-            return f"an LVTN piece is under lvtn.1a ({R['lvtn.1a']} um) or lvtn.13 ({R['lvtn.13']} um2)", None
+            return f"an LVTN piece is under lvtn.1a ({R['lvtn.1a']} um) or lvtn.13 ({R['lvtn.13']} um2)", None, None
         for gate in gates:
             beside = gate.y1 < band.y2 and band.y1 < gate.y2
             rule = "lvtn.3b" if beside else "lvtn.3a"
             gap = band.gap(gate)
             if gap < nm(R[rule]):
                 return (f"the {gate.layer} gate at x = {(gate.x1 + gate.x2) / 2000:.3f} um is {gap / 1000:.3f} um "
-                        f"from LVTN, under {rule} ({R[rule]} um)"), gate.origin
+                        f"from LVTN, under {rule} ({R[rule]} um)"), gate.origin, band.origin
     return None
 
 
@@ -543,10 +571,10 @@ def island_problem(rect, width, others):
     edge = nm(rules.ISLAND_EDGE_MIN)
     near = min(rect.x1, width - rect.x2)
     if near < edge:
-        return f"island {rect.net} is {near / 1000:.3f} um from a side edge, under {rules.ISLAND_EDGE_MIN:.2f} um"
+        return f"island {rect.net} is {near / 1000:.3f} um from a side edge, under {rules.ISLAND_EDGE_MIN:.2f} um", rect.origin, None
     for other in others:
         if other.gap(rect) < nm(R["nwell.2a"]):
-            return f"island {rect.net} is closer than nwell.2a ({R['nwell.2a']} um) to island {other.net}"
+            return f"island {rect.net} is closer than nwell.2a ({R['nwell.2a']} um) to island {other.net}", rect.origin, other.origin
     return None
 
 
@@ -597,16 +625,19 @@ def spacing_problem(shapes):
                 nets.setdefault(find(i), set()).add(shape.net)
         for group, names in nets.items():
             if len(names) > 1:
-                origins = [m.origin for k, m in enumerate(mine) if find(k) == group and m.origin]
-                return f"{layer} shorts nets {', '.join(sorted(names))}", max(origins, default=None)
+                members = [m for k, m in enumerate(mine) if find(k) == group and m.net]
+                # the two shapes that touch across nets, else the latest shape of each of two nets
+                touching = [(a, b) for a in members for b in members if a.net < b.net and a.touches(b)]
+                latest = [max((m for m in members if m.net == net), key=lambda m: m.origin or (0, 0)) for net in sorted(names)[:2]]
+                a, b = touching[0] if touching else latest
+                return (f"{layer} shorts nets {', '.join(sorted(names))}", *later_first(a.origin, b.origin))
         limit = nm(R[rule])
         for i, a in enumerate(mine):
             for j in range(i + 1, len(mine)):
                 b = mine[j]
                 if find(i) != find(j) and a.gap(b) < limit:
-                    origins = [o for o in (a.origin, b.origin) if o]
                     return (f"{layer} shapes of {a.net or a.label or 'an unnamed shape'} and {b.net or b.label or 'an unnamed shape'}"
-                            f" are {a.gap(b) / 1000:.3f} um apart, under {rule} ({R[rule]} um)"), max(origins, default=None)
+                            f" are {a.gap(b) / 1000:.3f} um apart, under {rule} ({R[rule]} um)", *later_first(a.origin, b.origin))
     return None
 
 
@@ -619,16 +650,14 @@ def edge_problem(shapes, width):
         near = min(shape.x1, width - shape.x2)
         if near < nm(R[rule]) / 2:
             return (f"{shape.layer} of {shape.net or shape.label or 'an unnamed shape'} is {near / 1000:.3f} um from a side edge, "
-                    f"under half of {rule} ({R[rule]} um)"), shape.origin
+                    f"under half of {rule} ({R[rule]} um)"), shape.origin, None
     return None
 
 
 def check_spacing(builder):
     problem = spacing_problem(builder.cell.shapes) or edge_problem(builder.cell.shapes, builder.cell.width)
     if problem:
-        message, origin = problem
-        line, column = origin or (1, 1)
-        raise StickError(builder.stick.path, line, column, message)
+        builder.refuse(problem)
 
 
 def build(stick):

@@ -10,9 +10,15 @@ ROUTE_LAYERS = ("li1", "met1", "poly")
 
 
 class StickError(Exception):
-    def __init__(self, path, line, column, message):
+    """A refusal at one statement, naming the other statement of a conflict when there is one."""
+
+    def __init__(self, path, line, column, message, other=None):
+        if other and tuple(other) != (line, column):
+            message += f" (the other statement is line {other[0]}, column {other[1]})"
+        else:
+            other = None
         super().__init__(f"{path}:{line}:{column}: {message}")
-        self.path, self.line, self.column = path, line, column
+        self.path, self.line, self.column, self.other = path, line, column, other
 
 
 # Every column below is counted in half columns (0.23 um), so column 5.5 of a stick file is 11 here.
