@@ -67,11 +67,10 @@ views: $(VENV)/.done
 
 extract: netlists views
 	$(call stamp,extract,start)
-	signoff extract -D island_netlist= signoff/zuni.toml $(CELLS) $(KIT_CELLS)
-	$(PY) -m zuni.extracted --build $(BUILD) $(CELLS)
+	$(PY) -m zuni.extracted --build $(BUILD) --signoff signoff/zuni.toml -D island_netlist= $(CELLS) --kit $(KIT_CELLS)
 	$(call stamp,extract,end)
 
-# DT fan-out at 85 C, then Liberty, Verilog, the SC well history and datasheets from the characteriser's runs
+# DT fan-out at 85 C, then Liberty, Verilog, FO4 chains, the SC well history and datasheets
 
 characterise: extract
 	$(call stamp,characterise,start)
@@ -86,11 +85,16 @@ characterise: extract
 	$(PY) -m zuni.characterise --build $(BUILD) --kit sky130_fd_sc_hd__buf_2 'X=A' $(addprefix --kit-grid ,$(BUF_CELLS))
 	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS) $(foreach run,$(FANOUT_RUNS),--fanout $(firstword $(subst :, ,$(run))))
 	$(PY) -m zuni.verilog $(TT_LIB) $(CELLS) -o $(BUILD)/verilog
+	$(call stamp,characterise,end)
+	$(call stamp,chain,start)
+	$(PY) -m zuni.chain --build $(BUILD) $(CELLS) --kit sky130_fd_sc_hd__inv_1 'Y=!A' --kit sky130_fd_sc_hd__buf_2 'X=A'
+	$(call stamp,chain,end)
+	$(call stamp,datasheets,start)
 	$(PY) benches/sc_history.py inv_scdtp_1 A Y --input-edge fall --output-edge rise --build $(BUILD) \
 	  --out $(BUILD)/cells/inv_scdtp_1/inv_scdtp_1.history
 	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(INV_CELLS) --kit sky130_fd_sc_hd__inv_1
 	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(BUF_CELLS) --kit sky130_fd_sc_hd__buf_2
-	$(call stamp,characterise,end)
+	$(call stamp,datasheets,end)
 
 signoff: characterise
 	$(call stamp,signoff-library,start)

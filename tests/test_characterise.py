@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from zuni import characterise
-from zuni.characterise import CharacterisationError, NoSwitch
+from zuni.characterise import CharacterisationError, Unfinished
 from zuni.spice import Session, SpiceError, model_library, read_values, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -225,8 +225,34 @@ def test_failed_ngspice_run_fails(tmp_path):
 def test_output_that_never_switches_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "WINDOW_TRIES", 2)
     cell = characterise.make_cell("stuck_inverter", CASES / "stuck_inverter.spice", {"Y": "!A"})
-    with pytest.raises(NoSwitch, match="stuck_inverter Y is at 0.4 V"):
+    with pytest.raises(Unfinished, match="stuck_inverter Y is at 0.4 V") as error:
         characterise.characterise_pin(cell, corner("tt_027C_0v40"), "A", tmp_path, False)
+    assert error.value.window == pytest.approx(characterise.FIRST_WINDOW_S * characterise.WINDOW_GROWTH)
+    assert error.value.load == pytest.approx(characterise.FIRST_LOAD_F)
+
+
+def test_kit_window_keeps_doubling(tmp_path, monkeypatch):
+    """The switch inverter needs about 4 R C (600 ns) to settle: past the 10 and 80 ns windows that a library
+    cell gets here, and inside the fourth of a kit cell's doublings (1.28 us)."""
+    monkeypatch.setattr(characterise, "FIRST_WINDOW_S", 10e-9)
+    monkeypatch.setattr(characterise, "WINDOW_TRIES", 2)
+    monkeypatch.setattr(characterise, "KIT_DOUBLINGS", 4)
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+    with characterise.Run(tmp_path / "library", characterise.deck(cell, tt, "A")) as spice:
+        with pytest.raises(Unfinished) as error:
+            characterise.first_window(spice, cell, tt, "Y", "negative_unate")
+    assert error.value.window == pytest.approx(80e-9)
+    with characterise.Run(tmp_path / "kit", characterise.deck(cell, tt, "A")) as spice:
+        span, _ = characterise.first_window(spice, cell, tt, "Y", "negative_unate", kit=True)
+    rise = math.log(2) * R_UP * (C_OUT + characterise.FIRST_LOAD_F)
+    assert span > rise
+
+    monkeypatch.setattr(characterise, "KIT_DOUBLINGS", 2)
+    with characterise.Run(tmp_path / "short", characterise.deck(cell, tt, "A")) as spice:
+        with pytest.raises(Unfinished) as error:
+            characterise.first_window(spice, cell, tt, "Y", "negative_unate", kit=True)
+    assert error.value.window == pytest.approx(320e-9)
 
 
 def test_cell_function_read_from_source(tmp_path):
@@ -311,7 +337,7 @@ def test_kit_energy_against_a_longer_window(tmp_path, kit, grid, output, functio
 def test_kit_pin_capacitance_through_the_transient_op_against_a_longer_one(tmp_path):
     ss = corner("ss_n40C_0v40")
     result = kit_record(BUF, "buf_scdtp_2", ss.name)
-    assert result["switches"] is True and result["transient_op"] == ["pin capacitance"]
+    assert result["finished"] is True and result["transient_op"] == ["pin capacitance"]
     cell = characterise.make_cell(BUF, ROOT / "build" / "extracted" / f"{BUF}.spice", {"X": "A"})
     ramp = max(characterise.PIN_RAMP_S, characterise.PIN_RAMP_SPAN * result["survey"]["A"]["first_span_s"])
     longer = characterise.KIT_TRANSIENT_OP.replace(" 10 0", " 40 0")
@@ -383,8 +409,8 @@ def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "characterise_pin", measured)
     with ThreadPoolExecutor(2) as pool:
         merged = characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=True)
-        assert merged[tt.name]["switches"] is True and "failed" not in merged[tt.name]
-        assert merged[ss.name]["switches"] is False and merged[ss.name]["failed"] is True
+        assert merged[tt.name]["finished"] is True and "failed" not in merged[tt.name]
+        assert merged[ss.name]["finished"] is False and merged[ss.name]["failed"] is True
         assert "gmin stepping failed" in merged[ss.name]["reason"]
         with pytest.raises(SpiceError, match="gmin stepping failed"):
             characterise.characterise_cell(cell, [tt, ss], tmp_path, pool, kit=False)

@@ -28,7 +28,7 @@ TABLE = [[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]]
 def result(arcs, leakage=None):
     """A characteriser result of one pin with the 3 by 2 grid above."""
     return {"cell": "probe", "corner": {"name": "tt_027C_0v40", "vdd": 0.4}, "path": "probe.json",
-            "switches": True, "functions": {"Y": "!A"}, "inputs": {"A": {"rise": 2.0, "fall": 2.0}},
+            "finished": True, "functions": {"Y": "!A"}, "inputs": {"A": {"rise": 2.0, "fall": 2.0}},
             "slews": {"A": SLEWS}, "loads": {"A": LOADS}, "arcs": arcs,
             "leakage": leakage or [{"when": "!A", "watts": 1.0}]}
 
@@ -90,25 +90,28 @@ def test_extrapolation_is_named():
     assert extrapolated == ["slew"]
 
 
-# kit cell that does not switch
+# kit cell that has not finished within its last window
 
-def test_no_switch_sentence():
+def test_unfinished_sentence():
     record = {"cell": KIT, "corner": {"name": "ss_n40C_0v40", "process": "ss", "vdd": 0.4, "temp": -40.0},
-              "switches": False, "reason": "Y is at 0.2738 V after 0.21 s", "window_s": 0.2097152,
-              "level_v": 0.2738216}
-    text = datasheet.no_switch(record, "Y")
-    assert text == (f"{KIT} does not switch at ss_n40C_0v40. At the end of the longest window tried, 210 ms, "
-                    "its output Y was at 274 mV, 68% of VDD, so it has no figures at this corner.")
-    del record["level_v"]
-    with pytest.raises(DatasheetError, match="has no level_v"):
-        datasheet.no_switch(record, "Y")
-    failed = {"cell": KIT, "corner": record["corner"], "switches": False, "failed": True,
+              "finished": False, "reason": "Y is at 0.2738 V after 0.21 s", "window_s": 0.2097152,
+              "level_v": 0.2738216, "load_f": 5e-15}
+    text = datasheet.unfinished(record, "Y")
+    assert text == (f"{KIT} has not finished a transition at ss_n40C_0v40 within the last window tried, 210 ms, "
+                    "with 5.00 fF on Y. Its output was then at 274 mV, 68% of VDD, so it has no table figures at "
+                    "this corner.")
+    assert "not switch" not in text
+    for key in ("level_v", "load_f"):
+        broken = {name: value for name, value in record.items() if name != key}
+        with pytest.raises(DatasheetError, match=f"has no {key}"):
+            datasheet.unfinished(broken, "Y")
+    failed = {"cell": KIT, "corner": record["corner"], "finished": False, "failed": True,
               "reason": "A: ngspice failed: Warning: source stepping failed"}
-    assert datasheet.no_switch(failed, "Y") == (f"{KIT} has no figures at ss_n40C_0v40, because its run there "
-                                                "failed (A: ngspice failed: Warning: source stepping failed).")
+    assert datasheet.unfinished(failed, "Y") == (f"{KIT} has no figures at ss_n40C_0v40, because its run there "
+                                                 "failed (A: ngspice failed: Warning: source stepping failed).")
     del failed["reason"]
     with pytest.raises(DatasheetError, match="has no reason"):
-        datasheet.no_switch(failed, "Y")
+        datasheet.unfinished(failed, "Y")
 
 
 # kit cell whose supply current is not resolved, and DC points from the transient op
@@ -121,7 +124,7 @@ def test_unresolved_sentence_names_the_worst_state_in_either_order():
     corner = {"name": "ss_n40C_0v40", "process": "ss", "vdd": 0.4, "temp": -40.0}
     states = [steady("!A", -1.73e-18, -1.04e-17), steady("A", -1.73e-17, -3.64e-17)]
     for order in (states, states[::-1]):
-        record = {"cell": KIT, "corner": corner, "switches": True, "supply_resolved": False,
+        record = {"cell": KIT, "corner": corner, "finished": True, "supply_resolved": False,
                   "steady_supply": {"A": order}}
         assert datasheet.unresolved(record) == (
             f"At ss_n40C_0v40 ngspice does not resolve {KIT}'s supply current. Held with !A for 27.2 s, the cell "
@@ -172,7 +175,7 @@ def test_garbled_json(tmp_path):
     path.write_text('{"cell": "inv_dtp_1", "corner": ')
     with pytest.raises(DatasheetError, match="garbled.json is not valid JSON"):
         datasheet.read_result(path, CELL, "tt_027C_0v40")
-    path.write_text(json.dumps({"cell": CELL, "corner": {"name": "ss_n40C_0v40"}, "switches": True}))
+    path.write_text(json.dumps({"cell": CELL, "corner": {"name": "ss_n40C_0v40"}, "finished": True}))
     with pytest.raises(DatasheetError, match="holds inv_dtp_1 at ss_n40C_0v40, not inv_dtp_1 at tt_027C_0v40"):
         datasheet.read_result(path, CELL, "tt_027C_0v40")
 
@@ -264,7 +267,7 @@ def direct_runs(tmp_path_factory):
             at = datasheet.conditions(own)
             record = datasheet.read_result(path / f"{characterise.kit_label(kit, cell)}.json", kit, corner.name)
             for name, entry in ((cell, own), (kit, record)):
-                if entry["switches"]:
+                if entry["finished"]:
                     figures, _ = datasheet.timing(entry, at)
                     resolved = entry["supply_resolved"] if name == kit else True
                     jobs.append(((cell, name, corner.name), output, function, corner, figures, resolved, at["A"]))
@@ -446,10 +449,10 @@ def test_committed_history_needs_the_build_copy(tmp_path):
 
 # the kit counterpart on the cell's own grid
 
-def char_build(folder, kit_grid="probe", kit_slews=SLEWS, switches=True):
+def char_build(folder, kit_grid="probe", kit_slews=SLEWS, finished=True):
     for corner in CORNERS:
         own = dict(result([flat_arc(1.0)]), corner={"name": corner.name})
-        kit = dict(own, cell="kit_probe", grid=kit_grid, slews={"A": kit_slews}, switches=switches)
+        kit = dict(own, cell="kit_probe", grid=kit_grid, slews={"A": kit_slews}, finished=finished)
         folder.joinpath("char", corner.name).mkdir(parents=True, exist_ok=True)
         (folder / "char" / corner.name / "probe.json").write_text(json.dumps(own))
         (folder / "char" / corner.name / "kit_probe_on_probe.json").write_text(json.dumps(kit))
@@ -463,7 +466,7 @@ def test_kit_on_the_cells_grid(tmp_path):
         datasheet.collect(char_build(tmp_path, kit_grid="other"), "probe", "kit_probe", CORNERS)
     with pytest.raises(DatasheetError, match="the slew index is not that of"):
         datasheet.collect(char_build(tmp_path, kit_slews=[1.0, 2.0, 4.1]), "probe", "kit_probe", CORNERS)
-    datasheet.collect(char_build(tmp_path, kit_slews=None, switches=False), "probe", "kit_probe", CORNERS)
+    datasheet.collect(char_build(tmp_path, kit_slews=None, finished=False), "probe", "kit_probe", CORNERS)
     (tmp_path / "char" / CORNERS[0].name / "kit_probe_on_probe.json").unlink()
     with pytest.raises(DatasheetError, match="kit_probe_on_probe.json: No such file"):
         datasheet.collect(tmp_path, "probe", "kit_probe", CORNERS)

@@ -20,7 +20,7 @@ def table(first, step):
 
 
 RESULT = {
-    "cell": "inv_probe", "corner": {"name": "tt_027C_0v40"}, "switches": True,
+    "cell": "inv_probe", "corner": {"name": "tt_027C_0v40"}, "finished": True,
     "functions": {"Y": "!A"},
     "inputs": {"A": {"rise": 8.0e-15, "fall": 9.0e-15}},
     "leakage": [{"when": "!A", "watts": 50e-12}, {"when": "A", "watts": 2e-12}],
@@ -69,7 +69,7 @@ def test_liberty_without_fanout_has_no_attribute():
 
 
 @pytest.mark.parametrize("change,message", [
-    (lambda result: result.update(switches=False), "does not switch"),
+    (lambda result: result.update(finished=False), "has not finished a transition"),
     (lambda result: result.update(leakage=None), "no leakage"),
     (lambda result: result["arcs"][0]["cell_rise"].pop(), "not 5 by 5"),
     (lambda result: result["arcs"][0]["fall_transition"][0].pop(), "not 5 by 5"),

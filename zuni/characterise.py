@@ -34,11 +34,15 @@ GRID = 5
 FANOUTS = (1, 8)
 RANGE_BELOW, RANGE_ABOVE = 0.5, 1.5
 
-# the first run's window grows eightfold until the output switches
+# the first run's window grows eightfold until the output settles
 FIRST_WINDOW_S = 100e-9
 FIRST_LOAD_F = 5e-15
 WINDOW_GROWTH = 8
 WINDOW_TRIES = 8
+
+# A kit cell that has not finished by then keeps doubling its window this many more times, at the first run
+# and at every grid point, because at SS -40 C the kit's inv_1 needs about 0.2 s on an FO4 chain.
+KIT_DOUBLINGS = 6
 
 # grid windows: the input ramp plus this many estimated delay-plus-slew spans
 WINDOW_SPAN = 12
@@ -75,10 +79,12 @@ class CharacterisationError(Exception):
     pass
 
 
-class NoSwitch(CharacterisationError):
-    def __init__(self, message, window, level):
+class Unfinished(CharacterisationError):
+    """An output that has not settled at its rail by the end of a window."""
+
+    def __init__(self, message, window, level, load):
         super().__init__(message)
-        self.window, self.level = window, level
+        self.window, self.level, self.load = window, level, load
 
 
 @dataclasses.dataclass(frozen=True)
@@ -299,8 +305,9 @@ def edge(spice, cell, corner, output, input_rises, output_rises, slew, load, win
         raise CharacterisationError(f"{cell.name} {output} starts at {levels['zv0']:.4g} V, not within "
                                     f"{STARTS_AT_RAIL:.0%} of {begin:g} V (see {spice.folder})")
     if abs(levels["zv1"] - end) > SETTLED * vdd:
-        raise NoSwitch(f"{cell.name} {output} is at {levels['zv1']:.4g} V after {window:.3g} s, not within "
-                       f"{SETTLED:.0%} of {end:g} V (see {spice.folder})", window, levels["zv1"])
+        raise Unfinished(f"{cell.name} {output} is at {levels['zv1']:.4g} V after {window:.3g} s with "
+                         f"{load:.3g} F on it, not within {SETTLED:.0%} of {end:g} V (see {spice.folder})",
+                         window, levels["zv1"], load)
     timing = spice.values("\n".join([
         f"meas tran zd trig v(in) val={DELAY_POINT * vdd:g} {trigger}=1 targ v({out}) val={DELAY_POINT * vdd:g} {target}=1",
         f"meas tran zs trig v({out}) val={slew_from:g} {target}=1 targ v({out}) val={slew_to:g} {target}=1",
@@ -322,15 +329,16 @@ def supply_settled(found, load, vdd):
     return still <= SUPPLY_SHARE * (abs(found["energy"]) + load * vdd ** 2)
 
 
-def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span):
+def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span, kit=False):
     """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while the output has not
     settled or the supply current has not come back to the end state's own."""
     window = WINDOW_SPAN * span
-    for attempt in range(SETTLE_TRIES):
-        final = attempt == SETTLE_TRIES - 1
+    tries = SETTLE_TRIES + (KIT_DOUBLINGS if kit else 0)
+    for attempt in range(tries):
+        final = attempt == tries - 1
         try:
             found = edge(spice, cell, corner, output, input_rises, output_rises, slew, load, window, span)
-        except NoSwitch:
+        except Unfinished:
             if final:
                 raise
         else:
@@ -364,18 +372,20 @@ def supply_resolved(found):
     return all(abs(item["transient_a"] - item["dc_a"]) <= SUPPLY_AGREEMENT * abs(item["dc_a"]) for item in found)
 
 
-def first_window(spice, cell, corner, output, sense):
-    """The shortest of the growing windows in which both edges finish, with a ramp of 1% of it."""
-    window = FIRST_WINDOW_S
-    for attempt in range(WINDOW_TRIES):
+def first_window(spice, cell, corner, output, sense, kit=False):
+    """The shortest of the growing windows in which both edges finish, with a ramp of 1% of it. The window
+    grows eightfold, and for a kit cell then doubles KIT_DOUBLINGS more times."""
+    windows = [FIRST_WINDOW_S * WINDOW_GROWTH ** k for k in range(WINDOW_TRIES)]
+    if kit:
+        windows += [windows[-1] * 2 ** k for k in range(1, KIT_DOUBLINGS + 1)]
+    for window in windows:
         try:
             found = [edge(spice, cell, corner, output, rises, rises == (sense == "positive_unate"),
                           0.006 * window, FIRST_LOAD_F, window) for rises in (True, False)]
             return max(item["delay"] + item["slew"] for item in found), max(item["slew"] for item in found)
-        except NoSwitch as error:
-            if attempt == WINDOW_TRIES - 1:
+        except Unfinished:
+            if window == windows[-1]:
                 raise
-            window *= WINDOW_GROWTH
 
 
 def pin_capacitance(spice, corner, ramp):
@@ -400,7 +410,7 @@ def pin_capacitance(spice, corner, ramp):
     return {"rise": (-values["zqr"] + standing) / vdd, "fall": (values["zqf"] - standing) / vdd}
 
 
-def self_loaded(spice, cell, corner, output, sense, load, slew, span):
+def self_loaded(spice, cell, corner, output, sense, load, slew, span, kit=False):
     """A chain stage driving `load`: the input slew is set to the output slew twice over.
 
     Returns the output slew and, for each output edge, the delay plus slew.
@@ -412,7 +422,7 @@ def self_loaded(spice, cell, corner, output, sense, load, slew, span):
             output_rises = input_rises == (sense == "positive_unate")
             kind = "rise" if output_rises else "fall"
             found[kind] = settled_edge(spice, cell, corner, output, input_rises, output_rises,
-                                       slew, load, spans[kind])
+                                       slew, load, spans[kind], kit)
         slew = max(item["slew"] for item in found.values())
         spans = {kind: item["delay"] + item["slew"] for kind, item in found.items()}
     return {"load": load, "slew": slew, **spans}
@@ -460,8 +470,8 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
 
         spice.step = "first run"
         try:
-            span, slew = first_window(spice, cell, corner, output, sense)
-        except NoSwitch as error:
+            span, slew = first_window(spice, cell, corner, output, sense, kit)
+        except Unfinished as error:
             error.leakage = result.get("leakage")
             error.transient_op = spice.transient_op
             raise
@@ -472,9 +482,9 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
         if pin_load <= 0:
             raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {pin_load:.3g} F is not positive")
         spice.step = "FO1 and FO8"
-        fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span)
+        fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span, kit)
         fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
-                          max(fo1["rise"], fo1["fall"]))
+                          max(fo1["rise"], fo1["fall"]), kit)
         if grid:
             slews, loads = grid
         else:
@@ -493,7 +503,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
                 for state in allowed:
                     set_inputs(spice, cell, corner, state)
                     per_state.append([[settled_edge(spice, cell, corner, output, input_rises, output_rises, slew,
-                                                    load, span_estimate(fo1, fo8, load, kind))
+                                                    load, span_estimate(fo1, fo8, load, kind), kit)
                                        for load in loads] for slew in slews])
                 longest = max(longest, *(entry["window"] for row in per_state[-1] for entry in row))
                 chosen = slowest(per_state)
@@ -527,8 +537,8 @@ def kit_label(kit, grid=None):
 def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=None):
     """Every pin of a cell at every corner, as parallel jobs; returns the merged result of each corner.
 
-    A kit cell that does not switch at a corner is recorded there with the measurement, and one whose run
-    fails there with the error, as long as some corner has a measurement. `grids` gives fixed slew and load
+    A kit cell that has not finished within its last window at a corner is recorded there with the window,
+    load and level, and one whose run fails there with the error, as long as some corner has a measurement. `grids` gives fixed slew and load
     indices for each corner in place of the cell's own.
     """
     jobs = []
@@ -542,11 +552,12 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
     for corner, job in jobs:
         try:
             result = job.result()
-        except NoSwitch as error:
+        except Unfinished as error:
             if not kit:
                 raise
-            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
+            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "finished": False,
                                    "reason": str(error), "window_s": error.window, "level_v": error.level,
+                                   "load_f": error.load,
                                    "leakage": getattr(error, "leakage", None),
                                    "transient_op": getattr(error, "transient_op", [])}
             continue
@@ -554,15 +565,15 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             # a kit cell is only a reference, so its datasheet states the error instead
             if not kit:
                 raise
-            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "switches": False,
+            merged[corner.name] = {"cell": cell.name, "corner": dataclasses.asdict(corner), "finished": False,
                                    "failed": True, "reason": str(error)}
             continue
         entry = merged.setdefault(corner.name, {
-            "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "switches": True,
+            "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "finished": True,
             "functions": {output: function.text for output, function in cell.functions.items()},
             "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "transient_op": [],
             "seconds": 0.0})
-        if not entry["switches"]:
+        if not entry["finished"]:
             continue
         if result["transient_op"] and not kit:
             raise CharacterisationError(f"{cell.name} at {corner.name}: ngspice took a DC point from its transient "
@@ -623,7 +634,8 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
     parser.add_argument("--kit", nargs=2, action="append", default=[], metavar=("CELL", "OUTPUT=FUNCTION"),
-                        help="a kit cell, on its netlist from signoff extract; one that does not switch is recorded")
+                        help="a kit cell, on its netlist from signoff extract; one that has not finished within "
+                             "its last window is recorded")
     parser.add_argument("--kit-grid", action="append", default=[], metavar="CELL",
                         help="kit cells take the slew and load indices of this library cell, so that both are "
                              "compared inside their tables, and are written as KIT_on_CELL.json; given more than "
@@ -674,8 +686,8 @@ def main(argv=None):
                     entry["grid"] = grid
                 if entry.get("failed"):
                     print(f"{label} has no figures at {corner}, because its run failed: {entry['reason']}")
-                elif not entry["switches"]:
-                    print(f"{label} does not switch at {corner}: {entry['reason']}")
+                elif not entry["finished"]:
+                    print(f"{label} has not finished within its last window at {corner}: {entry['reason']}")
                 if entry.get("supply_resolved") is False:
                     print(f"{label} at {corner}: ngspice does not resolve its supply current, so its leakage and "
                           f"energy are not for the datasheet")

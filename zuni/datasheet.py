@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from zuni import history
+from zuni import chain, history
 from zuni.characterise import KIT_TRANSIENT_OP, ROOT, CharacterisationError, kit_label, read_corners
 
 GENERATOR = "zuni.datasheet"
@@ -70,8 +70,8 @@ def read_result(path, cell, corner):
     at = need(need(data, "corner", path), "name", f"{path} corner")
     if named != cell or at != corner:
         raise DatasheetError(f"{path} holds {named} at {at}, not {cell} at {corner}")
-    if not isinstance(need(data, "switches", path), bool):
-        raise DatasheetError(f"{path}: switches is {data['switches']!r}")
+    if not isinstance(need(data, "finished", path), bool):
+        raise DatasheetError(f"{path}: finished is {data['finished']!r}")
     data["path"] = str(path)
     return data
 
@@ -279,9 +279,9 @@ def leakage(result):
     return found
 
 
-def no_switch(record, output):
-    """A sentence for a kit cell that does not switch, with the window tried and the level reached, or for one
-    whose run failed."""
+def unfinished(record, output):
+    """A sentence for a kit cell that has not finished a transition within the last window tried, with the load
+    and the level reached, or for one whose run failed."""
     path = record.get("path", "the kit record")
     if record.get("failed"):
         reason = need(record, "reason", path)
@@ -289,11 +289,12 @@ def no_switch(record, output):
                 f"({reason.rstrip('.')}).")
     window = number(need(record, "window_s", path), f"{path} window_s")
     level = number(need(record, "level_v", path), f"{path} level_v")
+    load = number(need(record, "load_f", path), f"{path} load_f")
     vdd = number(need(need(record, "corner", path), "vdd", f"{path} corner"), f"{path} corner vdd")
     need(record, "reason", path)
-    return (f"{record['cell']} does not switch at {record['corner']['name']}. At the end of the longest window "
-            f"tried, {si(window, 's')}, its output {output} was at {si(level, 'V')}, "
-            f"{level / vdd:.0%} of VDD, so it has no figures at this corner.")
+    return (f"{record['cell']} has not finished a transition at {record['corner']['name']} within the last window "
+            f"tried, {si(window, 's')}, with {si(load, 'F', 'f')} on {output}. Its output was then at "
+            f"{si(level, 'V')}, {level / vdd:.0%} of VDD, so it has no table figures at this corner.")
 
 
 def unresolved(record):
@@ -364,13 +365,13 @@ def collect(build, cell, kit, corners):
     results, kits = {}, {}
     for corner in corners:
         result = results[corner.name] = read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
-        if not result["switches"]:
-            raise DatasheetError(f"{result['path']}: {cell} does not switch at {corner.name}")
+        if not result["finished"]:
+            raise DatasheetError(f"{result['path']}: {cell} has not finished a transition at {corner.name}")
         record = kits[corner.name] = read_result(build / "char" / corner.name / f"{kit_label(kit, cell)}.json",
                                                  kit, corner.name)
         if record.get("grid") != cell:
             raise DatasheetError(f"{record['path']} was run on the grid of {record.get('grid')}, not of {cell}")
-        if record["switches"]:
+        if record["finished"]:
             for name in ("slews", "loads"):
                 if need(record, name, record["path"]) != need(result, name, result["path"]):
                     raise DatasheetError(f"{record['path']}: the {name[:-1]} index is not that of {result['path']}")
@@ -384,13 +385,13 @@ def output_of(results):
     return next(iter(functions[0].items()))
 
 
-def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources, study=None):
+def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources, chains, study=None):
     output, function = output_of(results)
     for record in kits.values():
-        if record["switches"] and need(record, "functions", record["path"]) != {output: function}:
+        if record["finished"] and need(record, "functions", record["path"]) != {output: function}:
             raise DatasheetError(f"{record['path']}: {kit} is {record['functions']}, not {output} = {function}")
     netlists = {need(result, "netlist", result["path"]) for result in results.values()}
-    kit_netlists = {need(record, "netlist", record["path"]) for record in kits.values() if record["switches"]}
+    kit_netlists = {need(record, "netlist", record["path"]) for record in kits.values() if record["finished"]}
     if len(netlists) != 1 or len(kit_netlists) > 1:
         raise DatasheetError(f"the corners were characterised on different netlists: {sorted(netlists | kit_netlists)}")
     at = {corner.name: conditions(results[corner.name]) for corner in corners}
@@ -413,7 +414,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
             for corner in names:
                 own = pin_capacitance(results[corner], name)
                 text = si(mean([own["rise"], own["fall"]]), "F", "f")
-                if kits[corner]["switches"]:
+                if kits[corner]["finished"]:
                     theirs = pin_capacitance(kits[corner], name)
                     text += f" ({short} {si(mean([theirs['rise'], theirs['fall']]), 'F', 'f')})"
                 figures.append(text)
@@ -466,7 +467,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
         leakages = [own_leakage]
         resolved = [True]
         notes = []
-        if record["switches"]:
+        if record["finished"]:
             kit_timing, kit_outside = timing(record, at[name])
             kit_leakage = leakage(record)
             if set(kit_leakage) != set(own_leakage):
@@ -488,7 +489,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
                              f"({range_text(record, pin)}), so its timing and energy here are "
                              "extrapolated straight from the table's edge.")
         else:
-            notes.append(no_switch(record, output))
+            notes.append(unfinished(record, output))
         rows = [["rise delay", *[si(figures["rise_delay"], "s") for figures in columns]],
                 ["fall delay", *[si(figures["fall_delay"], "s") for figures in columns]],
                 ["rise slew", *[si(figures["rise_slew"], "s") for figures in columns]],
@@ -510,10 +511,64 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
               "middle of that cell's slew index, with the slew in the legend, so no point on it is interpolated.",
               ""]
 
+    lines += chain_lines(cell, kit, corners, chains, output, function) + [""]
     if study:
         lines += history_lines(study, names, output) + [""]
     lines += fanout_lines(cell, corners, results, fanout)
     return "\n".join(lines) + "\n"
+
+
+def read_chains(build, cell, kit, corners):
+    """The FO4 chain records of the cell and of its kit counterpart at every corner."""
+    found = {}
+    try:
+        for corner in corners:
+            own = chain.read_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
+            if not own["finished"]:
+                raise DatasheetError(f"{own['path']}: {cell} has not finished on its chain at {corner.name}")
+            found[corner.name] = (own, chain.read_record(build / "chain" / corner.name / f"{kit}.json", kit,
+                                                         corner.name))
+    except chain.ChainError as error:
+        raise DatasheetError(str(error)) from None
+    return found
+
+
+def chain_lines(cell, kit, corners, chains, output, function):
+    """Both cells on FO4 chains of their own kind, with the kit's figure over the cell's."""
+    netlists = {record["netlist"] for pair in chains.values() for record in pair}
+    for own, theirs in chains.values():
+        if own.get("output") != output:
+            raise DatasheetError(f"{own['path']} measures output {own.get('output')}, not {output}")
+        if theirs["finished"] and theirs.get("output") != output:
+            raise DatasheetError(f"{theirs['path']} measures output {theirs.get('output')}, not {output}")
+    lines = heading("FO4 chain", "-") + [""]
+    lines += [f"The point above loads {kit} with many times its own input, which flatters {cell}. Here each cell "
+              f"drives four copies of itself instead. ``python -m zuni.chain {cell} --kit {kit} "
+              f"'{output}={function}'`` simulates a chain of {chain.STAGES} stages of each cell on "
+              f"{' and '.join(sorted(netlists))}, in which every stage drives the next one and "
+              f"{chain.FANOUT - 1} more copies with open outputs, and measures stage {chain.MEASURED}. It writes "
+              f"build/chain/CORNER/{cell}.json and build/chain/CORNER/{kit}.json. The chain runs {chain.CYCLES} "
+              f"cycles from its DC point and the last one is measured. Its half period is {chain.SPANS} times the "
+              "stage's slower delay plus slew from a first run, rounded up to 1, 2 or 5 in its decade, so each "
+              "cell has a period of its own. The energy is what the measured stage's own supply delivers over one "
+              "cycle, with the charge of its four loads and its leakage over the whole period. Rise and fall name "
+              "the output's edge. The last column is the kit cell's figure over the library cell's.", ""]
+    figures = [("rise delay", "rise_delay_s", "s", None), ("fall delay", "fall_delay_s", "s", None),
+               ("energy per cycle", "energy_j", "J", "f"), ("period", "period_s", "s", None)]
+    for corner in corners:
+        own, theirs = chains[corner.name]
+        lines += heading(f"FO4 chain at {corner.name}", "~") + [""]
+        if theirs["finished"]:
+            rows = [[label, si(own[key], unit, prefix), si(theirs[key], unit, prefix), f"{theirs[key] / own[key]:.3g}"]
+                    for label, key, unit, prefix in figures]
+            lines += table(["figure", cell, kit, "ratio"], rows)
+        else:
+            rows = [[label, si(own[key], unit, prefix)] for label, key, unit, prefix in figures]
+            lines += table(["figure", cell], rows)
+            lines += ["", f"{kit} has not finished on its chain at {corner.name} within the last half period "
+                          f"tried, {si(theirs['half_period_s'], 's')}, so it has no chain figures at this corner."]
+        lines += [""]
+    return lines[:-1]
 
 
 def history_lines(study, names, output):
@@ -641,7 +696,7 @@ def plot(path, cell, kit, corners, results, kits):
     panels = figure.subplots(1, len(corners), sharey=True, squeeze=False)[0]
     for panel, corner in zip(panels, corners):
         shown = [(cell, results[corner.name], "-")]
-        if kits[corner.name]["switches"]:
+        if kits[corner.name]["finished"]:
             shown.append((short, kits[corner.name], "--"))
         for label, result, style in shown:
             for name, marker, colour in (("cell_rise", "o", "tab:red"), ("cell_fall", "s", "tab:blue")):
@@ -649,8 +704,8 @@ def plot(path, cell, kit, corners, results, kits):
                 edge = name.removeprefix("cell_")
                 panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
                            marker=marker, markersize=3, color=colour, label=f"{label} {edge}, slew {si(slew, 's')}")
-        if not kits[corner.name]["switches"]:
-            remark = "has no figures" if kits[corner.name].get("failed") else "does not switch"
+        if not kits[corner.name]["finished"]:
+            remark = "has no figures" if kits[corner.name].get("failed") else "has not finished"
             panel.text(0.97, 0.03, f"{short} {remark}", fontsize=7, transform=panel.transAxes,
                        ha="right", va="bottom")
         panel.set_xscale("log")
@@ -695,10 +750,14 @@ def main(argv=None):
             sources = [f"{args.build / 'char'}/{{{','.join(corner.name for corner in corners)}}}/"
                        f"{{{cell},{kit_label(args.kit, cell)}}}.json",
                        str(fanout_path), str(lef), pdk_path(args.kit_lef), str(source.relative_to(ROOT))]
+            chains = read_chains(args.build, cell, args.kit, corners)
+            sources.append(f"{args.build / 'chain'}/{{{','.join(corner.name for corner in corners)}}}/"
+                           f"{{{cell},{args.kit}}}.json")
             study = built_history(args.build, cell)
             if study:
                 sources.append(study["path"])
-            text = page(cell, args.kit, corners, results, kits, fanout, areas, own["pins"], source, sources, study)
+            text = page(cell, args.kit, corners, results, kits, fanout, areas, own["pins"], source, sources, chains,
+                        study)
 
             folder = args.out / cell
             folder.mkdir(parents=True, exist_ok=True)

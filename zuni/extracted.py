@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -68,11 +69,51 @@ def add_islands(netlist_text, report):
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 
 
+def outputs(build, cell):
+    """Every file that one cell's extraction writes, signoff's and ours."""
+    return [build / "extracted" / f"{cell}.spice", build / "extracted" / f"{cell}.gds",
+            build / "zuni_extracted" / f"{cell}.spice"]
+
+
+def extract(config, cells, kit, build, defines=()):
+    """signoff's extraction of every cell and kit cell, after their old outputs are gone, so that a cell that
+    stops at a mismatch leaves no netlist from an earlier run."""
+    for name in cells + kit:
+        for path in outputs(build, name):
+            path.unlink(missing_ok=True)
+    command = ["signoff", "extract", *[f"-D{define}" for define in defines], str(config), *cells, *kit]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ValueError("signoff is not on PATH") from None
+    print(done.stdout, end="")
+    print(done.stderr, end="", file=sys.stderr)
+    if done.returncode:
+        raise ValueError(f"signoff extract stopped with exit code {done.returncode}")
+    missing = [name for name in cells + kit if not (build / "extracted" / f"{name}.spice").is_file()]
+    if missing:
+        raise ValueError(f"signoff extract wrote no netlist for {' '.join(missing)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zuni.extracted")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--signoff", type=Path, metavar="CONFIG",
+                        help="run signoff extract on this configuration first, for the cells and the kit cells")
+    parser.add_argument("--kit", nargs="+", default=[], help="kit cells to extract as they are")
+    parser.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
+                        help="passed to signoff extract")
     args = parser.parse_args(argv)
+    if args.signoff:
+        try:
+            extract(args.signoff, args.cells, args.kit, args.build, args.defines)
+        except ValueError as error:
+            print(f"extracted: {error}", file=sys.stderr)
+            return 1
+    elif args.kit:
+        print("extracted: --kit needs --signoff", file=sys.stderr)
+        return 1
     out = args.build / "zuni_extracted"
     out.mkdir(parents=True, exist_ok=True)
     for cell in args.cells:

@@ -95,8 +95,8 @@ def check(result, cell, corner):
     if result.get("cell") != cell or result.get("corner", {}).get("name") != corner:
         raise LibertyError(f"the results for {cell} at {corner} name {result.get('cell')} at "
                            f"{result.get('corner', {}).get('name')}")
-    if not result.get("switches", False):
-        raise LibertyError(f"{cell} does not switch at {corner}, so it has no Liberty")
+    if not result.get("finished", False):
+        raise LibertyError(f"{cell} has not finished a transition at {corner}, so it has no Liberty")
     if result.get("leakage") is None:
         raise LibertyError(f"the results for {cell} at {corner} hold no leakage")
     for arc in result["arcs"]:

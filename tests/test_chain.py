@@ -1,0 +1,160 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from zuni import chain, characterise
+from zuni.logic import Function
+from zuni.chain import ChainError, Unfinished
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "characterise"
+LIMITS = ROOT / "signoff" / "zuni.limits.toml"
+
+# switch_inverter.spice
+R_UP, R_DOWN = 10e6, 4e6
+C_OUT, C_IN = 10e-15, 2e-15
+
+
+def corner(name):
+    return next(item for item in characterise.read_corners(LIMITS) if item.name == name)
+
+
+def switch_inverter(name="switch_inverter", function="!A"):
+    return characterise.make_cell(name, CASES / f"{name}.spice", {"Y": function})
+
+
+@pytest.fixture(scope="module")
+def switch_chain(tmp_path_factory):
+    tt = corner("tt_027C_0v40")
+    return chain.measure(switch_inverter(), tt, tmp_path_factory.mktemp("switch_chain")), tt
+
+
+# against hand calculations
+
+def test_delays_are_ln2_rc_with_four_loads(switch_chain):
+    record, _ = switch_chain
+    load = C_OUT + chain.FANOUT * C_IN
+    assert record["finished"] is True
+    assert record["rise_delay_s"] == pytest.approx(math.log(2) * R_UP * load, rel=0.02, abs=0)
+    assert record["fall_delay_s"] == pytest.approx(math.log(2) * R_DOWN * load, rel=0.02, abs=0)
+    assert record["rise_slew_s"] == pytest.approx(math.log(4) * R_UP * load, rel=0.02, abs=0)
+    assert record["fall_slew_s"] == pytest.approx(math.log(4) * R_DOWN * load, rel=0.02, abs=0)
+
+
+def test_energy_per_cycle_is_c_vdd_squared(switch_chain):
+    record, tt = switch_chain
+    assert record["energy_j"] == pytest.approx((C_OUT + chain.FANOUT * C_IN) * tt.vdd ** 2, rel=0.02, abs=0)
+
+
+def test_period_is_ten_spans_rounded_up(switch_chain):
+    # the rise is the slower edge: 0.125 us of delay and 0.250 us of slew, so ten spans are 3.74 us
+    record, _ = switch_chain
+    assert record["half_period_s"] == pytest.approx(5e-6)
+    assert record["period_s"] == pytest.approx(10e-6)
+
+
+# the chain itself
+
+def test_chain_netlist_has_four_loads_on_every_stage():
+    cell = switch_inverter()
+    text = chain.deck(cell, corner("tt_027C_0v40"))
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == 1 + chain.STAGES * chain.FANOUT
+    for stage in range(1, chain.STAGES + 1):
+        driven = [words for words in instances if words[1] == f"n{stage}"]
+        assert len(driven) == chain.FANOUT, stage
+    supplies = {words[0]: words[3] for words in instances}
+    assert [name for name, supply in supplies.items() if supply == "vdut"] == [f"x{chain.MEASURED}"]
+
+
+def test_side_input_held_where_the_pin_switches():
+    nor = characterise.Cell("nor", Path("nor.spice"), ["A", "B", "VGND", "VPWR", "Y"], ["A", "B"],
+                            {"Y": Function("!(A | B)")}, ["VPWR"], ["VGND"])
+    pin, sense, side = chain.chain_input(nor)
+    assert (pin, sense, side) == ("A", "negative_unate", {"B": 0})
+    nand = characterise.Cell("nand", Path("nand.spice"), ["A", "B", "VGND", "VPWR", "Y"], ["A", "B"],
+                             {"Y": Function("!(A & B)")}, ["VPWR"], ["VGND"])
+    assert chain.chain_input(nand)[2] == {"B": 1}
+    assert "vside_B side_B 0 dc 0.4" in chain.deck(nand, corner("tt_027C_0v40")).splitlines()
+
+
+def test_levels_alternate_through_an_inverter_and_not_a_buffer():
+    tt = corner("tt_027C_0v40")
+    assert chain.levels(switch_inverter(), tt) == [0, 0.4, 0, 0.4, 0, 0.4]
+    buffer = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "A"})
+    assert chain.levels(buffer, tt) == [0] * 6
+
+
+def test_stuck_cell_is_unfinished(tmp_path, monkeypatch):
+    monkeypatch.setattr(chain, "TRIES", 2)
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("stuck_inverter", CASES / "stuck_inverter.spice", {"Y": "!A"})
+    record = chain.measure(cell, tt, tmp_path)
+    assert record["finished"] is False
+    assert record["half_period_s"] == pytest.approx(chain.FIRST_HALF_S * chain.GROWTH)
+    assert "n1 at 0.4 V with the input high" in record["reason"]
+
+
+@pytest.mark.parametrize("value,rounded", [(3.74e-6, 5e-6), (5e-6, 5e-6), (5.01e-6, 1e-5), (1.01e-3, 2e-3),
+                                           (0.19, 0.2), (2.0, 2.0)])
+def test_round_up(value, rounded):
+    assert chain.round_up(value) == pytest.approx(rounded)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-6, float("nan"), float("inf")])
+def test_round_up_refuses_a_non_positive_value(value):
+    with pytest.raises(ChainError, match="cannot round"):
+        chain.round_up(value)
+
+
+# records
+
+RECORD = {"cell": "inv_probe", "corner": "tt_027C_0v40", "finished": True, "output": "Y", "netlist": "n.spice",
+          "period_s": 1e-5, "energy_j": 3e-15, "rise_delay_s": 1e-7, "fall_delay_s": 5e-8, "rise_slew_s": 2e-7,
+          "fall_slew_s": 1e-7}
+
+
+def write(tmp_path, data):
+    path = tmp_path / "record.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_record_reads_back(tmp_path):
+    assert chain.read_record(write(tmp_path, RECORD), "inv_probe", "tt_027C_0v40")["energy_j"] == 3e-15
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"energy_j": None}, "energy_j is None"),
+    ({"rise_delay_s": -1e-7}, "rise_delay_s is -1e-07"),
+    ({"fall_slew_s": "1e-7"}, "fall_slew_s is '1e-7'"),
+    ({"finished": "yes"}, "finished is 'yes'"),
+    ({"corner": "ss_n40C_0v40"}, "holds inv_probe at ss_n40C_0v40"),
+    ({"finished": False}, "half_period_s is None"),
+    ({"finished": False, "half_period_s": 1.0}, "has no reason"),
+])
+def test_bad_record_fails(tmp_path, change, message):
+    with pytest.raises(ChainError, match=message):
+        chain.read_record(write(tmp_path, {**RECORD, **change}), "inv_probe", "tt_027C_0v40")
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(ChainError, match="No such file"):
+        chain.read_record(tmp_path / "none.json", "inv_probe", "tt_027C_0v40")
+    with pytest.raises(ChainError, match="not valid JSON"):
+        chain.read_record(write(tmp_path, '{"cell": '), "inv_probe", "tt_027C_0v40")
+    with pytest.raises(ChainError, match="holds no JSON object"):
+        chain.read_record(write(tmp_path, "[1, 2]"), "inv_probe", "tt_027C_0v40")
+
+
+def test_command_line_refuses_bad_input(tmp_path, capsys):
+    assert chain.main(["--build", str(tmp_path)]) == 1
+    assert "no cell given" in capsys.readouterr().err
+    assert chain.main(["--build", str(tmp_path), "--kit", "nokit_inv", "Y"]) == 1
+    assert "no OUTPUT=FUNCTION" in capsys.readouterr().err
+    assert chain.main(["--build", str(tmp_path), "--kit", "nokit_inv", "Y=!A"]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+    assert chain.main(["--build", str(tmp_path), "--corner", "nocorner", "--kit", "nokit_inv", "Y=!A"]) == 1
+    assert "no corner named nocorner" in capsys.readouterr().err

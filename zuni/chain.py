@@ -1,0 +1,326 @@
+"""FO4 chain: delays and energy per cycle of a stage that drives four copies of itself.
+
+Five copies of the cell form a chain, and every stage drives the next one and three more copies whose
+outputs are open, so each stage sees four of its own inputs. The third stage is measured: the two before it
+shape its input, and the two after it switch its loads as a chain would. It has a supply of its own, so the
+energy per cycle that it draws (its loads' charge and its leakage included) is read from that source alone.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from zuni.characterise import (DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW,
+                               CharacterisationError, Run, cell_functions, make_cell, read_corners)
+from zuni.logic import condition, side_states
+from zuni.spice import GMIN, SpiceError, model_library, read_values
+
+FANOUT = 4
+STAGES = 5
+MEASURED = 3
+CYCLES = 2
+
+# The first half period grows fourfold until every stage settles, then the half period is set to SPANS of
+# the measured stage's slower delay plus slew, rounded up to 1, 2 or 5 in its decade, and doubled while any
+# stage has not settled.
+FIRST_HALF_S = 100e-9
+GROWTH = 4
+TRIES = 14
+SPANS = 10
+SETTLE_TRIES = 3
+
+# Input ramp of the first stage, as a share of the half period, and the largest time step, from the faster
+# edge's span. The chain's own edges are smooth, so 50 steps a span hold the delays of buf_scdtp_2 at TT
+# within 0.1% of 200 steps.
+RAMP_SHARE = 0.01
+STEPS_PER_HALF = 200
+STEPS_PER_SPAN = 50
+
+
+class ChainError(Exception):
+    pass
+
+
+class Unfinished(ChainError):
+    def __init__(self, message, half, levels):
+        super().__init__(message)
+        self.half, self.levels = half, levels
+
+
+def round_up(value):
+    """The next of 1, 2 and 5 times a power of ten at or above value."""
+    if not value > 0 or not math.isfinite(value):
+        raise ChainError(f"cannot round {value!r} up to a period")
+    decade = 10 ** math.floor(math.log10(value))
+    for step in (1, 2, 5, 10):
+        if step * decade >= value * (1 - 1e-9):
+            return step * decade
+    raise AssertionError
+
+
+def chain_input(cell):
+    """The input that the chain runs through, its sense, and a state of the other inputs that lets it switch."""
+    output = cell.output
+    for pin in cell.inputs:
+        groups = side_states(cell.functions[output], cell.inputs, pin)
+        if groups:
+            sense, allowed = next(iter(groups.items()))
+            return pin, sense, allowed[0]
+    raise ChainError(f"{cell.name}: no input switches {output}")
+
+
+def instance(cell, name, pin, side, input_node, output_node, supply):
+    nodes = []
+    for port in cell.ports:
+        if port in cell.power:
+            nodes.append(supply)
+        elif port in cell.ground:
+            nodes.append("0")
+        elif port == pin:
+            nodes.append(input_node)
+        elif port in side:
+            nodes.append(f"side_{port}")
+        elif port == cell.output:
+            nodes.append(output_node)
+        else:
+            nodes.append(f"{name}_{port}")
+    return f"{name} {' '.join(nodes)} {cell.name}"
+
+
+def deck(cell, corner, gmin=GMIN):
+    pin, _, side = chain_input(cell)
+    lines = [f"* zuni FO4 chain of {cell.name} at {corner.name}",
+             f'.lib "{model_library()}" {corner.process}',
+             f'.include "{cell.netlist.resolve()}"',
+             f".option gmin={gmin:g}",
+             f".temp {corner.temp:g}",
+             f"vdd vdd 0 {corner.vdd:g}",
+             f"vdut vdut 0 {corner.vdd:g}",
+             "vin n0 0 dc 0 pwl(0 0 1 0)"]
+    lines += [f"vside_{port} side_{port} 0 dc {corner.vdd if value else 0:g}" for port, value in side.items()]
+    for stage in range(1, STAGES + 1):
+        supply = "vdut" if stage == MEASURED else "vdd"
+        lines.append(instance(cell, f"x{stage}", pin, side, f"n{stage - 1}", f"n{stage}", supply))
+        copies = FANOUT - 1 if stage < STAGES else FANOUT
+        for copy in range(1, copies + 1):
+            lines.append(instance(cell, f"x{stage}_{copy}", pin, side, f"n{stage}", f"x{stage}_{copy}_out", "vdd"))
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def levels(cell, corner):
+    """The rail of each chain node while the chain's input is low, n0 first."""
+    pin, _, side = chain_input(cell)
+    function = cell.functions[cell.output]
+    found = [0]
+    for _ in range(STAGES):
+        found.append(int(function({**side, pin: found[-1]})))
+    return [corner.vdd * value for value in found]
+
+
+def timeline(half, cycles):
+    """Times of the input's edges (rising first), and the start and end of the last cycle."""
+    edges = [half / 4 + k * half for k in range(2 * cycles)]
+    start = edges[-2]
+    return edges, start, start + 2 * half
+
+
+def run(spice, cell, corner, half, span=None, cycles=CYCLES):
+    """One run of some periods: figures of the last cycle, or Unfinished if a stage had not settled."""
+    vdd = corner.vdd
+    edges, start, stop = timeline(half, cycles)
+    ramp = RAMP_SHARE * half
+    points = ["0 0"]
+    level = 0.0
+    for edge in edges:
+        points += [f"{edge:.6g} {level:g}", f"{edge + ramp:.6g} {vdd - level:g}"]
+        level = vdd - level
+    step = min(half / STEPS_PER_HALF, span / STEPS_PER_SPAN if span else half)
+
+    rails = levels(cell, corner)
+    quiet = {"high": edges[-1], "low": stop}
+    probes = []
+    for name, when in quiet.items():
+        for stage in range(1, STAGES + 1):
+            probes.append((f"zl_{name}_{stage}", stage, when))
+    spice.command("\n".join([
+        "alter @vin[dc] = 0",
+        f"alter @vin[pwl] = [ {' '.join(points)} ]",
+        f"tran {step:.6g} {stop + ramp:.6g} 0 {step:.6g}"]))
+    found = spice.values("\n".join(f"meas tran {name} find v(n{stage}) at={when:.6g}" for name, stage, when in probes)
+                         + "\nprint " + " ".join(name for name, _, _ in probes), [name for name, _, _ in probes])
+    wrong = []
+    for name, stage, _ in probes:
+        expected = rails[stage] if name.startswith("zl_low") else vdd - rails[stage]
+        if abs(found[name] - expected) > SETTLED * vdd:
+            wrong.append(f"n{stage} at {found[name]:.4g} V with the input {name.split('_')[1]}")
+    if wrong:
+        raise Unfinished(f"{cell.name} at {corner.name}, half period {half:.3g} s: " + ", ".join(wrong)
+                         + f" (see {spice.folder})", half, found)
+
+    half_v = DELAY_POINT * vdd
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    output_rises_on_input_rise = rails[MEASURED] == 0.0
+    measures = {}
+    for input_edge in ("rise", "fall"):
+        output_rises = output_rises_on_input_rise == (input_edge == "rise")
+        output_edge = "rise" if output_rises else "fall"
+        measures[f"zd_{output_edge}"] = (f"trig v(n{MEASURED - 1}) val={half_v:g} td={start:.6g} {input_edge}=1 "
+                                         f"targ v(n{MEASURED}) val={half_v:g} td={start:.6g} {output_edge}=1")
+        source, target = (low, high) if output_rises else (high, low)
+        measures[f"zs_{output_edge}"] = (f"trig v(n{MEASURED}) val={source:g} td={start:.6g} {output_edge}=1 "
+                                         f"targ v(n{MEASURED}) val={target:g} td={start:.6g} {output_edge}=1")
+        source, target = (low, high) if input_edge == "rise" else (high, low)
+        measures[f"zi_{output_edge}"] = (f"trig v(n{MEASURED - 1}) val={source:g} td={start:.6g} {input_edge}=1 "
+                                         f"targ v(n{MEASURED - 1}) val={target:g} td={start:.6g} {input_edge}=1")
+    measures["zq"] = f"integ i(vdut) from={start:.6g} to={stop:.6g}"
+    values = spice.values("\n".join(f"meas tran {name} {text}" for name, text in measures.items())
+                          + "\nprint " + " ".join(measures), list(measures))
+    figures = {"half_period_s": half, "period_s": 2 * half, "time_step_s": step}
+    for edge in ("rise", "fall"):
+        figures[f"{edge}_delay_s"] = values[f"zd_{edge}"]
+        figures[f"{edge}_slew_s"] = values[f"zs_{edge}"]
+        figures[f"input_slew_for_{edge}_s"] = values[f"zi_{edge}"]
+    figures["energy_j"] = -vdd * values["zq"]
+    for key, value in figures.items():
+        if not value > 0:
+            raise ChainError(f"{cell.name} at {corner.name}: {key} is {value:.4g} (see {spice.folder})")
+    return figures
+
+
+def measure(cell, corner, folder):
+    """The chain at its stated period, from a first search of growing half periods."""
+    started = time.monotonic()
+    pin, sense, side = chain_input(cell)
+    record = {"cell": cell.name, "corner": corner.name, "netlist": str(cell.netlist), "pin": pin,
+              "output": cell.output, "sense": sense, "side": condition(side) if side else "", "fanout": FANOUT,
+              "stages": STAGES, "measured_stage": MEASURED, "cycles": CYCLES}
+    # Newton's method does not find the DC point of a chain of SC cells at SS -40 C, and gmin and source stepping
+    # fail as well. The chain measures its last cycle, so its start may come from the transient op, as a kit
+    # cell's DC points may in the characteriser, and each run that used it is recorded.
+    with Run(folder, deck(cell, corner), KIT_TRANSIENT_OP) as spice:
+        half = FIRST_HALF_S
+        for attempt in range(TRIES):
+            try:
+                first = run(spice, cell, corner, half, cycles=1)
+                break
+            except Unfinished as error:
+                if attempt == TRIES - 1:
+                    record.update({"finished": False, "half_period_s": half, "reason": str(error),
+                                   "seconds": time.monotonic() - started, "transient_op": spice.transient_op})
+                    return record
+                half *= GROWTH
+        spans = [first["rise_delay_s"] + first["rise_slew_s"], first["fall_delay_s"] + first["fall_slew_s"]]
+        half = round_up(SPANS * max(spans))
+        for attempt in range(SETTLE_TRIES):
+            try:
+                figures = run(spice, cell, corner, half, min(spans))
+                break
+            except Unfinished:
+                if attempt == SETTLE_TRIES - 1:
+                    raise
+                half *= 2
+        record.update({"finished": True, **figures, "first_half_period_s": first["half_period_s"],
+                       "transient_op": spice.transient_op, "seconds": time.monotonic() - started})
+    return record
+
+
+def read_record(path, cell, corner):
+    """A chain record of one cell at one corner, checked for every figure the datasheet reads."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ChainError(f"{path}: {error.strerror or error}") from None
+    except ValueError as error:
+        raise ChainError(f"{path} is not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise ChainError(f"{path} holds no JSON object")
+    if data.get("cell") != cell or data.get("corner") != corner:
+        raise ChainError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
+    finished = data.get("finished")
+    if not isinstance(finished, bool):
+        raise ChainError(f"{path}: finished is {finished!r}")
+    keys = ["half_period_s", "reason"] if not finished else \
+        ["period_s", "energy_j"] + [f"{edge}_{kind}_s" for edge in ("rise", "fall") for kind in ("delay", "slew")]
+    for key in keys:
+        value = data.get(key)
+        if key == "reason":
+            if not isinstance(value, str) or not value:
+                raise ChainError(f"{path} has no reason")
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ChainError(f"{path}: {key} is {value!r}, not a positive number")
+    data["path"] = str(path)
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zuni.chain")
+    parser.add_argument("cells", nargs="*", help="cells of the library, on the project's extracted netlist")
+    parser.add_argument("--kit", nargs=2, action="append", default=[], metavar=("CELL", "OUTPUT=FUNCTION"),
+                        help="a kit cell, on its netlist from signoff extract")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "zuni.limits.toml")
+    parser.add_argument("--corner", action="append", help="only these corners")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.limits)
+        if args.corner:
+            unknown = set(args.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise ChainError(f"no corner named {' '.join(sorted(unknown))} in {args.limits}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        cells = [(make_cell(name, args.build / "zuni_extracted" / f"{name}.spice",
+                            cell_functions(ROOT / "cells" / name / f"{name}.py")), False) for name in args.cells]
+        for name, function in args.kit:
+            output, _, text = function.partition("=")
+            if not output.strip() or not text.strip():
+                raise ChainError(f"{function!r} is no OUTPUT=FUNCTION")
+            cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output.strip(): text.strip()}),
+                          True))
+        if not cells:
+            raise ChainError("no cell given")
+        for cell, _ in cells:
+            chain_input(cell)
+    except (ChainError, CharacterisationError) as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
+
+    out = args.build / "chain"
+    for cell, _ in cells:
+        for corner in corners:
+            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
+    jobs = [(cell, corner, kit) for cell, kit in cells for corner in corners]
+    failed = False
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
+        futures = [(cell, corner, kit, pool.submit(measure, cell, corner, out / corner.name / cell.name))
+                   for cell, corner, kit in jobs]
+        for cell, corner, kit, future in futures:
+            try:
+                record = future.result()
+            except (ChainError, CharacterisationError, SpiceError) as error:
+                print(f"chain: {error}", file=sys.stderr)
+                failed = True
+                continue
+            path = out / corner.name / f"{cell.name}.json"
+            path.write_text(json.dumps(record, indent=1) + "\n")
+            if record["finished"]:
+                print(f"{cell.name} at {corner.name}: rise {record['rise_delay_s']:.4g} s, fall "
+                      f"{record['fall_delay_s']:.4g} s, {record['energy_j']:.4g} J a cycle of "
+                      f"{record['period_s']:.3g} s ({record['seconds']:.0f} s)")
+            else:
+                print(f"{cell.name} at {corner.name} has not finished within its last window: {record['reason']}")
+            # only a kit cell may be recorded unfinished
+            if not record["finished"] and not kit:
+                failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
