@@ -26,10 +26,10 @@ Each pin goes through these steps in its process.
 2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low.
 3. A FO1 and a FO8 run drive one and eight times that capacitance from a ramp whose slew is set twice to the output's own slew, as in a chain of the same cell.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
-5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
+5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). An edge whose delay plus slew comes out under half of the expected one is run once more with its own, because the expected span also sets the time step. No library cell's edge has needed that so far, but a kit cell on a library cell's grid does, because its FO1 and FO8 runs take one input slew for both edges. At SS -40 C inv_1 falls about 750 times faster than it rises, and its falling slews came out up to 12% long from the rising edge's step. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
 6. A kit cell is then held in each input state for the longest window of its grid, so that its supply current in a transient can be compared with the one at the DC point (see Kit cells at SS -40 C).
 
-A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell that does not switch within the longest window is recorded with the window, the level reached and its leakage, for its datasheet. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
+A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell keeps doubling its window where a library cell's run would stop: six more times after the eighth window of the first run (up to 13.4 s) and six more times after the third try at a grid point. A kit cell that has still not finished is recorded with the last window, the load on its output and the level reached, and its datasheet says that it has not finished within that window at that load, never that it does not switch. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
 
 Energy and leakage
 ------------------
@@ -62,7 +62,7 @@ Leakage is the power that every source delivers at the DC point of each input st
 Kit cells at SS -40 C
 ---------------------
 
-sky130_fd_sc_hd__inv_1 does not switch at SS -40 C (its output is at 271 mV after 210 ms). sky130_fd_sc_hd__buf_2 does, slowly, with delays from 67 ms to 686 ms on buf_scdtp_2's grid, and two things need care there.
+Both kit cells switch at SS -40 C, slowly. sky130_fd_sc_hd__inv_1's rising output is the slower edge: with 5 fF on Y its output was still at 271 mV after the first run's eighth window (210 ms), and it settles in the next, 419 ms. On inv_dtp_1's grid its rise delays run from 0.12 s to 1.8 s at the middle slew. sky130_fd_sc_hd__buf_2 has delays from 67 ms to 686 ms on buf_scdtp_2's grid. Two things need care there.
 
 First, Newton's method does not find the first point of the DC sweep in the pin capacitance step, and gmin and source stepping fail as well. ngspice then falls back on its default transient op, which runs for only 10 us. At this corner that left -1.2 pA on the input, where the gate draws next to nothing in DC, so the standing charge that the step subtracts came to over 100 times the pin's own charge. A kit cell's session therefore starts with the margin bench's transient op (``optran 1 0 0 10m 10 0``, 10 s in steps of at most 10 ms, with no gmin or source stepping). Every step in which ngspice used it is listed as ``transient_op`` in the cell's JSON, printed by the characteriser and stated in the datasheet. For buf_2 it is only the pin capacitance step, and the result (1.4829 fF rising and 1.4827 fF falling) agrees with a 40 s transient op within 0.01%. A library cell never gets this fallback, and a library cell whose run uses a transient op fails.
 
@@ -73,9 +73,51 @@ Liberty and Verilog
 
 The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance in fF, leakage in pW and energy in fJ. Each table gives its own index, so every pin of every cell can keep the ranges that its runs chose. The output's ``max_capacitance`` is the largest load index, and ``max_fanout`` of a cell with a DT input comes from the DT load bench (``doc/fanout.rst``). The Verilog model of each cell is written from the TT Liberty: the function as a continuous assignment, and a specify path for each arc whose delays are the cell_rise and cell_fall entries at the middle slew and load.
 
+FO4 chain
+---------
+
+The datasheet's comparison point loads the kit cell with four times the library cell's input, which is 14 to 21 times the kit cell's own, so it flatters the library cell. Every datasheet therefore also puts both cells on FO4 chains of their own kind, from ``python -m zuni.chain`` (``zuni/chain.py``), which ``make`` runs after the Liberty is written. The chain is five copies of the cell on its characterised netlist, and every stage drives the next one and three more copies with open outputs, so each stage sees four of its own inputs. The third stage is measured. The two before it shape its input, and the two after it switch its loads as a longer chain would. Its supply is a source of its own, so the energy per cycle is what that source delivers over one whole cycle: the charge of the stage's loads, its internal energy and its leakage over the period.
+
+A first run finds the time scale. One cycle is run with half periods of 100 ns, 400 ns and so on (fourfold each try, fourteen tries at most) until every stage of the chain has settled within 2% of its rail before each input edge. The half period is then set to ten times the slower of the measured stage's delay plus slew, rounded up to 1, 2 or 5 in its decade, and the chain runs two cycles from its DC point, of which the second is measured. Each cell therefore has its own period, which the datasheet states beside the energy. The time step is at most 1/200 of the half period and 1/50 of the faster edge's delay plus slew. A library cell that has not settled after three doublings of that period fails the run, and a kit cell that has not settled within the first run's last half period (about 6.7 s) is recorded as unfinished. ngspice's transient op, with the characteriser's setting for kit cells, is allowed in every chain, because Newton's method finds no DC point for a chain of inv_scdtp_1 at SS -40 C, and the measured cycle is the second one.
+
+The chain's delays are longer than the Liberty's at the chain's own input slew and load, by up to 32%. These figures come from ``.venv/bin/python benches/chain_against_liberty.py inv_dtp_1 inv_scdtp_1 buf_scdtp_2`` on the build of ``make characterise``, with the tables read by bilinear interpolation at the chain's input slew on that edge and four times the pin capacitance.
+
+===========  ============  ====  ==========  =========  ===========  ===========
+cell         corner        edge  chain       table      delay, diff  slew, diff
+===========  ============  ====  ==========  =========  ===========  ===========
+inv_dtp_1    tt_027C_0v40  rise  557 ns      494 ns     +12.6%       +2.4%
+inv_dtp_1    tt_027C_0v40  fall  530 ns      501 ns     +6.0%        +4.3%
+inv_dtp_1    ss_n40C_0v40  rise  90.7 us     68.9 us    +31.6%       +15.8%
+inv_dtp_1    ss_n40C_0v40  fall  72.0 us     75.0 us    -4.0%        -4.4%
+inv_scdtp_1  tt_027C_0v40  rise  391 ns      394 ns     -0.6%        -9.1%
+inv_scdtp_1  tt_027C_0v40  fall  461 ns      378 ns     +21.9%       +9.7%
+inv_scdtp_1  ss_n40C_0v40  rise  54.7 us     46.6 us    +17.2%       +3.8%
+inv_scdtp_1  ss_n40C_0v40  fall  51.5 us     50.9 us    +1.1%        -0.2%
+buf_scdtp_2  tt_027C_0v40  rise  366 ns      352 ns     +4.1%        -7.9%
+buf_scdtp_2  tt_027C_0v40  fall  382 ns      365 ns     +4.8%        -12.3%
+buf_scdtp_2  ss_n40C_0v40  rise  53.0 us     52.4 us    +1.1%        -3.9%
+buf_scdtp_2  ss_n40C_0v40  fall  55.5 us     51.3 us    +8.2%        -11.9%
+===========  ============  ====  ==========  =========  ===========  ===========
+
+``--probe CORNER:EDGE`` runs the measured stage alone, from a straight ramp with the chain's 20% to 80% input slew, into the table's capacitor and into four copies of the cell, and the chain for one, two and three cycles at its own period.
+
+=======================  ==============================  ================================
+run                      inv_dtp_1, rise, ss_n40C_0v40   inv_scdtp_1, fall, tt_027C_0v40
+=======================  ==============================  ================================
+ramp into the capacitor  68.9 us                         378 ns
+ramp into four copies    65.5 us                         350 ns
+chain, one cycle         90.7 us                         470 ns
+chain, two cycles        90.7 us                         461 ns
+chain, three cycles      90.7 us                         461 ns
+=======================  ==============================  ================================
+
+The ramp into the capacitor gives the table's value, and real loads are faster than it, while the chain's history moves the SC cell by 2% and the DT cell not at all. So the difference comes from the shape of the input edge. A real stage's output approaches its rail with a long tail, and a DT stage, whose PMOS is fully forward biased only with its input at ground and fully off only with its input at VDD, reaches its full strength only at the end of that tail, where a straight ramp has long arrived. The Liberty, whose driver is the straight ramp that signoff's arcs also simulate, is therefore optimistic for DT cells in a chain. This is listed in ``signoff/pending`` as ``release:char:driver_waveform``.
+
 Checks
 ------
 
 ``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. The same file runs two tail inverters (``tests/cases/characterise/tail_inverter.spice``). Each has a node t that is held at ground while A is high and recharges from VPWR through R\ :sub:`tail` into C\ :sub:`tail` (20 fF) when A falls. With R\ :sub:`tail` C\ :sub:`tail` at 200 ns, about half a span, the rising-output energy must be (C\ :sub:`out` + C\ :sub:`tail`) VDD\ :sup:`2` within 2%. With 12 us, as long as the second window and more than half the third (20 us), the edge must fail.
 
 For the kit cells, whose figures signoff does not simulate again, the same file holds inv_1's leakage within 2% of a separate batch run. At TT it holds the rising-output delay of inv_1 and buf_2 within 2%, and their rising and rise plus fall energy within 5%, of a run four times as long. It holds buf_2's pin capacitance at SS within 1% of a run with a 40 s transient op, and requires its supply current there to be flagged as not resolved while the TT one is not. tests/test_datasheet.py holds the datasheet's interpolated delays and slews of every cell within 3%, and its energies within 5%, of direct runs at the comparison point, except the energy of a kit corner that is not resolved, which the built datasheet of buf_scdtp_2 must mark as such.
+
+``tests/test_chain.py`` runs the chain on the same switch inverter, where with four 2 fF loads each delay is ln 2 R (C\ :sub:`out` + 4 C\ :sub:`in`) within 2%, each slew ln 4 R C, the energy per cycle (C\ :sub:`out` + 4 C\ :sub:`in`) VDD\ :sup:`2` within 2% and the half period 5 us. It holds the built chain of inv_dtp_1 at SS -40 C, whose rise is 26% slower than its fall, within 3% of a second simulation: one cycle of a chain written in the test, with crossings and the energy integral taken from its waveforms in Python. The two agreed within 0.5% in delay and 0.1% in energy.

@@ -68,7 +68,7 @@ The junction goes in as a capacitor and not as the kit's diode, because signoff'
 inv_dtp_1
 ---------
 
-The first cell of the library is the DTPMOS inverter: a 0.42 um pfet_01v8 with its gate and its island on A, and four 0.58 um nfet_01v8_lvt fingers along the lower VGND rail at the kit's 0.46 um gate pitch. The sizes come from ``doc/sizing.rst``. These figures come from ``make`` (the stick generator's island report, ``zuni.extracted``, signoff's area figure and the characteriser's pin capacitance), from ``python -m zuni.pincap build/zuni_extracted/inv_dtp_1.spice inv_dtp_1 A --islands build/cells/inv_dtp_1/inv_dtp_1.islands.json`` for the sum of the pin's terms, and from the extracted sizing bench (``doc/sizing.rst``) for the FO4 delays.
+The first cell of the library is the DTPMOS inverter: a 0.42 um pfet_01v8 with its gate and its island on A, and four 0.58 um nfet_01v8_lvt fingers along the lower VGND rail at the kit's 0.46 um gate pitch. The sizes come from ``doc/sizing.rst``. These figures come from ``make`` (the stick generator's island report, ``zuni.extracted``, signoff's area figure and the characteriser's pin capacitance), from ``python -m zuni.pincap build/zuni_extracted/inv_dtp_1.spice inv_dtp_1 A --islands build/cells/inv_dtp_1/inv_dtp_1.islands.json`` for the sum of the pin's terms, and from the extracted sizing bench (``benches/sizing/inv_dtp_1_extracted_sizing.py``, see ``doc/sizing.rst``) for the delays of an FO4 stage driven by a single copy of the cell. The FO4 chain in the datasheet, where the input has the slew of an FO4 stage too, gives longer delays.
 
 =====================  ======================================
 figure                 value
@@ -78,12 +78,12 @@ area                   22.52 um2
 island A               1.07 by 1.22 um, 1.305 um2, perimeter 4.58 um
 island capacitance     2.57 fF (``Cisland_A``)
 pin A, TT              7.27 fF, against 7.14 fF from its terms
-FO4 rise / fall, TT    300.3 / 326.7 ns
+FO4 stage rise / fall  300.3 / 326.7 ns (TT, sizing bench)
 =====================  ======================================
 
 The island sets the width. With its contacts on the half columns beside the gate, the PMOS diffusion is 0.71 um wide and the island 1.07 um. A 9-site cell leaves 1.22 um between the two 1.46 um margins, and the island sits centred on column 4 with 1.535 um to each edge. Eight sites would leave 0.76 um, under the island. The NMOS takes all four fingers in the lower strip, so A and Y never have to cross to the upper half, and the upper half holds only its p-tap. For scale, the kit's sky130_fd_sc_hd__inv_1 is 3.75 um2, but it barely switches at 0.4 V.
 
-Before the half-column grid the same inverter took 11 sites (5.06 um, 27.53 um2), because a gate and a contact each took a whole column and the island came out 1.53 by 1.22 um (perimeter 5.50 um, 3.11 fF). Its pin A was 8.63 fF and its FO4 delays 364.1 / 395.5 ns.
+Before the half-column grid the same inverter took 11 sites (5.06 um, 27.53 um2), because a gate and a contact each took a whole column and the island came out 1.53 by 1.22 um (perimeter 5.50 um, 3.11 fF). Its pin A was 8.63 fF and its FO4 stage delays on the sizing bench 364.1 / 395.5 ns.
 
 inv_scdtp_1
 -----------

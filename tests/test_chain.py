@@ -158,3 +158,86 @@ def test_command_line_refuses_bad_input(tmp_path, capsys):
     assert "no such netlist" in capsys.readouterr().err
     assert chain.main(["--build", str(tmp_path), "--corner", "nocorner", "--kit", "nokit_inv", "Y=!A"]) == 1
     assert "no corner named nocorner" in capsys.readouterr().err
+
+
+# the built chain against a second simulation
+
+BUILD = ROOT / "build"
+
+
+def built_record(cell, corner_name):
+    path = BUILD / "chain" / corner_name / f"{cell}.json"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
+    return chain.read_record(path, cell, corner_name)
+
+
+def crossing(time, values, level, rising, after):
+    for k in range(1, len(time)):
+        if time[k] <= after:
+            continue
+        below, above = values[k - 1] < level, values[k] < level
+        if below != above and (values[k] > values[k - 1]) == rising:
+            return time[k - 1] + (level - values[k - 1]) * (time[k] - time[k - 1]) / (values[k] - values[k - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after} s")
+
+
+def test_inv_dtp_1_chain_at_ss_against_a_second_simulation(tmp_path):
+    """inv_dtp_1 at SS -40 C, where the rise is 26% slower than the fall: one cycle of a chain written here, from
+    its DC point, with its own crossings and energy integral, against the built record's last cycle."""
+    from zuni.spice import GMIN, model_library, run_batch
+
+    tt, ss = characterise.read_corners(LIMITS)
+    record = built_record("inv_dtp_1", ss.name)
+    netlist = BUILD / "zuni_extracted" / "inv_dtp_1.spice"
+    ports = characterise.subckt_ports(netlist, "inv_dtp_1")
+    assert ports == ["A", "VGND", "VPWR", "Y"]
+
+    half, vdd = record["half_period_s"], ss.vdd
+    first, ramp = half / 4, half / 100
+    second = first + half
+    stop = first + 2 * half
+    step = record["time_step_s"]
+    lines = [f"* second simulation of the inv_dtp_1 FO4 chain at {ss.name}",
+             f'.lib "{model_library()}" {ss.process}', f'.include "{netlist}"', f".option gmin={GMIN:g}",
+             f".temp {ss.temp:g}", f"vdd vdd 0 {vdd:g}", f"vstage vstage 0 {vdd:g}",
+             f"vin in 0 pwl(0 0 {first:.6g} 0 {first + ramp:.6g} {vdd:g} {second:.6g} {vdd:g} "
+             f"{second + ramp:.6g} 0 {stop:.6g} 0)"]
+    for name, node, out in (("xa", "in", "p"), ("xb", "p", "q")):
+        lines += [f"{name} {node} 0 vdd {out} inv_dtp_1"]
+        lines += [f"{name}{k} {out} 0 vdd {name}{k}_out inv_dtp_1" for k in range(3)]
+    lines += ["xdut q 0 vstage y inv_dtp_1"] + [f"xl{k} y 0 vdd xl{k}_out inv_dtp_1" for k in range(4)]
+    lines += [".control", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "wrdata wave.txt v(q) v(y) i(vstage)",
+              ".endc", ".end"]
+    run_batch("\n".join(lines) + "\n", tmp_path)
+    import numpy as np
+    data = np.loadtxt(tmp_path / "wave.txt")
+    time, q, y, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+    middle = vdd / 2
+    rise = crossing(time, y, middle, True, second) - crossing(time, q, middle, False, second)
+    fall = crossing(time, y, middle, False, first) - crossing(time, q, middle, True, first)
+    window = (time >= first) & (time <= stop)
+    energy = -vdd * np.trapezoid(current[window], time[window])
+    print(f"rise {rise:.4g} s against {record['rise_delay_s']:.4g} s, fall {fall:.4g} s against "
+          f"{record['fall_delay_s']:.4g} s, energy {energy:.4g} J against {record['energy_j']:.4g} J")
+
+    # the edges are 26% apart, so a swapped pair fails
+    assert abs(record["rise_delay_s"] / record["fall_delay_s"] - 1) > 0.2
+    assert record["rise_delay_s"] == pytest.approx(rise, rel=0.03, abs=0)
+    assert record["fall_delay_s"] == pytest.approx(fall, rel=0.03, abs=0)
+    assert record["energy_j"] == pytest.approx(energy, rel=0.03, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (release:char:driver_waveform): the tables come from a straight "
+                                       "ramp, and a real DT edge's tail makes the chain up to 32% slower")
+def test_built_chains_within_5_percent_of_the_tables():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("chain_against_liberty", ROOT / "benches" / "chain_against_liberty.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    cells = ["inv_dtp_1", "inv_scdtp_1", "buf_scdtp_2"]
+    rows = bench.comparison(BUILD, cells, characterise.read_corners(LIMITS))
+    assert len(rows) == 4 * len(cells)
+    worst = max(rows, key=lambda row: abs(row["chain_delay_s"] / row["table_delay_s"] - 1))
+    assert worst["chain_delay_s"] == pytest.approx(worst["table_delay_s"], rel=0.05, abs=0), worst

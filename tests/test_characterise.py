@@ -434,3 +434,16 @@ def test_transient_op_only_for_a_kit_cell(monkeypatch, tmp_path):
         assert merged[tt.name]["transient_op"] == ["pin capacitance"]
         with pytest.raises(CharacterisationError, match="only a kit cell may use"):
             characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=False)
+
+
+@pytest.mark.parametrize("taken,runs", [(40.0, 2), (49.0, 2), (50.0, 1), (60.0, 1)])
+def test_edge_far_shorter_than_expected_runs_again_with_its_own_span(monkeypatch, taken, runs):
+    spans = []
+
+    def window_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span, kit=False):
+        spans.append(span)
+        return {"delay": taken / 2, "slew": taken / 2}
+
+    monkeypatch.setattr(characterise, "window_edge", window_edge)
+    characterise.settled_edge(None, None, None, "Y", True, False, 1.0, 1.0, 100.0)
+    assert spans == [100.0, taken][:runs]

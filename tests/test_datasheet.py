@@ -240,8 +240,10 @@ def netlist_of(cell):
     return path
 
 
-def direct(folder, cell, output, function, corner, slew, load, span):
-    """Both output edges of one cell at exactly this slew and load, each from its DC point."""
+def direct(folder, cell, output, function, corner, slew, load, spans):
+    """Both output edges of one cell at exactly this slew and load, each from its DC point, each with its own
+    expected delay plus slew. One span for both would set the faster edge's time step from the slower edge, and
+    the kit's inv_1 at SS -40 C rises 750 times slower than it falls."""
     subject = characterise.make_cell(cell, netlist_of(cell), {output: function})
     inverting = function.startswith("!")
     transient_op = characterise.KIT_TRANSIENT_OP if cell.startswith("sky130_") else None
@@ -250,7 +252,8 @@ def direct(folder, cell, output, function, corner, slew, load, span):
         for rises in (True, False):
             output_rises = rises != inverting
             edges["rise" if output_rises else "fall"] = characterise.settled_edge(
-                spice, subject, corner, output, rises, output_rises, slew, load, span)
+                spice, subject, corner, output, rises, output_rises, slew, load,
+                spans["rise" if output_rises else "fall"])
         return edges
 
 
@@ -276,9 +279,9 @@ def direct_runs(tmp_path_factory):
     with ThreadPoolExecutor(3) as pool:
         runs = {}
         for key, output, function, corner, figures, resolved, at in jobs:
-            longest = max(figures["rise_delay"] + figures["rise_slew"], figures["fall_delay"] + figures["fall_slew"])
+            spans = {edge: figures[f"{edge}_delay"] + figures[f"{edge}_slew"] for edge in ("rise", "fall")}
             run = pool.submit(direct, folder / "_".join(key), key[1], output, function, corner, at["slew"], at["load"],
-                              longest)
+                              spans)
             runs[key] = (figures, resolved, run)
         yield {key: (figures, run.result(), resolved) for key, (figures, resolved, run) in runs.items()}
 

@@ -50,6 +50,12 @@ SETTLE_TRIES = 3
 SETTLED = 0.02
 STARTS_AT_RAIL = 0.10
 
+# An edge whose delay plus slew comes out under half of the span it was expected to take is run once more with
+# its own, because the time step follows the expected span. A kit cell on a library cell's grid needs this: at
+# SS -40 C inv_1 falls 750 times faster than it rises, and its FO1 and FO8 runs take the slower edge's slew,
+# which left its falling slews 9% long.
+SPAN_MISS = 0.5
+
 # The supply current's excess over the end state's DC current, as a mean over the last eighth of the
 # window and held for one more window, must stay under 10% of the edge's energy plus C VDD^2.
 SUPPLY_TAIL = 1 / 8
@@ -331,7 +337,16 @@ def supply_settled(found, load, vdd):
 
 def settled_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span, kit=False):
     """An edge in a window of WINDOW_SPAN expected spans after the ramp, doubled while the output has not
-    settled or the supply current has not come back to the end state's own."""
+    settled or the supply current has not come back to the end state's own, and run again with its own span
+    where it was far shorter than expected."""
+    found = window_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span, kit)
+    taken = found["delay"] + found["slew"]
+    if taken < SPAN_MISS * span:
+        found = window_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, taken, kit)
+    return found
+
+
+def window_edge(spice, cell, corner, output, input_rises, output_rises, slew, load, span, kit=False):
     window = WINDOW_SPAN * span
     tries = SETTLE_TRIES + (KIT_DOUBLINGS if kit else 0)
     for attempt in range(tries):

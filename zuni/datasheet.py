@@ -511,7 +511,7 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
               "middle of that cell's slew index, with the slew in the legend, so no point on it is interpolated.",
               ""]
 
-    lines += chain_lines(cell, kit, corners, chains, output, function) + [""]
+    lines += chain_lines(cell, kit, corners, chains, output, function, at, kits) + [""]
     if study:
         lines += history_lines(study, names, output) + [""]
     lines += fanout_lines(cell, corners, results, fanout)
@@ -533,19 +533,34 @@ def read_chains(build, cell, kit, corners):
     return found
 
 
-def chain_lines(cell, kit, corners, chains, output, function):
+def ratio(value):
+    """Three significant figures, without an exponent."""
+    return f"{float(f'{value:.3g}'):g}" if value < 1e6 else f"{value:.3g}"
+
+
+def chain_lines(cell, kit, corners, chains, output, function, at, kits):
     """Both cells on FO4 chains of their own kind, with the kit's figure over the cell's."""
-    netlists = {record["netlist"] for pair in chains.values() for record in pair}
+    netlists = []
+    for pair in chains.values():
+        netlists += [record["netlist"] for record in pair if record["netlist"] not in netlists]
     for own, theirs in chains.values():
         if own.get("output") != output:
             raise DatasheetError(f"{own['path']} measures output {own.get('output')}, not {output}")
         if theirs["finished"] and theirs.get("output") != output:
             raise DatasheetError(f"{theirs['path']} measures output {theirs.get('output')}, not {output}")
     lines = heading("FO4 chain", "-") + [""]
-    lines += [f"The point above loads {kit} with many times its own input, which flatters {cell}. Here each cell "
+    shares = []
+    for corner in corners:
+        if kits[corner.name]["finished"]:
+            for pin, point in at[corner.name].items():
+                theirs = pin_capacitance(kits[corner.name], pin)
+                where = f"{pin} at {corner.name}" if len(at[corner.name]) > 1 else corner.name
+                shares.append(f"{point['load'] / mean([theirs['rise'], theirs['fall']]):.0f} ({where})")
+    loaded = f"with {' and '.join(shares)} times its own input capacitance" if shares else "with many times its own input"
+    lines += [f"The point above loads {kit} {loaded}, which flatters {cell}. Here each cell "
               f"drives four copies of itself instead. ``python -m zuni.chain {cell} --kit {kit} "
               f"'{output}={function}'`` simulates a chain of {chain.STAGES} stages of each cell on "
-              f"{' and '.join(sorted(netlists))}, in which every stage drives the next one and "
+              f"{' and '.join(netlists)}, in which every stage drives the next one and "
               f"{chain.FANOUT - 1} more copies with open outputs, and measures stage {chain.MEASURED}. It writes "
               f"build/chain/CORNER/{cell}.json and build/chain/CORNER/{kit}.json. The chain runs {chain.CYCLES} "
               f"cycles from its DC point and the last one is measured. Its half period is {chain.SPANS} times the "
@@ -559,7 +574,7 @@ def chain_lines(cell, kit, corners, chains, output, function):
         own, theirs = chains[corner.name]
         lines += heading(f"FO4 chain at {corner.name}", "~") + [""]
         if theirs["finished"]:
-            rows = [[label, si(own[key], unit, prefix), si(theirs[key], unit, prefix), f"{theirs[key] / own[key]:.3g}"]
+            rows = [[label, si(own[key], unit, prefix), si(theirs[key], unit, prefix), ratio(theirs[key] / own[key])]
                     for label, key, unit, prefix in figures]
             lines += table(["figure", cell, kit, "ratio"], rows)
         else:
