@@ -20,7 +20,7 @@ def comparison(build, cells, corners):
     for cell in cells:
         for corner in corners:
             result = datasheet.read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
-            record = chain.read_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
+            record = datasheet.chain_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
             pin = record["pin"]
             capacitance = datasheet.pin_capacitance(result, pin)
             load = chain.FANOUT * (capacitance["rise"] + capacitance["fall"]) / 2
@@ -58,7 +58,7 @@ def stage_deck(cell, corner, netlist, edge, slew, load_lines, window):
 def probe(build, cell, corner, edge, folder):
     """Why the chain and the table differ on one edge: the stage alone from a ramp into the table's capacitor and
     into four copies, and the chain after one, two and three cycles."""
-    record = chain.read_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
+    record = datasheet.chain_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
     row = next(row for row in comparison(build, [cell], [corner]) if row["edge"] == edge)
     netlist = (build / "zuni_extracted" / f"{cell}.spice").resolve()
     ports = subckt_ports(netlist, cell)

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from zuni import chain, characterise
+from zuni import chain, characterise, datasheet
 from zuni.logic import Function
-from zuni.chain import ChainError, Unfinished
+from zuni.chain import ChainError
+from zuni.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -123,7 +124,7 @@ def write(tmp_path, data):
 
 
 def test_record_reads_back(tmp_path):
-    assert chain.read_record(write(tmp_path, RECORD), "inv_probe", "tt_027C_0v40")["energy_j"] == 3e-15
+    assert datasheet.chain_record(write(tmp_path, RECORD), "inv_probe", "tt_027C_0v40")["energy_j"] == 3e-15
 
 
 @pytest.mark.parametrize("change,message", [
@@ -132,21 +133,21 @@ def test_record_reads_back(tmp_path):
     ({"fall_slew_s": "1e-7"}, "fall_slew_s is '1e-7'"),
     ({"finished": "yes"}, "finished is 'yes'"),
     ({"corner": "ss_n40C_0v40"}, "holds inv_probe at ss_n40C_0v40"),
-    ({"finished": False}, "half_period_s is None"),
+    ({"finished": False, "reason": "stuck"}, "half_period_s is None"),
     ({"finished": False, "half_period_s": 1.0}, "has no reason"),
 ])
 def test_bad_record_fails(tmp_path, change, message):
-    with pytest.raises(ChainError, match=message):
-        chain.read_record(write(tmp_path, {**RECORD, **change}), "inv_probe", "tt_027C_0v40")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.chain_record(write(tmp_path, {**RECORD, **change}), "inv_probe", "tt_027C_0v40")
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
-    with pytest.raises(ChainError, match="No such file"):
-        chain.read_record(tmp_path / "none.json", "inv_probe", "tt_027C_0v40")
-    with pytest.raises(ChainError, match="not valid JSON"):
-        chain.read_record(write(tmp_path, '{"cell": '), "inv_probe", "tt_027C_0v40")
-    with pytest.raises(ChainError, match="holds no JSON object"):
-        chain.read_record(write(tmp_path, "[1, 2]"), "inv_probe", "tt_027C_0v40")
+    with pytest.raises(DatasheetError, match="No such file"):
+        datasheet.chain_record(tmp_path / "none.json", "inv_probe", "tt_027C_0v40")
+    with pytest.raises(DatasheetError, match="not valid JSON"):
+        datasheet.chain_record(write(tmp_path, '{"cell": '), "inv_probe", "tt_027C_0v40")
+    with pytest.raises(DatasheetError, match="holds no JSON object"):
+        datasheet.chain_record(write(tmp_path, "[1, 2]"), "inv_probe", "tt_027C_0v40")
 
 
 def test_command_line_refuses_bad_input(tmp_path, capsys):
@@ -169,7 +170,7 @@ def built_record(cell, corner_name):
     path = BUILD / "chain" / corner_name / f"{cell}.json"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
-    return chain.read_record(path, cell, corner_name)
+    return datasheet.chain_record(path, cell, corner_name)
 
 
 def crossing(time, values, level, rising, after):

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zuni.characterise import (DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW,
-                               CharacterisationError, Run, cell_functions, make_cell, read_corners)
+                               CharacterisationError, Run, cell_functions, chosen_corners, make_cell, parse_function)
 from zuni.logic import condition, side_states
 from zuni.spice import GMIN, SpiceError, model_library, read_values
 
@@ -229,35 +229,6 @@ def measure(cell, corner, folder):
     return record
 
 
-def read_record(path, cell, corner):
-    """A chain record of one cell at one corner, checked for every figure the datasheet reads."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ChainError(f"{path}: {error.strerror or error}") from None
-    except ValueError as error:
-        raise ChainError(f"{path} is not valid JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise ChainError(f"{path} holds no JSON object")
-    if data.get("cell") != cell or data.get("corner") != corner:
-        raise ChainError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
-    finished = data.get("finished")
-    if not isinstance(finished, bool):
-        raise ChainError(f"{path}: finished is {finished!r}")
-    keys = ["half_period_s", "reason"] if not finished else \
-        ["period_s", "energy_j"] + [f"{edge}_{kind}_s" for edge in ("rise", "fall") for kind in ("delay", "slew")]
-    for key in keys:
-        value = data.get(key)
-        if key == "reason":
-            if not isinstance(value, str) or not value:
-                raise ChainError(f"{path} has no reason")
-            continue
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ChainError(f"{path}: {key} is {value!r}, not a positive number")
-    data["path"] = str(path)
-    return data
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zuni.chain")
     parser.add_argument("cells", nargs="*", help="cells of the library, on the project's extracted netlist")
@@ -270,25 +241,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corners = read_corners(args.limits)
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in corners}
-            if unknown:
-                raise ChainError(f"no corner named {' '.join(sorted(unknown))} in {args.limits}")
-            corners = [corner for corner in corners if corner.name in args.corner]
+        corners = chosen_corners(args.limits, args.corner)
         cells = [(make_cell(name, args.build / "zuni_extracted" / f"{name}.spice",
                             cell_functions(ROOT / "cells" / name / f"{name}.py")), False) for name in args.cells]
         for name, function in args.kit:
-            output, _, text = function.partition("=")
-            if not output.strip() or not text.strip():
-                raise ChainError(f"{function!r} is no OUTPUT=FUNCTION")
-            cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output.strip(): text.strip()}),
-                          True))
+            output, text = parse_function(function)
+            cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output: text}), True))
         if not cells:
             raise ChainError("no cell given")
         for cell, _ in cells:
             chain_input(cell)
-    except (ChainError, CharacterisationError) as error:
+    except (ChainError, CharacterisationError, argparse.ArgumentTypeError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 

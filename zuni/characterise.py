@@ -136,6 +136,17 @@ def read_corners(limits):
     return corners
 
 
+def chosen_corners(limits, names=None):
+    """The corners of the limits file, or only those named."""
+    corners = read_corners(limits)
+    if not names:
+        return corners
+    unknown = set(names) - {corner.name for corner in corners}
+    if unknown:
+        raise CharacterisationError(f"no corner named {' '.join(sorted(unknown))} in {limits}")
+    return [corner for corner in corners if corner.name in names]
+
+
 def cell_functions(source):
     """The FUNCTION dictionary of a cell's Hdl21 source, read without running it."""
     try:
@@ -662,12 +673,7 @@ def main(argv=None):
     try:
         if args.kit_grid and not args.kit:
             raise CharacterisationError("--kit-grid is given without a --kit cell to run on it")
-        corners = read_corners(args.limits)
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in corners}
-            if unknown:
-                raise CharacterisationError(f"no corner named {' '.join(sorted(unknown))} in {args.limits}")
-            corners = [corner for corner in corners if corner.name in args.corner]
+        corners = chosen_corners(args.limits, args.corner)
         cells = [(make_cell(name, args.build / "zuni_extracted" / f"{name}.spice",
                             cell_functions(ROOT / "cells" / name / f"{name}.py")), False, None) for name in args.cells]
         for name, function in args.kit:

@@ -76,6 +76,28 @@ def read_result(path, cell, corner):
     return data
 
 
+def chain_record(path, cell, corner):
+    """A chain record of one cell at one corner, checked for every figure that the page reads."""
+    data = read_json(path)
+    if data.get("cell") != cell or data.get("corner") != corner:
+        raise DatasheetError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
+    finished = data.get("finished")
+    if not isinstance(finished, bool):
+        raise DatasheetError(f"{path}: finished is {finished!r}")
+    if finished:
+        keys = ["period_s", "energy_j"] + [f"{edge}_{kind}_s" for edge in ("rise", "fall") for kind in ("delay", "slew")]
+    else:
+        keys = ["half_period_s"]
+        if not isinstance(data.get("reason"), str) or not data["reason"]:
+            raise DatasheetError(f"{path} has no reason")
+    for key in keys:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{path}: {key} is {value!r}, not a positive number")
+    data["path"] = str(path)
+    return data
+
+
 def fanout_figures(data, corner, where):
     """max_fanout and the current of one DT load at one corner of zuni.fanout's results.
 
@@ -521,15 +543,11 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
 def read_chains(build, cell, kit, corners):
     """The FO4 chain records of the cell and of its kit counterpart at every corner."""
     found = {}
-    try:
-        for corner in corners:
-            own = chain.read_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
-            if not own["finished"]:
-                raise DatasheetError(f"{own['path']}: {cell} has not finished on its chain at {corner.name}")
-            found[corner.name] = (own, chain.read_record(build / "chain" / corner.name / f"{kit}.json", kit,
-                                                         corner.name))
-    except chain.ChainError as error:
-        raise DatasheetError(str(error)) from None
+    for corner in corners:
+        own = chain_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
+        if not own["finished"]:
+            raise DatasheetError(f"{own['path']}: {cell} has not finished on its chain at {corner.name}")
+        found[corner.name] = (own, chain_record(build / "chain" / corner.name / f"{kit}.json", kit, corner.name))
     return found
 
 
