@@ -101,9 +101,10 @@ signoff: characterise
 	signoff run signoff/zuni.toml
 	$(call stamp,signoff-library,end)
 
+# a worker per core with run folders of its own, and each shared fixture on one worker (pytest.ini)
 pytest: $(VENV)/.done $(VENV_HDL)/.done
 	$(call stamp,pytest,start)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $$(nproc) tests
 	$(call stamp,pytest,end)
 
 # copy the views just built over the committed ones

@@ -10,6 +10,8 @@ from zuni import characterise
 from zuni.characterise import CharacterisationError, Unfinished
 from zuni.spice import Session, SpiceError, model_library, read_values, run_batch
 
+from built import BUILD, built
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 LIMITS = ROOT / "signoff" / "zuni.limits.toml"
@@ -27,6 +29,11 @@ TAIL_LOAD = 10e-15
 
 def corner(name):
     return next(item for item in characterise.read_corners(LIMITS) if item.name == name)
+
+
+def characterised(label, corner_name, netlist=INV_DTP_1):
+    """A result that make's characteriser wrote, no older than the netlist it ran on."""
+    return json.loads(built(BUILD / "char" / corner_name / f"{label}.json", netlist).read_text())
 
 
 @pytest.fixture(scope="module")
@@ -148,17 +155,13 @@ def test_supply_resolved_at_five_percent_in_either_order():
 # gmin
 
 def test_ss_leakage_moves_under_5_percent_with_gmin_tenfold_lower(tmp_path):
-    cell = characterise.make_cell("inv_dtp_1", INV_DTP_1, {"Y": "!A"})
     ss = corner("ss_n40C_0v40")
-
-    def run(gmin):
-        with Session(tmp_path / f"gmin_{gmin:g}", characterise.deck(cell, ss, "A", gmin)) as spice:
-            return characterise.leakage(spice, cell, ss, "A")
-
-    with ThreadPoolExecutor(2) as pool:
-        stated, lower = pool.map(run, (characterise.GMIN, characterise.GMIN / 10))
+    stated = characterised("inv_dtp_1", ss.name)["leakage"]
+    cell = characterise.make_cell("inv_dtp_1", INV_DTP_1, {"Y": "!A"})
+    with Session(tmp_path, characterise.deck(cell, ss, "A", characterise.GMIN / 10)) as spice:
+        lower = characterise.leakage(spice, cell, ss, "A")
+    assert [state["when"] for state in stated] == [state["when"] for state in lower]
     for first, second in zip(stated, lower):
-        assert first["when"] == second["when"]
         assert second["watts"] == pytest.approx(first["watts"], rel=0.05, abs=0)
 
 
@@ -286,19 +289,15 @@ def test_corners_from_the_limits_file(tmp_path):
 # the kit cell's figures, which signoff does not simulate again
 
 KIT = "sky130_fd_sc_hd__inv_1"
-KIT_RESULT = ROOT / "build" / "char" / "tt_027C_0v40" / f"{characterise.kit_label(KIT, 'inv_dtp_1')}.json"
 BUF = "sky130_fd_sc_hd__buf_2"
 
 
 def kit_record(kit, grid, corner_name):
-    path = ROOT / "build" / "char" / corner_name / f"{characterise.kit_label(kit, grid)}.json"
-    if not path.is_file():
-        pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
-    return json.loads(path.read_text())
+    return characterised(characterise.kit_label(kit, grid), corner_name, BUILD / "extracted" / f"{kit}.spice")
 
 
 def test_kit_leakage_against_a_batch_run(tmp_path):
-    result = json.loads(KIT_RESULT.read_text())
+    result = kit_record(KIT, "inv_dtp_1", "tt_027C_0v40")
     netlist = ROOT / "build" / "extracted" / f"{KIT}.spice"
     for state in result["leakage"]:
         volts = 0.0 if state["when"] == "!A" else 0.4

@@ -254,42 +254,58 @@ def direct(folder, cell, output, function, corner, slew, load, span):
         return edges
 
 
+def pair_runs(folder, cell, name):
+    """The datasheet figures of a library cell, or of its kit counterpart characterised on the cell's own grid,
+    each with a run at exactly the comparison point, both corners at once."""
+    kit, output, function = next((kit, output, function) for own, kit, output, function in PAIRS if own == cell)
+    jobs = []
+    for corner in CORNERS:
+        path = BUILD / "char" / corner.name
+        own = datasheet.read_result(path / f"{cell}.json", cell, corner.name)
+        at = datasheet.conditions(own)
+        record = datasheet.read_result(path / f"{characterise.kit_label(kit, cell)}.json", kit, corner.name)
+        entry = own if name == cell else record
+        if entry["finished"]:
+            figures, _ = datasheet.timing(entry, at)
+            resolved = entry["supply_resolved"] if name == kit else True
+            jobs.append((corner, figures, resolved, at["A"]))
+
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = {}
+        for corner, figures, resolved, at in jobs:
+            longest = max(figures["rise_delay"] + figures["rise_slew"], figures["fall_delay"] + figures["fall_slew"])
+            run = pool.submit(direct, folder / f"{cell}_{name}_{corner.name}", name, output, function, corner,
+                              at["slew"], at["load"], longest)
+            runs[corner.name] = (figures, resolved, run)
+        return {corner: (figures, run.result(), resolved) for corner, (figures, resolved, run) in runs.items()}
+
+
 @pytest.fixture(scope="module")
 def direct_runs(tmp_path_factory):
-    """The datasheet figures of every library cell and its kit counterpart, each with a run at exactly the
-    comparison point. The kit cell was characterised on the library cell's own grid."""
+    """The runs of each cell and kit counterpart, made when a test first asks for them."""
     folder = tmp_path_factory.mktemp("direct")
-    jobs = []
-    for cell, kit, output, function in PAIRS:
-        for corner in CORNERS:
-            path = BUILD / "char" / corner.name
-            own = datasheet.read_result(path / f"{cell}.json", cell, corner.name)
-            at = datasheet.conditions(own)
-            record = datasheet.read_result(path / f"{characterise.kit_label(kit, cell)}.json", kit, corner.name)
-            for name, entry in ((cell, own), (kit, record)):
-                if entry["finished"]:
-                    figures, _ = datasheet.timing(entry, at)
-                    resolved = entry["supply_resolved"] if name == kit else True
-                    jobs.append(((cell, name, corner.name), output, function, corner, figures, resolved, at["A"]))
+    made = {}
 
-    # three ngspice processes at most, each on one thread
-    with ThreadPoolExecutor(3) as pool:
-        runs = {}
-        for key, output, function, corner, figures, resolved, at in jobs:
-            longest = max(figures["rise_delay"] + figures["rise_slew"], figures["fall_delay"] + figures["fall_slew"])
-            run = pool.submit(direct, folder / "_".join(key), key[1], output, function, corner, at["slew"], at["load"],
-                              longest)
-            runs[key] = (figures, resolved, run)
-        yield {key: (figures, run.result(), resolved) for key, (figures, resolved, run) in runs.items()}
+    def runs(cell, name):
+        if (cell, name) not in made:
+            made[cell, name] = pair_runs(folder, cell, name)
+        return made[cell, name]
+
+    return runs
 
 
 def compared(direct_runs, cell, name):
-    found = {key[2]: value for key, value in direct_runs.items() if key[:2] == (cell, name)}
+    found = direct_runs(cell, name)
     assert found, f"no figures of {name} beside {cell}"
     return found
 
 
-@pytest.mark.parametrize("cell,name", [(cell, name) for cell, kit, _, _ in PAIRS for name in (cell, kit)])
+# Both tests of one cell or kit counterpart share its runs, and the six of them can go to six workers.
+COMPARED = [pytest.param(cell, name, marks=pytest.mark.xdist_group(f"direct_{name}_beside_{cell}"))
+            for cell, kit, _, _ in PAIRS for name in (cell, kit)]
+
+
+@pytest.mark.parametrize("cell,name", COMPARED)
 def test_timing_against_ngspice(direct_runs, cell, name):
     """The interpolated delays and slews of the datasheet, against a run at exactly the comparison point."""
     for corner, (figures, measured, _) in compared(direct_runs, cell, name).items():
@@ -301,7 +317,7 @@ def test_timing_against_ngspice(direct_runs, cell, name):
             assert figures[f"{edge}_slew"] == pytest.approx(measured[edge]["slew"], rel=0.03, abs=0), (corner, edge)
 
 
-@pytest.mark.parametrize("cell,name", [(cell, name) for cell, kit, _, _ in PAIRS for name in (cell, kit)])
+@pytest.mark.parametrize("cell,name", COMPARED)
 def test_energy_against_ngspice(direct_runs, cell, name):
     """The interpolated rise plus fall energy of the datasheet, against a run at exactly the comparison point.
     A kit corner whose supply current ngspice does not resolve has no energy in the datasheet."""

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -14,18 +13,20 @@ import pytest
 from zuni import fanout, junction
 from zuni.spice import SpiceError, model_library, run_batch
 
+from built import BUILD, bench_figures, built
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PROJECT = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
 SC_NETLIST = ROOT / "build" / "zuni_extracted" / "buf_scdtp_2.spice"
 LIBERTY = CASES / "fanout.lib"
 BENCH = ROOT / "benches" / "dt_fanout.py"
+FANOUT = BUILD / "fanout"
+TT_LIBERTY = BUILD / "lib" / "zuni_wells__tt_027C_0v40.lib"
+HOT_TT = "tt_027C_0v40_temp_85"
 
 LIMIT = 0.04
 CAP = 8
-SHORT_CAP = 4
-BENCH_LOADS = 5
-TT_ONLY = {"tt_027C_0v40": ("tt", 27)}
 
 
 def levels_passing_at(count, cap=CAP, step=0.004):
@@ -85,24 +86,19 @@ X1 Y A VGND VGND {NFET}
 """
 
 
-# at most three ngspice runs with the kit's models at once, each on one thread
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    for path in (PROJECT, SC_NETLIST):
-        if not path.is_file():
-            pytest.fail(f"{path.relative_to(ROOT)} missing: run make extract first")
-    folder = tmp_path_factory.mktemp("fanout")
-    cell, subckt = fanout.describe(PROJECT, "inv_dtp_1", "A", "Y")
+def runs():
+    """inv_dtp_1 loaded with its own input and buf_scdtp_2 with inv_dtp_1's, as make ran them at TT: the stepped
+    deck of zuni.fanout and signoff's bench with the Liberty's max_fanout in separate instances."""
+    cell, subckt = fanout.describe(built(PROJECT), "inv_dtp_1", "A", "Y")
     devices = junction.devices_on(subckt, "A")
-    own = fanout.Load(cell, subckt, PROJECT, True)
-    with ThreadPoolExecutor(3) as pool:
-        switched = pool.submit(fanout.run_process, PROJECT, cell, own, devices, "tt", SHORT_CAP, [27, 85], 0.4,
-                               folder / "tt")
-        separate = pool.submit(bench, "inv_dtp_1", "A", "Y", "--loads", BENCH_LOADS,
-                               env=signoff_environment(folder / "own"))
-        buffer = pool.submit(fanout.characterise, SC_NETLIST, "buf_scdtp_2", "A", "X", folder=folder / "sc",
-                             corners=TT_ONLY, load=("inv_dtp_1", "A"), load_netlist=PROJECT)
-        yield {"cell": cell, "devices": devices, "switched": switched, "separate": separate, "buffer": buffer}
+    own = json.loads(built(FANOUT / "inv_dtp_1.json", PROJECT).read_text())
+    log = built(FANOUT / "inv_dtp_1" / "tt" / "deck.log", PROJECT).read_text()
+    switched = fanout.read_run(log, "tt", own["cap"], [27, fanout.HOT_C], devices)
+    return {"cell": cell, "devices": devices, "own": own, "switched": switched,
+            "separate": bench_figures("dt_fanout_inv_dtp_1", HOT_TT, PROJECT, TT_LIBERTY),
+            "buffer": json.loads(built(FANOUT / "buf_scdtp_2.json", SC_NETLIST, PROJECT).read_text()),
+            "buffer_separate": bench_figures("dt_fanout_buf_scdtp_2", HOT_TT, SC_NETLIST, PROJECT, TT_LIBERTY)}
 
 
 # search
@@ -276,19 +272,18 @@ def test_bench_without_signoff(tmp_path):
 
 
 def test_switched_loads_match_separate_instances(runs):
-    done = runs["separate"].result()
-    assert done.returncode == 0, done.stderr
-    printed = figures(done.stdout)
-    assert printed["loads"] == BENCH_LOADS
-    switched = runs["switched"].result().levels[BENCH_LOADS] / fanout.VDD * 100
-    print(f"low level with {BENCH_LOADS} loads: switched {switched:.4f}%, separate {printed['low_pct']}%")
+    printed = {name: float(value) for name, value in runs["separate"].items()}
+    loads = int(printed["loads"])
+    assert loads == printed["loads"] == runs["own"]["corners"]["tt_027C_0v40"]["max_fanout"]
+    switched = runs["switched"].levels[loads] / fanout.VDD * 100
+    print(f"low level with {loads} loads: switched {switched:.4f}%, separate {printed['low_pct']}%")
     assert printed["low_pct"] == pytest.approx(switched, rel=1e-3)
 
 
 # junction current
 
 def test_hand_calculation_at_tt_27(runs):
-    run = runs["switched"].result()
+    run = runs["switched"]
     measured = run.currents[27]
     hand, terms = fanout.hand_current(runs["cell"], runs["devices"], run.parameters, 27)
     for term in terms:
@@ -300,7 +295,7 @@ def test_hand_calculation_at_tt_27(runs):
 
 
 def test_hot_current_is_larger(runs):
-    currents = runs["switched"].result().currents
+    currents = runs["switched"].currents
     assert currents[85] > 10 * currents[27] > 0
 
 
@@ -434,9 +429,11 @@ def test_own_load_refused_before_any_run(tmp_path):
 
 
 def test_sc_result_names_its_load(runs):
-    result = runs["buffer"].result()
+    result = runs["buffer"]
     print(fanout.report(result))
-    assert result["load"] == {"cell": "inv_dtp_1", "pin": "A", "netlist": str(PROJECT)}
+    load = result["load"]
+    assert (load["cell"], load["pin"]) == ("inv_dtp_1", "A")
+    assert (ROOT / load["netlist"]).resolve() == PROJECT.resolve()
     assert result["input_v"] == 0.0
     corner = result["corners"]["tt_027C_0v40"]
     assert "input_current" not in corner
@@ -445,21 +442,16 @@ def test_sc_result_names_its_load(runs):
 
 
 def test_sc_load_current_against_hand_calculation(runs):
-    for row in runs["buffer"].result()["corners"]["tt_027C_0v40"]["load_current"]:
+    for row in runs["buffer"]["corners"]["tt_027C_0v40"]["load_current"]:
         if row["temperature"] == 27:
             assert row["ngspice_a"] / row["hand_a"] - 1 == pytest.approx(0, abs=fanout.HAND_CHECK_TOLERANCE)
 
 
-def test_sc_switched_loads_match_separate_instances(runs, tmp_path):
+def test_sc_switched_loads_match_separate_instances(runs):
     """The buffer's low level at its max_fanout of inv_dtp_1 loads: the stepped deck against the signoff bench."""
-    for name in ("switched", "separate"):
-        runs[name].result()
-    corner = runs["buffer"].result()["corners"]["tt_027C_0v40"]
+    corner = runs["buffer"]["corners"]["tt_027C_0v40"]
     assert 1 < corner["max_fanout"] < fanout.CAP
-    done = bench("buf_scdtp_2", "A", "X", "--load", "inv_dtp_1:A", "--loads", corner["max_fanout"],
-                 env=signoff_environment(tmp_path, netlist=SC_NETLIST))
-    assert done.returncode == 0, done.stderr
-    printed = figures(done.stdout)
+    printed = {name: float(value) for name, value in runs["buffer_separate"].items()}
     print(f"buf_scdtp_2 X with {corner['max_fanout']} inv_dtp_1 loads: switched {corner['low_pct']:.4f}%, "
           f"separate {printed['low_pct']}%")
     assert printed["loads"] == corner["max_fanout"]

@@ -1,7 +1,8 @@
-"""Tests of the SC well history study: the pick, the history file, the Liberty point and one simulated pulse."""
+"""Tests of the SC well history study: the pick, the history file, the Liberty point and the longest pulse."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,8 @@ from zuni import characterise, history
 from zuni.history import Arc, HistoryError, Point
 from zuni.spice import Session
 
+from built import BUILD, built, shown
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 ARCS = CASES / "history" / "arcs.lib"
@@ -20,14 +23,19 @@ NETLIST = ROOT / "build" / "zuni_extracted" / "inv_scdtp_1.spice"
 COMMITTED = ROOT / "cells" / "inv_scdtp_1" / "inv_scdtp_1.history"
 LIMITS = ROOT / "signoff" / "zuni.limits.toml"
 BENCH = ROOT / "benches" / "sc_history.py"
+STUDY = BUILD / "cells" / "inv_scdtp_1" / "inv_scdtp_1.history"
 
 RISE = Arc("A", "Y", False, True)
 TT = characterise.Corner("tt_027C_0v40", "tt", 0.4, 27)
 SS = characterise.Corner("ss_n40C_0v40", "ss", 0.4, -40)
 
-# the 50-delay pulse against the characteriser's own edge and the Liberty
+# the study's 50-delay pulse against the characteriser's own edge and the Liberty
 LONG_PULSE = 50
 TOLERANCE = 0.01
+
+
+def liberty(corner):
+    return BUILD / "lib" / f"zuni_wells__{corner.name}.lib"
 
 
 def both_orders(pairs):
@@ -257,31 +265,51 @@ def test_bench_refuses_an_edge_the_cell_does_not_have(tmp_path):
     assert not out.exists()
 
 
-# one long pulse against the characteriser's edge from the DC point, and against the Liberty
+# the history bench's longest pulse against an edge from the DC point, and against the Liberty
 
-def long_pulse(corner, folder):
+def built_long_pulse(corner, point):
+    """The 50-delay row of make's history study at this corner, with the well's level at the start."""
+    path = built(STUDY, NETLIST, liberty(corner))
+    try:
+        history.read_shortest(path)
+    except HistoryError as error:
+        pytest.fail(str(error))
+    block = path.read_text().split(f"\ncorner {corner.name}\n", 1)[-1].split("\ncorner ", 1)[0]
+    keys = dict(re.findall(r"^(\w+) (\S+)$", block, re.M))
+    header = next(line.split() for line in block.splitlines() if line.startswith("fall_delays"))
+    rows = [dict(zip(header, map(float, line.split()))) for line in block.splitlines()
+            if line.split()[:1] == [f"{LONG_PULSE:g}"]]
+    if len(rows) != 1 or keys.get("liberty") != shown(liberty(corner)):
+        pytest.fail(f"{shown(path)} has no single {LONG_PULSE}-delay row at {corner.name} against "
+                    f"{shown(liberty(corner))}: run make first")
+    row = rows[0]
+    assert row["pulse_us"] * 1e-6 == pytest.approx(LONG_PULSE * point.unit, rel=1e-5, abs=0)
+    return {"delay": row["rise_ns"] * 1e-9, "wells": {"w": row["w_mv"] * 1e-3},
+            "start": {"w": float(keys["w_start_mv"]) * 1e-3}}
+
+
+def direct_edge(corner, folder):
     cell = characterise.make_cell("inv_scdtp_1", NETLIST, {"Y": "!A"})
-    point = history.liberty_point(ROOT / "build" / "lib" / f"zuni_wells__{corner.name}.lib", "inv_scdtp_1", RISE)
+    point = history.liberty_point(built(liberty(corner), NETLIST), "inv_scdtp_1", RISE)
     with Session(folder, history.deck(cell, corner, RISE)) as spice:
-        found = history.pulse(spice, cell, corner, RISE, point, LONG_PULSE * point.unit, ["w"])
         span = point.delay + point.transition
         edge = characterise.settled_edge(spice, cell, corner, "Y", False, True, point.slew, point.load, span)
-    return point, found, edge
+    return point, edge
 
 
 @pytest.fixture(scope="module")
-def long_pulses(tmp_path_factory):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST.relative_to(ROOT)} missing: run make extract first")
+def direct_edges(tmp_path_factory):
+    built(NETLIST)
     folder = tmp_path_factory.mktemp("history")
     with ThreadPoolExecutor(2) as pool:
-        jobs = {corner.name: pool.submit(long_pulse, corner, folder / corner.name) for corner in (TT, SS)}
+        jobs = {corner.name: pool.submit(direct_edge, corner, folder / corner.name) for corner in (TT, SS)}
         return {name: job.result() for name, job in jobs.items()}
 
 
-@pytest.mark.parametrize("corner", [TT.name, SS.name])
-def test_long_pulse_matches_the_characteriser(long_pulses, corner):
-    point, found, edge = long_pulses[corner]
+@pytest.mark.parametrize("corner", [TT, SS], ids=[TT.name, SS.name])
+def test_long_pulse_matches_the_characteriser(direct_edges, corner):
+    point, edge = direct_edges[corner.name]
+    found = built_long_pulse(corner, point)
     # the check must be able to tell the rise arc from the fall arc at this point
     assert abs(point.unit / point.delay - 1) > TOLERANCE
     assert found["delay"] == pytest.approx(edge["delay"], rel=TOLERANCE, abs=0)

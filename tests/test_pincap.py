@@ -1,4 +1,4 @@
-"""Tests of the pin capacitance measurement and its hand check on inv_dtp_1."""
+"""Tests of the pin capacitance measurement, and the hand check of inv_dtp_1's pin capacitance as characterised."""
 
 import functools
 import json
@@ -11,16 +11,19 @@ from pathlib import Path
 
 import pytest
 
-from zuni import pincap
+from zuni import characterise, pincap
 from zuni.extracted import junction_capacitance
 from zuni.spice import SpiceError
+
+from built import BUILD, built
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PROJECT = ROOT / "build" / "zuni_extracted" / "inv_dtp_1.spice"
 MAGIC = ROOT / "build" / "extracted" / "inv_dtp_1.spice"
 ISLANDS = ROOT / "build" / "cells" / "inv_dtp_1" / "inv_dtp_1.islands.json"
-BUILT = (PROJECT, MAGIC, ISLANDS)
+CHARACTERISED = BUILD / "char" / "tt_027C_0v40" / "inv_dtp_1.json"
+BUILT = (PROJECT, MAGIC, ISLANDS, CHARACTERISED)
 
 
 def cli(*arguments):
@@ -59,12 +62,26 @@ def one_transistor(folder, model):
 def need_build():
     missing = [str(path.relative_to(ROOT)) for path in BUILT if not path.is_file()]
     if missing:
-        pytest.fail(f"{', '.join(missing)} missing: run make extract first")
+        pytest.fail(f"{', '.join(missing)} missing: run make first")
+
+
+def characterised():
+    """Pin A at TT as make's characteriser measured it, by the same charge over swing, and the ramp it took."""
+    record = json.loads(built(CHARACTERISED, PROJECT).read_text())
+    expected = pincap.corner(pincap.VDD)
+    at = record["corner"]
+    if (at["process"], at["vdd"], at["temp"]) != (expected.process, expected.vdd, expected.temp):
+        pytest.fail(f"{CHARACTERISED.relative_to(ROOT)} is at {at}, not at {expected}")
+    found = record["inputs"]["A"]
+    ramp = max(characterise.PIN_RAMP_S, characterise.PIN_RAMP_SPAN * record["survey"]["A"]["first_span_s"])
+    return pincap.PinCapacitance("A", found["rise"], found["fall"]), ramp
 
 
 # every ngspice run of this file starts at once, each on one thread
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
+    """The measurement on plain capacitors and on inputs that must fail, and beside the characterised figure of
+    inv_dtp_1 a run with a ramp four times as long, one on Magic's own netlist and the hand estimate."""
     unknown = one_transistor(tmp_path_factory.mktemp("unknown"), "sky130_fd_pr__nfet_01v8_none")
     jobs = {"five": (cli_measure, CASES / "pincap_5f.spice", "cap_probe", "A"),
             "ten": (pincap.measure, CASES / "pincap_10f.spice", "cap_probe", "A"),
@@ -72,8 +89,8 @@ def runs(tmp_path_factory):
             "unknown model": (pincap.estimate, unknown, "probe", "A"),
             "timed out": (timed_out, CASES / "pincap_5f.spice", "cap_probe", "A")}
     if all(path.is_file() for path in BUILT):
-        jobs |= {"project": (pincap.measure, PROJECT, "inv_dtp_1", "A"),
-                 "slow": (functools.partial(pincap.measure, ramp=4 * pincap.RAMP_S), PROJECT, "inv_dtp_1", "A"),
+        _, ramp = characterised()
+        jobs |= {"slow": (functools.partial(pincap.measure, ramp=4 * ramp), PROJECT, "inv_dtp_1", "A"),
                  "magic": (pincap.measure, MAGIC, "inv_dtp_1", "A"),
                  "estimate": (pincap.estimate, PROJECT, "inv_dtp_1", "A", ISLANDS)}
     with ThreadPoolExecutor(min(len(jobs), os.cpu_count() or 1)) as pool:
@@ -84,7 +101,7 @@ def runs(tmp_path_factory):
 
 def test_hand_check(runs):
     need_build()
-    measured, terms = runs["project"].result(), runs["estimate"].result()
+    (measured, _), terms = characterised(), runs["estimate"].result()
     total = sum(term.farads for term in terms)
     print(measured.line())
     for term in terms:
@@ -96,13 +113,14 @@ def test_hand_check(runs):
 
 def test_ramp_is_slow_enough(runs):
     need_build()
-    assert femtofarads(runs["slow"].result().mean) == pytest.approx(femtofarads(runs["project"].result().mean), rel=0.005)
+    measured, _ = characterised()
+    assert femtofarads(runs["slow"].result().mean) == pytest.approx(femtofarads(measured.mean), rel=0.005)
 
 
 def test_island_over_magic(runs):
     need_build()
     assert "cisland_" not in MAGIC.read_text().lower(), f"{MAGIC.relative_to(ROOT)} already holds an island capacitor"
-    project, magic = runs["project"].result(), runs["magic"].result()
+    (project, _), magic = characterised(), runs["magic"].result()
     print(f"project {project.line()}\nMagic   {magic.line()}")
     islands = [island for island in json.loads(ISLANDS.read_text())["islands"] if island["net"] == "A"]
     assert len(islands) == 1

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import runpy
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,8 @@ from zuni.pincap import read_subckt
 from zuni.spice import GMIN, SpiceError, model_library
 from zuni.verilog import text
 
+from built import SPEC_RUNS, bench_figures, built, shown
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sc_margin"
 CASE = CASES / "inv_scdtp_1.spice"
@@ -29,6 +32,7 @@ PROJECT_ISLANDS = ROOT / "build" / "cells" / "inv_scdtp_1" / "inv_scdtp_1.island
 LIBERTY = ROOT / "build" / "lib" / "zuni_wells__tt_027C_0v40.lib"
 SOURCE = ROOT / "cells" / "inv_scdtp_1" / "inv_scdtp_1.py"
 BENCH = ROOT / "benches" / "sc_margin.py"
+CORNER = "tt_027C_0v40"
 
 CELL = "inv_scdtp_1"
 VDD = 0.4
@@ -518,7 +522,7 @@ def test_report_prints_failed_figures():
     assert float(found["well_high_mv"]) == pytest.approx(0.1)
 
 
-# simulations: the bench on the project's netlist, the hand-check runs and the switch-deleted case, three at once
+# the bench as make signed it off, against hand checks and runs of their own
 
 def line(bench, name, subckt, nodes):
     roles = {bench.input: "in", bench.output: "out"} | {port: "vdd" for port in bench.power} | \
@@ -564,41 +568,73 @@ def small_signal(folder):
             "from_y": small[f"real(v(xy.{well}))"], "sweep": np.loadtxt(folder / "spice" / "sweep.txt", skiprows=1)}
 
 
-def switch_runs(folder):
-    """The margin runs on the project's netlist with the switch current, through the library."""
-    folder.mkdir(parents=True)
-    bench = project_bench(switch=True)
-    probed = folder / "probed.spice"
-    probed.write_text(margin.probed_netlist(bench))
-    deck = margin.deck(bench, header(folder), probed, VDD, margin.diode_card())
-    with margin.session(folder / "spice", deck) as spice:
-        span, slew = margin.time_scale(spice, bench, VDD)
-        waves = margin.margin_runs(spice, bench, VDD, span, slew, switch=True)
-    return {"bench": bench, "waves": waves, "span": span, "slew": slew,
-            "result": margin.stage_margins(bench, bench.stages[0], 0, waves, switch=True)}
+def built_wave(path, names, rises):
+    time, values = margin.read_waveforms(built(path, PROJECT), names)
+    return margin.Waveform(time, values, VDD, rises, margin.crossing(time, values["v(in)"], VDD / 2, rises))
+
+
+def built_run(name, switch, runs=SPEC_RUNS):
+    """One of signoff's runs of the margin bench at TT, read back from its run folder: the waveforms, the
+    output slew of its first runs and the stage's figures, which must give what the bench printed."""
+    found = bench_figures(name, CORNER, PROJECT, PROJECT_ISLANDS, runs=runs)
+    folder = runs / name / CORNER / ("switch" if switch else "margin")
+    bench = project_bench(switch)
+    first = [built_wave(folder / f"first_{edge}.txt", ["v(in)", "v(out)"], rises)
+             for edge, rises in (("rise", True), ("fall", False))]
+    slews = [margin.output_slew(bench, wave) for wave in first]
+
+    names = margin.vectors(bench, switch)
+    waves = [built_wave(folder / f"{edge}.txt", names, rises) for edge, rises in (("rise", True), ("fall", False))]
+    result = margin.stage_margins(bench, bench.stages[0], 0, waves, switch)
+
+    well = bench.stages[0].well.lower()
+    if switch:
+        expected = {"switch_peak_a": result.switch_peak_a, f"switch_peak_a_{well}": result.switch_peak_a}
+    else:
+        expected = {f"well_high_mv_{well}": result.well_high_v * 1e3, f"reset_s_{well}": result.reset_s,
+                    f"delay_s_{well}": result.delay_s, f"well_low_v_{well}": result.well_low_v,
+                    "diode_current_a": result.diode_a, "junction_current_a": result.junction_a}
+    for key, value in expected.items():
+        if key not in found or float(found[key]) != pytest.approx(value, rel=1e-5, abs=0):
+            pytest.fail(f"the waveforms in {shown(folder)} give {key} = {value:.6g}, and the bench "
+                        f"printed {found.get(key)}: run make first")
+    return {"bench": bench, "figures": found, "waves": waves, "result": result, "slew": max(slews)}
+
+
+@pytest.fixture(scope="module")
+def signed_off():
+    """The margin and switch runs of inv_scdtp_1 at TT from make's signoff run."""
+    built(LIBERTY, PROJECT)
+    return {"margin": built_run("margin_inv_scdtp_1", False), "switch": built_run("switch_inv_scdtp_1", True)}
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    for path in (PROJECT, PROJECT_ISLANDS, LIBERTY):
-        if not path.is_file():
-            pytest.fail(f"{path.relative_to(ROOT)} missing: run make characterise first")
+    """The hand check's small-signal and DC runs, and the bench on the switch-deleted case, two at once."""
+    built(PROJECT)
+    built(PROJECT_ISLANDS)
     folder = tmp_path_factory.mktemp("sc_margin")
-    (folder / "project").mkdir()
     (folder / "no_switch").mkdir()
-    with ThreadPoolExecutor(3) as pool:
-        project = pool.submit(bench_process, netlist=PROJECT, folder=folder / "project")
+    with ThreadPoolExecutor(2) as pool:
         deleted = pool.submit(bench_process, "--islands", islands(folder / "no_switch"), "--supply-steps", "1",
                               netlist=NO_SWITCH, folder=folder / "no_switch")
-        hand = pool.submit(switch_runs, folder / "switch")
         small = pool.submit(small_signal, folder / "small")
-        yield {"project": project.result(), "deleted": deleted.result(), "hand": hand.result() | small.result()}
+        yield {"deleted": deleted.result(), "small": small.result()}
 
 
-def test_bench_prints_every_figure(runs):
-    done = runs["project"]
-    assert done.returncode == 0, done.stderr
-    found = {name: float(value) for name, value in figures(done.stdout).items()}
+def test_run_that_does_not_give_its_printed_figures_fails(tmp_path):
+    source = SPEC_RUNS / "margin_inv_scdtp_1" / CORNER
+    copy = tmp_path / "margin_inv_scdtp_1" / CORNER
+    shutil.copytree(built(source / "command.log").parent, copy)
+    log = copy / "command.log"
+    assert "\ndelay_s_w = " in log.read_text()
+    log.write_text(log.read_text().replace("\ndelay_s_w = ", "\ndelay_s_w = 2"))
+    with pytest.raises(pytest.fail.Exception, match="give delay_s_w = .* and the bench printed 2"):
+        built_run("margin_inv_scdtp_1", False, tmp_path)
+
+
+def test_bench_prints_every_figure(signed_off):
+    found = {name: float(value) for name, value in signed_off["margin"]["figures"].items()}
     for name in ("well_high_mv", "reset_ratio", "min_vdd_v", "well_low_v", "diode_current_a", "junction_current_a",
                  "well_high_mv_w", "reset_ratio_w", "reset_s_w", "delay_s_w", "well_low_v_w"):
         assert math.isfinite(found[name]), name
@@ -616,21 +652,20 @@ def test_switch_deleted_fails_the_well_high_figure(runs):
     assert "still more than 10 mV from ground" in done.stderr
 
 
-def test_lowest_supply_against_a_dc_sweep(runs):
+def test_lowest_supply_against_a_dc_sweep(signed_off, runs):
     """The bench's supply lies above the lowest one at which both DC levels are within 10% of the rails."""
-    done, hand = runs["project"], runs["hand"]
-    assert done.returncode == 0, done.stderr
-    supply, high_in, low_in = hand["sweep"][:, 0], hand["sweep"][:, 1], hand["sweep"][:, 2]
+    sweep = runs["small"]["sweep"]
+    supply, high_in, low_in = sweep[:, 0], sweep[:, 1], sweep[:, 2]
     holds = (high_in <= margin.SWING * supply) & (low_in >= (1 - margin.SWING) * supply)
     assert holds[-1] and not holds[0]
     dc_lowest = supply[np.nonzero(~holds)[0][-1] + 1]
-    found = float(figures(done.stdout)["min_vdd_v"])
+    found = float(signed_off["margin"]["figures"]["min_vdd_v"])
     assert dc_lowest - 0.0025 <= found <= 1.5 * dc_lowest
 
 
-def test_delay_against_the_liberty(runs):
+def test_delay_against_the_liberty(signed_off):
     """The bench's delay on A's rising edge against cell_fall at its own input slew and four pin loads."""
-    hand = runs["hand"]
+    run = signed_off["margin"]
     library = parse_liberty(LIBERTY.read_text())
     cell = next(group for group in library.get_groups("cell") if text(group.args[0]) == CELL)
     pin = next(group for group in cell.get_groups("pin") if text(group.args[0]) == "A")
@@ -639,10 +674,10 @@ def test_delay_against_the_liberty(runs):
     slews = [float(value) for value in text(table.get("index_1")[0]).split(",")]
     loads = [float(value) for value in text(table.get("index_2")[0]).split(",")]
     values = np.array([[float(value) for value in text(row).split(",")] for row in table.get("values")])
-    slew_ns, load_ff = hand["slew"] * 1e9, 4 * float(pin.get("capacitance"))
+    slew_ns, load_ff = run["slew"] * 1e9, 4 * float(pin.get("capacitance"))
     by_load = [np.interp(load_ff, loads, row) for row in values]
     expected = float(np.interp(slew_ns, slews, by_load)) * 1e-9
-    assert hand["result"].delay_s == pytest.approx(expected, rel=0.10, abs=0)
+    assert run["result"].delay_s == pytest.approx(expected, rel=0.10, abs=0)
 
 
 def ps2nw_current(area_um2, perimeter_um, forward_v, temp_c):
@@ -665,17 +700,17 @@ def ps2nw_current(area_um2, perimeter_um, forward_v, temp_c):
     return saturation * math.expm1(forward_v / (value["n"] * thermal)) + GMIN * forward_v
 
 
-def test_diode_current_against_its_closed_form(runs):
-    hand = runs["hand"]
-    found = hand["result"]
-    island = hand["bench"].islands[hand["bench"].stages[0].well]
+def test_diode_current_against_its_closed_form(signed_off):
+    run = signed_off["margin"]
+    found = run["result"]
+    island = run["bench"].islands[run["bench"].stages[0].well]
     expected = ps2nw_current(island.area_um2, island.perimeter_um, -found.well_low_v, TEMP_C)
     assert found.well_low_v < 0
     assert found.diode_a == pytest.approx(expected, rel=1e-3, abs=0)
     assert found.junction_a > found.diode_a
 
 
-def test_well_low_against_charge_sharing(runs):
+def test_well_low_against_charge_sharing(signed_off, runs):
     """The kick against the small-signal coupling from A and Y at the DC point with A high.
 
     That coupling overstates the kick, because the capacitor's and the PMOS's gate capacitance to the well
@@ -683,50 +718,50 @@ def test_well_low_against_charge_sharing(runs):
     about two thirds of it on the 14-site inv_scdtp_1 at TT, and a factor of 2 either way or a kick read
     from the rising run falls outside.
     """
-    hand = runs["hand"]
-    falling = hand["waves"][1]
-    well = margin.probe(hand["bench"], hand["bench"].stages[0].well)
+    run, small = signed_off["margin"], runs["small"]
+    falling = run["waves"][1]
+    well = margin.probe(run["bench"], run["bench"].stages[0].well)
     at = falling.time[np.argmin(falling[well])]
     moved_a = margin.value_at(falling.time, falling["v(in)"], at) - falling["v(in)"][0]
     moved_y = margin.value_at(falling.time, falling["v(out)"], at) - falling["v(out)"][0]
-    expected = hand["from_a"] * moved_a + hand["from_y"] * moved_y
-    ratio = (hand["result"].well_low_v - falling[well][0]) / expected
+    expected = small["from_a"] * moved_a + small["from_y"] * moved_y
+    ratio = (run["result"].well_low_v - falling[well][0]) / expected
     assert 0.5 <= ratio <= 1.0
 
 
-def after_ramp(hand):
+def after_ramp(run):
     """The rising run just after A's ramp ends, where no current couples in from A."""
-    rising = hand["waves"][0]
-    end = rising.edge_s + hand["slew"] / (margin.SLEW_HIGH - margin.SLEW_LOW) / 2
+    rising = run["waves"][0]
+    end = rising.edge_s + run["slew"] / (margin.SLEW_HIGH - margin.SLEW_LOW) / 2
     k = int(np.searchsorted(rising.time, end * (1 + 1e-6)))
     return rising, k
 
 
-def test_switch_peak_against_well_capacitance(runs):
+def test_switch_peak_against_well_capacitance(signed_off, runs):
     """The switch's peak current against the well's C dV/dt, less the charge that the falling Y pushes in."""
-    hand = runs["hand"]
-    rising, k = after_ramp(hand)
-    well = margin.probe(hand["bench"], hand["bench"].stages[0].well)
+    run, small = signed_off["switch"], runs["small"]
+    rising, k = after_ramp(run)
+    well = margin.probe(run["bench"], run["bench"].stages[0].well)
     step = rising.time[k + 1] - rising.time[k]
     slope_w = (rising[well][k + 1] - rising[well][k]) / step
     slope_y = (rising["v(out)"][k + 1] - rising["v(out)"][k]) / step
-    expected = hand["well_c"] * (-slope_w + hand["from_y"] * slope_y)
-    assert hand["result"].switch_peak_a == pytest.approx(expected, rel=0.2, abs=0)
+    expected = small["well_c"] * (-slope_w + small["from_y"] * slope_y)
+    assert run["result"].switch_peak_a == pytest.approx(expected, rel=0.2, abs=0)
 
 
-def test_reset_time_against_a_subthreshold_switch(runs):
+def test_reset_time_against_a_subthreshold_switch(signed_off, runs):
     """Reset from A's half-supply crossing: half the ramp, then the well discharged by a subthreshold switch.
 
     The switch carries I (1 - exp(-V/Vt)) with I its current as the ramp ends, so the well takes
     C / I [V - 0.01 V + Vt ln((1 - exp(-V/Vt)) / (1 - exp(-0.01 V/Vt)))] from the level V there down to 10 mV.
     """
-    hand = runs["hand"]
-    rising, k = after_ramp(hand)
-    well = margin.probe(hand["bench"], hand["bench"].stages[0].well)
+    run, small = signed_off["switch"], runs["small"]
+    rising, k = after_ramp(run)
+    well = margin.probe(run["bench"], run["bench"].stages[0].well)
     thermal = BOLTZMANN_OVER_Q * (TEMP_C + KELVIN)
     level = rising[well][k]
     current = sum(rising[f"i(v.xdut.{margin.switch_source(index)})"][k] for index in range(2))
     band = margin.RESET_BAND_V
     tail = level - band + thermal * math.log(math.expm1(-level / thermal) / math.expm1(-band / thermal))
-    expected = rising.time[k] - rising.edge_s + hand["well_c"] / current * tail
-    assert hand["result"].reset_s == pytest.approx(expected, rel=0.3, abs=0)
+    expected = rising.time[k] - rising.edge_s + small["well_c"] / current * tail
+    assert run["result"].reset_s == pytest.approx(expected, rel=0.3, abs=0)
