@@ -101,9 +101,13 @@ signoff: characterise
 	signoff run signoff/zuni.toml
 	$(call stamp,signoff-library,end)
 
+# A worker per core that this process may use, each with run folders of its own, and each shared fixture on one
+# worker (pytest.ini). GNU nproc answers OMP_NUM_THREADS where that is set, so the count comes from the affinity.
+CORES = $(shell $(PYTHON_BASE) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 pytest: $(VENV)/.done $(VENV_HDL)/.done
 	$(call stamp,pytest,start)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n $(CORES) tests
 	$(call stamp,pytest,end)
 
 # copy the views just built over the committed ones
