@@ -335,6 +335,8 @@ def test_lvtn_spacing_names_the_gate_and_the_band():
 def test_lvtn_piece_under_width_is_refused():
     assert lvtn_problem([Rect("LVTN", 0, 0, 380, 1065)], []) is None
     assert "lvtn.1a" in lvtn_problem([Rect("LVTN", 0, 0, 375, 1065)], [])[0]
+    # the piece carries the statement of its nearest lvt device, which the refusal names
+    assert lvtn_problem([Rect("LVTN", 0, 0, 375, 1065, origin=(5, 1))], [])[1] == (5, 1)
 
 
 def test_lvtn_band_is_full_width_and_cut_at_site_boundaries():

@@ -555,7 +555,7 @@ def lvtn_problem(bands, gates):
     """An LVTN piece too small, or a gate that is not lvt within lvtn.3a of LVTN (lvtn.3b along its S/D direction), or None."""
     for band in bands:
         if (band.x2 - band.x1) * (band.y2 - band.y1) < R["lvtn.13"] * 1e6 or band.x2 - band.x1 < nm(R["lvtn.1a"]):
-            return f"an LVTN piece is under lvtn.1a ({R['lvtn.1a']} um) or lvtn.13 ({R['lvtn.13']} um2)", None, None
+            return f"an LVTN piece is under lvtn.1a ({R['lvtn.1a']} um) or lvtn.13 ({R['lvtn.13']} um2)", band.origin, None
         for gate in gates:
             beside = gate.y1 < band.y2 and band.y1 < gate.y2
             rule = "lvtn.3b" if beside else "lvtn.3a"

@@ -9,7 +9,9 @@ Each cell is drawn from source in `cells/NAME/`: an Hdl21 module (`NAME.py`) giv
     make          # builds every view from source, extracts and runs signoff run
     make test     # the same, then pytest
 
-Both create the virtual environments they need: `.venv` for the project's Python and `.venv-hdl21` for Hdl21 and sky130-hdl21, which pin their own pydantic. `make update-views` copies the views just built (CDL, layout, LEF, Liberty, Verilog and datasheet) over the committed ones after a change to a source.
+pytest runs one worker per core (pytest-xdist). A test that needs a figure that the build has just simulated reads it from `build/` and fails when it is missing or older than its netlist, so a lone pytest needs a build made first.
+
+Both targets create the virtual environments they need: `.venv` for the project's Python and `.venv-hdl21` for Hdl21 and sky130-hdl21, which pin their own pydantic. `make update-views` copies the views just built (CDL, layout, LEF, Liberty, Verilog and datasheet) over the committed ones after a change to a source.
 
 The build needs Magic, Netgen, KLayout (with its Python module at `$PYTHON_EXE`), ngspice and the sky130A PDK under `$PDK_ROOT`. CI runs `.ci/run`, which installs what is missing, calls `make test` with an empty HOME and prints the time of each stage and `signoff/pending`.
 
