@@ -1,10 +1,4 @@
-"""FO4 chain: delays and energy per cycle of a stage that drives four copies of itself.
-
-Five copies of the cell form a chain, and every stage drives the next one and three more copies whose
-outputs are open, so each stage sees four of its own inputs. The third stage is measured: the two before it
-shape its input, and the two after it switch its loads as a chain would. It has a supply of its own, so the
-energy per cycle that it draws (its loads' charge and its leakage included) is read from that source alone.
-"""
+"""FO4 chain of a cell: delays and energy per cycle of a stage that drives four copies of itself."""
 
 import argparse
 import json
@@ -18,7 +12,7 @@ from pathlib import Path
 from zuni.characterise import (DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW,
                                CharacterisationError, Run, cell_functions, chosen_corners, make_cell, parse_function)
 from zuni.logic import condition, side_states
-from zuni.spice import GMIN, SpiceError, model_library, read_values
+from zuni.spice import GMIN, SpiceError, model_library
 
 FANOUT = 4
 STAGES = 5
@@ -47,9 +41,7 @@ class ChainError(Exception):
 
 
 class Unfinished(ChainError):
-    def __init__(self, message, half, levels):
-        super().__init__(message)
-        self.half, self.levels = half, levels
+    """A chain stage that has not settled at its rail before the next input edge."""
 
 
 def round_up(value):
@@ -57,10 +49,10 @@ def round_up(value):
     if not value > 0 or not math.isfinite(value):
         raise ChainError(f"cannot round {value!r} up to a period")
     decade = 10 ** math.floor(math.log10(value))
-    for step in (1, 2, 5, 10):
+    for step in (1, 2, 5):
         if step * decade >= value * (1 - 1e-9):
             return step * decade
-    raise AssertionError
+    return 10 * decade
 
 
 def chain_input(cell):
@@ -160,7 +152,7 @@ def run(spice, cell, corner, half, span=None, cycles=CYCLES):
             wrong.append(f"n{stage} at {found[name]:.4g} V with the input {name.split('_')[1]}")
     if wrong:
         raise Unfinished(f"{cell.name} at {corner.name}, half period {half:.3g} s: " + ", ".join(wrong)
-                         + f" (see {spice.folder})", half, found)
+                         + f" (see {spice.folder})")
 
     half_v = DELAY_POINT * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
