@@ -53,7 +53,7 @@ STARTS_AT_RAIL = 0.10
 # An edge whose delay plus slew comes out under half of the span it was expected to take is run once more with
 # its own, because the time step follows the expected span. A kit cell on a library cell's grid needs this: at
 # SS -40 C inv_1 falls 750 times faster than it rises, and its FO1 and FO8 runs take the slower edge's slew,
-# which left its falling slews 9% long.
+# which left its falling slews up to 12% long.
 SPAN_MISS = 0.5
 
 # The supply current's excess over the end state's DC current, as a mean over the last eighth of the
@@ -564,8 +564,8 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
     """Every pin of a cell at every corner, as parallel jobs; returns the merged result of each corner.
 
     A kit cell that has not finished within its last window at a corner is recorded there with the window,
-    load and level, and one whose run fails there with the error, as long as some corner has a measurement. `grids` gives fixed slew and load
-    indices for each corner in place of the cell's own.
+    load and level, and one whose run fails there with the error, as long as some corner has a measurement.
+    `grids` gives fixed slew and load indices for each corner in place of the cell's own.
     """
     jobs = []
     for corner in corners:
