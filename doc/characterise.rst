@@ -26,7 +26,7 @@ Each pin goes through these steps in its process.
 2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low.
 3. A FO1 and a FO8 run drive one and eight times that capacitance from a ramp whose slew is set twice to the output's own slew, as in a chain of the same cell.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
-5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). An edge whose delay plus slew comes out under half of the expected one is run once more with its own, because the expected span also sets the time step. No library cell's edge has needed that so far, but a kit cell on a library cell's grid does, because its FO1 and FO8 runs take one input slew for both edges. At SS -40 C inv_1 falls about 750 times faster than it rises, and its falling slews came out up to 12% long from the rising edge's step. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
+5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). An edge whose delay plus slew comes out under half of the expected one is run once more with its own, because the expected span also sets the time step. No library cell's edge has needed that so far, but a kit cell on a library cell's grid does, because its FO1 and FO8 runs take one input slew for both edges. At SS -40 C inv_1 falls about 750 times faster than it rises. In runs of the characteriser's kit step on both inverters' grids without and with the second run, its falling slews came out up to 12% long from the rising edge's step, and the three library cells' tables did not change. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
 6. A kit cell is then held in each input state for the longest window of its grid, so that its supply current in a transient can be compared with the one at the DC point (see Kit cells at SS -40 C).
 
 A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell keeps doubling its window where a library cell's run would stop: six more times after the eighth window of the first run (up to 13.4 s) and six more times after the third try at a grid point. A kit cell that has still not finished is recorded with the last window, the load on its output and the level reached, and its datasheet says that it has not finished within that window at that load, never that it does not switch. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
@@ -62,7 +62,7 @@ Leakage is the power that every source delivers at the DC point of each input st
 Kit cells at SS -40 C
 ---------------------
 
-Both kit cells switch at SS -40 C, slowly. sky130_fd_sc_hd__inv_1's rising output is the slower edge: with 5 fF on Y its output was still at 271 mV after the first run's eighth window (210 ms), and it settles in the next, 419 ms. On inv_dtp_1's grid its rise delays run from 0.12 s to 1.8 s at the middle slew. sky130_fd_sc_hd__buf_2 has delays from 67 ms to 686 ms on buf_scdtp_2's grid. Two things need care there.
+Both kit cells switch at SS -40 C, slowly. These figures come from the kit runs of ``make characterise`` (``build/char/ss_n40C_0v40/``). sky130_fd_sc_hd__inv_1's rising output is the slower edge: with 5 fF on Y its output was still at 271 mV after the first run's eighth window (210 ms), and it settles in the next, 419 ms. On inv_dtp_1's grid its rise delays run from 0.12 s to 1.8 s at the middle slew. sky130_fd_sc_hd__buf_2 has delays from 67 ms to 686 ms on buf_scdtp_2's grid. Two things need care there.
 
 First, Newton's method does not find the first point of the DC sweep in the pin capacitance step, and gmin and source stepping fail as well. ngspice then falls back on its default transient op, which runs for only 10 us. At this corner that left -1.2 pA on the input, where the gate draws next to nothing in DC, so the standing charge that the step subtracts came to over 100 times the pin's own charge. A kit cell's session therefore starts with the margin bench's transient op (``optran 1 0 0 10m 10 0``, 10 s in steps of at most 10 ms, with no gmin or source stepping). Every step in which ngspice used it is listed as ``transient_op`` in the cell's JSON, printed by the characteriser and stated in the datasheet. For buf_2 it is only the pin capacitance step, and the result (1.4829 fF rising and 1.4827 fF falling) agrees with a 40 s transient op within 0.01%. A library cell never gets this fallback, and a library cell whose run uses a transient op fails.
 

@@ -230,8 +230,11 @@ def test_inv_dtp_1_chain_at_ss_against_a_second_simulation(tmp_path):
     assert record["energy_j"] == pytest.approx(energy, rel=0.03, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (release:char:driver_waveform): the tables come from a straight "
-                                       "ramp, and a real DT edge's tail makes the chain up to 32% slower")
+# Only the 5% comparison may fail as expected. A missing or garbled build raises DatasheetError or fails the test
+# outright, so it never passes as the listed miss.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (release:char:driver_waveform): the tables come from a straight ramp, and a real "
+                          "DT edge's tail makes the chain up to 32% slower")
 def test_built_chains_within_5_percent_of_the_tables():
     import importlib.util
     spec = importlib.util.spec_from_file_location("chain_against_liberty", ROOT / "benches" / "chain_against_liberty.py")
@@ -239,6 +242,7 @@ def test_built_chains_within_5_percent_of_the_tables():
     spec.loader.exec_module(bench)
     cells = ["inv_dtp_1", "inv_scdtp_1", "buf_scdtp_2"]
     rows = bench.comparison(BUILD, cells, characterise.read_corners(LIMITS))
-    assert len(rows) == 4 * len(cells)
+    if len(rows) != 4 * len(cells):
+        pytest.fail(f"{len(rows)} rows of chain against table, not {4 * len(cells)}")
     worst = max(rows, key=lambda row: abs(row["chain_delay_s"] / row["table_delay_s"] - 1))
     assert worst["chain_delay_s"] == pytest.approx(worst["table_delay_s"], rel=0.05, abs=0), worst
