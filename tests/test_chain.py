@@ -56,6 +56,89 @@ def test_period_is_ten_spans_rounded_up(switch_chain):
     assert record["period_s"] == pytest.approx(10e-6)
 
 
+# a two-input cell: one chain through each input
+
+# switch_nor.spice
+NOR_CASES = ROOT / "tests" / "cases" / "chain"
+R_UP_A, R_UP_B = 6e6, 4e6
+NOR_R_DOWN = {"A": 4e6, "B": 8e6}
+NOR_C_IN = {"A": 2e-15, "B": 3e-15}
+
+
+def switch_nor():
+    return characterise.make_cell("switch_nor", NOR_CASES / "switch_nor.spice", {"Y": "!(A+B)"})
+
+
+@pytest.fixture(scope="module")
+def nor_chains(tmp_path_factory):
+    """The command line on the switch NOR as a kit cell, one run at a time, and the records that it wrote."""
+    build = tmp_path_factory.mktemp("nor_chains")
+    (build / "extracted").mkdir()
+    (build / "extracted" / "switch_nor.spice").write_text((NOR_CASES / "switch_nor.spice").read_text())
+    tt = corner("tt_027C_0v40")
+    assert chain.main(["--build", str(build), "--corner", tt.name, "--jobs", "1",
+                       "--kit", "switch_nor", "Y=!(A+B)"]) == 0
+    folder = build / "chain" / tt.name
+    names = sorted(path.name for path in folder.glob("*.json"))
+    return {pin: json.loads((folder / f"switch_nor_through_{pin}.json").read_text()) for pin in "AB"}, names, tt
+
+
+def test_nor_chain_writes_a_record_through_each_input(nor_chains):
+    records, names, _ = nor_chains
+    assert names == ["switch_nor_through_A.json", "switch_nor_through_B.json"]
+    assert (records["A"]["pin"], records["A"]["side"]) == ("A", "!B")
+    assert (records["B"]["pin"], records["B"]["side"]) == ("B", "!A")
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_nor_chain_delays_against_hand_calculation(nor_chains, pin):
+    # with no capacitance between the pull-ups, both chains rise through Rup_a + Rup_b in series
+    records, _, tt = nor_chains
+    record = records[pin]
+    load = C_OUT + chain.FANOUT * NOR_C_IN[pin]
+    assert record["finished"] is True
+    assert record["rise_delay_s"] == pytest.approx(math.log(2) * (R_UP_A + R_UP_B) * load, rel=0.02, abs=0)
+    assert record["fall_delay_s"] == pytest.approx(math.log(2) * NOR_R_DOWN[pin] * load, rel=0.02, abs=0)
+    assert record["fall_slew_s"] == pytest.approx(math.log(4) * NOR_R_DOWN[pin] * load, rel=0.02, abs=0)
+    assert record["energy_j"] == pytest.approx(load * tt.vdd ** 2, rel=0.02, abs=0)
+
+
+def test_nor_chains_differ_by_input(nor_chains):
+    # 125 ns and 49.9 ns through A, 152 ns and 122 ns through B, so exchanged records fail the test above
+    records, _, _ = nor_chains
+    assert records["B"]["rise_delay_s"] / records["A"]["rise_delay_s"] > 1.15
+    assert records["B"]["fall_delay_s"] / records["A"]["fall_delay_s"] > 2.2
+
+
+def test_nor_chain_through_b_holds_a_low_on_every_stage():
+    cell = switch_nor()
+    text = chain.deck(cell, corner("tt_027C_0v40"), pin="B")
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == 1 + chain.STAGES * chain.FANOUT
+    assert all(words[1] == "side_A" for words in instances)
+    assert {words[2] for words in instances} == {f"n{stage}" for stage in range(chain.STAGES + 1)}
+    assert "vside_A side_A 0 dc 0" in text.splitlines()
+    assert not any(line.startswith("vside_B") for line in text.splitlines())
+
+
+def test_chain_inputs_and_record_names():
+    nor = switch_nor()
+    assert chain.chain_inputs(nor) == ["A", "B"]
+    assert chain.record_name("switch_nor", "B", nor.inputs) == "switch_nor_through_B.json"
+    inverter = switch_inverter()
+    assert chain.chain_inputs(inverter) == ["A"]
+    assert chain.record_name("switch_inverter", "A", inverter.inputs) == "switch_inverter.json"
+
+
+def test_chain_through_an_input_that_never_switches_fails():
+    ignored = characterise.Cell("nor", Path("nor.spice"), ["A", "B", "VGND", "VPWR", "Y"], ["A", "B"],
+                                {"Y": Function("!A")}, ["VPWR"], ["VGND"])
+    with pytest.raises(ChainError, match="B never switches Y"):
+        chain.chain_inputs(ignored)
+    with pytest.raises(ChainError, match="has no input C"):
+        chain.chain_input(ignored, "C")
+
+
 # the chain itself
 
 def test_chain_netlist_has_four_loads_on_every_stage():

@@ -55,15 +55,34 @@ def round_up(value):
     return 10 * decade
 
 
-def chain_input(cell):
-    """The input that the chain runs through, its sense, and a state of the other inputs that lets it switch."""
+def chain_input(cell, pin=None):
+    """The input that the chain runs through, its sense, and a state of the other inputs that lets it switch.
+    Without a pin it is the first input that switches the output."""
     output = cell.output
-    for pin in cell.inputs:
-        groups = side_states(cell.functions[output], cell.inputs, pin)
+    for name in [pin] if pin else cell.inputs:
+        if name not in cell.inputs:
+            raise ChainError(f"{cell.name} has no input {name}")
+        groups = side_states(cell.functions[output], cell.inputs, name)
         if groups:
             sense, allowed = next(iter(groups.items()))
-            return pin, sense, allowed[0]
+            return name, sense, allowed[0]
+    if pin:
+        raise ChainError(f"{cell.name}: {pin} never switches {output}")
     raise ChainError(f"{cell.name}: no input switches {output}")
+
+
+def chain_inputs(cell):
+    """The inputs that get a chain of their own: the first one that switches the output of a one-input cell,
+    and every input of a cell with more."""
+    if len(cell.inputs) < 2:
+        return [chain_input(cell)[0]]
+    return [chain_input(cell, pin)[0] for pin in cell.inputs]
+
+
+def record_name(cell, pin, inputs):
+    """The file name of a chain record, without its folder. A cell with more than one input has a chain, and a
+    record, through each of them."""
+    return f"{cell}.json" if len(inputs) < 2 else f"{cell}_through_{pin}.json"
 
 
 def instance(cell, name, pin, side, input_node, output_node, supply):
@@ -84,8 +103,8 @@ def instance(cell, name, pin, side, input_node, output_node, supply):
     return f"{name} {' '.join(nodes)} {cell.name}"
 
 
-def deck(cell, corner, gmin=GMIN):
-    pin, _, side = chain_input(cell)
+def deck(cell, corner, gmin=GMIN, pin=None):
+    pin, _, side = chain_input(cell, pin)
     lines = [f"* zuni FO4 chain of {cell.name} at {corner.name}",
              f'.lib "{model_library()}" {corner.process}',
              f'.include "{cell.netlist.resolve()}"',
@@ -104,9 +123,9 @@ def deck(cell, corner, gmin=GMIN):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def levels(cell, corner):
+def levels(cell, corner, pin=None):
     """The rail of each chain node while the chain's input is low, n0 first."""
-    pin, _, side = chain_input(cell)
+    pin, _, side = chain_input(cell, pin)
     function = cell.functions[cell.output]
     found = [0]
     for _ in range(STAGES):
@@ -121,7 +140,7 @@ def timeline(half, cycles):
     return edges, start, start + 2 * half
 
 
-def run(spice, cell, corner, half, span=None, cycles=CYCLES):
+def run(spice, cell, corner, half, span=None, cycles=CYCLES, pin=None):
     """One run of some periods: figures of the last cycle, or Unfinished if a stage had not settled."""
     vdd = corner.vdd
     edges, start, stop = timeline(half, cycles)
@@ -133,7 +152,7 @@ def run(spice, cell, corner, half, span=None, cycles=CYCLES):
         level = vdd - level
     step = min(half / STEPS_PER_HALF, span / STEPS_PER_SPAN if span else half)
 
-    rails = levels(cell, corner)
+    rails = levels(cell, corner, pin)
     quiet = {"high": edges[-1], "low": stop}
     probes = []
     for name, when in quiet.items():
@@ -184,21 +203,22 @@ def run(spice, cell, corner, half, span=None, cycles=CYCLES):
     return figures
 
 
-def measure(cell, corner, folder):
-    """The chain at its stated period, from a first search of growing half periods."""
+def measure(cell, corner, folder, pin=None):
+    """The chain through one input (the first that switches the output unless named) at its stated period, from
+    a first search of growing half periods."""
     started = time.monotonic()
-    pin, sense, side = chain_input(cell)
+    pin, sense, side = chain_input(cell, pin)
     record = {"cell": cell.name, "corner": corner.name, "netlist": str(cell.netlist), "pin": pin,
               "output": cell.output, "sense": sense, "side": condition(side) if side else "", "fanout": FANOUT,
               "stages": STAGES, "measured_stage": MEASURED, "cycles": CYCLES}
     # Newton's method does not find the DC point of a chain of SC cells at SS -40 C, and gmin and source stepping
     # fail as well. The chain measures its last cycle, so its start may come from the transient op, as a kit
     # cell's DC points may in the characteriser, and each run that used it is recorded.
-    with Run(folder, deck(cell, corner), KIT_TRANSIENT_OP) as spice:
+    with Run(folder, deck(cell, corner, pin=pin), KIT_TRANSIENT_OP) as spice:
         half = FIRST_HALF_S
         for attempt in range(TRIES):
             try:
-                first = run(spice, cell, corner, half, cycles=1)
+                first = run(spice, cell, corner, half, cycles=1, pin=pin)
                 break
             except Unfinished as error:
                 if attempt == TRIES - 1:
@@ -210,7 +230,7 @@ def measure(cell, corner, folder):
         half = round_up(SPANS * max(spans))
         for attempt in range(SETTLE_TRIES):
             try:
-                figures = run(spice, cell, corner, half, min(spans))
+                figures = run(spice, cell, corner, half, min(spans), pin=pin)
                 break
             except Unfinished:
                 if attempt == SETTLE_TRIES - 1:
@@ -241,36 +261,39 @@ def main(argv=None):
             cells.append((make_cell(name, args.build / "extracted" / f"{name}.spice", {output: text}), True))
         if not cells:
             raise ChainError("no cell given")
-        for cell, _ in cells:
-            chain_input(cell)
+        runs = [(cell, kit, pin) for cell, kit in cells for pin in chain_inputs(cell)]
     except (ChainError, CharacterisationError, argparse.ArgumentTypeError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 
     out = args.build / "chain"
-    for cell, _ in cells:
-        for corner in corners:
-            (out / corner.name / f"{cell.name}.json").unlink(missing_ok=True)
-    jobs = [(cell, corner, kit) for cell, kit in cells for corner in corners]
+    paths = {(cell.name, pin, corner.name): out / corner.name / record_name(cell.name, pin, cell.inputs)
+             for cell, _, pin in runs for corner in corners}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    jobs = [(cell, pin, corner, kit) for cell, kit, pin in runs for corner in corners]
     failed = False
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, len(jobs)))) as pool:
-        futures = [(cell, corner, kit, pool.submit(measure, cell, corner, out / corner.name / cell.name))
-                   for cell, corner, kit in jobs]
-        for cell, corner, kit, future in futures:
+        futures = []
+        for cell, pin, corner, kit in jobs:
+            path = paths[cell.name, pin, corner.name]
+            futures.append((cell, pin, corner, kit, path,
+                            pool.submit(measure, cell, corner, path.with_suffix(""), pin)))
+        for cell, pin, corner, kit, path, future in futures:
             try:
                 record = future.result()
             except (ChainError, CharacterisationError, SpiceError) as error:
                 print(f"chain: {error}", file=sys.stderr)
                 failed = True
                 continue
-            path = out / corner.name / f"{cell.name}.json"
             path.write_text(json.dumps(record, indent=1) + "\n")
+            name = cell.name if len(cell.inputs) < 2 else f"{cell.name} through {pin}"
             if record["finished"]:
-                print(f"{cell.name} at {corner.name}: rise {record['rise_delay_s']:.4g} s, fall "
+                print(f"{name} at {corner.name}: rise {record['rise_delay_s']:.4g} s, fall "
                       f"{record['fall_delay_s']:.4g} s, {record['energy_j']:.4g} J a cycle of "
                       f"{record['period_s']:.3g} s ({record['seconds']:.0f} s)")
             else:
-                print(f"{cell.name} at {corner.name} has not finished within its last window: {record['reason']}")
+                print(f"{name} at {corner.name} has not finished within its last window: {record['reason']}")
             # only a kit cell may be recorded unfinished
             if not record["finished"] and not kit:
                 failed = True
