@@ -497,3 +497,172 @@ def test_kit_areas_from_the_kit_lef():
         macro = datasheet.lef_macro(datasheet.kit_lef(), name)
         assert (macro["width"], macro["height"]) == (pytest.approx(sites * 0.46), pytest.approx(2.72))
         assert {"A", "VGND", "VPWR"} <= set(macro["pins"])
+
+
+# a cell with two inputs beside its kit counterpart
+
+NOR_SLEWS = [1e-7, 2e-7, 4e-7]
+NOR_LOADS = [5e-15, 1e-14, 2e-14]
+NOR_STATES = ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+def flat(value):
+    return [[value] * len(NOR_LOADS) for _ in NOR_SLEWS]
+
+
+def nor_arc(pin, rise):
+    """An arc whose tables hold one value each: the rise delay given, the fall delay half of it, the slews twice."""
+    other = "B" if pin == "A" else "A"
+    return {"output": "Y", "related": pin, "sense": "negative_unate", "when": None, "states": [f"!{other}"],
+            "cell_rise": flat(rise), "cell_fall": flat(rise / 2), "rise_transition": flat(2 * rise),
+            "fall_transition": flat(rise), "rise_power": flat(rise * 1e-8), "fall_power": flat(0.0)}
+
+
+def nor_result(corner, cell, rises, watts, states=NOR_STATES, capacitance=(2e-15, 3e-15)):
+    return {"cell": cell, "corner": {"name": corner.name, "vdd": corner.vdd}, "path": f"{corner.name}/{cell}.json",
+            "finished": True, "netlist": f"{cell}.spice", "functions": {"Y": "!(A+B)"},
+            "inputs": {pin: {"rise": value, "fall": value} for pin, value in zip("AB", capacitance)},
+            "slews": {"A": NOR_SLEWS, "B": NOR_SLEWS}, "loads": {"A": NOR_LOADS, "B": NOR_LOADS},
+            "arcs": [nor_arc(pin, rise) for pin, rise in rises.items()],
+            "leakage": [{"when": when, "watts": value} for when, value in zip(states, watts)],
+            "supply_resolved": True, "transient_op": [], "grid": "nor_probe"}
+
+
+def nor_chain(corner, cell, pin, rise, finished=True):
+    record = {"cell": cell, "corner": corner.name, "finished": finished, "output": "Y", "netlist": f"{cell}.spice",
+              "pin": pin, "side": "!B" if pin == "A" else "!A", "half_period_s": 5 * rise}
+    if finished:
+        record.update({"period_s": 10 * rise, "energy_j": rise * 1e-8, "rise_delay_s": rise,
+                       "fall_delay_s": rise / 2, "rise_slew_s": 2 * rise, "fall_slew_s": rise})
+    else:
+        record["reason"] = "n3 at 0.1 V with the input high"
+    record["path"] = f"{corner.name}/{cell}_through_{pin}.json"
+    return record
+
+
+def nor_page(tmp_path, kits=None, chains=None):
+    """A page of nor_probe beside kit_nor. The kit's arcs come in the other order and its states name B first, so
+    only a match by pin and state puts each figure in its row."""
+    own = {corner.name: nor_result(corner, "nor_probe", {"A": 1e-7, "B": 2e-7}, [1e-12, 2e-12, 3e-12, 4e-12])
+           for corner in CORNERS}
+    if kits is None:
+        kits = {corner.name: nor_result(corner, "kit_nor", {"B": 3e-5, "A": 1e-5}, [4e-14, 3e-14, 2e-14, 1e-14],
+                                        ["B&A", "!B&A", "B&!A", "!B&!A"], (1e-15, 1.5e-15)) for corner in CORNERS}
+    if chains is None:
+        chains = {corner.name: {pin: (nor_chain(corner, "nor_probe", pin, rise), nor_chain(corner, "kit_nor", pin, 50 * rise))
+                                for pin, rise in (("A", 1e-7), ("B", 3e-7))} for corner in CORNERS}
+    fanout = {corner.name: datasheet.fanout_figures(fanout_data([fanout_entry(key="load_current")] * 2), corner, "f.json")
+              for corner in CORNERS}
+    fanout |= {"path": "f.json", "data": fanout_data([fanout_entry(key="load_current")] * 2)}
+    areas = {name: {"width": 1.0, "height": 2.72, "path": f"{name}.lef"} for name in ("nor_probe", "kit_nor")}
+    pins = {"A": ("input", "signal"), "B": ("input", "signal"), "VGND": ("inout", "ground"),
+            "VPWR": ("inout", "power"), "Y": ("output", "signal")}
+    source = tmp_path / "nor_probe.py"
+    source.write_text('"""A NOR2 probe."""\n')
+    return datasheet.page("nor_probe", "kit_nor", CORNERS, own, kits, fanout, areas, pins, source,
+                          ["char.json", "chain.json"], chains)
+
+
+def rows_of(text, title):
+    """The figure rows of the table under a heading, by their first column."""
+    lines = text.split(f"\n{title}\n", 1)[1].splitlines()
+    rules = [k for k, line in enumerate(lines) if line.startswith("==")][:3]
+    return {line.split("  ")[0]: [cell.strip() for cell in line.split("  ")[1:] if cell.strip()]
+            for line in lines[rules[1] + 1:rules[2]]}
+
+
+def test_two_input_page_puts_each_kit_arc_and_state_beside_the_cells(tmp_path):
+    text = nor_page(tmp_path)
+    print(text)
+    for corner in CORNERS:
+        rows = rows_of(text, corner.name)
+        assert rows["rise delay from A"] == ["100 ns", "10.0 us"]
+        assert rows["rise delay from B"] == ["200 ns", "30.0 us"]
+        assert rows["fall delay from B"] == ["100 ns", "15.0 us"]
+        assert rows["rise slew from A"] == ["200 ns", "20.0 us"]
+        assert rows["rise plus fall energy from B"] == ["2.00 fJ", "300 fJ"]
+        assert rows["leakage when !A&!B"] == ["1.00 pW", "10.0 fW"]
+        assert rows["leakage when !A&B"] == ["2.00 pW", "20.0 fW"]
+        assert rows["leakage when A&!B"] == ["3.00 pW", "30.0 fW"]
+        assert rows["leakage when A&B"] == ["4.00 pW", "40.0 fW"]
+        assert rows["leakage, mean of states"] == ["2.50 pW", "25.0 fW"]
+        assert "rise delay" not in rows
+    assert "A     input                2.00 fF (kit_nor 1.00 fF)" in text
+    assert "B     input                3.00 fF (kit_nor 1.50 fF)" in text
+    assert "a load of 8.00 fF for arcs from A and 12.0 fF for arcs from B on Y" in text
+
+
+def test_two_input_chain_section(tmp_path):
+    text = nor_page(tmp_path).split("\nFO4 chain\n", 1)[1]
+    assert "the chain through A holds B low, and the chain through B holds A low" in text
+    assert "build/chain/CORNER/nor_probe_through_{A,B}.json and build/chain/CORNER/kit_nor_through_{A,B}.json" in text
+    rows = rows_of(text, f"FO4 chain at {CORNERS[1].name}")
+    assert rows["rise delay through A"] == ["100 ns", "5.00 us", "50"]
+    assert rows["rise delay through B"] == ["300 ns", "15.0 us", "50"]
+    assert rows["energy per cycle through B"] == ["3.00 fJ", "150 fJ", "50"]
+
+
+def test_two_input_chain_that_the_kit_has_not_finished(tmp_path):
+    chains = {corner.name: {"A": (nor_chain(corner, "nor_probe", "A", 1e-7), nor_chain(corner, "kit_nor", "A", 5e-6)),
+                            "B": (nor_chain(corner, "nor_probe", "B", 3e-7),
+                                  nor_chain(corner, "kit_nor", "B", 0.2, finished=False))}
+              for corner in CORNERS}
+    text = nor_page(tmp_path, chains=chains).split("\nFO4 chain\n", 1)[1]
+    rows = rows_of(text, f"FO4 chain at {CORNERS[0].name}")
+    assert rows["rise delay through B"] == ["300 ns", datasheet.UNFINISHED]
+    assert rows["rise delay through A"] == ["100 ns", "5.00 us", "50"]
+    assert (f"kit_nor has not finished on its chain through B at {CORNERS[0].name} within the last half period "
+            "tried, 1.00 s, so it has no chain figures there.") in text
+
+
+def kits_with(change):
+    kits = {corner.name: nor_result(corner, "kit_nor", {"A": 1e-5, "B": 3e-5}, [1e-14, 2e-14, 3e-14, 4e-14])
+            for corner in CORNERS}
+    for record in kits.values():
+        change(record)
+    return kits
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda record: record["leakage"].pop(), r"gives leakage for \['!A&!B', '!A&B', 'A&!B'\], not"),
+    (lambda record: record["leakage"].__setitem__(3, {"when": "A&!B", "watts": 1e-14}), "gives leakage for A&!B twice"),
+    (lambda record: record["arcs"].pop(), "has no arc from B, negative_unate"),
+    (lambda record: record["arcs"][1].update(related="A"), "has two arcs from A"),
+    (lambda record: record["inputs"].pop("B"), "inputs has no B"),
+])
+def test_two_input_kit_that_fails(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        nor_page(tmp_path, kits=kits_with(change))
+
+
+def test_two_input_cell_needs_every_state_and_input(tmp_path):
+    three = {corner.name: nor_result(corner, "nor_probe", {"A": 1e-7, "B": 2e-7}, [1e-12] * 3, NOR_STATES[:3])
+             for corner in CORNERS}
+    with pytest.raises(DatasheetError, match="not for every state of A and B"):
+        datasheet.every_state(datasheet.leakage(three[CORNERS[0].name]), ["A", "B"], "probe.json")
+    one_arc = nor_result(CORNERS[0], "nor_probe", {"A": 1e-7}, [1e-12] * 4)
+    with pytest.raises(DatasheetError, match="has arcs from B that"):
+        datasheet.per_arc_timing(one_arc, datasheet.conditions(one_arc),
+                                 nor_result(CORNERS[0], "kit_nor", {"A": 1e-5, "B": 3e-5}, [1e-14] * 4))
+
+
+def test_two_input_chain_records(tmp_path):
+    for corner in CORNERS:
+        folder = tmp_path / "chain" / corner.name
+        folder.mkdir(parents=True)
+        for cell in ("nor_probe", "kit_nor"):
+            for pin in "AB":
+                record = nor_chain(corner, cell, pin, 1e-7)
+                (folder / f"{cell}_through_{pin}.json").write_text(json.dumps(record))
+    found = datasheet.read_chains(tmp_path, "nor_probe", "kit_nor", CORNERS, ["A", "B"])
+    assert [pair[0]["pin"] for pair in found[CORNERS[0].name].values()] == ["A", "B"]
+    path = tmp_path / "chain" / CORNERS[1].name / "kit_nor_through_B.json"
+    path.write_text(json.dumps(dict(nor_chain(CORNERS[1], "kit_nor", "B", 1e-7), pin="A")))
+    with pytest.raises(DatasheetError, match="kit_nor_through_B.json runs through A, not B"):
+        datasheet.read_chains(tmp_path, "nor_probe", "kit_nor", CORNERS, ["A", "B"])
+    path.write_text(json.dumps(dict(nor_chain(CORNERS[1], "kit_nor", "B", 1e-7), side="A")))
+    with pytest.raises(DatasheetError, match="holds 'A' on its chain"):
+        datasheet.read_chains(tmp_path, "nor_probe", "kit_nor", CORNERS, ["A", "B"])
+    path.unlink()
+    with pytest.raises(DatasheetError, match="kit_nor_through_B.json: No such file"):
+        datasheet.read_chains(tmp_path, "nor_probe", "kit_nor", CORNERS, ["A", "B"])

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from zuni import chain, history
 from zuni.characterise import KIT_TRANSIENT_OP, ROOT, CharacterisationError, kit_label, read_corners
+from zuni.logic import condition, states
 
 GENERATOR = "zuni.datasheet"
 
@@ -18,6 +19,11 @@ GENERATOR = "zuni.datasheet"
 FANOUT = 4
 
 UNRESOLVED = "not resolved"
+UNFINISHED = "not finished"
+
+# rows of the FO4 chain tables: label, record key, unit and SI prefix
+CHAIN_FIGURES = [("rise delay", "rise_delay_s", "s", None), ("fall delay", "fall_delay_s", "s", None),
+                 ("energy per cycle", "energy_j", "J", "f"), ("period", "period_s", "s", None)]
 
 PREFIXES = ((1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
 
@@ -259,43 +265,113 @@ def conditions(result):
     return found
 
 
-def timing(result, at):
-    """Delays, slews and energy at the comparison point, the worst over the cell's arcs."""
+def arc_timing(result, index, arc, at):
+    """Delays, slews and energy of one arc at its input's comparison point, and what lies outside its table."""
     path = result["path"]
-    arcs = need(result, "arcs", path)
-    if not arcs:
-        raise DatasheetError(f"{path} has no arcs")
+    where = f"{path} arc {index}"
+    pin = need(arc, "related", where)
+    if pin not in at:
+        raise DatasheetError(f"{where} is related to {pin}, which has no comparison point")
+    slews = need(need(result, "slews", path), pin, f"{path} slews")
+    loads = need(need(result, "loads", path), pin, f"{path} loads")
+    slew, load = at[pin]["slew"], at[pin]["load"]
+    extrapolated = set()
+    if outside(slews, slew):
+        extrapolated.add("slew")
+    if outside(loads, load):
+        extrapolated.add("load")
     names = {"rise_delay": "cell_rise", "fall_delay": "cell_fall",
              "rise_slew": "rise_transition", "fall_slew": "fall_transition"}
+    lookup = lambda name: bilinear(slews, loads, need(arc, name, where), slew, load, f"{where} {name}")
+    figures = {key: lookup(name) for key, name in names.items()}
+    figures["energy"] = lookup("rise_power") + lookup("fall_power")
+    return figures, extrapolated
+
+
+def arcs_of(result):
+    arcs = need(result, "arcs", result["path"])
+    if not isinstance(arcs, list) or not arcs:
+        raise DatasheetError(f"{result['path']} has no arcs")
+    return arcs
+
+
+def timing(result, at):
+    """Delays, slews and energy at the comparison point, the worst over the cell's arcs."""
     per_arc = []
     extrapolated = set()
-    for index, arc in enumerate(arcs):
-        where = f"{path} arc {index}"
-        pin = need(arc, "related", where)
-        if pin not in at:
-            raise DatasheetError(f"{where} is related to {pin}, which has no comparison point")
-        slews = need(need(result, "slews", path), pin, f"{path} slews")
-        loads = need(need(result, "loads", path), pin, f"{path} loads")
-        slew, load = at[pin]["slew"], at[pin]["load"]
-        if outside(slews, slew):
-            extrapolated.add("slew")
-        if outside(loads, load):
-            extrapolated.add("load")
-        lookup = lambda name: bilinear(slews, loads, need(arc, name, where), slew, load, f"{where} {name}")
-        figures = {key: lookup(name) for key, name in names.items()}
-        figures["energy"] = lookup("rise_power") + lookup("fall_power")
+    for index, arc in enumerate(arcs_of(result)):
+        figures, outside_table = arc_timing(result, index, arc, at)
         per_arc.append(figures)
+        extrapolated |= outside_table
     picked = {key: worst([figures[key] for figures in per_arc]) for key in per_arc[0]}
     return picked, sorted(extrapolated)
 
 
+def state_key(when):
+    """A when string as a set of states, each a set of literals, so that the order of the pins does not matter."""
+    if when is None:
+        return None
+    if not isinstance(when, str) or not when.strip():
+        raise DatasheetError(f"{when!r} is not a when string")
+    return frozenset(frozenset(literal.strip() for literal in group.strip().strip("()").split("&"))
+                     for group in when.split("|"))
+
+
+def arc_key(arc, where):
+    return need(arc, "related", where), need(arc, "sense", where), state_key(arc.get("when"))
+
+
+def arc_label(arc):
+    """The end of a row name for one arc of a cell with more than one input."""
+    return f"from {arc['related']}" + (f" when {arc['when']}" if arc.get("when") else "")
+
+
+def per_arc_timing(result, at, record=None):
+    """Each arc of the cell with its figures, and the kit's figures of the same arc (related pin, sense and when)
+    where a kit record is given."""
+    path = result["path"]
+    theirs = {}
+    if record is not None:
+        for index, arc in enumerate(arcs_of(record)):
+            key = arc_key(arc, f"{record['path']} arc {index}")
+            if key in theirs:
+                raise DatasheetError(f"{record['path']} has two arcs {arc_label(arc)}, {arc['sense']}")
+            theirs[key] = (index, arc)
+    found, extrapolated, seen = [], {}, set()
+    for index, arc in enumerate(arcs_of(result)):
+        key = arc_key(arc, f"{path} arc {index}")
+        if key in seen:
+            raise DatasheetError(f"{path} has two arcs {arc_label(arc)}, {arc['sense']}")
+        seen.add(key)
+        figures, own_outside = arc_timing(result, index, arc, at)
+        if own_outside:
+            raise DatasheetError(f"{path}: the comparison {' and '.join(sorted(own_outside))} of the arc "
+                                 f"{arc_label(arc)} lies outside the cell's own table")
+        kit_figures = None
+        if record is not None:
+            if key not in theirs:
+                raise DatasheetError(f"{record['path']} has no arc {arc_label(arc)}, {arc['sense']}, to set beside "
+                                     f"that of {path}")
+            kit_figures, kit_outside = arc_timing(record, *theirs[key], at)
+            for name in kit_outside:
+                extrapolated.setdefault(arc["related"], set()).add(name)
+        found.append((arc, figures, kit_figures))
+    if record is not None and set(theirs) != seen:
+        extra = [arc_label(arc) for key, (_, arc) in theirs.items() if key not in seen]
+        raise DatasheetError(f"{record['path']} has arcs {', '.join(extra)} that {path} does not have")
+    return found, extrapolated
+
+
 def leakage(result):
+    """Leakage of each input state, by the state's when string as the result gives it."""
     states = need(result, "leakage", result["path"])
     if not isinstance(states, list) or not states:
         raise DatasheetError(f"{result['path']} holds no leakage states")
     found = {}
     for state in states:
         when = need(state, "when", f"{result['path']} leakage")
+        if when in found:
+            raise DatasheetError(f"{result['path']} gives leakage for {when} twice")
         found[when] = number(need(state, "watts", f"{result['path']} leakage {when}"),
                              f"{result['path']} leakage {when}")
     return found
@@ -479,25 +555,26 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
                              for pin_, value in at[name].items())
         lines += [f"{corner.process.upper()} {corner.temp:g} C and VDD {corner.vdd:g} V, with an input slew of "
                   f"{points} and a load of {loads} on {output}.", ""]
-        own_timing, own_outside = timing(result, at[name])
-        if own_outside:
-            raise DatasheetError(f"{result['path']}: the comparison {' and '.join(own_outside)} lies outside "
-                                 f"{cell}'s own table")
-        own_leakage = leakage(result)
+        single = len(at[name]) == 1
+        if single:
+            own_timing, own_outside = timing(result, at[name])
+            if own_outside:
+                raise DatasheetError(f"{result['path']}: the comparison {' and '.join(own_outside)} lies outside "
+                                     f"{cell}'s own table")
+            columns = [own_timing]
+        else:
+            arcs, kit_outside = per_arc_timing(result, at[name], record if record["finished"] else None)
+        own_leakage = every_state(leakage(result), list(at[name]), result["path"])
         header = ["figure", cell]
-        columns = [own_timing]
         leakages = [own_leakage]
         resolved = [True]
         notes = []
         if record["finished"]:
-            kit_timing, kit_outside = timing(record, at[name])
-            kit_leakage = leakage(record)
-            if set(kit_leakage) != set(own_leakage):
-                raise DatasheetError(f"{record['path']} gives leakage for {sorted(kit_leakage)}, "
-                                     f"not {sorted(own_leakage)}")
+            if single:
+                kit_timing, kit_outside = timing(record, at[name])
+                columns.append(kit_timing)
             header.append(kit)
-            columns.append(kit_timing)
-            leakages.append(kit_leakage)
+            leakages.append(same_states(own_leakage, leakage(record), record["path"]))
             flag = need(record, "supply_resolved", record["path"])
             if not isinstance(flag, bool):
                 raise DatasheetError(f"{record['path']}: supply_resolved is {flag!r}, not true or false")
@@ -506,18 +583,24 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
                 notes.append(transient_op(record))
             if not resolved[-1]:
                 notes.append(unresolved(record))
-            if kit_outside:
+            if kit_outside and single:
                 notes.append(f"The point lies outside {kit}'s table in {' and '.join(kit_outside)} "
                              f"({range_text(record, pin)}), so its timing and energy here are "
                              "extrapolated straight from the table's edge.")
+            elif kit_outside:
+                where = " and ".join(f"{' and '.join(sorted(kit_outside[pin_]))} for arcs from {pin_} "
+                                     f"({range_text(record, pin_)})" for pin_ in at[name] if pin_ in kit_outside)
+                notes.append(f"The point lies outside {kit}'s table in {where}, so its timing and energy there "
+                             "are extrapolated straight from the table's edge.")
         else:
             notes.append(unfinished(record, output))
-        rows = [["rise delay", *[si(figures["rise_delay"], "s") for figures in columns]],
-                ["fall delay", *[si(figures["fall_delay"], "s") for figures in columns]],
-                ["rise slew", *[si(figures["rise_slew"], "s") for figures in columns]],
-                ["fall slew", *[si(figures["fall_slew"], "s") for figures in columns]],
-                ["rise plus fall energy", *[si(figures["energy"], "J", "f") if ok else UNRESOLVED
-                                            for figures, ok in zip(columns, resolved)]]]
+        if single:
+            rows = timing_rows(columns, resolved, "")
+        else:
+            rows = []
+            for arc, own_figures, kit_figures in arcs:
+                found = [own_figures] + ([kit_figures] if record["finished"] else [])
+                rows += timing_rows(found, resolved, f" {arc_label(arc)}")
         for when in own_leakage:
             rows.append([f"leakage when {when}", *[si(found[when], "W") if ok else UNRESOLVED
                                                    for found, ok in zip(leakages, resolved)]])
@@ -540,14 +623,49 @@ def page(cell, kit, corners, results, kits, fanout, areas, pins, source, sources
     return "\n".join(lines) + "\n"
 
 
-def read_chains(build, cell, kit, corners):
-    """The FO4 chain records of the cell and of its kit counterpart at every corner."""
+def timing_rows(columns, resolved, label):
+    return [[f"rise delay{label}", *[si(figures["rise_delay"], "s") for figures in columns]],
+            [f"fall delay{label}", *[si(figures["fall_delay"], "s") for figures in columns]],
+            [f"rise slew{label}", *[si(figures["rise_slew"], "s") for figures in columns]],
+            [f"fall slew{label}", *[si(figures["fall_slew"], "s") for figures in columns]],
+            [f"rise plus fall energy{label}", *[si(figures["energy"], "J", "f") if ok else UNRESOLVED
+                                                for figures, ok in zip(columns, resolved)]]]
+
+
+def every_state(found, pins, path):
+    expected = {state_key(condition(state)) for state in states(pins)}
+    if {state_key(when) for when in found} != expected:
+        raise DatasheetError(f"{path} gives leakage for {sorted(found)}, not for every state of {' and '.join(pins)}")
+    return found
+
+
+def same_states(own, theirs, path):
+    """The kit's leakage by the cell's own when strings, which must name the same states in any pin order."""
+    named = {state_key(when): when for when in own}
+    found = {state_key(when): watts for when, watts in theirs.items()}
+    if set(found) != set(named) or len(found) != len(theirs):
+        raise DatasheetError(f"{path} gives leakage for {sorted(theirs)}, not {sorted(own)}")
+    return {named[key]: watts for key, watts in found.items()}
+
+
+def read_chains(build, cell, kit, corners, pins):
+    """The FO4 chain records of the cell and of its kit counterpart at every corner, through each input."""
     found = {}
     for corner in corners:
-        own = chain_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
-        if not own["finished"]:
-            raise DatasheetError(f"{own['path']}: {cell} has not finished on its chain at {corner.name}")
-        found[corner.name] = (own, chain_record(build / "chain" / corner.name / f"{kit}.json", kit, corner.name))
+        found[corner.name] = {}
+        for pin in pins:
+            name = chain.record_name(cell, pin, pins)
+            own = chain_record(build / "chain" / corner.name / name, cell, corner.name)
+            if not own["finished"]:
+                raise DatasheetError(f"{own['path']}: {cell} has not finished on its chain at {corner.name}")
+            theirs = chain_record(build / "chain" / corner.name / chain.record_name(kit, pin, pins), kit, corner.name)
+            for record in (own, theirs):
+                if record.get("pin") != pin:
+                    raise DatasheetError(f"{record['path']} runs through {record.get('pin')}, not {pin}")
+            if state_key(own.get("side") or "1") != state_key(theirs.get("side") or "1"):
+                raise DatasheetError(f"{theirs['path']} holds {theirs.get('side')!r} on its chain, and "
+                                     f"{own['path']} holds {own.get('side')!r}")
+            found[corner.name][pin] = (own, theirs)
     return found
 
 
@@ -559,9 +677,10 @@ def ratio(value):
 def chain_lines(cell, kit, corners, chains, output, function, at, kits):
     """Both cells on FO4 chains of their own kind, with the kit's figure over the cell's."""
     netlists = []
-    for pair in chains.values():
-        netlists += [record["netlist"] for record in pair if record["netlist"] not in netlists]
-    for own, theirs in chains.values():
+    for pairs in chains.values():
+        for pair in pairs.values():
+            netlists += [record["netlist"] for record in pair if record["netlist"] not in netlists]
+    for own, theirs in (pair for pairs in chains.values() for pair in pairs.values()):
         if own.get("output") != output:
             raise DatasheetError(f"{own['path']} measures output {own.get('output')}, not {output}")
         if theirs["finished"] and theirs.get("output") != output:
@@ -575,6 +694,9 @@ def chain_lines(cell, kit, corners, chains, output, function, at, kits):
                 where = f"{pin} at {corner.name}" if len(at[corner.name]) > 1 else corner.name
                 shares.append(f"{point['load'] / mean([theirs['rise'], theirs['fall']]):.0f} ({where})")
     loaded = f"with {' and '.join(shares)} times its own input capacitance" if shares else "with many times its own input"
+    pins = list(next(iter(chains.values())))
+    if len(pins) > 1:
+        return lines + chain_inputs_lines(cell, kit, corners, chains, output, function, netlists, loaded, pins)
     lines += [f"The point above loads {kit} {loaded}, which flatters {cell}. Here each cell "
               f"drives four copies of itself instead. ``python -m zuni.chain {cell} --kit {kit} "
               f"'{output}={function}'`` simulates a chain of {chain.STAGES} stages of each cell on "
@@ -586,20 +708,68 @@ def chain_lines(cell, kit, corners, chains, output, function, at, kits):
               "cell has a period of its own. The energy is what the measured stage's own supply delivers over one "
               "cycle, with the charge of its four loads and its leakage over the whole period. Rise and fall name "
               "the output's edge. The last column is the kit cell's figure over the library cell's.", ""]
-    figures = [("rise delay", "rise_delay_s", "s", None), ("fall delay", "fall_delay_s", "s", None),
-               ("energy per cycle", "energy_j", "J", "f"), ("period", "period_s", "s", None)]
     for corner in corners:
-        own, theirs = chains[corner.name]
+        own, theirs = chains[corner.name][pins[0]]
         lines += heading(f"FO4 chain at {corner.name}", "~") + [""]
         if theirs["finished"]:
             rows = [[label, si(own[key], unit, prefix), si(theirs[key], unit, prefix), ratio(theirs[key] / own[key])]
-                    for label, key, unit, prefix in figures]
+                    for label, key, unit, prefix in CHAIN_FIGURES]
             lines += table(["figure", cell, kit, "ratio"], rows)
         else:
-            rows = [[label, si(own[key], unit, prefix)] for label, key, unit, prefix in figures]
+            rows = [[label, si(own[key], unit, prefix)] for label, key, unit, prefix in CHAIN_FIGURES]
             lines += table(["figure", cell], rows)
             lines += ["", f"{kit} has not finished on its chain at {corner.name} within the last half period "
                           f"tried, {si(theirs['half_period_s'], 's')}, so it has no chain figures at this corner."]
+        lines += [""]
+    return lines[:-1]
+
+
+def held(side):
+    """The side inputs of a chain as words, such as "A high and B low"."""
+    levels = [f"{literal.lstrip('!')} {'low' if literal.startswith('!') else 'high'}"
+              for literal in side.split("&")]
+    return " and ".join(levels)
+
+
+def chain_inputs_lines(cell, kit, corners, chains, output, function, netlists, loaded, pins):
+    """The chains of a cell with more than one input, one through each input, beside the kit's through the same."""
+    sides = {pin: chains[corners[0].name][pin][0].get("side") for pin in pins}
+    for pin, side in sides.items():
+        if not isinstance(side, str) or not side:
+            raise DatasheetError(f"{chains[corners[0].name][pin][0]['path']} holds no side inputs")
+    holding = ", and ".join(f"the chain through {pin} holds {held(side)}" for pin, side in sides.items())
+    names = "{" + ",".join(pins) + "}"
+    lines = [f"The point above loads {kit} {loaded}, which flatters {cell}. Here each cell drives four copies of "
+             f"itself instead. ``python -m zuni.chain {cell} --kit {kit} '{output}={function}'`` simulates a chain "
+             f"of {chain.STAGES} stages of each cell through each input on {' and '.join(netlists)}, in which every "
+             f"stage drives the next one and {chain.FANOUT - 1} more copies with open outputs, and measures stage "
+             f"{chain.MEASURED}. The other inputs of every stage are held where the driven one switches {output}: "
+             f"{holding}. It writes build/chain/CORNER/{cell}_through_{names}.json and "
+             f"build/chain/CORNER/{kit}_through_{names}.json. Each chain runs {chain.CYCLES} cycles from its DC "
+             f"point and the last one is measured. Its half period is {chain.SPANS} times the stage's slower delay "
+             "plus slew from a first run, rounded up to 1, 2 or 5 in its decade, so each chain has a period of its "
+             "own. The energy is what the measured stage's own supply delivers over one cycle, with the charge of "
+             "its four loads and its leakage over the whole period. Rise and fall name the output's edge. The last "
+             "column is the kit cell's figure over the library cell's.", ""]
+    for corner in corners:
+        lines += heading(f"FO4 chain at {corner.name}", "~") + [""]
+        rows, notes = [], []
+        for pin in pins:
+            own, theirs = chains[corner.name][pin]
+            for label, key, unit, prefix in CHAIN_FIGURES:
+                row = [f"{label} through {pin}", si(own[key], unit, prefix)]
+                if theirs["finished"]:
+                    row += [si(theirs[key], unit, prefix), ratio(theirs[key] / own[key])]
+                else:
+                    row += [UNFINISHED, ""]
+                rows.append(row)
+            if not theirs["finished"]:
+                notes.append(f"{kit} has not finished on its chain through {pin} at {corner.name} within the last "
+                             f"half period tried, {si(theirs['half_period_s'], 's')}, so it has no chain figures "
+                             "there.")
+        lines += table(["figure", cell, kit, "ratio"], rows)
+        for note in notes:
+            lines += ["", note]
         lines += [""]
     return lines[:-1]
 
@@ -718,6 +888,22 @@ def middle_row(result, name):
     return loads, [worst(list(column)) for column in zip(*rows)], slew
 
 
+def arc_rows(result, name):
+    """Each arc's delays at the middle of its input's slew index, against that input's loads."""
+    found = []
+    for arc in arcs_of(result):
+        pin = need(arc, "related", result["path"])
+        slews = need(need(result, "slews", result["path"]), pin, result["path"])
+        loads = need(need(result, "loads", result["path"]), pin, result["path"])
+        row = need(arc, name, result["path"])[len(slews) // 2]
+        if len(row) != len(loads):
+            raise DatasheetError(f"{result['path']}: {name} from {pin} has {len(row)} loads, not {len(loads)}")
+        found.append((arc_label(arc).removeprefix("from "), loads,
+                      [number(value, f"{result['path']} {name}") for value in row],
+                      middle(slews, f"{result['path']} slews {pin}")))
+    return found
+
+
 def plot(path, cell, kit, corners, results, kits):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
@@ -733,8 +919,14 @@ def plot(path, cell, kit, corners, results, kits):
             shown.append((short, kits[corner.name], "--"))
         for label, result, style in shown:
             for name, marker, colour in (("cell_rise", "o", "tab:red"), ("cell_fall", "s", "tab:blue")):
-                loads, delays, slew = middle_row(result, name)
                 edge = name.removeprefix("cell_")
+                if len(results[corner.name]["inputs"]) > 1:
+                    for (pin, loads, delays, slew), shape in zip(arc_rows(result, name), "o^sv<>"):
+                        panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
+                                   marker=shape, markersize=3, color=colour,
+                                   label=f"{label} {pin} {edge}, slew {si(slew, 's')}")
+                    continue
+                loads, delays, slew = middle_row(result, name)
                 panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
                            marker=marker, markersize=3, color=colour, label=f"{label} {edge}, slew {si(slew, 's')}")
         if not kits[corner.name]["finished"]:
@@ -750,7 +942,7 @@ def plot(path, cell, kit, corners, results, kits):
         panel.set_xlabel("load (fF)", fontsize=8)
         panel.tick_params(labelsize=7)
         panel.grid(True, which="both", linewidth=0.3)
-        panel.legend(fontsize=6, loc="best")
+        panel.legend(fontsize=6 if len(results[corner.name]["inputs"]) < 2 else 5, loc="best")
     panels[0].set_ylabel("delay (us)", fontsize=8)
     figure.savefig(path, format="png", metadata={"Software": GENERATOR, "Title": f"{cell} delay against load"})
 
@@ -783,9 +975,11 @@ def main(argv=None):
             sources = [f"{args.build / 'char'}/{{{','.join(corner.name for corner in corners)}}}/"
                        f"{{{cell},{kit_label(args.kit, cell)}}}.json",
                        str(fanout_path), str(lef), pdk_path(args.kit_lef), str(source.relative_to(ROOT))]
-            chains = read_chains(args.build, cell, args.kit, corners)
+            pins = list(need(results[corners[0].name], "inputs", results[corners[0].name]["path"]))
+            chains = read_chains(args.build, cell, args.kit, corners, pins)
+            through = f"_through_{{{','.join(pins)}}}" if len(pins) > 1 else ""
             sources.append(f"{args.build / 'chain'}/{{{','.join(corner.name for corner in corners)}}}/"
-                           f"{{{cell},{args.kit}}}.json")
+                           f"{{{cell},{args.kit}}}{through}.json")
             study = built_history(args.build, cell)
             if study:
                 sources.append(study["path"])
