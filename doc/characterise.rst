@@ -80,6 +80,23 @@ The datasheet's comparison point loads the kit cell with four times the library 
 
 A first run finds the time scale. One cycle is run with half periods of 100 ns, 400 ns and so on (fourfold each try, fourteen tries at most) until every stage of the chain has settled within 2% of its rail before each input edge. The half period is then set to ten times the slower of the measured stage's delay plus slew, rounded up to 1, 2 or 5 in its decade, and the chain runs two cycles from its DC point, of which the second is measured. Each cell therefore has its own period, which the datasheet states beside the energy. The time step is at most 1/200 of the half period and 1/50 of the faster edge's delay plus slew. A cell that has not settled after three doublings of that period fails the run. A kit cell that has not settled within the first run's last half period (about 6.7 s) is recorded as unfinished, and a library cell fails there too. ngspice's transient op, with the characteriser's setting for kit cells, is allowed in every chain, because Newton's method finds no DC point for a chain of inv_scdtp_1 at SS -40 C, and the measured cycle is the second one.
 
+A cell with more than one input gets a chain through each of its inputs, because the inner and the outer input of a stack have different delays. In the chain through A, input A of every stage is driven, and every other input of every stage, the loads' included, is tied to a source of its own at a level where A switches the output. That is the first such state of the other inputs in binary order, so it is low for a NOR and high for a NAND. The side sources are not part of the measured supply, so the energy per cycle is still what the third stage's own supply delivers. A one-input cell's record is ``build/chain/CORNER/CELL.json`` as before, and a cell with more inputs has one record for each, ``build/chain/CORNER/CELL_through_A.json`` and so on, each with its input in ``pin`` and the held state in ``side``. The kit cell gets the same chains, and the datasheet sets the kit's chain through each input beside the library cell's chain through the same input.
+
+sky130_fd_sc_hd__nor2_1 has input A on the PMOS at VPWR and B on the one at Y. These are its chains from ``python -m zuni.chain --kit sky130_fd_sc_hd__nor2_1 'Y=!(A+B)'`` on its extracted netlist, with the other input held low.
+
+============  =====  ==========  ==========  ================  ======  ========
+corner        input  rise delay  fall delay  energy per cycle  period  run time
+============  =====  ==========  ==========  ================  ======  ========
+tt_027C_0v40  A      46.4 us     35.3 us     1.58 fJ           2 ms    11 s
+tt_027C_0v40  B      43.6 us     37.3 us     1.54 fJ           2 ms    11 s
+ss_n40C_0v40  A      610 ms      99.9 ms     1.77 fJ           40 s    30 s
+ss_n40C_0v40  B      628 ms      86.9 ms     1.83 fJ           40 s    22 s
+============  =====  ==========  ==========  ================  ======  ========
+
+At SS -40 C the chain through A took its DC point from the transient op.
+
+The datasheet of a two-input cell follows the same pattern. Its pins table gives both inputs' capacitances with the kit's beside them. At the comparison point each input has its own point, the middle of its own slew index and four times its own capacitance, and every arc is read there and set beside the kit's arc with the same related pin, sense and ``when``. Leakage is given in every input state (four for a two-input cell) beside the kit's figure in the same state, matched by state and not by how the kit's run spells it (``!B&A`` is ``A&!B``). The chain table has a group of rows through each input. A kit record that lacks an arc, a state, an input or a chain of the library cell stops the datasheet, and so does a library cell that lacks a leakage state.
+
 The chain's delays are longer than the Liberty's at the chain's own input slew and load, by up to 32%. These figures come from ``.venv/bin/python benches/chain_against_liberty.py inv_dtp_1 inv_scdtp_1 buf_scdtp_2`` on the build of ``make characterise``, with the tables read by bilinear interpolation at the chain's input slew on that edge and four times the pin capacitance.
 
 ===========  ============  ====  ==========  =========  ===========  ===========
@@ -118,6 +135,6 @@ Checks
 
 ``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. The same file runs two tail inverters (``tests/cases/characterise/tail_inverter.spice``). Each has a node t that is held at ground while A is high and recharges from VPWR through R\ :sub:`tail` into C\ :sub:`tail` (20 fF) when A falls. With R\ :sub:`tail` C\ :sub:`tail` at 200 ns, about half a span, the rising-output energy must be (C\ :sub:`out` + C\ :sub:`tail`) VDD\ :sup:`2` within 2%. With 12 us, as long as the second window and more than half the third (20 us), the edge must fail.
 
-For the kit cells, whose figures signoff does not simulate again, the same file holds inv_1's leakage within 2% of a separate batch run. At TT it holds the rising-output delay of inv_1 and buf_2 within 2%, and their rising and rise plus fall energy within 5%, of a run four times as long. It holds buf_2's pin capacitance at SS within 1% of a run with a 40 s transient op, and requires its supply current there to be flagged as not resolved while the TT one is not. tests/test_datasheet.py holds the datasheet's interpolated delays and slews of every cell within 3%, and its energies within 5%, of direct runs at the comparison point, except the energy of a kit corner that is not resolved, which the built datasheet of buf_scdtp_2 must mark as such.
+For the kit cells, whose figures signoff does not simulate again, the same file holds inv_1's leakage within 2% of a separate batch run. At TT it holds the rising-output delay of inv_1 and buf_2 within 2%, and their rising and rise plus fall energy within 5%, of a run four times as long. It holds buf_2's pin capacitance at SS within 1% of a run with a 40 s transient op, and requires its supply current there to be flagged as not resolved while the TT one is not. tests/test_datasheet.py holds the datasheet's interpolated delays and slews of every cell within 3%, and its energies within 5%, of direct runs at the comparison point, except the energy of a kit corner that is not resolved, which the built datasheet of buf_scdtp_2 must mark as such. Its two-input tests build a page of a NOR whose kit counterpart gives its arcs in the other order and names its states with B first, and require each kit figure in the row of its own arc and state. They also require the page to stop on a kit record without a state, with a state twice, without an arc or without input B, and on a chain record of the wrong input.
 
-``tests/test_chain.py`` runs the chain on the same switch inverter, where with four 2 fF loads each delay is ln 2 R (C\ :sub:`out` + 4 C\ :sub:`in`) within 2%, each slew ln 4 R C, the energy per cycle (C\ :sub:`out` + 4 C\ :sub:`in`) VDD\ :sup:`2` within 2% and the half period 5 us. It holds the built chain of inv_dtp_1 at SS -40 C, whose rise is 26% slower than its fall, within 3% of a second simulation: one cycle of a chain written in the test, with crossings and the energy integral taken from its waveforms in Python. The two agreed within 0.5% in delay and 0.1% in energy.
+``tests/test_chain.py`` runs the chain on the same switch inverter, where with four 2 fF loads each delay is ln 2 R (C\ :sub:`out` + 4 C\ :sub:`in`) within 2%, each slew ln 4 R C, the energy per cycle (C\ :sub:`out` + 4 C\ :sub:`in`) VDD\ :sup:`2` within 2% and the half period 5 us. It also runs the command line on a switch NOR (``tests/cases/chain/switch_nor.spice``) with 6 MOhm on A's pull-up at VPWR, 4 MOhm on B's at Y and no capacitance between them, pull-downs of 4 MOhm on A and 8 MOhm on B, and 2 fF on A and 3 fF on B. It must write one record through each input. Each rise delay must be ln 2 (R\ :sub:`up,A` + R\ :sub:`up,B`) (C\ :sub:`out` + 4 C\ :sub:`in`) within 2% with that input's C\ :sub:`in`, each fall delay ln 2 R\ :sub:`down` (C\ :sub:`out` + 4 C\ :sub:`in`) with that input's resistance and capacitance, and the energy (C\ :sub:`out` + 4 C\ :sub:`in`) VDD\ :sup:`2`. The two chains' rise delays are 22% apart and their fall delays 2.4 times, so an exchanged input fails. It holds the built chain of inv_dtp_1 at SS -40 C, whose rise is 26% slower than its fall, within 3% of a second simulation: one cycle of a chain written in the test, with crossings and the energy integral taken from its waveforms in Python. The two agreed within 0.5% in delay and 0.1% in energy.

@@ -898,7 +898,7 @@ def arc_rows(result, name):
         row = need(arc, name, result["path"])[len(slews) // 2]
         if len(row) != len(loads):
             raise DatasheetError(f"{result['path']}: {name} from {pin} has {len(row)} loads, not {len(loads)}")
-        found.append((arc_label(arc).removeprefix("from "), loads,
+        found.append((pin, arc_label(arc).removeprefix("from "), loads,
                       [number(value, f"{result['path']} {name}") for value in row],
                       middle(slews, f"{result['path']} slews {pin}")))
     return found
@@ -921,10 +921,11 @@ def plot(path, cell, kit, corners, results, kits):
             for name, marker, colour in (("cell_rise", "o", "tab:red"), ("cell_fall", "s", "tab:blue")):
                 edge = name.removeprefix("cell_")
                 if len(results[corner.name]["inputs"]) > 1:
-                    for (pin, loads, delays, slew), shape in zip(arc_rows(result, name), "o^sv<>"):
+                    shapes = dict(zip(results[corner.name]["inputs"], "o^sv<>"))
+                    for pin, arc, loads, delays, slew in arc_rows(result, name):
                         panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
-                                   marker=shape, markersize=3, color=colour,
-                                   label=f"{label} {pin} {edge}, slew {si(slew, 's')}")
+                                   marker=shapes.get(pin, "x"), markersize=3, color=colour,
+                                   label=f"{label} {arc} {edge}, slew {si(slew, 's')}")
                     continue
                 loads, delays, slew = middle_row(result, name)
                 panel.plot([load * 1e15 for load in loads], [delay * 1e6 for delay in delays], style,
