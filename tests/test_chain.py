@@ -117,6 +117,7 @@ def test_nor_chain_through_b_holds_a_low_on_every_stage():
     assert len(instances) == 1 + chain.STAGES * chain.FANOUT
     assert all(words[1] == "side_A" for words in instances)
     assert {words[2] for words in instances} == {f"n{stage}" for stage in range(chain.STAGES + 1)}
+    assert text.startswith("* zuni FO4 chain of switch_nor through B at tt_027C_0v40\n")
     assert "vside_A side_A 0 dc 0" in text.splitlines()
     assert not any(line.startswith("vside_B") for line in text.splitlines())
 

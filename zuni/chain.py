@@ -105,7 +105,8 @@ def instance(cell, name, pin, side, input_node, output_node, supply):
 
 def deck(cell, corner, gmin=GMIN, pin=None):
     pin, _, side = chain_input(cell, pin)
-    lines = [f"* zuni FO4 chain of {cell.name} at {corner.name}",
+    through = f" through {pin}" if len(cell.inputs) > 1 else ""
+    lines = [f"* zuni FO4 chain of {cell.name}{through} at {corner.name}",
              f'.lib "{model_library()}" {corner.process}',
              f'.include "{cell.netlist.resolve()}"',
              f".option gmin={gmin:g}",
