@@ -26,6 +26,13 @@ R_OFF = 1e15
 C_TAIL = 20e-15
 TAIL_LOAD = 10e-15
 
+# switch_nor2.spice: each input's pull-up, pull-down and pin capacitance, and each switch's off resistance
+NOR_UP = {"A": 6e6, "B": 9e6}
+NOR_DOWN = {"A": 4e6, "B": 7e6}
+NOR_IN = {"A": 2e-15, "B": 3e-15}
+NOR_OFF_UP = {"A": 1e15, "B": 2e15}
+NOR_OFF_DOWN = {"A": 3e15, "B": 4e15}
+
 
 def corner(name):
     return next(item for item in characterise.read_corners(LIMITS) if item.name == name)
@@ -92,6 +99,114 @@ def test_table_ranges_follow_fo1_and_fo8(switch_inverter):
     assert result["loads"][-1] == pytest.approx(1.5 * 8 * C_IN, rel=1e-3, abs=0)
     assert result["slews"][-1] == pytest.approx(1.5 * survey["fo8"]["slew"], rel=1e-3, abs=0)
     assert result["slews"] == sorted(result["slews"]) and result["loads"] == sorted(result["loads"])
+
+
+# two inputs
+
+def parallel(*resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def nor_leakage(vdd, a, b):
+    """VDD^2 over the switch NOR's resistance from VPWR to VGND in one input state."""
+    up = sum(NOR_OFF_UP[pin] if high else NOR_UP[pin] for pin, high in (("A", a), ("B", b)))
+    down = parallel(*(NOR_DOWN[pin] if high else NOR_OFF_DOWN[pin] for pin, high in (("A", a), ("B", b))))
+    return vdd ** 2 / (up + down)
+
+
+@pytest.fixture(scope="module")
+def switch_nor2(tmp_path_factory):
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    tt = corner("tt_027C_0v40")
+    with ThreadPoolExecutor(2) as pool:
+        merged = characterise.characterise_cell(cell, [tt], tmp_path_factory.mktemp("switch_nor2"), pool)
+    return merged[tt.name], tt
+
+
+def nor_arc(result, pin):
+    arcs = [arc for arc in result["arcs"] if arc["related"] == pin]
+    assert len(arcs) == 1, f"{len(arcs)} arcs of {pin}"
+    return arcs[0]
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_nor_delays_are_ln2_rc_per_input_and_edge(switch_nor2, pin):
+    result, _ = switch_nor2
+    arc = nor_arc(result, pin)
+    for row, _ in enumerate(result["slews"][pin]):
+        for column, load in enumerate(result["loads"][pin]):
+            rise = math.log(2) * (NOR_UP["A"] + NOR_UP["B"]) * (C_OUT + load)
+            fall = math.log(2) * NOR_DOWN[pin] * (C_OUT + load)
+            assert arc["cell_rise"][row][column] == pytest.approx(rise, rel=0.02, abs=0)
+            assert arc["cell_fall"][row][column] == pytest.approx(fall, rel=0.02, abs=0)
+    load = result["loads"][pin][2]
+    assert arc["fall_transition"][2][2] == pytest.approx(math.log(4) * NOR_DOWN[pin] * (C_OUT + load), rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_nor_energy_is_cv2_on_the_rise_only(switch_nor2, pin):
+    result, tt = switch_nor2
+    arc = nor_arc(result, pin)
+    switched = C_OUT * tt.vdd ** 2
+    for row, _ in enumerate(result["slews"][pin]):
+        for column, _ in enumerate(result["loads"][pin]):
+            assert arc["rise_power"][row][column] == pytest.approx(switched, rel=0.05, abs=0)
+            assert abs(arc["fall_power"][row][column]) < 0.05 * switched
+
+
+def test_nor_pin_capacitance_of_each_input(switch_nor2):
+    result, _ = switch_nor2
+    assert set(result["inputs"]) == {"A", "B"}
+    for pin, capacitance in result["inputs"].items():
+        assert capacitance["rise"] == pytest.approx(NOR_IN[pin], rel=0.01, abs=0)
+        assert capacitance["fall"] == pytest.approx(NOR_IN[pin], rel=0.01, abs=0)
+    for pin in ("A", "B"):
+        assert result["loads"][pin][0] == pytest.approx(0.5 * NOR_IN[pin], rel=1e-3, abs=0)
+
+
+def test_nor_leakage_in_all_four_input_states(switch_nor2):
+    result, tt = switch_nor2
+    assert [state["when"] for state in result["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    for state, (a, b) in zip(result["leakage"], [(0, 0), (0, 1), (1, 0), (1, 1)]):
+        assert state["watts"] == pytest.approx(nor_leakage(tt.vdd, a, b), rel=0.01, abs=0)
+    # the states with one input high differ twofold, so an exchanged input shows
+    assert nor_leakage(tt.vdd, 1, 0) == pytest.approx(2 * nor_leakage(tt.vdd, 0, 1), rel=0.01)
+
+
+def test_nor_arcs_have_their_sense_and_side_state(switch_nor2):
+    result, _ = switch_nor2
+    assert sorted(arc["related"] for arc in result["arcs"]) == ["A", "B"]
+    for pin, side in (("A", "!B"), ("B", "!A")):
+        arc = nor_arc(result, pin)
+        assert arc["sense"] == "negative_unate" and arc["output"] == "Y"
+        assert arc["states"] == [side] and arc["when"] is None
+
+
+def test_nor_input_that_switches_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "WINDOW_TRIES", 2)
+    cell = characterise.make_cell("loose_nor2", CASES / "loose_nor2.spice", {"Y": "!(A+B)"})
+    tt = corner("tt_027C_0v40")
+    with ThreadPoolExecutor(2) as pool:
+        with pytest.raises(Unfinished, match="loose_nor2 Y is at"):
+            characterise.characterise_cell(cell, [tt], tmp_path, pool)
+
+
+def test_nor_function_or_ports_that_do_not_match_fail():
+    netlist = CASES / "switch_nor2.spice"
+    with pytest.raises(CharacterisationError, match="names C, no input"):
+        characterise.make_cell("switch_nor2", netlist, {"Y": "!(A+C)"})
+    with pytest.raises(CharacterisationError, match="ends too early"):
+        characterise.make_cell("switch_nor2", netlist, {"Y": "!(A+"})
+    with pytest.raises(CharacterisationError, match="names B, no input"):
+        characterise.make_cell("nor2_without_b", CASES / "loose_nor2.spice", {"Y": "!(A+B)"})
+
+
+def test_side_sources_in_lower_case():
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    text = characterise.deck(cell, corner("tt_027C_0v40"), "A")
+    assert "vside_b side_b 0 dc 0" in text
+    assert "xcell in side_b 0 vdd out_Y switch_nor2" in text
+    assert characterise.side_source("B") == "vside_b"
 
 
 # energy windows
@@ -383,6 +498,33 @@ def test_kit_on_two_grids(tmp_path):
     assert characterise.kit_label("switch_inverter") == "switch_inverter"
 
 
+def test_kit_on_a_two_input_grid_takes_each_pin_its_own(tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "switch_nor2.spice", build / "extracted")
+    tt = corner("tt_027C_0v40")
+    folder = build / "char" / tt.name
+    folder.mkdir(parents=True)
+    slews = {"A": [50e-9, 100e-9], "B": [70e-9, 140e-9]}
+    loads = {"A": [5e-15, 10e-15], "B": [8e-15, 16e-15]}
+    (folder / "nor_grid.json").write_text(json.dumps({"slews": slews, "loads": loads}))
+    (folder / "half_grid.json").write_text(json.dumps({"slews": {"A": slews["A"]}, "loads": {"A": loads["A"]}}))
+    kit = ["--build", str(build), "--corner", tt.name, "--jobs", "2", "--kit", "switch_nor2", "Y=!(A+B)"]
+    assert characterise.main(kit + ["--kit-grid", "nor_grid"]) == 0
+    data = json.loads((folder / "switch_nor2_on_nor_grid.json").read_text())
+    assert data["slews"] == slews and data["loads"] == loads
+    for arc in data["arcs"]:
+        fall = math.log(2) * NOR_DOWN[arc["related"]] * (C_OUT + loads[arc["related"]][1])
+        assert arc["cell_fall"][1][1] == pytest.approx(fall, rel=0.02, abs=0)
+    assert [state["when"] for state in data["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert set(data["steady_supply"]) == {"A", "B"} and data["supply_resolved"] is True
+
+    capsys.readouterr()
+    assert characterise.main(kit + ["--kit-grid", "half_grid"]) == 1
+    assert "half_grid.json gives no slew and load index for pin B of A B" in capsys.readouterr().err
+    assert not (folder / "switch_nor2_on_half_grid.json").exists()
+
+
 def test_kit_grid_needs_a_kit_and_a_grid(tmp_path, capsys):
     assert characterise.main(["--build", str(tmp_path), "--kit-grid", "inv_dtp_1"]) == 1
     assert "--kit-grid is given without a --kit cell" in capsys.readouterr().err
@@ -390,7 +532,7 @@ def test_kit_grid_needs_a_kit_and_a_grid(tmp_path, capsys):
     shutil.copy(CASES / "switch_inverter.spice", tmp_path / "extracted")
     assert characterise.main(["--build", str(tmp_path), "--corner", "tt_027C_0v40", "--kit", "switch_inverter", "Y=!A",
                               "--kit-grid", "grid_none"]) == 1
-    assert "grid_none.json gives no single slew and load index" in capsys.readouterr().err
+    assert "grid_none.json gives no slew and load index" in capsys.readouterr().err
 
 
 def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):

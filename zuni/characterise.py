@@ -227,8 +227,14 @@ def node(cell, port, pin):
     if port == pin:
         return "in"
     if port in cell.inputs:
-        return f"side_{port}"
+        return f"side_{port.lower()}"
     return f"out_{port}"
+
+
+def side_source(port):
+    """The source of a side input. ngspice keeps device names in lower case and finds no @vside_B[dc] in an
+    expression, although alter takes it, so the name is written in lower case throughout."""
+    return f"vside_{port.lower()}"
 
 
 def deck(cell, corner, pin, gmin=GMIN):
@@ -239,7 +245,7 @@ def deck(cell, corner, pin, gmin=GMIN):
              f".temp {corner.temp:g}",
              f"vdd vdd 0 {corner.vdd:g}",
              f"vin in 0 dc 0 pwl(0 0 1 0)"]
-    lines += [f"vside_{port} side_{port} 0 dc 0" for port in cell.inputs if port != pin]
+    lines += [f"{side_source(port)} side_{port.lower()} 0 dc 0" for port in cell.inputs if port != pin]
     lines.append(f"xcell {' '.join(node(cell, port, pin) for port in cell.ports)} {cell.name}")
     lines += [f"cload_{output} out_{output} 0 {FIRST_LOAD_F:g}" for output in cell.functions]
     return "\n".join(lines + [".end"]) + "\n"
@@ -254,14 +260,14 @@ def set_inputs(spice, cell, corner, values, pin=None):
         if port == pin:
             lines += [f"alter @vin[dc] = {volts:g}", f"alter @vin[pwl] = [ 0 {volts:g} 1 {volts:g} ]"]
         else:
-            lines.append(f"alter @vside_{port}[dc] = {volts:g}")
+            lines.append(f"alter @{side_source(port)}[dc] = {volts:g}")
     if lines:
         spice.command("\n".join(lines))
 
 
 def leakage(spice, cell, corner, pin):
     """Power from every source at every input state, the DT input's junction current included."""
-    sources = ["vdd", "vin"] + [f"vside_{port}" for port in cell.inputs if port != pin]
+    sources = ["vdd", "vin"] + [side_source(port) for port in cell.inputs if port != pin]
     found = []
     for state in states(cell.inputs):
         set_inputs(spice, cell, corner, state, pin)
@@ -531,7 +537,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
                     per_state.append([[settled_edge(spice, cell, corner, output, input_rises, output_rises, slew,
                                                     load, span_estimate(fo1, fo8, load, kind), kit)
                                        for load in loads] for slew in slews])
-                longest = max(longest, *(entry["window"] for row in per_state[-1] for entry in row))
+                longest = max(longest, *(entry["window"] for table in per_state for row in table for entry in row))
                 chosen = slowest(per_state)
                 tables[f"cell_{kind}"] = [[entry["delay"] for entry in row] for row in chosen]
                 tables[f"{kind}_transition"] = [[entry["slew"] for entry in row] for row in chosen]
@@ -572,7 +578,7 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
         pins = cell.inputs or [None]
         for index, pin in enumerate(pins):
             folder = out / corner.name / (label or cell.name) / (pin or "leakage")
-            grid = grids[corner.name] if grids else None
+            grid = grids[corner.name][pin] if grids else None
             jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid, kit)))
     merged = {}
     for corner, job in jobs:
@@ -633,17 +639,22 @@ def write_results(merged, out, label=None):
     return paths
 
 
-def grids_of(out, corners, name):
-    """The slew and load indices of a characterised one-input cell at each corner."""
+def grids_of(out, corners, name, pins):
+    """The slew and load indices of each of these pins of a characterised library cell, at each corner.
+    A kit cell takes the index of the library pin of the same name."""
     grids = {}
     for corner in corners:
         path = out / corner.name / f"{name}.json"
         try:
             data = json.loads(path.read_text())
-            (slews,), (loads,) = data["slews"].values(), data["loads"].values()
-        except (OSError, ValueError, KeyError, AttributeError) as error:
-            raise CharacterisationError(f"{path} gives no single slew and load index ({error})") from None
-        grids[corner.name] = (slews, loads)
+            slews, loads = dict(data["slews"]), dict(data["loads"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CharacterisationError(f"{path} gives no slew and load index ({error})") from None
+        missing = [pin for pin in pins if not (isinstance(slews.get(pin), list) and isinstance(loads.get(pin), list))]
+        if missing:
+            raise CharacterisationError(f"{path} gives no slew and load index for pin {' '.join(missing)} "
+                                        f"of {' '.join(pins)}")
+        grids[corner.name] = {pin: (slews[pin], loads[pin]) for pin in pins}
     return grids
 
 
@@ -663,7 +674,7 @@ def main(argv=None):
                         help="a kit cell, on its netlist from signoff extract; one that has not finished within "
                              "its last window is recorded")
     parser.add_argument("--kit-grid", action="append", default=[], metavar="CELL",
-                        help="kit cells take the slew and load indices of this library cell, so that both are "
+                        help="kit cells take the slew and load indices of this library cell, pin by pin, so that both are "
                              "compared inside their tables, and are written as KIT_on_CELL.json; given more than "
                              "once, every kit cell runs on each grid")
     parser.add_argument("--corner", action="append", help="only these corners")
@@ -696,7 +707,7 @@ def main(argv=None):
         for cell, kit, grid in cells:
             label = kit_label(cell.name, grid)
             try:
-                grids = grids_of(out, corners, grid) if grid else None
+                grids = grids_of(out, corners, grid, cell.inputs) if grid else None
                 merged = characterise_cell(cell, corners, out, pool, kit, grids, label)
             except (CharacterisationError, SpiceError, OSError) as error:
                 print(f"characterise: {error}", file=sys.stderr)
