@@ -5,8 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from zuni import characterise
+from zuni import characterise, liberty, verilog
 from zuni.characterise import CharacterisationError, Unfinished
 from zuni.spice import Session, SpiceError, model_library, read_values, run_batch
 
@@ -180,6 +181,25 @@ def test_nor_arcs_have_their_sense_and_side_state(switch_nor2):
         arc = nor_arc(result, pin)
         assert arc["sense"] == "negative_unate" and arc["output"] == "Y"
         assert arc["states"] == [side] and arc["when"] is None
+
+
+def test_nor_liberty_and_verilog_read_back(switch_nor2):
+    result, tt = switch_nor2
+    text = liberty.library(tt, {"switch_nor2": result}, {"switch_nor2": 10.0}, {}, "the switch NOR2")
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    for pin in ("A", "B"):
+        assert float(pins[pin]["capacitance"]) == pytest.approx(NOR_IN[pin] * 1e15, rel=0.01)
+    timings = {str(group["related_pin"]).strip('"'): group for group in pins["Y"].get_groups("timing")}
+    for pin in ("A", "B"):
+        fall = timings[pin].get_group("cell_fall").get_array("values")[2][2] * 1e-9
+        assert fall == pytest.approx(math.log(2) * NOR_DOWN[pin] * (C_OUT + result["loads"][pin][2]), rel=0.02)
+    leakage = {str(group["when"]).strip('"'): float(group["value"]) * 1e-12 for group in cell.get_groups("leakage_power")}
+    assert leakage["A&!B"] == pytest.approx(nor_leakage(tt.vdd, 1, 0), rel=0.01)
+    assert leakage["!A&B"] == pytest.approx(nor_leakage(tt.vdd, 0, 1), rel=0.01)
+    model = verilog.module(parse_liberty(text), "switch_nor2", "switch_nor2.lib")
+    assert "assign Y = ~(A | B);" in model
+    assert model.count("-=> Y)") == 2
 
 
 def test_nor_input_that_switches_nothing_fails(tmp_path, monkeypatch):

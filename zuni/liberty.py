@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from zuni.characterise import ROOT, CharacterisationError, read_corners
+from zuni.logic import Function, LogicError, condition, states
 
 LIBRARY = "zuni_wells"
 
@@ -99,13 +100,42 @@ def check(result, cell, corner):
         raise LibertyError(f"{cell} has not finished a transition at {corner}, so it has no Liberty")
     if result.get("leakage") is None:
         raise LibertyError(f"the results for {cell} at {corner} hold no leakage")
+    inputs = sorted(result.get("inputs", {}))
+    check_leakage(result["leakage"], inputs, f"{cell} at {corner}")
+    for output, text in result.get("functions", {}).items():
+        related = {arc["related"] for arc in result["arcs"] if arc["output"] == output}
+        try:
+            needed = set(Function(text).inputs)
+        except LogicError as error:
+            raise LibertyError(f"{cell} at {corner}: {output}: {error}") from None
+        if related != needed:
+            raise LibertyError(f"{cell} at {corner}: {output} = {text} has arcs from "
+                               f"{' '.join(sorted(related)) or 'no pin'}, not from {' '.join(sorted(needed))}")
     for arc in result["arcs"]:
+        if arc["related"] not in inputs or arc["related"] not in result["slews"] or arc["related"] not in result["loads"]:
+            raise LibertyError(f"{cell} at {corner}: the arc from {arc['related']} has no input pin or no index")
         for name, _ in TABLES:
             values = arc.get(name)
             slews, loads = result["slews"][arc["related"]], result["loads"][arc["related"]]
             if not values or len(values) != len(slews) or any(len(line) != len(loads) for line in values):
                 raise LibertyError(f"{cell} at {corner}: table {name} of {arc['related']} is not "
                                    f"{len(slews)} by {len(loads)}")
+
+
+def check_leakage(leakage, inputs, where):
+    """Every input state must fall under the when of exactly one leakage state."""
+    try:
+        whens = [(state["when"], Function(state["when"])) for state in leakage]
+    except (KeyError, TypeError, LogicError) as error:
+        raise LibertyError(f"{where}: a leakage state has no readable when ({error})") from None
+    for values in states(inputs):
+        try:
+            matched = [text for text, function in whens if function(values)]
+        except LogicError as error:
+            raise LibertyError(f"{where}: a leakage when names a pin that is no input ({error})") from None
+        if len(matched) != 1:
+            raise LibertyError(f"{where}: input state {condition(values)} falls under {len(matched)} leakage "
+                               f"states ({', '.join(matched) or 'none'}), not one")
 
 
 def cell_lines(result, area, fanout):
