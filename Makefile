@@ -11,10 +11,14 @@ CELLS := $(sort $(notdir $(wildcard cells/*)))
 CORNERS := tt_027C_0v40 ss_n40C_0v40
 TT_LIB := $(BUILD)/lib/zuni_wells__tt_027C_0v40.lib
 
-# the kit cells that the datasheets compare against: inv_* with inv_1, buf_* with buf_2
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
-INV_CELLS := $(filter inv_%,$(CELLS))
-BUF_CELLS := $(filter buf_%,$(CELLS))
+# Each cell's kit counterpart and the kit cell's function are a row of the table. The reader runs when a recipe
+# expands these, and a cell without a row stops make there with the reader's message.
+COUNTERPARTS := tech/kit_counterparts.txt
+counterpart = $(strip $(shell $(PY) -m zuni.counterparts --table $(COUNTERPARTS) $(1) $(CELLS)) \
+  $(if $(filter-out 0,$(.SHELLSTATUS)),$(error $(COUNTERPARTS) gives no kit counterparts for these cells)))
+KIT_CELLS = $(call counterpart,kits)
+kit_function = $(call counterpart,function $(1))
+kit_compared = $(call counterpart,cells $(1))
 
 # fan-out runs as CELL:INPUT:OUTPUT, every output loaded with inv_dtp_1's A, the library's DT input
 DT_LOAD := inv_dtp_1:A
@@ -74,26 +78,24 @@ extract: netlists views
 
 characterise: extract
 	$(call stamp,characterise,start)
-	@test -z "$(filter-out $(INV_CELLS) $(BUF_CELLS),$(CELLS))" || \
-	  { echo "no kit counterpart for $(filter-out $(INV_CELLS) $(BUF_CELLS),$(CELLS))"; exit 1; }
 	for run in $(FANOUT_RUNS); do \
 	  set -- $$(echo $$run | tr : ' '); \
 	  $(PY) -m zuni.fanout --build $(BUILD) $$1 $$2 $$3 --load $(DT_LOAD) || exit 1; \
 	done
 	$(PY) -m zuni.characterise --build $(BUILD) $(CELLS)
-	$(PY) -m zuni.characterise --build $(BUILD) --kit sky130_fd_sc_hd__inv_1 'Y=!A' $(addprefix --kit-grid ,$(INV_CELLS))
-	$(PY) -m zuni.characterise --build $(BUILD) --kit sky130_fd_sc_hd__buf_2 'X=A' $(addprefix --kit-grid ,$(BUF_CELLS))
+	$(foreach kit,$(KIT_CELLS),$(PY) -m zuni.characterise --build $(BUILD) --kit $(kit) '$(call kit_function,$(kit))' \
+	  $(addprefix --kit-grid ,$(call kit_compared,$(kit))) && ) true
 	$(PY) -m zuni.liberty --build $(BUILD) $(CELLS) $(foreach run,$(FANOUT_RUNS),--fanout $(firstword $(subst :, ,$(run))))
 	$(PY) -m zuni.verilog $(TT_LIB) $(CELLS) -o $(BUILD)/verilog
 	$(call stamp,characterise,end)
 	$(call stamp,chain,start)
-	$(PY) -m zuni.chain --build $(BUILD) $(CELLS) --kit sky130_fd_sc_hd__inv_1 'Y=!A' --kit sky130_fd_sc_hd__buf_2 'X=A'
+	$(PY) -m zuni.chain --build $(BUILD) $(CELLS) $(foreach kit,$(KIT_CELLS),--kit $(kit) '$(call kit_function,$(kit))')
 	$(call stamp,chain,end)
 	$(call stamp,datasheets,start)
 	$(PY) benches/sc_history.py inv_scdtp_1 A Y --input-edge fall --output-edge rise --build $(BUILD) \
 	  --out $(BUILD)/cells/inv_scdtp_1/inv_scdtp_1.history
-	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(INV_CELLS) --kit sky130_fd_sc_hd__inv_1
-	$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells $(BUF_CELLS) --kit sky130_fd_sc_hd__buf_2
+	$(foreach kit,$(KIT_CELLS),$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells \
+	  $(call kit_compared,$(kit)) --kit $(kit) && ) true
 	$(call stamp,datasheets,end)
 
 signoff: characterise
