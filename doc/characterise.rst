@@ -20,6 +20,8 @@ slew          20% to 80% of the output; the slew index is the 20% to 80% time of
 side inputs   every state that lets the pin switch the output, the slowest kept at each grid point
 ============  ==============================================================
 
+Every input other than the pin under test is held by a DC source of its own (``vside_NAME``). Its name is written in lower case, because ngspice stores device names that way, and an expression such as ``@vside_B[dc]`` in a ``let`` fails with "no such device or model name" although ``alter`` accepts it. For each pin the logic function gives the states of the other inputs in which the pin switches the output, grouped by timing sense. In a NOR2, A switches Y only with B low, so the arc from A is negative unate with the single side state ``!B`` and needs no ``when``. An input that switches the output with both senses (A in an XOR) gets one arc for each sense, and each arc's ``when`` lists its states. Where several states belong to one arc (A0 of a mux, with A1 high or low), every state is run and the slowest is kept at each grid point. The first run, the pin capacitance and the FO1 and FO8 runs are made in the first side state of the first arc.
+
 Each pin goes through these steps in its process.
 
 1. The first run finds the time scale. Both edges are run with a 5 fF load in windows of 100 ns, 800 ns and so on (eight times longer each try, eight tries at most) until the output settles within 2% of its rail.
@@ -29,7 +31,7 @@ Each pin goes through these steps in its process.
 5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). An edge whose delay plus slew comes out under half of the expected one is run once more with its own, because the expected span also sets the time step. No library cell's edge has needed that so far, but a kit cell on a library cell's grid does, because its FO1 and FO8 runs take one input slew for both edges. At SS -40 C inv_1 falls about 750 times faster than it rises. In runs of the characteriser's kit step on both inverters' grids without and with the second run, its falling slews came out up to 12% long from the rising edge's step, and the three library cells' tables did not change. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
 6. A kit cell is then held in each input state for the longest window of its grid, so that its supply current in a transient can be compared with the one at the DC point (see Kit cells at SS -40 C).
 
-A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell keeps doubling its window where a library cell's run would stop: six more times after the eighth window of the first run (up to 13.4 s) and six more times after the third try at a grid point. A kit cell that has still not finished is recorded with the last window, the load on its output and the level reached, and its datasheet says that it has not finished within that window at that load, never that it does not switch. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), so that both are read inside their own tables. Each library cell has its kit counterpart (sky130_fd_sc_hd__inv_1 for the inverters, sky130_fd_sc_hd__buf_2 for buf_scdtp_2), and a kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
+A run fails, and nothing is written, when ngspice reports an error, a measurement is missing or not a number, the output does not start within 10% of its rail, or the output or the supply has not settled after the last try. A kit cell keeps doubling its window where a library cell's run would stop: six more times after the eighth window of the first run (up to 13.4 s) and six more times after the third try at a grid point. A kit cell that has still not finished is recorded with the last window, the load on its output and the level reached, and its datasheet says that it has not finished within that window at that load, never that it does not switch. Kit cells are run on the slew and load index of the library cell that their datasheet compares them with (``--kit-grid``), pin by pin, so that both are read inside their own tables. A kit pin takes the index of the library pin of the same name, and a kit cell with a pin that the library cell's results do not index fails. A kit cell run on a library cell's grid is written as ``KIT_on_CELL.json``. A kit cell whose run fails at one corner is recorded with the error for its datasheet, and the characteriser fails only when every corner fails.
 
 Energy and leakage
 ------------------
@@ -57,7 +59,7 @@ window       energy, TT   supply current at the end,   energy, SS   supply curre
 
 buf_scdtp_2 behaves the same way on both edges (each edge has a stage whose input falls). Its rising-output energy at TT went from 1.191 fJ at 12 spans to 1.542 fJ at 768. In a full run of the characteriser that logged every edge, the excess held for one more window came to at most 3% of the edge's energy plus C\ :sub:`load` VDD\ :sup:`2` in inv_scdtp_1 and 5% in buf_scdtp_2, so the Liberty gives the energy drawn within the grid's window. How much of the well's recharge belongs in the internal energy is still open.
 
-Leakage is the power that every source delivers at the DC point of each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. ``cell_leakage_power`` is the mean over the states.
+Leakage is the power that every source delivers at the DC point of each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. Every combination of the inputs is a state (four for a NOR2), and all are run in the process of the first pin. ``cell_leakage_power`` is the mean over the states.
 
 Kit cells at SS -40 C
 ---------------------
@@ -68,10 +70,39 @@ First, Newton's method does not find the first point of the DC sweep in the pin 
 
 Second, buf_2's supply current at SS is 1.73 aA with A low and 17.3 aA with A high at the DC point. That is only a few steps of the resolution with which ngspice gives it there (the DC values are multiples of 2\ :sup:`-59` A, 1.73 aA). So every kit cell is held in each input state for the longest window of its grid, and the transient's mean supply current is compared with the DC point's. Where they differ by more than 5% the JSON says ``supply_resolved: false``, and the datasheet gives timing and pin capacitance but no leakage or energy for that corner. In a ``make characterise`` run with this characteriser, both kit cells agreed within 0.3% at TT. buf_2 at SS drew a mean of 10.4 aA against 1.73 aA with A low, and 36.4 aA against 17.3 aA with A high, over 27.2 s. Its energy at the datasheet's comparison point came to 1.22 fJ from its tables and 0.99 fJ from a direct run, so it is not given.
 
+Kit counterparts
+----------------
+
+Each library cell is compared with one kit cell, and ``tech/kit_counterparts.txt`` holds the pairs, a row for each library cell with its kit cell and the kit cell's function.
+
+=============  =======================  ============
+library cell   kit cell                 kit function
+=============  =======================  ============
+inv_dtp_1      sky130_fd_sc_hd__inv_1   Y=!A
+inv_scdtp_1    sky130_fd_sc_hd__inv_1   Y=!A
+buf_scdtp_2    sky130_fd_sc_hd__buf_2   X=A
+nor2_ncbdtp_1  sky130_fd_sc_hd__nor2_1  Y=!(A+B)
+=============  =======================  ============
+
+Every stage of the Makefile that names kit cells takes them from this table through ``python -m zuni.counterparts``: the kit cells that ``make extract`` passes to ``signoff extract``, one characteriser run for each kit cell on the grids of its library cells, the kit cells of the FO4 chains and one datasheet run for each kit cell. A new cell therefore needs only its row (for example ``mux2_gdi_1  sky130_fd_sc_hd__mux2_1  X=(A0&!S)|(A1&S)``). A cell in ``cells/`` without a row stops ``make`` at the first of these stages with the reader's message, and so does a garbled row (a missing column, a function that does not parse, a cell listed twice, or a kit cell given two functions). A function may not hold a quote, because Make passes it to the shell in single quotes. Rows for cells that are not in ``cells/`` yet are read but not used.
+
+sky130_fd_sc_hd__nor2_1 is the first two-input kit cell. These figures come from runs of ``python -m zuni.characterise --jobs 2 --kit sky130_fd_sc_hd__nor2_1 'Y=!(A+B)'`` on its own grid, at the middle slew and load of each pin.
+
+============  ====  ========  ==========  ==========  ==========  ============
+corner        pin   pin cap   rise delay  fall delay  rise power  run, per pin
+============  ====  ========  ==========  ==========  ==========  ============
+tt_027C_0v40  A     1.78 fF   54.9 us     23.4 us     0.356 fJ    20 s
+tt_027C_0v40  B     1.84 fF   51.0 us     23.6 us     0.327 fJ    20 s
+ss_n40C_0v40  A     see text  715 ms      71.4 ms     see text    29 s
+ss_n40C_0v40  B     1.83 fF   685 ms      71.2 ms     see text    76 s
+============  ====  ========  ==========  ==========  ==========  ============
+
+At SS -40 C the cell switches, and three things go wrong there. First, the supply current is not resolved (the DC point gives 19.7 aA with both inputs high, and a held transient 4.9 aA). In B's FO1 run the rising output settled in about 0.1 s, but the supply delivered 21.8 aA at the end of every window against 10.2 aA at the DC point, up to a window of 2750 s, so the supply rule could never be met. A kit cell's edge whose output has settled is therefore kept after its last window, with its step listed as ``supply_unsettled`` and the corner marked ``supply_resolved: false``, so that its datasheet gives timing but no energy or leakage there. A library cell's run still fails. Second, the DC sweep of A's pin capacitance step needed the transient op at most of its points and gave -12.7 fF rising and 16.2 fF falling, whose mean (1.77 fF) is close to the TT figure. The characteriser now fails a pin whose rising or falling capacitance is not positive, so A's run, and with it the corner, fails there. Third, the falling delay is negative at the slowest input slews (down to -0.14 s), because the cell's output switches long before the input reaches 50% of VDD. That is a property of the cell, not of the run.
+
 Liberty and Verilog
 -------------------
 
-The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance in fF, leakage in pW and energy in fJ. Each table gives its own index, so every pin of every cell can keep the ranges that its runs chose. The output's ``max_capacitance`` is the largest load index, and ``max_fanout`` of a cell with a DT input comes from the DT load bench (``doc/fanout.rst``). The Verilog model of each cell is written from the TT Liberty: the function as a continuous assignment, and a specify path for each arc whose delays are the cell_rise and cell_fall entries at the middle slew and load.
+The library is ``zuni_wells__CORNER`` in ``lib/``, with time in ns, capacitance in fF, leakage in pW and energy in fJ. Each table gives its own index, so every pin of every cell can keep the ranges that its runs chose. Each input is a pin group with its own capacitance. The output holds a timing and an internal power group for each arc, each with the related pin's own index, and the cell holds a ``leakage_power`` group with its ``when`` for every input state. The writer refuses results in which an input of the function has no arc, an arc names a pin that has no index, or an input state falls under no leakage ``when`` or under more than one. The output's ``max_capacitance`` is the largest load index, and ``max_fanout`` of a cell with a DT input comes from the DT load bench (``doc/fanout.rst``). The Verilog model of each cell is written from the TT Liberty: the function as a continuous assignment, and a specify path for each arc whose delays are the cell_rise and cell_fall entries at the middle slew and load. An arc with a ``when`` becomes a state-dependent path (``if (~B) (A +=> Y)`` in an XOR).
 
 FO4 chain
 ---------
@@ -117,6 +148,8 @@ Checks
 ------
 
 ``tests/test_characterise.py`` runs the whole characteriser on a switch inverter (``tests/cases/characterise/switch_inverter.spice``) with a 10 MOhm pull-up, a 4 MOhm pull-down, 10 fF on its output and 2 fF on its input, whose figures are known in closed form: each delay is ln 2 R (C\ :sub:`out` + C\ :sub:`load`) within 2% on its own edge, each output slew ln 4 R C within 2%, the rising-output energy C\ :sub:`out` VDD\ :sup:`2` within 5% with the falling one near zero, the pin capacitance 2 fF within 1% and the leakage VDD\ :sup:`2` / R\ :sub:`off`. The unequal resistances catch an exchanged edge. The same file lowers gmin tenfold on inv_dtp_1 at SS -40 C and requires every leakage state to move by less than 5%. At 1e-15 S it did not. The characteriser's leakage step, run on the extracted netlist of the 11-site inv_dtp_1 that came before the half-column grid, at SS -40 C with each gmin in turn, gave 201 aW with A high at 1e-15 S, 58 aW at 1e-16 S and 41 aW at 1e-17 S, because gmin across the reverse-biased drain junction carried most of the current. At 1e-18 S it gives 41.1 aW, and 41.2 aW at 1e-19 S, so 1e-18 S is the stated value, and every operating point and transient of the library has converged with it so far. The same file runs two tail inverters (``tests/cases/characterise/tail_inverter.spice``). Each has a node t that is held at ground while A is high and recharges from VPWR through R\ :sub:`tail` into C\ :sub:`tail` (20 fF) when A falls. With R\ :sub:`tail` C\ :sub:`tail` at 200 ns, about half a span, the rising-output energy must be (C\ :sub:`out` + C\ :sub:`tail`) VDD\ :sup:`2` within 2%. With 12 us, as long as the second window and more than half the third (20 us), the edge must fail.
+
+Two-input cells are checked on a switch NOR2 (``tests/cases/characterise/switch_nor2.spice``). Its pull-ups are 6 MOhm for A and 9 MOhm for B in series, its pull-downs 4 MOhm for A and 7 MOhm for B, its pin capacitances 2 fF and 3 fF, and each of its four switches has an off resistance of its own (1, 2, 3 and 4 POhm). Each rise delay is then ln 2 (R\ :sub:`up,A` + R\ :sub:`up,B`) (C\ :sub:`out` + C\ :sub:`load`) and each fall delay ln 2 R\ :sub:`down` (C\ :sub:`out` + C\ :sub:`load`) with the switching input's own pull-down, both within 2% at every grid point of each input's own index. The energies are held as for the inverter, each pin capacitance within 1%, and the leakage of each of the four input states within 1% of VDD\ :sup:`2` over the sum of the series pull-up and the parallel pull-down. The two states with one input high differ twofold, so an exchanged input shows in the leakage as well as in the fall delays, the pin capacitances and the load index. Each arc must be negative unate, with the other input low as its only side state and no ``when``, and the result must go through the Liberty and Verilog writers. A NOR2 whose B drives nothing must fail with its output stuck, and a function that names a pin that the netlist lacks must fail. The same cell, run as a kit cell on a grid file, must take each pin's own index, and a grid file without an index for B must fail.
 
 For the kit cells, whose figures signoff does not simulate again, the same file holds inv_1's leakage within 2% of a separate batch run. At TT it holds the rising-output delay of inv_1 and buf_2 within 2%, and their rising and rise plus fall energy within 5%, of a run four times as long. It holds buf_2's pin capacitance at SS within 1% of a run with a 40 s transient op, and requires its supply current there to be flagged as not resolved while the TT one is not. tests/test_datasheet.py holds the datasheet's interpolated delays and slews of every cell within 3%, and its energies within 5%, of direct runs at the comparison point, except the energy of a kit corner that is not resolved, which the built datasheet of buf_scdtp_2 must mark as such.
 

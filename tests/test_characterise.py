@@ -265,6 +265,47 @@ def test_supply_tail_past_the_longest_window_fails(tails):
     assert "supply still gives" in str(error)
 
 
+def test_kit_edge_keeps_its_timing_where_the_supply_never_settles(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "KIT_DOUBLINGS", 0)
+    cell = characterise.make_cell("tail_slow", CASES / "tail_inverter.spice", {"Y": "!A"})
+    tt = corner("tt_027C_0v40")
+    span = (math.log(2) + math.log(4)) * R_UP * (C_OUT + TAIL_LOAD)
+    with characterise.Run(tmp_path, characterise.deck(cell, tt, "A")) as spice:
+        spice.step = "grid"
+        rise = characterise.settled_edge(spice, cell, tt, "Y", False, True, 50e-9, TAIL_LOAD, span, kit=True)
+        assert spice.unsettled == ["grid"]
+        assert not characterise.supply_settled(rise, TAIL_LOAD, tt.vdd)
+        assert rise["delay"] == pytest.approx(math.log(2) * R_UP * (C_OUT + TAIL_LOAD), rel=0.02, abs=0)
+
+
+def test_unsettled_kit_supply_is_not_resolved(monkeypatch, tmp_path):
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    steady = [{"when": "!A", "dc_a": -1e-14, "transient_a": -1e-14}]
+    unsettled = {"A": [], "B": ["FO1 and FO8"]}
+
+    def measured(cell, at, pin, folder, with_leakage, grid=None, kit=False):
+        return {"cell": cell.name, "corner": at.name, "pin": pin, "capacitance": {"rise": 1e-15, "fall": 1e-15},
+                "slews": [1e-7], "loads": [1e-15], "arcs": [], "survey": {}, "transient_op": [],
+                "supply_unsettled": unsettled[pin], "steady_supply": steady, "seconds": 1.0}
+
+    monkeypatch.setattr(characterise, "characterise_pin", measured)
+    with ThreadPoolExecutor(2) as pool:
+        merged = characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=True)[tt.name]
+        assert merged["supply_unsettled"] == ["FO1 and FO8"] and merged["supply_resolved"] is False
+        unsettled["B"] = []
+        merged = characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=True)[tt.name]
+        assert merged["supply_unsettled"] == [] and merged["supply_resolved"] is True
+
+
+@pytest.mark.parametrize("rise,fall", [(-1e-15, 3e-15), (3e-15, -1e-15), (0.0, 2e-15), (2e-15, 0.0)])
+def test_pin_capacitance_of_either_edge_that_is_not_positive_fails(tmp_path, monkeypatch, rise, fall):
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda spice, corner, ramp: {"rise": rise, "fall": fall})
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+    with pytest.raises(CharacterisationError, match="not both positive"):
+        characterise.characterise_pin(cell, corner("tt_027C_0v40"), "A", tmp_path, False)
+
+
 def test_supply_settled_at_its_share_in_either_direction():
     # 0.4 V and 1 fF: the limit is 10% of 0.04 + 0.16 fJ over a 1 us window, an excess of 50 pA
     found = {"energy": -4e-17, "supply_end": -1e-12, "window": 1e-6}

@@ -203,11 +203,13 @@ def make_cell(name, netlist, functions):
 # deck
 
 class Run(Session):
-    """A characteriser's ngspice session, which notes each step where a DC point came from the transient op."""
+    """A characteriser's ngspice session, which notes each step where a DC point came from the transient op, and
+    each step where a kit cell's supply had not settled by the end of its last window."""
 
     def __init__(self, folder, text, transient_op=None):
         self.step = "deck"
         self.transient_op = []
+        self.unsettled = []
         super().__init__(folder, text)
         if transient_op:
             self.command(transient_op)
@@ -376,6 +378,12 @@ def window_edge(spice, cell, corner, output, input_rises, output_rises, slew, lo
         else:
             if supply_settled(found, load, corner.vdd):
                 return found
+            # The output has settled, so a kit cell keeps its timing, and its corner is marked as one whose
+            # supply ngspice does not resolve, which keeps its energy and leakage out of the datasheet.
+            if final and kit:
+                if spice.step not in spice.unsettled:
+                    spice.unsettled.append(spice.step)
+                return found
             if final:
                 raise CharacterisationError(
                     f"{cell.name} {output}: the supply still gives {found['supply_tail']:.4g} A at the end of "
@@ -486,6 +494,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
     result = {"cell": cell.name, "corner": corner.name, "pin": pin}
     with Run(folder, deck(cell, corner, pin), KIT_TRANSIENT_OP if kit else None) as spice:
         result["transient_op"] = spice.transient_op
+        result["supply_unsettled"] = spice.unsettled
         if with_leakage:
             spice.step = "leakage"
             result["leakage"] = leakage(spice, cell, corner, pin)
@@ -510,9 +519,13 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
         spice.step = "pin capacitance"
         ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
         capacitance = pin_capacitance(spice, corner, ramp)
+        # Each edge on its own, because a wrong standing current moves the two edges apart by the same amount
+        # and leaves their mean looking right. At SS -40 C the DC sweep of sky130_fd_sc_hd__nor2_1's A needed
+        # the transient op and gave -12.7 fF rising and 16.2 fF falling.
+        if min(capacitance.values()) <= 0:
+            raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {capacitance['rise']:.3g} F rising and "
+                                        f"{capacitance['fall']:.3g} F falling, not both positive (see {spice.folder})")
         pin_load = (capacitance["rise"] + capacitance["fall"]) / 2
-        if pin_load <= 0:
-            raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {pin_load:.3g} F is not positive")
         spice.step = "FO1 and FO8"
         fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span, kit)
         fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
@@ -604,13 +617,15 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "finished": True,
             "functions": {output: function.text for output, function in cell.functions.items()},
             "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "transient_op": [],
-            "seconds": 0.0})
+            "supply_unsettled": [], "seconds": 0.0})
         if not entry["finished"]:
             continue
         if result["transient_op"] and not kit:
             raise CharacterisationError(f"{cell.name} at {corner.name}: ngspice took a DC point from its transient "
                                         f"op in the {result['transient_op'][0]} step, which only a kit cell may use")
         entry["transient_op"] += [step for step in result["transient_op"] if step not in entry["transient_op"]]
+        entry["supply_unsettled"] += [step for step in result.get("supply_unsettled", [])
+                                      if step not in entry["supply_unsettled"]]
         if result.get("leakage") is not None:
             entry["leakage"] = result["leakage"]
         entry["seconds"] += result["seconds"]
@@ -622,7 +637,8 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             entry["survey"][result["pin"]] = result["survey"]
             if "steady_supply" in result:
                 entry.setdefault("steady_supply", {})[result["pin"]] = result["steady_supply"]
-                entry["supply_resolved"] = all(supply_resolved(found) for found in entry["steady_supply"].values())
+                entry["supply_resolved"] = (not entry["supply_unsettled"]
+                                            and all(supply_resolved(found) for found in entry["steady_supply"].values()))
     if merged and all(entry.get("failed") for entry in merged.values()):
         raise CharacterisationError(f"{cell.name} failed at every corner: "
                                     + "; ".join(entry["reason"] for entry in merged.values()))
@@ -723,6 +739,9 @@ def main(argv=None):
                 if entry.get("supply_resolved") is False:
                     print(f"{label} at {corner}: ngspice does not resolve its supply current, so its leakage and "
                           f"energy are not for the datasheet")
+                if entry.get("supply_unsettled"):
+                    print(f"{label} at {corner}: the supply had not settled at the end of the last window in these "
+                          f"steps, which keep their timing: {', '.join(entry['supply_unsettled'])}")
                 if entry.get("transient_op"):
                     print(f"{label} at {corner} has DC points from ngspice's transient op ({KIT_TRANSIENT_OP}) "
                           f"in these steps: {', '.join(entry['transient_op'])}")
