@@ -5,8 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
-from zuni import characterise
+from zuni import characterise, liberty, verilog
 from zuni.characterise import CharacterisationError, Unfinished
 from zuni.spice import Session, SpiceError, model_library, read_values, run_batch
 
@@ -25,6 +26,13 @@ R_OFF = 1e15
 # tail_inverter.spice: the switch inverter with t recharged from VPWR through Rtail once A falls
 C_TAIL = 20e-15
 TAIL_LOAD = 10e-15
+
+# switch_nor2.spice: each input's pull-up, pull-down and pin capacitance, and each switch's off resistance
+NOR_UP = {"A": 6e6, "B": 9e6}
+NOR_DOWN = {"A": 4e6, "B": 7e6}
+NOR_IN = {"A": 2e-15, "B": 3e-15}
+NOR_OFF_UP = {"A": 1e15, "B": 2e15}
+NOR_OFF_DOWN = {"A": 3e15, "B": 4e15}
 
 
 def corner(name):
@@ -94,6 +102,133 @@ def test_table_ranges_follow_fo1_and_fo8(switch_inverter):
     assert result["slews"] == sorted(result["slews"]) and result["loads"] == sorted(result["loads"])
 
 
+# two inputs
+
+def parallel(*resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def nor_leakage(vdd, a, b):
+    """VDD^2 over the switch NOR's resistance from VPWR to VGND in one input state."""
+    up = sum(NOR_OFF_UP[pin] if high else NOR_UP[pin] for pin, high in (("A", a), ("B", b)))
+    down = parallel(*(NOR_DOWN[pin] if high else NOR_OFF_DOWN[pin] for pin, high in (("A", a), ("B", b))))
+    return vdd ** 2 / (up + down)
+
+
+@pytest.fixture(scope="module")
+def switch_nor2(tmp_path_factory):
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    tt = corner("tt_027C_0v40")
+    with ThreadPoolExecutor(2) as pool:
+        merged = characterise.characterise_cell(cell, [tt], tmp_path_factory.mktemp("switch_nor2"), pool)
+    return merged[tt.name], tt
+
+
+def nor_arc(result, pin):
+    arcs = [arc for arc in result["arcs"] if arc["related"] == pin]
+    assert len(arcs) == 1, f"{len(arcs)} arcs of {pin}"
+    return arcs[0]
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_nor_delays_are_ln2_rc_per_input_and_edge(switch_nor2, pin):
+    result, _ = switch_nor2
+    arc = nor_arc(result, pin)
+    for row, _ in enumerate(result["slews"][pin]):
+        for column, load in enumerate(result["loads"][pin]):
+            rise = math.log(2) * (NOR_UP["A"] + NOR_UP["B"]) * (C_OUT + load)
+            fall = math.log(2) * NOR_DOWN[pin] * (C_OUT + load)
+            assert arc["cell_rise"][row][column] == pytest.approx(rise, rel=0.02, abs=0)
+            assert arc["cell_fall"][row][column] == pytest.approx(fall, rel=0.02, abs=0)
+    load = result["loads"][pin][2]
+    assert arc["fall_transition"][2][2] == pytest.approx(math.log(4) * NOR_DOWN[pin] * (C_OUT + load), rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_nor_energy_is_cv2_on_the_rise_only(switch_nor2, pin):
+    result, tt = switch_nor2
+    arc = nor_arc(result, pin)
+    switched = C_OUT * tt.vdd ** 2
+    for row, _ in enumerate(result["slews"][pin]):
+        for column, _ in enumerate(result["loads"][pin]):
+            assert arc["rise_power"][row][column] == pytest.approx(switched, rel=0.05, abs=0)
+            assert abs(arc["fall_power"][row][column]) < 0.05 * switched
+
+
+def test_nor_pin_capacitance_of_each_input(switch_nor2):
+    result, _ = switch_nor2
+    assert set(result["inputs"]) == {"A", "B"}
+    for pin, capacitance in result["inputs"].items():
+        assert capacitance["rise"] == pytest.approx(NOR_IN[pin], rel=0.01, abs=0)
+        assert capacitance["fall"] == pytest.approx(NOR_IN[pin], rel=0.01, abs=0)
+    for pin in ("A", "B"):
+        assert result["loads"][pin][0] == pytest.approx(0.5 * NOR_IN[pin], rel=1e-3, abs=0)
+
+
+def test_nor_leakage_in_all_four_input_states(switch_nor2):
+    result, tt = switch_nor2
+    assert [state["when"] for state in result["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    for state, (a, b) in zip(result["leakage"], [(0, 0), (0, 1), (1, 0), (1, 1)]):
+        assert state["watts"] == pytest.approx(nor_leakage(tt.vdd, a, b), rel=0.01, abs=0)
+    # the states with one input high differ twofold, so an exchanged input shows
+    assert nor_leakage(tt.vdd, 1, 0) == pytest.approx(2 * nor_leakage(tt.vdd, 0, 1), rel=0.01)
+
+
+def test_nor_arcs_have_their_sense_and_side_state(switch_nor2):
+    result, _ = switch_nor2
+    assert sorted(arc["related"] for arc in result["arcs"]) == ["A", "B"]
+    for pin, side in (("A", "!B"), ("B", "!A")):
+        arc = nor_arc(result, pin)
+        assert arc["sense"] == "negative_unate" and arc["output"] == "Y"
+        assert arc["states"] == [side] and arc["when"] is None
+
+
+def test_nor_liberty_and_verilog_read_back(switch_nor2):
+    result, tt = switch_nor2
+    text = liberty.library(tt, {"switch_nor2": result}, {"switch_nor2": 10.0}, {}, "the switch NOR2")
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    for pin in ("A", "B"):
+        assert float(pins[pin]["capacitance"]) == pytest.approx(NOR_IN[pin] * 1e15, rel=0.01)
+    timings = {str(group["related_pin"]).strip('"'): group for group in pins["Y"].get_groups("timing")}
+    for pin in ("A", "B"):
+        fall = timings[pin].get_group("cell_fall").get_array("values")[2][2] * 1e-9
+        assert fall == pytest.approx(math.log(2) * NOR_DOWN[pin] * (C_OUT + result["loads"][pin][2]), rel=0.02)
+    leakage = {str(group["when"]).strip('"'): float(group["value"]) * 1e-12 for group in cell.get_groups("leakage_power")}
+    assert leakage["A&!B"] == pytest.approx(nor_leakage(tt.vdd, 1, 0), rel=0.01)
+    assert leakage["!A&B"] == pytest.approx(nor_leakage(tt.vdd, 0, 1), rel=0.01)
+    model = verilog.module(parse_liberty(text), "switch_nor2", "switch_nor2.lib")
+    assert "assign Y = ~(A | B);" in model
+    assert model.count("-=> Y)") == 2
+
+
+def test_nor_input_that_switches_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "WINDOW_TRIES", 2)
+    cell = characterise.make_cell("loose_nor2", CASES / "loose_nor2.spice", {"Y": "!(A+B)"})
+    tt = corner("tt_027C_0v40")
+    with ThreadPoolExecutor(2) as pool:
+        with pytest.raises(Unfinished, match="loose_nor2 Y is at"):
+            characterise.characterise_cell(cell, [tt], tmp_path, pool)
+
+
+def test_nor_function_or_ports_that_do_not_match_fail():
+    netlist = CASES / "switch_nor2.spice"
+    with pytest.raises(CharacterisationError, match="names C, no input"):
+        characterise.make_cell("switch_nor2", netlist, {"Y": "!(A+C)"})
+    with pytest.raises(CharacterisationError, match="ends too early"):
+        characterise.make_cell("switch_nor2", netlist, {"Y": "!(A+"})
+    with pytest.raises(CharacterisationError, match="names B, no input"):
+        characterise.make_cell("nor2_without_b", CASES / "loose_nor2.spice", {"Y": "!(A+B)"})
+
+
+def test_side_sources_in_lower_case():
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    text = characterise.deck(cell, corner("tt_027C_0v40"), "A")
+    assert "vside_b side_b 0 dc 0" in text
+    assert "xcell in side_b 0 vdd out_Y switch_nor2" in text
+    assert characterise.side_source("B") == "vside_b"
+
+
 # energy windows
 
 def tail_edges(folder, name):
@@ -128,6 +263,47 @@ def test_supply_tail_past_the_longest_window_fails(tails):
     error = tails["tail_slow"]
     assert isinstance(error, CharacterisationError)
     assert "supply still gives" in str(error)
+
+
+def test_kit_edge_keeps_its_timing_where_the_supply_never_settles(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "KIT_DOUBLINGS", 0)
+    cell = characterise.make_cell("tail_slow", CASES / "tail_inverter.spice", {"Y": "!A"})
+    tt = corner("tt_027C_0v40")
+    span = (math.log(2) + math.log(4)) * R_UP * (C_OUT + TAIL_LOAD)
+    with characterise.Run(tmp_path, characterise.deck(cell, tt, "A")) as spice:
+        spice.step = "grid"
+        rise = characterise.settled_edge(spice, cell, tt, "Y", False, True, 50e-9, TAIL_LOAD, span, kit=True)
+        assert spice.unsettled == ["grid"]
+        assert not characterise.supply_settled(rise, TAIL_LOAD, tt.vdd)
+        assert rise["delay"] == pytest.approx(math.log(2) * R_UP * (C_OUT + TAIL_LOAD), rel=0.02, abs=0)
+
+
+def test_unsettled_kit_supply_is_not_resolved(monkeypatch, tmp_path):
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("switch_nor2", CASES / "switch_nor2.spice", {"Y": "!(A+B)"})
+    steady = [{"when": "!A", "dc_a": -1e-14, "transient_a": -1e-14}]
+    unsettled = {"A": [], "B": ["FO1 and FO8"]}
+
+    def measured(cell, at, pin, folder, with_leakage, grid=None, kit=False):
+        return {"cell": cell.name, "corner": at.name, "pin": pin, "capacitance": {"rise": 1e-15, "fall": 1e-15},
+                "slews": [1e-7], "loads": [1e-15], "arcs": [], "survey": {}, "transient_op": [],
+                "supply_unsettled": unsettled[pin], "steady_supply": steady, "seconds": 1.0}
+
+    monkeypatch.setattr(characterise, "characterise_pin", measured)
+    with ThreadPoolExecutor(2) as pool:
+        merged = characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=True)[tt.name]
+        assert merged["supply_unsettled"] == ["FO1 and FO8"] and merged["supply_resolved"] is False
+        unsettled["B"] = []
+        merged = characterise.characterise_cell(cell, [tt], tmp_path, pool, kit=True)[tt.name]
+        assert merged["supply_unsettled"] == [] and merged["supply_resolved"] is True
+
+
+@pytest.mark.parametrize("rise,fall", [(-1e-15, 3e-15), (3e-15, -1e-15), (0.0, 2e-15), (2e-15, 0.0)])
+def test_pin_capacitance_of_either_edge_that_is_not_positive_fails(tmp_path, monkeypatch, rise, fall):
+    monkeypatch.setattr(characterise, "pin_capacitance", lambda spice, corner, ramp: {"rise": rise, "fall": fall})
+    cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
+    with pytest.raises(CharacterisationError, match="not both positive"):
+        characterise.characterise_pin(cell, corner("tt_027C_0v40"), "A", tmp_path, False)
 
 
 def test_supply_settled_at_its_share_in_either_direction():
@@ -383,6 +559,33 @@ def test_kit_on_two_grids(tmp_path):
     assert characterise.kit_label("switch_inverter") == "switch_inverter"
 
 
+def test_kit_on_a_two_input_grid_takes_each_pin_its_own(tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "switch_nor2.spice", build / "extracted")
+    tt = corner("tt_027C_0v40")
+    folder = build / "char" / tt.name
+    folder.mkdir(parents=True)
+    slews = {"A": [50e-9, 100e-9], "B": [70e-9, 140e-9]}
+    loads = {"A": [5e-15, 10e-15], "B": [8e-15, 16e-15]}
+    (folder / "nor_grid.json").write_text(json.dumps({"slews": slews, "loads": loads}))
+    (folder / "half_grid.json").write_text(json.dumps({"slews": {"A": slews["A"]}, "loads": {"A": loads["A"]}}))
+    kit = ["--build", str(build), "--corner", tt.name, "--jobs", "2", "--kit", "switch_nor2", "Y=!(A+B)"]
+    assert characterise.main(kit + ["--kit-grid", "nor_grid"]) == 0
+    data = json.loads((folder / "switch_nor2_on_nor_grid.json").read_text())
+    assert data["slews"] == slews and data["loads"] == loads
+    for arc in data["arcs"]:
+        fall = math.log(2) * NOR_DOWN[arc["related"]] * (C_OUT + loads[arc["related"]][1])
+        assert arc["cell_fall"][1][1] == pytest.approx(fall, rel=0.02, abs=0)
+    assert [state["when"] for state in data["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert set(data["steady_supply"]) == {"A", "B"} and data["supply_resolved"] is True
+
+    capsys.readouterr()
+    assert characterise.main(kit + ["--kit-grid", "half_grid"]) == 1
+    assert "half_grid.json gives no slew and load index for pin B of A B" in capsys.readouterr().err
+    assert not (folder / "switch_nor2_on_half_grid.json").exists()
+
+
 def test_kit_grid_needs_a_kit_and_a_grid(tmp_path, capsys):
     assert characterise.main(["--build", str(tmp_path), "--kit-grid", "inv_dtp_1"]) == 1
     assert "--kit-grid is given without a --kit cell" in capsys.readouterr().err
@@ -390,7 +593,7 @@ def test_kit_grid_needs_a_kit_and_a_grid(tmp_path, capsys):
     shutil.copy(CASES / "switch_inverter.spice", tmp_path / "extracted")
     assert characterise.main(["--build", str(tmp_path), "--corner", "tt_027C_0v40", "--kit", "switch_inverter", "Y=!A",
                               "--kit-grid", "grid_none"]) == 1
-    assert "grid_none.json gives no single slew and load index" in capsys.readouterr().err
+    assert "grid_none.json gives no slew and load index" in capsys.readouterr().err
 
 
 def test_kit_failure_is_recorded_at_its_corner(monkeypatch, tmp_path):

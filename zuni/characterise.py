@@ -203,11 +203,13 @@ def make_cell(name, netlist, functions):
 # deck
 
 class Run(Session):
-    """A characteriser's ngspice session, which notes each step where a DC point came from the transient op."""
+    """A characteriser's ngspice session, which notes each step where a DC point came from the transient op, and
+    each step where a kit cell's supply had not settled by the end of its last window."""
 
     def __init__(self, folder, text, transient_op=None):
         self.step = "deck"
         self.transient_op = []
+        self.unsettled = []
         super().__init__(folder, text)
         if transient_op:
             self.command(transient_op)
@@ -227,8 +229,14 @@ def node(cell, port, pin):
     if port == pin:
         return "in"
     if port in cell.inputs:
-        return f"side_{port}"
+        return f"side_{port.lower()}"
     return f"out_{port}"
+
+
+def side_source(port):
+    """The source of a side input. ngspice keeps device names in lower case and finds no @vside_B[dc] in an
+    expression, although alter takes it, so the name is written in lower case throughout."""
+    return f"vside_{port.lower()}"
 
 
 def deck(cell, corner, pin, gmin=GMIN):
@@ -239,7 +247,7 @@ def deck(cell, corner, pin, gmin=GMIN):
              f".temp {corner.temp:g}",
              f"vdd vdd 0 {corner.vdd:g}",
              f"vin in 0 dc 0 pwl(0 0 1 0)"]
-    lines += [f"vside_{port} side_{port} 0 dc 0" for port in cell.inputs if port != pin]
+    lines += [f"{side_source(port)} side_{port.lower()} 0 dc 0" for port in cell.inputs if port != pin]
     lines.append(f"xcell {' '.join(node(cell, port, pin) for port in cell.ports)} {cell.name}")
     lines += [f"cload_{output} out_{output} 0 {FIRST_LOAD_F:g}" for output in cell.functions]
     return "\n".join(lines + [".end"]) + "\n"
@@ -254,14 +262,14 @@ def set_inputs(spice, cell, corner, values, pin=None):
         if port == pin:
             lines += [f"alter @vin[dc] = {volts:g}", f"alter @vin[pwl] = [ 0 {volts:g} 1 {volts:g} ]"]
         else:
-            lines.append(f"alter @vside_{port}[dc] = {volts:g}")
+            lines.append(f"alter @{side_source(port)}[dc] = {volts:g}")
     if lines:
         spice.command("\n".join(lines))
 
 
 def leakage(spice, cell, corner, pin):
     """Power from every source at every input state, the DT input's junction current included."""
-    sources = ["vdd", "vin"] + [f"vside_{port}" for port in cell.inputs if port != pin]
+    sources = ["vdd", "vin"] + [side_source(port) for port in cell.inputs if port != pin]
     found = []
     for state in states(cell.inputs):
         set_inputs(spice, cell, corner, state, pin)
@@ -369,6 +377,12 @@ def window_edge(spice, cell, corner, output, input_rises, output_rises, slew, lo
                 raise
         else:
             if supply_settled(found, load, corner.vdd):
+                return found
+            # The output has settled, so a kit cell keeps its timing, and its corner is marked as one whose
+            # supply ngspice does not resolve, which keeps its energy and leakage out of the datasheet.
+            if final and kit:
+                if spice.step not in spice.unsettled:
+                    spice.unsettled.append(spice.step)
                 return found
             if final:
                 raise CharacterisationError(
@@ -480,6 +494,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
     result = {"cell": cell.name, "corner": corner.name, "pin": pin}
     with Run(folder, deck(cell, corner, pin), KIT_TRANSIENT_OP if kit else None) as spice:
         result["transient_op"] = spice.transient_op
+        result["supply_unsettled"] = spice.unsettled
         if with_leakage:
             spice.step = "leakage"
             result["leakage"] = leakage(spice, cell, corner, pin)
@@ -504,9 +519,13 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
         spice.step = "pin capacitance"
         ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
         capacitance = pin_capacitance(spice, corner, ramp)
+        # Each edge on its own, because a wrong standing current moves the two edges apart by the same amount
+        # and leaves their mean looking right. At SS -40 C the DC sweep of sky130_fd_sc_hd__nor2_1's A needed
+        # the transient op and gave -12.7 fF rising and 16.2 fF falling.
+        if min(capacitance.values()) <= 0:
+            raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {capacitance['rise']:.3g} F rising and "
+                                        f"{capacitance['fall']:.3g} F falling, not both positive (see {spice.folder})")
         pin_load = (capacitance["rise"] + capacitance["fall"]) / 2
-        if pin_load <= 0:
-            raise CharacterisationError(f"{cell.name} {pin}: pin capacitance {pin_load:.3g} F is not positive")
         spice.step = "FO1 and FO8"
         fo1 = self_loaded(spice, cell, corner, output, sense, FANOUTS[0] * pin_load, slew, span, kit)
         fo8 = self_loaded(spice, cell, corner, output, sense, FANOUTS[1] * pin_load, fo1["slew"],
@@ -531,7 +550,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
                     per_state.append([[settled_edge(spice, cell, corner, output, input_rises, output_rises, slew,
                                                     load, span_estimate(fo1, fo8, load, kind), kit)
                                        for load in loads] for slew in slews])
-                longest = max(longest, *(entry["window"] for row in per_state[-1] for entry in row))
+                longest = max(longest, *(entry["window"] for table in per_state for row in table for entry in row))
                 chosen = slowest(per_state)
                 tables[f"cell_{kind}"] = [[entry["delay"] for entry in row] for row in chosen]
                 tables[f"{kind}_transition"] = [[entry["slew"] for entry in row] for row in chosen]
@@ -572,7 +591,7 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
         pins = cell.inputs or [None]
         for index, pin in enumerate(pins):
             folder = out / corner.name / (label or cell.name) / (pin or "leakage")
-            grid = grids[corner.name] if grids else None
+            grid = grids[corner.name][pin] if grids else None
             jobs.append((corner, pool.submit(characterise_pin, cell, corner, pin, folder, index == 0, grid, kit)))
     merged = {}
     for corner, job in jobs:
@@ -598,13 +617,15 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             "cell": cell.name, "corner": dataclasses.asdict(corner), "netlist": str(cell.netlist), "finished": True,
             "functions": {output: function.text for output, function in cell.functions.items()},
             "inputs": {}, "arcs": [], "leakage": None, "slews": {}, "loads": {}, "survey": {}, "transient_op": [],
-            "seconds": 0.0})
+            "supply_unsettled": [], "seconds": 0.0})
         if not entry["finished"]:
             continue
         if result["transient_op"] and not kit:
             raise CharacterisationError(f"{cell.name} at {corner.name}: ngspice took a DC point from its transient "
                                         f"op in the {result['transient_op'][0]} step, which only a kit cell may use")
         entry["transient_op"] += [step for step in result["transient_op"] if step not in entry["transient_op"]]
+        entry["supply_unsettled"] += [step for step in result.get("supply_unsettled", [])
+                                      if step not in entry["supply_unsettled"]]
         if result.get("leakage") is not None:
             entry["leakage"] = result["leakage"]
         entry["seconds"] += result["seconds"]
@@ -616,7 +637,8 @@ def characterise_cell(cell, corners, out, pool, kit=False, grids=None, label=Non
             entry["survey"][result["pin"]] = result["survey"]
             if "steady_supply" in result:
                 entry.setdefault("steady_supply", {})[result["pin"]] = result["steady_supply"]
-                entry["supply_resolved"] = all(supply_resolved(found) for found in entry["steady_supply"].values())
+                entry["supply_resolved"] = (not entry["supply_unsettled"]
+                                            and all(supply_resolved(found) for found in entry["steady_supply"].values()))
     if merged and all(entry.get("failed") for entry in merged.values()):
         raise CharacterisationError(f"{cell.name} failed at every corner: "
                                     + "; ".join(entry["reason"] for entry in merged.values()))
@@ -633,17 +655,22 @@ def write_results(merged, out, label=None):
     return paths
 
 
-def grids_of(out, corners, name):
-    """The slew and load indices of a characterised one-input cell at each corner."""
+def grids_of(out, corners, name, pins):
+    """The slew and load indices of each of these pins of a characterised library cell, at each corner.
+    A kit cell takes the index of the library pin of the same name."""
     grids = {}
     for corner in corners:
         path = out / corner.name / f"{name}.json"
         try:
             data = json.loads(path.read_text())
-            (slews,), (loads,) = data["slews"].values(), data["loads"].values()
-        except (OSError, ValueError, KeyError, AttributeError) as error:
-            raise CharacterisationError(f"{path} gives no single slew and load index ({error})") from None
-        grids[corner.name] = (slews, loads)
+            slews, loads = dict(data["slews"]), dict(data["loads"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise CharacterisationError(f"{path} gives no slew and load index ({error})") from None
+        missing = [pin for pin in pins if not (isinstance(slews.get(pin), list) and isinstance(loads.get(pin), list))]
+        if missing:
+            raise CharacterisationError(f"{path} gives no slew and load index for pin {' '.join(missing)} "
+                                        f"of {' '.join(pins)}")
+        grids[corner.name] = {pin: (slews[pin], loads[pin]) for pin in pins}
     return grids
 
 
@@ -663,7 +690,7 @@ def main(argv=None):
                         help="a kit cell, on its netlist from signoff extract; one that has not finished within "
                              "its last window is recorded")
     parser.add_argument("--kit-grid", action="append", default=[], metavar="CELL",
-                        help="kit cells take the slew and load indices of this library cell, so that both are "
+                        help="kit cells take the slew and load indices of this library cell, pin by pin, so that both are "
                              "compared inside their tables, and are written as KIT_on_CELL.json; given more than "
                              "once, every kit cell runs on each grid")
     parser.add_argument("--corner", action="append", help="only these corners")
@@ -696,7 +723,7 @@ def main(argv=None):
         for cell, kit, grid in cells:
             label = kit_label(cell.name, grid)
             try:
-                grids = grids_of(out, corners, grid) if grid else None
+                grids = grids_of(out, corners, grid, cell.inputs) if grid else None
                 merged = characterise_cell(cell, corners, out, pool, kit, grids, label)
             except (CharacterisationError, SpiceError, OSError) as error:
                 print(f"characterise: {error}", file=sys.stderr)
@@ -712,6 +739,9 @@ def main(argv=None):
                 if entry.get("supply_resolved") is False:
                     print(f"{label} at {corner}: ngspice does not resolve its supply current, so its leakage and "
                           f"energy are not for the datasheet")
+                if entry.get("supply_unsettled"):
+                    print(f"{label} at {corner}: the supply had not settled at the end of the last window in these "
+                          f"steps, which keep their timing: {', '.join(entry['supply_unsettled'])}")
                 if entry.get("transient_op"):
                     print(f"{label} at {corner} has DC points from ngspice's transient op ({KIT_TRANSIENT_OP}) "
                           f"in these steps: {', '.join(entry['transient_op'])}")
