@@ -300,7 +300,8 @@ def test_unsettled_kit_supply_is_not_resolved(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("rise,fall", [(-1e-15, 3e-15), (3e-15, -1e-15), (0.0, 2e-15), (2e-15, 0.0)])
 def test_pin_capacitance_of_either_edge_that_is_not_positive_fails(tmp_path, monkeypatch, rise, fall):
-    monkeypatch.setattr(characterise, "pin_capacitance", lambda spice, corner, ramp: {"rise": rise, "fall": fall})
+    monkeypatch.setattr(characterise, "pin_capacitance",
+                        lambda spice, corner, ramp, paired=False: {"rise": rise, "fall": fall})
     cell = characterise.make_cell("switch_inverter", CASES / "switch_inverter.spice", {"Y": "!A"})
     with pytest.raises(CharacterisationError, match="not both positive"):
         characterise.characterise_pin(cell, corner("tt_027C_0v40"), "A", tmp_path, False)
@@ -507,6 +508,19 @@ def test_kit_energy_against_a_longer_window(tmp_path, kit, grid, output, functio
         found["rise"]["energy"] + found["fall"]["energy"], rel=0.05, abs=0)
 
 
+# an input with a standing current: the DC sweep and the paired ramps each remove it
+
+@pytest.mark.parametrize("paired", [False, True])
+def test_pin_capacitance_without_the_standing_current(tmp_path, paired):
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("leaky_input_inverter", CASES / "leaky_input_inverter.spice", {"Y": "!A"})
+    with characterise.Run(tmp_path, characterise.deck(cell, tt, "A")) as spice:
+        found = characterise.pin_capacitance(spice, tt, characterise.PIN_RAMP_S, paired=paired)
+    # the resistor passes 20 fC over each 10 us ramp, which would read as 50 fF if it were left in
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(C_IN, rel=0.01, abs=0)
+
+
 # buf_2 at SS -40 C: DC points through the transient op, a supply current that ngspice does not resolve
 
 def test_kit_pin_capacitance_through_the_transient_op_against_a_longer_one(tmp_path):
@@ -519,7 +533,7 @@ def test_kit_pin_capacitance_through_the_transient_op_against_a_longer_one(tmp_p
     assert longer != characterise.KIT_TRANSIENT_OP
     with characterise.Run(tmp_path, characterise.deck(cell, ss, "A"), longer) as spice:
         spice.step = "pin capacitance"
-        found = characterise.pin_capacitance(spice, ss, ramp)
+        found = characterise.pin_capacitance(spice, ss, ramp, paired=True)
         assert spice.transient_op == ["pin capacitance"]
     for edge in ("rise", "fall"):
         print(f"{BUF} at {ss.name}, {edge}: {result['inputs']['A'][edge]:.5g} F, {found[edge]:.5g} F with 40 s")

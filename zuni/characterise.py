@@ -428,21 +428,29 @@ def first_window(spice, cell, corner, output, sense, kit=False):
                 raise
 
 
-def pin_capacitance(spice, corner, ramp):
-    """Charge over swing on a slow ramp, less the DC current that the pin draws over the same ramp."""
+def pin_capacitance(spice, corner, ramp, paired=False):
+    """Charge over swing on a slow ramp, less the DC current that the pin draws over the same ramp.
+
+    Paired, the rising and falling ramps are taken together, which cancels the standing current without a DC
+    sweep. A kit cell at SS -40 C needs this, because its DC points come from the transient op, which left
+    nor2_1's A at -12.7 fF rising and 16.2 fF falling through the DC sweep."""
     vdd = corner.vdd
     settle = ramp / 5
     rise_start, fall_start = settle, 2 * settle + ramp
     stop = 3 * settle + 2 * ramp
-    values = spice.values("\n".join([
-        "alter @vin[dc] = 0",
-        f"alter @vin[pwl] = [ 0 0 {rise_start:.6g} 0 {rise_start + ramp:.6g} {vdd:g} {fall_start:.6g} {vdd:g} "
-        f"{fall_start + ramp:.6g} 0 {stop:.6g} 0 ]",
-        f"tran {ramp / 500:.6g} {stop:.6g} 0 {ramp / 500:.6g}",
-        f"meas tran zqr integ i(vin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
-        f"meas tran zqf integ i(vin) from={fall_start:.6g} to={fall_start + ramp:.6g}",
-        f"dc vin 0 {vdd:g} {vdd * DC_STEP:.6g}",
-        f"meas dc zqdc integ i(vin) from=0 to={vdd:g}"]), ["zqr", "zqf", "zqdc"])
+    lines = ["alter @vin[dc] = 0",
+             f"alter @vin[pwl] = [ 0 0 {rise_start:.6g} 0 {rise_start + ramp:.6g} {vdd:g} {fall_start:.6g} {vdd:g} "
+             f"{fall_start + ramp:.6g} 0 {stop:.6g} 0 ]",
+             f"tran {ramp / 500:.6g} {stop:.6g} 0 {ramp / 500:.6g}",
+             f"meas tran zqr integ i(vin) from={rise_start:.6g} to={rise_start + ramp:.6g}",
+             f"meas tran zqf integ i(vin) from={fall_start:.6g} to={fall_start + ramp:.6g}"]
+    if paired:
+        values = spice.values("\n".join(lines), ["zqr", "zqf"])
+        both = (values["zqf"] - values["zqr"]) / (2 * vdd)
+        return {"rise": both, "fall": both}
+    values = spice.values("\n".join(lines + [f"dc vin 0 {vdd:g} {vdd * DC_STEP:.6g}",
+                                              f"meas dc zqdc integ i(vin) from=0 to={vdd:g}"]),
+                          ["zqr", "zqf", "zqdc"])
 
     # each measure prints itself; a later print would look in the wrong plot
     # the source's current flows into it, so what it delivers is the negative
@@ -518,7 +526,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
             raise
         spice.step = "pin capacitance"
         ramp = max(PIN_RAMP_S, PIN_RAMP_SPAN * span)
-        capacitance = pin_capacitance(spice, corner, ramp)
+        capacitance = pin_capacitance(spice, corner, ramp, paired=kit)
         # Each edge on its own, because a wrong standing current moves the two edges apart by the same amount
         # and leaves their mean looking right. At SS -40 C the DC sweep of sky130_fd_sc_hd__nor2_1's A needed
         # the transient op and gave -12.7 fF rising and 16.2 fF falling.
