@@ -25,7 +25,7 @@ Every input other than the pin under test is held by a DC source of its own (``v
 Each pin goes through these steps in its process.
 
 1. The first run finds the time scale. Both edges are run with a 5 fF load in windows of 100 ns, 800 ns and so on (eight times longer each try, eight tries at most) until the output settles within 2% of its rail.
-2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low.
+2. The pin capacitance is measured as charge over swing on a ramp of at least 10 us and at least 50 times the first run's delay plus slew. The DC current that the pin draws over the same ramp, taken from a DC sweep, is subtracted first, because a DT input draws forward junction current while it is low. A kit cell's rising and falling ramps are taken together instead, which cancels that current without a DC sweep (its DC points at SS -40 C come from the transient op, below), so its two figures are equal.
 3. A FO1 and a FO8 run drive one and eight times that capacitance from a ramp whose slew is set twice to the output's own slew, as in a chain of the same cell.
 4. The slew index runs from half the FO1 output slew to 1.5 times the FO8 one, and the load index from half the FO1 load to 1.5 times the FO8 load, each in five geometric steps rounded to four digits.
 5. Every grid point of every arc is run from its DC point. Its window is the input ramp plus 12 times the delay plus slew that a straight line through the FO1 and FO8 runs gives at that load. The window is doubled (at most twice) if the output has not settled within 2% of its rail by the end, or if the supply is still delivering energy there (see below). An edge whose delay plus slew comes out under half of the expected one is run once more with its own, because the expected span also sets the time step. No library cell's edge has needed that so far, but a kit cell on a library cell's grid does, because its FO1 and FO8 runs take one input slew for both edges. At SS -40 C inv_1 falls about 750 times faster than it rises. In runs of the characteriser's kit step on both inverters' grids without and with the second run, its falling slews came out up to 12% long from the rising edge's step, and the three library cells' tables did not change. The maximum time step is the smaller of 1/2000 of the window and 1/200 of that expected delay plus slew. The ramp needs no bound of its own, because its three corners are breakpoints.
@@ -97,7 +97,7 @@ ss_n40C_0v40  A     see text  715 ms      71.4 ms     see text    29 s
 ss_n40C_0v40  B     1.83 fF   685 ms      71.2 ms     see text    76 s
 ============  ====  ========  ==========  ==========  ==========  ============
 
-At SS -40 C the cell switches, and three things go wrong there. First, the supply current is not resolved (the DC point gives 19.7 aA with both inputs high, and a held transient 4.9 aA). In B's FO1 run the rising output settled in about 0.1 s, but the supply delivered 21.8 aA at the end of every window against 10.2 aA at the DC point, up to a window of 2750 s, so the supply rule could never be met. A kit cell's edge whose output has settled is therefore kept after its last window, with its step listed as ``supply_unsettled`` and the corner marked ``supply_resolved: false``, so that its datasheet gives timing but no energy or leakage there. A library cell's run still fails. Second, the DC sweep of A's pin capacitance step needed the transient op at most of its points and gave -12.7 fF rising and 16.2 fF falling, whose mean (1.77 fF) is close to the TT figure. The characteriser now fails a pin whose rising or falling capacitance is not positive, so A's run, and with it the corner, fails there. Third, the falling delay is negative at the slowest input slews (down to -0.14 s), because the cell's output switches long before the input reaches 50% of VDD. That is a property of the cell, not of the run.
+At SS -40 C the cell switches, and three things go wrong there. First, the supply current is not resolved (the DC point gives 19.7 aA with both inputs high, and a held transient 4.9 aA). In B's FO1 run the rising output settled in about 0.1 s, but the supply delivered 21.8 aA at the end of every window against 10.2 aA at the DC point, up to a window of 2750 s, so the supply rule could never be met. A kit cell's edge whose output has settled is therefore kept after its last window, with its step listed as ``supply_unsettled`` and the corner marked ``supply_resolved: false``, so that its datasheet gives timing but no energy or leakage there. A library cell's run still fails. Second, the DC sweep of A's pin capacitance step needed the transient op at most of its points and gave -12.7 fF rising and 16.2 fF falling, whose mean (1.77 fF) is close to the TT figure. The characteriser fails a pin whose rising or falling capacitance is not positive, and a kit cell's pin capacitance therefore comes from its rising and falling ramps together, with no DC sweep. Third, the falling delay is negative at the slowest input slews (down to -0.14 s), because the cell's output switches long before the input reaches 50% of VDD. That is a property of the cell, not of the run.
 
 Liberty and Verilog
 -------------------
