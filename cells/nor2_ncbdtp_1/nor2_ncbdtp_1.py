@@ -10,7 +10,7 @@ LENGTH = 0.15
 
 # series PMOS: A at VPWR with its well on A, B at Y with its well WB
 PMOS_FINGERS = 1
-PMOS_FINGER_W = 0.42
+PMOS_FINGER_W = 0.55
 
 # NMOS, one per input
 NMOS_FINGERS = 2
