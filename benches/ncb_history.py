@@ -89,11 +89,13 @@ def main(argv=None):
             studies = [(corner, shown(libraries[corner.name]), points[corner.name], *job.result())
                        for corner, job in jobs]
 
+        for corner, _, point, _, _, control in studies:
+            ncb_history.check_control(stack, corner.name, point, control)
         arc = stack.arc
-        for corner, _, point, level, rows in studies:
+        for corner, _, point, level, rows, control in studies:
             print(f"{args.cell} {corner.name}: {stack.describe()}; slew {point.slew * 1e9:.6g} ns, "
                   f"load {point.load * 1e15:.6g} fF, {arc.table} {point.delay * 1e9:.6g} ns, "
-                  f"{stack.well} {level * 1e3:.2f} mV at the DC point")
+                  f"{stack.well} {level * 1e3:.2f} mV at the DC point, control {control['delay'] * 1e9:.6g} ns")
             print("\n".join("  " + line for line in history.table_lines(arc, point, rows, [stack.well, stack.mid],
                                                                          ncb_history.SWEPT)))
 

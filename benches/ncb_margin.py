@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from zuni import history, ncb_history  # noqa: E402
 from zuni.characterise import CharacterisationError, cell_functions  # noqa: E402
-from zuni.spice import GMIN, SpiceError, command_bench, environment  # noqa: E402
+from zuni.spice import SpiceError, command_bench, environment  # noqa: E402
 
 LIBERTY = "build/lib/zuni_wells__{corner}.lib"
 SOURCE = "cells/{cell}/{cell}.py"
@@ -20,7 +20,7 @@ def figure(name, value, scale=1.0):
     return f"{name} = failed" if value is None else f"{name} = {value * scale:.6g}"
 
 
-def report(point, level, rows, limit=history.LIMIT):
+def report(point, level, rows, control, limit=history.LIMIT):
     """The shortest holding gap in fall delays, with the delays and well levels behind it."""
     pairs = [(row["held"], history.over(row["delay"], point.delay)) for row in rows]
     try:
@@ -34,6 +34,7 @@ def report(point, level, rows, limit=history.LIMIT):
             figure("shortest_gap_s", chosen),
             figure("worst_over_pct", max(fraction for _, fraction in pairs), 100),
             figure("longest_over_pct", history.over(longest["delay"], point.delay), 100),
+            figure("control_over_pct", history.over(control["delay"], point.delay), 100),
             figure("cell_rise_s", point.delay),
             figure("cell_fall_s", point.unit),
             figure("well_dc_mv", level, 1e3),
@@ -74,10 +75,11 @@ def main(argv=None):
         ncb_history.check_function(stack, functions[stack.output])
         point = history.liberty_point(ROOT / args.liberty.format(corner=corner), args.cell, stack.arc)
 
-        preamble = [f'.include "{Path(header).resolve()}"', f".option gmin={GMIN:g}"]
-        level, rows = ncb_history.sweep(stack, Path(netlist).resolve(), preamble, vdd, point, gaps,
+        preamble = [f'.include "{Path(header).resolve()}"', *ncb_history.options()]
+        level, rows, control = ncb_history.sweep(stack, Path(netlist).resolve(), preamble, vdd, point, gaps,
                                         folder / "ncb", args.settle)
-        lines = report(point, level, rows)
+        ncb_history.check_control(stack, corner, point, control)
+        lines = report(point, level, rows, control)
     except (history.HistoryError, CharacterisationError, SpiceError, OSError) as error:
         print(f"ncb_margin: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ class StandinError(Exception):
 
 
 def size(words, name):
-    for word in words:
+    for word in words[6:]:
         key, _, value = word.partition("=")
         if key.lower() == name:
             try:
@@ -49,7 +49,7 @@ def schematic_netlist(cdl, cell, islands):
             raise StandinError(f"{cdl}: {' '.join(words[:6])} is no CDL transistor")
         nets = [ports.get(net.lower(), net.lower()) for net in words[1:5]]
         width, length = size(words, "w"), size(words, "l")
-        fingers = round(size(words, "nf")) if any(word.lower().startswith("nf=") for word in words) else 1
+        fingers = round(size(words, "nf")) if any(word.lower().startswith("nf=") for word in words[6:]) else 1
         finger = width / fingers
         diffusion = (f"ad={finger * DIFF_EXTENT:.4f} pd={2 * (finger + DIFF_EXTENT):.4f} "
                      f"as={finger * DIFF_EXTENT:.4f} ps={2 * (finger + DIFF_EXTENT):.4f}")
