@@ -161,8 +161,8 @@ def test_no_gap_holds():
     text = case_text([(1, 0.3), (10, 0.2), (50, 0.0501)])
     assert "shortest_us none\nshortest_fall_delays none\n" in text
     found = history.parse(text)
-    assert found["tt_027C_0v40"] == history.Shortest(None, None, None, False)
-    assert found["ss_n40C_0v40"].delays == 1
+    assert found["tt_027C_0v40"] == history.Shortest(None, None, None, False, 0.0501)
+    assert found["ss_n40C_0v40"].delays == 1 and found["ss_n40C_0v40"].longest == 0
 
 
 def test_file_layout():

@@ -81,11 +81,13 @@ class Point:
 
 @dataclasses.dataclass(frozen=True)
 class Shortest:
-    """The shortest holding pulse; all None where no pulse of the sweep holds."""
+    """The shortest holding pulse, all None where no pulse of the sweep holds, and the longest pulse's fraction
+    over the reference."""
     pulse: float
     delays: float
     width: float
     first: bool
+    longest: float = None
 
 
 # cell and arc
@@ -411,7 +413,7 @@ def parse(content, where="history"):
         except HistoryError:
             if stated is not None or multiple is not None:
                 raise
-            found[name] = Shortest(None, None, None, False)
+            found[name] = Shortest(None, None, None, False, fractions[pulses.index(max(pulses))])
             continue
         index = pulses.index(chosen)
         if stated is None or multiple is None or not math.isclose(stated, chosen, rel_tol=1e-5) \
@@ -419,7 +421,8 @@ def parse(content, where="history"):
             given = NONE if stated is None or multiple is None else f"{stated * 1e6:.6g} us and {multiple:g} {unit} delays"
             raise HistoryError(f"{at}: the shortest pulse is given as {given}, and the table gives "
                                f"{chosen * 1e6:.6g} us and {multiples[index]:g}")
-        found[name] = Shortest(chosen, multiples[index], chosen + ramp, chosen == min(pulses))
+        found[name] = Shortest(chosen, multiples[index], chosen + ramp, chosen == min(pulses),
+                               fractions[pulses.index(max(pulses))])
     return found
 
 
