@@ -726,3 +726,153 @@ while the drawn 4 + 8 is 2.0% faster on the mean and better balanced (fall
 more than its input's charge, and a redraw would buy no area. The run leaves
 the other variant, with its own stick file, source and extracted netlist, in
 ``build/sizing_buf/n3s1_n6s2_c042x015_c042x015/``.
+
+NCB-DTPMOS well recovery
+------------------------
+
+nor2_ncbdtp_1 has two PMOS in series. The upper one (mpa, gate A) has its
+source on VPWR and its n-well island on A, as in every DTPMOS cell. The lower
+one (mpb, gate B) sits between the middle node mid and Y, and its island WB is
+tied to B through an ``nfet_01v8_lvt`` switch (mk) whose gate is mid. While
+mid is high the stack can conduct and WB follows B, so mpb gets the DTPMOS
+body bias. While mid is low the switch is open and B does not have to drive
+WB.
+
+The switch has a race to win. A long hold with A low and B high charges WB up
+to about VDD (397 mV at TT in the schematic run below), because mid is high
+and the switch is on. When A rises, mid is left floating high. When B then
+falls, mpb turns on and mid falls towards Y, which is held low by A. If mid
+falls faster than WB, the switch turns off with WB still high. When A finally
+falls, mpb starts its pull-up with its well near VDD instead of near ground,
+so the rise is slower than the Liberty, which is characterised from the DC
+point (A high and B low, where WB sits within a millivolt of ground).
+
+Bench
+~~~~~
+
+``benches/ncb_history.py`` runs this sequence on the project's netlist at both
+Liberty corners. Each run starts from the DC point with the top input (the one
+at VPWR) low and the bottom input high, which stands for the long hold. The
+top input rises, the bottom input falls one delay later, and after a gap the
+top input falls. The gap runs from the end of the bottom input's ramp to the
+start of the top input's, and takes the values 1, 1.5, 2, 3, 4, 5, 7, 10, 15,
+20, 30 and 50 delays. Every ramp has the slew of the Liberty's middle grid
+point, and the output carries its middle load. The delay used as the unit is
+the Liberty's cell_fall of the top input (top input rising, Y falling) at that
+same point. It comes from the same timing group as the cell_rise it is
+compared with, so no table is interpolated.
+
+Each rise delay of Y after the top input's fall is compared with the
+Liberty's cell_rise of the top input at that point. The result is the
+shortest gap from which this delay, and the delay after every longer gap, is
+within 5% of the Liberty. A delay that is more than 5% short fails as well.
+If even the 50-delay gap misses, the history file says ``none``. Each corner
+also has a control run, which starts from the DC point of the arc's own start
+state as the characteriser does. It must give the Liberty's cell_rise within
+1%, otherwise the Liberty is not of this netlist and the bench stops.
+
+The bench finds the stack by the terminals of its devices, so it does not
+depend on names or on which input is at VPWR. The switch is an NMOS on ground
+whose gate is the drain of a DTPMOS on VPWR, with one diffusion on an input
+and the other on the well of a PMOS gated by that input and placed between the
+middle node and the output. ``benches/ncb_margin.py`` is the same sweep as a
+signoff command bench, which reads the cell from $SIGNOFF_NETLIST and the
+corner's Liberty from ``build/lib``.
+
+Limit
+~~~~~
+
+The shortest holding gap must be at most 2 of the top input's fall delays at
+both Liberty corners (figure ``shortest_fall_delays``). This is the allowance
+that the SC switches get for their reset (step 4 of the architecture's sizing
+method), so the library has one rule for every well that an input event
+disturbs: two of the cell's own delays after the event, the next arc holds its
+Liberty within 5%. Static timing cannot see in which order B and A arrived,
+so the gap is stated in the datasheet, and holding it to the same two delays
+keeps the check a designer makes the same for every cell.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+Until nor2_ncbdtp_1 is drawn, the bench runs on a schematic stand-in written
+by ``zuni.standin``. The stand-in takes the cell's CDL one finger to an
+instance, gives every diffusion the schematic estimate above, and adds each
+island's capacitor as ``zuni.extracted`` does. Both islands are taken as the
+drawn island of buf_scdtp_2's W2, which holds the same two 0.42 um PMOS
+fingers (1.9703 um2, 5.67 um, 3.21 fF). Its Liberty holds only the middle
+point of A's tables, found by the characteriser's own FO1 and FO8 runs with B
+low. The sizes are those of the cell source at the time of the run (mpa and mpb
+2 x 0.42 um, mk 0.42 um, mna and mnb 2 x 0.58 um).
+
+==================  ==============  ==============
+figure              TT 27 C         SS -40 C
+==================  ==============  ==============
+slew, load          526 ns, 16 fF   92.1 us, 15 fF
+cell_rise of A      447 ns          74.0 us
+cell_fall of A      726 ns          131 us
+WB at the hold      397 mV          347 mV
+WB at the DC point  0.16 mV         0.06 mV
+WB when A falls     330 to 306 mV   289 to 267 mV
+rise, 1 delay gap   +25.9%          +30.1%
+rise, worst gap     +26.5% (10)     +30.2% (4)
+rise, 50 delay gap  +25.8%          +29.9%
+control             +0.001%         +0.001%
+==================  ==============  ==============
+
+No gap up to 50 delays holds at either corner, so the cell misses the limit.
+The well never recovers while A is high, because mid sits between 73 and
+158 mV at TT and holds the switch nearly off. What recovery there is happens
+during A's own fall, when mid rises and closes the switch again.
+
+A wider switch wins that second race. We repeated the study with mk in 4, 8,
+12 and 16 parallel 0.42 um fingers, each variant against a stand-in Liberty
+of its own, because the switch's gate loads mid and slows the arc from the DC
+point as well.
+
+======  ==============  ==============  ==============  ==============
+mk      cell_rise, TT   worst, TT       cell_rise, SS   worst, SS
+======  ==============  ==============  ==============  ==============
+1x      447 ns          +26.5%          74.0 us         +30.2%
+4x      462 ns          +10.5%          75.8 us         +13.3%
+8x      484 ns          +5.4%           78.4 us         +7.1%
+12x     506 ns          +3.7%           80.9 us         +3.8%
+16x     528 ns          +2.6%           83.3 us         +2.7%
+======  ==============  ==============  ==============  ==============
+
+The 4x, 8x and 16x runs swept gaps of 1, 2, 10 and 50 delays and the 12x run
+the full list. With 12 fingers (5.04 um) every gap holds from one delay at both
+corners, and the slowest rise after the hold is 525 ns at TT and 84.0 us at
+SS -40 C, against 566 ns and 96.4 us with one finger. The switch is therefore
+to be sized for recovery, as the SC switches are sized for reset, by the
+least width that holds 5% at both corners on the extracted cell.
+
+Hand check
+~~~~~~~~~~
+
+``tests/test_ncb_history.py`` checks the well's discharge on the stand-in at
+TT against C dV / I. B falls with A low, so mid stays near VPWR and the
+switch is fully on, and the time for WB to fall from 0.30 to 0.15 V is taken
+from the run. The well's capacitance (4.89 fF, 1.5 times the island
+capacitor) and its coupling from Y (0.58 fF) come from an AC run at 1 GHz with
+WB held at 0.225 V, and the switch's current (2.62 nA) from a bare copy of mk
+at that drain voltage and at mid's mean level over the discharge (0.389 V).
+The run takes 352 ns and the hand calculation gives 335 ns, including the
+charge that the rising Y pushes in through mpb. The test holds the ratio
+between 0.8 and 1.25, which an island capacitor left out or counted twice
+falls outside.
+
+Runs
+~~~~
+
+The figures above come from these commands, run on 2 cores::
+
+   .venv-hdl21/bin/python -m zuni.netlist build/ncb/nor2_ncbdtp_1.py -o build/ncb/nor2_ncbdtp_1.cdl
+   .venv/bin/python -m zuni.standin build/ncb/nor2_ncbdtp_1.cdl --source build/ncb/nor2_ncbdtp_1.py \
+       --island A:1.9703:5.67 --island WB:1.9703:5.67 --pin A --build build/ncb
+   .venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y --build build/ncb \
+       --source build/ncb/nor2_ncbdtp_1.py --out build/ncb/cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history
+
+Once the cell is drawn, extracted and characterised, the study runs on it
+with ``.venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y``, which writes
+``cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history`` for the datasheet. Each corner
+takes about 7 s.
