@@ -189,7 +189,7 @@ def rise_run(spice, stack, vdd, point, top, bottom, trail, stop, probes=()):
     """One run of given input waveforms, with the top input's fall at `trail` and the output's rise after it."""
     middle = DELAY_POINT * vdd
     span = point.delay + point.transition
-    log = spice.command("\n".join([
+    return spice.command("\n".join([
         f"alter cload = {point.load:.6g}",
         f"alter @vtop[dc] = {top[0]:g}",
         f"alter @vtop[pwl] = [ {top[1]} ]",
@@ -200,7 +200,6 @@ def rise_run(spice, stack, vdd, point, top, bottom, trail, stop, probes=()):
         *probes,
         "let zv1 = v(out)[length(time)-1]",
         "print zv1"]))
-    return log
 
 
 def settled(stack, vdd, values, folder):
@@ -326,7 +325,7 @@ def history_text(netlist, stack, studies, settle=SETTLE, limit=history.LIMIT):
              f"{stack.well}_dc_mv is the well at the DC point of the arc's",
              f"# start state and {stack.well}_start_mv at the long hold. Levels in the table are taken at the start "
              f"of {stack.top}'s falling ramp.",
-             f"# The control run starts from the DC point of the arc's start state, as the characteriser does.",
+             "# The control run starts from the DC point of the arc's start state, as the characteriser does.",
              f"cell {stack.cell}",
              f"arc {arc.input} fall {arc.output} rise",
              f"stack {stack.top} {stack.bottom} {stack.well}",
