@@ -42,11 +42,12 @@ def main(argv=None):
         else:
             loads = args.loads
 
-        cell, subckt = fanout.describe(netlist, args.cell, args.input, args.output, dict(args.hold))
+        function = fanout.cell_function(args.cell, args.output)
+        cell, subckt = fanout.describe_driver(netlist, args.cell, args.input, args.output, dict(args.hold), function, vdd)
         load_netlist = ROOT / (args.load_netlist or LOAD_NETLIST.format(cell=args.load[0])) if args.load else None
         load = fanout.load_of(cell, subckt, netlist, args.load, load_netlist, dict(args.load_hold))
         fanout.dt_devices(load)
-        drive = fanout.low_drive(fanout.cell_function(cell.name, cell.output), cell, vdd)
+        drive = fanout.low_drive(function, cell, vdd)
         log = run_batch(fanout.bench_deck(cell, load, header, netlist, loads, drive, vdd), folder)
         level = read_values(log, ["level"])["level"]
     except (SpiceError, OSError) as error:

@@ -38,31 +38,59 @@ class Term:
     current: float
 
 
+def transistor(words):
+    """One kit transistor card as a Device, or None for any other element."""
+    if not words[0].lower().startswith("x"):
+        return None
+    if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
+        raise SpiceError(f"the hand calculation takes kit transistors only, not {' '.join(words[:6])}")
+    drain, gate, source, body = (net.lower() for net in words[1:5])
+    try:
+        geometry = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words[6:])}
+    except ValueError:
+        raise SpiceError(f"{words[0]} has a parameter that is no key=value") from None
+    polarity = 1 if DEVICE_MODEL.fullmatch(words[5])[1].lower() == "n" else -1
+    return Device(words[0], words[5].lower(), polarity, {"d": drain, "g": gate, "s": source, "b": body}, geometry)
+
+
+def transistors(subckt):
+    return [device for device in map(transistor, subckt.elements) if device is not None]
+
+
+def physical(device):
+    missing = [key for key in ("w", "l", "as", "ps", "ad", "pd") if key not in device.geometry]
+    if missing:
+        raise SpiceError(f"{device.name} has no {' '.join(missing)}, so its junctions are not physical")
+    return device
+
+
 def devices_on(subckt, pin):
     """Every transistor whose body is on the pin."""
     pin = pin.lower()
-    found = []
-    for words in subckt.elements:
-        if not words[0].lower().startswith("x"):
-            continue
-        if len(words) < 6 or not DEVICE_MODEL.fullmatch(words[5]):
-            raise SpiceError(f"the hand calculation takes kit transistors only, not {' '.join(words[:6])}")
-        drain, gate, source, body = (net.lower() for net in words[1:5])
-        if body != pin:
-            continue
-        try:
-            geometry = {key.lower(): spice_number(value) for key, value in (word.split("=", 1) for word in words[6:])}
-        except ValueError:
-            raise SpiceError(f"{words[0]} has a parameter that is no key=value") from None
-        missing = [key for key in ("w", "l", "as", "ps", "ad", "pd") if key not in geometry]
-        if missing:
-            raise SpiceError(f"{words[0]} has no {' '.join(missing)}, so its junctions are not physical")
-        polarity = 1 if DEVICE_MODEL.fullmatch(words[5])[1].lower() == "n" else -1
-        found.append(Device(words[0], words[5].lower(), polarity,
-                            {"d": drain, "g": gate, "s": source, "b": body}, geometry))
+    found = [physical(device) for device in transistors(subckt) if device.nets["b"] == pin]
     if not found:
         raise SpiceError(f"subckt {subckt.name} has no transistor with its body on {pin}")
     return found
+
+
+def wells_reached(subckt, pin):
+    """The pin and each PMOS well that an NMOS with one diffusion on the pin joins to it, as the NCB switch does."""
+    pin = pin.lower()
+    devices = transistors(subckt)
+    wells = {device.nets["b"] for device in devices if device.polarity < 0}
+    reached = {pin}
+    for device in devices:
+        if device.polarity > 0 and pin in (device.nets["d"], device.nets["s"]):
+            other = device.nets["s"] if device.nets["d"] == pin else device.nets["d"]
+            if other in wells:
+                reached.add(other)
+    return reached
+
+
+def devices_reached(subckt, pin):
+    """Every transistor whose body is the pin or a well reached from it; none for a pin that drives gates only."""
+    wells = wells_reached(subckt, pin)
+    return [physical(device) for device in transistors(subckt) if device.nets["b"] in wells]
 
 
 # ngspice deck parts: one bare copy of each device, and its model parameters
