@@ -23,6 +23,7 @@ def main(argv=None):
     parser.add_argument("--fanout-json", type=Path, help="in place of the Liberty, the corner's max_fanout from zuni.fanout")
     parser.add_argument("--liberty", help=f"default {LIBERTY} from SIGNOFF_CORNER")
     parser.add_argument("--hold", type=fanout.holds, action="append", default=[], metavar="NAME=VOLTS")
+    parser.add_argument("--source", type=Path, help="the cell's Hdl21 source, default cells/CELL/CELL.py")
     parser.add_argument("--load", type=fanout.load_pin, metavar="CELL:PIN",
                         help="the DT input of another cell that makes up the loads")
     parser.add_argument("--load-netlist", help=f"default {LOAD_NETLIST} of the load cell")
@@ -42,7 +43,7 @@ def main(argv=None):
         else:
             loads = args.loads
 
-        function = fanout.cell_function(args.cell, args.output)
+        function = fanout.cell_function(args.cell, args.output, args.source)
         cell, subckt = fanout.describe_driver(netlist, args.cell, args.input, args.output, dict(args.hold), function, vdd)
         load_netlist = ROOT / (args.load_netlist or LOAD_NETLIST.format(cell=args.load[0])) if args.load else None
         load = fanout.load_of(cell, subckt, netlist, args.load, load_netlist, dict(args.load_hold))

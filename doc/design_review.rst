@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture, the second follows the second review of the architecture (issue 6), and the third the review of the half-column grid and the locked margin rows.
+This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture, the second follows the second review of the architecture (issue 6), the third the review of the half-column grid and the locked margin rows, and the fourth the review of the block plan after the probe run.
 
 Where a row says "not built yet", it names the later part that will bring the fix and the test.
 
@@ -160,3 +160,21 @@ Review of the half-column grid and the locked margin rows
      - low
      - Built. Well high and reset use 10 mV, and reset is allowed two of the cell's delays on that edge.
      - The history study's rise delays against the Liberty.
+
+Review of the block plan after the probe run
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - Four mux select pins on one inv_dtp_1 output at SS pass a max_fanout of 4, but each draws 1.6 times inv_dtp_1 A's current at 85 C, so together they draw as much as 6.4 loads and pull the low level past 10% of VDD. Every fan-out bench loads with inv_dtp_1's A, while the Liberty gave every pin a fanout_load of 1.
+     - medium
+     - Built for the library. Every input pin carries a fanout_load in both Liberty corners, equal to its current at 85 C at that corner's process over inv_dtp_1 A's, rounded up, or 1 where it draws under 1% of it. Each fan-out run measures every input of its driver in every state of the other inputs and keeps the largest, and an NCB input's current is taken through its switch to the well. max_fanout still counts inv_dtp_1 A inputs. The mapping constraint and the routed test that sum fanout_load come with the block.
+     - tests/test_fanout_load.py: a ratio just past an integer, a pin that draws none, missing and garbled currents, the worst state in both orders, each input against the diode equation at TT 85 C, and the Liberty's fanout_load against the fan-out results. Not built yet: the sum over every net of the routed netlist, with the block.

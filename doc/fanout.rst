@@ -17,11 +17,11 @@ ss_n40C_0v40      ss       85 C                 -40 C and 85 C
 
 Each process is one ngspice run, so the kit's models are loaded once (about 12 s). The deck holds the cap plus one loads from the start (65 for the default cap of 64). A load that is not counted yet has its input parked on VPWR through 1 mOhm and linked to the driver's output through 1e15 Ohm, and every step swaps the two resistors of one more load with ``alter`` and runs the operating point again. All 65 open links together pass under 30 fA, against 7 nA for one DT input at 85 C. We do not use an ``m`` multiplier on the load's X line, because ngspice 45 ignores it there. On the 11-site layout of inv_dtp_1 at TT 85 C, a load with ``m=4`` gave the same low level as ``m=1`` (4.78 mV), against 16.04 mV for four separate instances. The stepped loads agree with separate instances, and ``tests/test_fanout.py`` compares the two at five loads.
 
-``max_fanout`` is the largest N for which N loads and every smaller count hold the limit. If the driver still holds it at the cap, ``max_fanout`` is the cap and the printout says so. A cell with more inputs takes ``--hold NAME=VOLTS`` for each of the others, and the same level is applied to the driver and to every load. The two processes run side by side, each with one ngspice thread, in ``build/fanout/CELL/PROCESS/``.
+``max_fanout`` is the largest N for which N loads and every smaller count hold the limit. If the driver still holds it at the cap, ``max_fanout`` is the cap and the printout says so. In a cell with more inputs, each other input is held at the one level that lets the named input switch the output, which is the non-controlling level (B at 0 V for a NOR2, at VDD for a NAND2). The driver then pulls its output low through one NMOS, its weakest pull-down. A cell in which more than one state of the other inputs does so (a mux select, an XOR) needs ``--hold NAME=VOLTS`` for each of them, and an input that is held is applied at the same level to the driver and to every load of its own. ``--source`` gives the cell's Hdl21 source when it is not yet in ``cells/``. The two processes run side by side, each with one ngspice thread, in ``build/fanout/CELL/PROCESS/``.
 
 An SC cell has no DT input, since its A drives gates only, but its output drives DT inputs in a block. ``--load inv_dtp_1:A`` makes the loads copies of another cell's DT input, from that cell's extracted netlist, and ``make characterise`` runs it so for inv_scdtp_1 (Y) and buf_scdtp_2 (X). The driver's input is set from the cell's function so that its output is low, which holds A low for the buffer. With ``--load`` the JSON gives the load's current (``load_current``) and no ``input_current``, because the driver has no DT input of its own. ``benches/dt_fanout.py`` takes the same option, so the spec rows inv_scdtp_1_dt_fanout_low and buf_scdtp_2_dt_fanout_low judge the SC outputs in signoff.
 
-The result is written to ``build/fanout/CELL.json``, and the Liberty writer (``zuni/liberty.py``) takes ``corners.CORNER.max_fanout`` from it for the output pin. No file is written when a run fails.
+The result is written to ``build/fanout/CELL.json``. The Liberty writer (``zuni/liberty.py``) takes ``corners.CORNER.max_fanout`` from it for the output pin and computes each input pin's ``fanout_load`` from ``corners.CORNER.pins``. No file is written when a run fails.
 
 =============================  ====================================================================
 key                            value
@@ -38,7 +38,25 @@ corners.CORNER.low_v           low level at max_fanout (V), with low_pct in % of
 corners.CORNER.next_low_v      low level at max_fanout + 1 (V), with next_low_pct
 corners.CORNER.limit_v         0.04 V
 corners.CORNER.input_current   a list of {temperature, ngspice_a, hand_a}, one row per temperature
+corners.CORNER.reference_a     the current of inv_dtp_1's A at 85 C (A) that fanout_load counts in
+corners.CORNER.pins.PIN        the pin's figures at 85 C, below
+held                           the level of each other input of the driver (V)
+fanout_load                    the reference cell and pin, the temperature and the none fraction
 =============================  ====================================================================
+
+Each input pin of the driver has these keys under ``corners.CORNER.pins.PIN``. The datasheet can read ``fanout_load`` and ``current_a`` from there.
+
+===========  ====================================================================================
+key          value
+===========  ====================================================================================
+current_a    the largest current out of the pin over the states of the other inputs (A)
+hand_a       the diode equation in that state (A)
+levels       the other inputs in that state (V)
+ratio        current_a over reference_a
+draws        false when the ratio is under the none fraction
+fanout_load  the ratio rounded up, or 1 when the pin draws none
+states       every state, each with its levels, the cell's inner net levels, ngspice_a and hand_a
+===========  ====================================================================================
 
 Input current
 -------------
@@ -88,7 +106,37 @@ SS 85 C     6.937 nA           7.131 nA           -2.7%
 
 The junction parameters are the same in both processes, so the hot currents differ only through the output level. The SS NMOS at 85 C is much weaker than the TT one against nearly the same current, which is why the SS corner allows only four loads.
 
+fanout_load
+-----------
+
+``max_fanout`` counts inv_dtp_1 A inputs, but other inputs draw more or less than one of them, so every input pin carries a ``fanout_load`` in both Liberty corners. It is the pin's current at 85 C, at that corner's process, over that of inv_dtp_1's A in the same run, rounded up. A pin that draws under 1% of inv_dtp_1 A's current draws none and gets 1. At that fraction even the search's cap of 64 such pins on one net would add under one load's current. A net is within its limit when the ``fanout_load`` of every input on it sums to at most the driver's ``max_fanout``. Every fan-out run measures the inputs of its driver in the same ngspice process as the search.
+
+Each input is held at 0 V in its own copy of the cell, with its outputs open and the other inputs at every combination of 0 V and VDD, and the largest current over these states is kept. A DT input reaches its well directly. In NCB-DTPMOS a series PMOS's well is joined to its gate input through an nfet_01v8_lvt, so that input draws the well's junction current through the switch. The search follows every NMOS with one diffusion on the pin and the other on a PMOS well. The switch conducts only when its gate (the PMOS source node) is high, so the current depends on the state of the other inputs. In nor2_ncbdtp_1, B's current is largest with A low, which pulls the node between the two PMOS up to VDD. With A high it falls by four decades. The switch also leaves the well some tens of millivolts above B, which lowers the current. An SC input drives gates only (the PMOS, the switch and the SC capacitor), so it draws nothing, and the 1 comes from that measured zero, not from the cell's kind.
+
+The same diode equation as below checks each state. The cell's ports are at their logic levels and its inner nets (the PMOS source node, an NCB well) at the levels that the operating point gives. A pin that reaches no PMOS well has a hand figure of 0 A. ``tests/test_fanout_load.py`` holds every input that draws within 5% of the hand figure at TT 85 C, and every other input at a hand figure of 0 A and under the none fraction.
+
+================  =============  ===============  =====  ===========
+Liberty corner    input          current, 85 C    ratio  fanout_load
+================  =============  ===============  =====  ===========
+tt_027C_0v40      inv_dtp_1 A    7.039 nA         1      1
+tt_027C_0v40      inv_scdtp_1 A  0 A              0      1
+tt_027C_0v40      buf_scdtp_2 A  0 A              0      1
+ss_n40C_0v40      inv_dtp_1 A    6.937 nA         1      1
+ss_n40C_0v40      inv_scdtp_1 A  0 A              0      1
+ss_n40C_0v40      buf_scdtp_2 A  0 A              0      1
+================  =============  ===============  =====  ===========
+
+The ratio of inv_dtp_1's A is exactly 1, because in its own run the pin's figure is the load's probe itself. A second copy of the cell could differ from the probe in the last printed digit, and rounding up would then make it 2.
+
+Cells before layout
+-------------------
+
+Before a cell has a layout, ``python -m zuni.schematic CELL.cdl -o CELL.spice`` turns its CDL into a netlist that ngspice runs. Each finger becomes its own device with unshared contacted diffusions (0.29 um), as in the sizing benches. This overstates the junctions of a shared diffusion, so its figures only show that the runs work. For example, this is the run on the schematic of nor2_ncbdtp_1, loaded with inv_dtp_1 A from its extracted netlist::
+
+   python -m zuni.fanout nor2_ncbdtp_1 A Y --netlist nor2_ncbdtp_1.spice --source nor2_ncbdtp_1.py \
+       --load inv_dtp_1:A --load-netlist build/zuni_extracted/inv_dtp_1.spice
+
 Sign-off bench
 --------------
 
-``benches/dt_fanout.py`` is a signoff command bench. signoff runs it at each corner with the temperature at 85 C. It reads ``max_fanout`` of the output pin from ``build/lib/zuni_wells__CORNER.lib``, the Liberty that signoff judges, builds a deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the driver and that many separate loads, and prints the low level as ``low_pct`` (for example ``low_pct = 9.88``). It exits non-zero, and prints no figure, when the Liberty, the cell, the pin or its ``max_fanout`` is missing or when ngspice fails. Until the Liberty exists, ``--loads N`` or ``--fanout-json build/fanout/CELL.json`` gives the count instead.
+``benches/dt_fanout.py`` is a signoff command bench. signoff runs it at each corner with the temperature at 85 C. It reads ``max_fanout`` of the output pin from ``build/lib/zuni_wells__CORNER.lib``, the Liberty that signoff judges, builds a deck from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the driver and that many separate loads, and prints the low level as ``low_pct`` (for example ``low_pct = 9.88``). The driver's other inputs are held as in the search. It exits non-zero, and prints no figure, when the Liberty, the cell, the pin or its ``max_fanout`` is missing or when ngspice fails. Until the Liberty exists, ``--loads N`` or ``--fanout-json build/fanout/CELL.json`` gives the count instead.
