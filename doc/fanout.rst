@@ -41,7 +41,7 @@ corners.CORNER.input_current   a list of {temperature, ngspice_a, hand_a}, one r
 corners.CORNER.reference_a     the current of inv_dtp_1's A at 85 C (A) that fanout_load counts in
 corners.CORNER.pins.PIN        the pin's figures at 85 C, below
 held                           the level of each other input of the driver (V)
-fanout_load                    the reference cell and pin, the temperature and the none fraction
+reference                      the cell and pin that fanout_load counts in, the temperature and the none fraction
 =============================  ====================================================================
 
 Each input pin of the driver has these keys under ``corners.CORNER.pins.PIN``. The datasheet can read ``fanout_load`` and ``current_a`` from there.

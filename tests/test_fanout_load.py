@@ -193,7 +193,7 @@ def test_schematic_netlist(tmp_path):
 
 def fanout_json(folder, pins=None, reference=REFERENCE, cell="probe", counted=("inv_dtp_1", "A")):
     pins = {"A": {"current_a": 1.5 * REFERENCE}} if pins is None else pins
-    data = {"cell": cell, "fanout_load": {"cell": counted[0], "pin": counted[1]},
+    data = {"cell": cell, "reference": {"cell": counted[0], "pin": counted[1]},
             "corners": {"tt_027C_0v40": {"reference_a": reference, "pins": pins}}}
     (folder / "fanout").mkdir(exist_ok=True)
     (folder / "fanout" / "probe.json").write_text(data if isinstance(data, str) else json.dumps(data))

@@ -572,8 +572,8 @@ def characterise(netlist, cell_name, input_pin, output_pin, hold=None, cap=CAP, 
               "input_v": drive, "held": cell.held,
               "load": {"cell": loaded.cell.name, "pin": loaded.cell.input, "netlist": str(loaded.netlist)},
               "vdd": vdd, "gmin": GMIN, "cap": cap, "limit_pct": LIMIT * 100,
-              "fanout_load": {"cell": loaded.cell.name, "pin": loaded.cell.input, "temperature": HOT_C,
-                              "none_fraction": NONE_FRACTION},
+              "reference": {"cell": loaded.cell.name, "pin": loaded.cell.input, "temperature": HOT_C,
+                            "none_fraction": NONE_FRACTION},
               "corners": {}}
     for name, run in runs.items():
         count = max_fanout(run.levels, limit, cap)
@@ -630,9 +630,10 @@ def report(result):
                 if row["hand_a"]:
                     line += f" ({(row['ngspice_a'] / row['hand_a'] - 1) * 100:+.2f}%)"
                 lines.append(line)
-            kind = "" if figures["draws"] else f", under {result['fanout_load']['none_fraction']:g} so none"
-            lines.append(f"  {result['cell']} {pin}: {figures['ratio']:.4g} of {result['fanout_load']['cell']} "
-                         f"{result['fanout_load']['pin']}{kind}, fanout_load = {figures['fanout_load']}")
+            reference = result["reference"]
+            kind = "" if figures["draws"] else f", under {reference['none_fraction']:g} so none"
+            lines.append(f"  {result['cell']} {pin}: {figures['ratio']:.4g} of {reference['cell']} {reference['pin']}"
+                         f"{kind}, fanout_load = {figures['fanout_load']}")
     return "\n".join(lines)
 
 

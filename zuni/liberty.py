@@ -101,7 +101,7 @@ def fanout_loads(build, cell, result, corner):
     path = build / "fanout" / f"{cell}.json"
     try:
         data = json.loads(path.read_text())
-        named, counted = data["cell"], (data["fanout_load"]["cell"], data["fanout_load"]["pin"])
+        named, counted = data["cell"], (data["reference"]["cell"], data["reference"]["pin"])
         figures = data["corners"][corner]
         reference, pins = figures["reference_a"], figures["pins"]
     except (OSError, ValueError, KeyError, TypeError) as error:
