@@ -17,8 +17,9 @@ NMOS_FINGERS = 2
 NMOS_A_FINGER_W = 0.58
 NMOS_B_FINGER_W = 0.58
 
-# NCB switch from B to WB, gated by mid (the lower PMOS's source)
-NCB_W = 0.42
+# NCB switch from B to WB, gated by mid (the lower PMOS's source), sized for the well's recovery
+NCB_FINGERS = 4
+NCB_FINGER_W = 0.58
 
 
 @h.module
@@ -33,7 +34,7 @@ class nor2_ncbdtp_1:
 
     mpa = PMOS_1p8V_STD(w=PMOS_FINGERS * PMOS_FINGER_W, l=LENGTH, nf=PMOS_FINGERS)(d=mid, g=A, s=VPWR, b=A)
     mpb = PMOS_1p8V_STD(w=PMOS_FINGERS * PMOS_FINGER_W, l=LENGTH, nf=PMOS_FINGERS)(d=Y, g=B, s=mid, b=WB)
-    mk = NMOS_1p8V_LOW(w=NCB_W, l=LENGTH, nf=1)(d=WB, g=mid, s=B, b=VGND)
+    mk = NMOS_1p8V_LOW(w=NCB_FINGERS * NCB_FINGER_W, l=LENGTH, nf=NCB_FINGERS)(d=WB, g=mid, s=B, b=VGND)
 
     mna = NMOS_1p8V_LOW(w=NMOS_FINGERS * NMOS_A_FINGER_W, l=LENGTH, nf=NMOS_FINGERS)(d=Y, g=A, s=VGND, b=VGND)
     mnb = NMOS_1p8V_LOW(w=NMOS_FINGERS * NMOS_B_FINGER_W, l=LENGTH, nf=NMOS_FINGERS)(d=Y, g=B, s=VGND, b=VGND)
