@@ -15,6 +15,46 @@ every candidate drawn and extracted as a layout variant of the cell. inv_dtp_1
 has been sized in this way, and its schematic-level sizing is kept below for
 comparison.
 
+How a study runs
+----------------
+
+Every study runs through one module, ``zuni/sizing.py``, with the stick edits
+of the SC cells in ``zuni/sizing_layout.py``. Each cell has a short study in
+``benches/sizing/`` (``inv_dtp_1.py``, ``inv_scdtp_1.py`` and
+``buf_scdtp_2.py``) that names the cell's inputs, its output and its SC wells,
+the parameters to vary and the sweeps and picks of each step. A parameter sets
+fields of one device in the stick file (``w``, ``l`` or ``nf``) and the
+constants of the Hdl21 source that give them, for example the NMOS finger
+count ``mn nf`` and ``NMOS_FINGERS``. A device whose call has no constant of
+its own, such as each capacitor of the buffer, has its ``w`` and ``l`` edited
+in the call. Before a variant is drawn, the module checks that its stick file
+and its source agree on every device, and after extraction it checks that
+every extracted transistor sits on the nets of a source device, in that
+device's finger count and size.
+
+A variant is built as ``make extract`` builds the cell: ``zuni.generate``
+draws the .mag and Magic's GDS, the plain writer ``zuni.cdl`` gives the CDL,
+``signoff extract`` extracts it against a small configuration of the
+variant's own, and ``zuni.extracted`` adds the island capacitors. Each variant
+and each of its runs gets a folder under
+``build/sizing/<cell>/<layout>/<variant>/``. At most three ngspice processes
+run at a time, each with one thread.
+
+The benches are the same for every cell. In the FO4 bench a copy of the cell
+drives the cell under test on one input, and the output drives that input of
+four copies. Each edge starts from the DC operating point, as the
+characteriser's arcs do, and the delay is taken at 50% of VDD. A cell with
+more than one input is run once per input, with every other input of the
+driver, the cell under test and the loads held at its non-controlling level
+(low for a NOR), and each input's rise and fall are reported. A study then
+picks by the worst input (the default) or by the mean over the inputs. A
+study may also name more than one layout of the same cell, such as the two
+stack orders of a NOR, and every step then runs on each layout and picks on
+each. The DT-load bench holds the output low through each input in turn and
+reads its level at a DC operating point with four copies loading it. A
+schematic netlist can stand in for a drawn layout, which is how the
+schematic-level inv_dtp_1 study runs.
+
 inv_dtp_1
 ---------
 
@@ -29,7 +69,7 @@ VGND. Both are 0.15 um long. The layout limits give the search space:
 Bench
 ~~~~~
 
-The same two decks serve the schematic and the extracted sizing. The cell under
+The same benches serve the schematic and the extracted sizing. The cell under
 test is driven by another inv_dtp_1, which is driven by a 100 ns ramp, so its
 input sees the slope and the junction current of a real DT driver. Its output
 drives four inv_dtp_1 loads of the same size, with their outputs open. At
@@ -53,7 +93,7 @@ bias (the middle of the island's 0 to 0.4 V swing):
 
 with c_j = 9.155e-5 F/m2, m_j = 0.4509, p_b = 0.5348 V, c_jsw = 5.822e-10 F/m,
 m_jsw = 0.2433 and p_hp = 0.5348 V, each junction term multiplied by the
-corner's ``ajunction_mult`` or ``pjunction_mult``. The script reads all of
+corner's ``ajunction_mult`` or ``pjunction_mult``. The study reads all of
 these from ``libs.tech/ngspice`` (the model file and
 ``corners/<corner>/nonfet.spice``), because the combined model set has no ps2nw
 diode. The island is 1.53 um wide and W_p + 1.04 um tall, which holds the PMOS,
@@ -76,24 +116,21 @@ are DC.
 
 The delay runs use the kit's combined ``sky130.lib.spice tt`` at 27 C and
 0.4 V. Delays are taken from 50% of VDD on the cell's input to 50% on its
-output, with a 10 us window per edge and a 2 ns maximum time step. A run fails
-if the output has not reached 95% (rise) or 5% (fall) of VDD by the end of its
-window. The low-level runs are DC operating points with A held at VDD and the
+output. Each edge is a run of its own from the DC point, with the ramp 1 us in,
+a 10 us window and a 2 ns maximum time step. A run fails unless the output
+starts within 10% of its rail and ends within 5% of the other one. The
+low-level runs are DC operating points with A held at VDD and the
 four loads' inputs on Y. Every run uses the project's ``.option gmin=1e-18``
 (``zuni/spice.py``), ngspice 45 in batch mode and one thread.
 
 Extracted sizing
 ~~~~~~~~~~~~~~~~
 
-Each candidate is a layout variant of the drawn cell. We copy the stick file
-and the Hdl21 source into ``build/sizing_extracted/wfNNN/`` with the NMOS
-finger width changed, and build the variant exactly as ``make extract`` builds
-the cell: ``zuni.generate`` draws the .mag and Magic's GDS, the plain writer
-``zuni.cdl`` gives the CDL, ``signoff extract`` extracts it against a small
-configuration of the variant's own, and ``zuni.extracted`` adds ``Cisland_A``.
-The benches then instantiate the extracted subcircuit for the driver, the cell
-under test and all four loads, through a wrapper that maps Magic's port order
-onto the decks'. The PMOS stays at 0.42 um and the cell keeps its four fingers
+Each candidate is a layout variant of the drawn cell, with the NMOS finger
+width changed in the stick file and the Hdl21 source (parameter
+``finger_width``, ``NMOS_FINGER_W``). The benches instantiate the extracted
+subcircuit, ``Cisland_A`` included, for the driver, the cell under test and
+all four loads. The PMOS stays at 0.42 um and the cell keeps its four fingers
 in the lower NMOS strip at the kit's gate pitch, so only w_f moves, from
 0.42 um up to the strip's 0.65 um.
 
@@ -105,12 +142,12 @@ corner, because ``zuni.extracted`` applies no corner multipliers. At TT, where
 the only delay runs are, the multipliers would lower it by about 1%.
 
 All figures in this section come from
-``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``, which
-extracts the nine variants in about 10 s and then runs 36 ngspice jobs, one
-thread each and eight at a time, each worker in its own folder under
-``build/sizing_extracted/runs/``. The whole run took 84 s for the figures
-below, on 8 cores shared with a signoff run. The last two columns are the
-wiring capacitance that Magic extracts from A and from Y to every other net.
+``.venv/bin/python benches/sizing/inv_dtp_1.py``, which builds the nine
+variants and makes 45 ngspice runs, three at a time, in 155 s of wall time on
+8 cores shared with other work. The last two columns are the wiring
+capacitance that Magic extracts from A and from Y to every other net. The
+earlier script ran both edges in one deck, the fall 10 us after the rise, and
+gave the same figures to the last digit shown.
 
 =====  =====  ===========  ===========  =========  =============  =========  =========
 w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)  Cw A (fF)  Cw Y (fF)
@@ -160,8 +197,8 @@ has since set max_fanout to 20 in the TT Liberty and 4 in the SS Liberty. No
 run at SS -40 C with 20 loads has been made. Scaling the four-load figure below
 in proportion gives about 0.4 mV, a hundredth of the limit. With its input high and four DT inputs on
 its output, the chosen size holds these low levels on the extracted netlist
-(``.venv/bin/python benches/sizing/inv_dtp_1_extracted_sizing.py``). The
-schematic column comes from ``python3 benches/sizing/inv_dtp_1_sizing.py``.
+(``.venv/bin/python benches/sizing/inv_dtp_1.py``). The schematic column
+comes from ``.venv/bin/python benches/sizing/inv_dtp_1.py --schematic``.
 
 ==========  ================  ==========  ===================
 corner      V_low (mV)        % of VDD    schematic (mV)
@@ -208,12 +245,12 @@ Schematic sizing
 ~~~~~~~~~~~~~~~~
 
 The first sizing ran on the schematic, before the cell was drawn. Its figures
-come from ``python3 benches/sizing/inv_dtp_1_sizing.py``, which writes its
-decks and logs to ``build/sizing/inv_dtp_1/``. It runs 60 ngspice jobs, 8 at a
-time, in 72 s of wall time on 8 idle cores. The SS column was run again with
-gmin at 1e-18 S, which moved it by at most 0.004 mV and left the delays as
-they were. W_n is the NMOS total width nf w_f, and
-the SS column is the low level with four DT loads.
+come from ``.venv/bin/python benches/sizing/inv_dtp_1.py --schematic``, which
+writes its decks and logs to ``build/sizing/inv_dtp_1/schematic/``. It makes
+75 ngspice runs, three at a time, in 196 s of wall time on 8 cores shared with
+other work, and prints the island table above as well. The earlier script
+that first made this table gave the same figures. W_n is the NMOS total width
+nf w_f, and the SS column is the low level with four DT loads.
 
 =====  ==  =====  =====  ===========  ===========  =========  ===============
 W_p    nf  w_f    W_n    t_rise (ns)  t_fall (ns)  rise/fall  SS V_low (mV)
@@ -301,13 +338,13 @@ Every run uses the kit's combined models at 0.4 V, the project's
 Layout variants
 ~~~~~~~~~~~~~~~
 
-Every candidate is a layout variant of the drawn cell. The script copies the
-stick file and the Hdl21 source into ``build/sizing_sc/<variant>/``, edits the
-copies, and builds the variant in the same way as the inv_dtp_1 variants
-(``zuni.generate``, ``zuni.cdl``, ``signoff extract`` with a small
-configuration of its own, then ``zuni.extracted``). The cell's own files are
-never edited. Before a variant is simulated, its extracted transistors are
-checked against the size it was drawn at.
+Every candidate is a layout variant of the drawn cell. The study copies the
+stick file and the Hdl21 source into
+``build/sizing/inv_scdtp_1/inv_scdtp_1/<variant>/``, edits the copies, and
+builds the variant as described under How a study runs. The cell's own files
+are never edited. Its parameters are ``nmos`` (``mn nf``), ``cap`` (``mc w l
+nf``) and ``switch`` (``ms nf w``), and ``zuni.sizing_layout.sc_inverter``
+moves the columns that follow them.
 
 The edits keep the drawn arrangement and move everything to the right of the
 part that changed:
@@ -327,10 +364,12 @@ The site count follows the rightmost column. The generator drew every variant
 of this study, so none had to be replaced by another.
 
 All figures in this section come from
-``.venv/bin/python benches/sizing/inv_scdtp_1_extracted_sizing.py``. It built
-18 variants and made 51 ngspice runs, three at a time, in 264 s of wall time
-on 8 cores shared with other work. It prints every table below and leaves its
-decks, logs and waveforms in ``build/sizing_sc/``.
+``.venv/bin/python benches/sizing/inv_scdtp_1.py``. It built 18 variants and
+made 56 ngspice runs, three at a time, in 229 s of wall time on 8 cores shared
+with other work. It prints every table below and leaves its decks, logs and
+waveforms in ``build/sizing/inv_scdtp_1/``. The earlier script gave the same
+figures in every table. The five extra runs are step 4's falling edges of A
+at SS -40 C, which the level rule below needs.
 
 Step 1, NMOS fingers
 ~~~~~~~~~~~~~~~~~~~~
@@ -352,7 +391,7 @@ nf  W_n (um)   sites  t_rise (ns)  t_fall (ns)  fall/rise
 The fall delay hardly moves, because every extra finger adds as much gate load
 to the four loads as it adds current. The rise slows as the loads grow. Seven
 fingers balance within 10% as well, but with an odd count the switch needs its
-own diffusion and the cell grows to 15 sites. The script takes the narrowest
+own diffusion and the cell grows to 15 sites. The study takes the narrowest
 balanced cell and then the fewest fingers, which gives eight fingers, the
 drawn size, with the fall 2.6% slower than the rise.
 
@@ -410,7 +449,15 @@ delays rather than two SS ones). The reset time is taken from A's 50% crossing
 to the moment from which W stays within 10 mV until the end of the window.
 W before is the well at the DC point with A low, and W after is the well at
 the end of the window (5.1 us at TT, 714 us at SS), with A still high. The
-ratio is the reset time over two fall delays, so it must not exceed 1.
+ratio is the reset time over two fall delays, so it must not exceed 1. As for
+the buffer below, a switch must also hold W within 10 mV while A is high (the
+higher of the second half of the window and the DC point with A high, from a
+run of A falling at the same corner) and keep its peak current under 20 nA.
+Those two rules were added when the studies were joined, and no switch here
+comes near them. The highest level is 0.088 mV (1 x 0.42 um at SS -40 C) and
+the highest peak 11.5 nA. The DC points with A high at SS -40 C come from
+ngspice's transient op, as in the buffer's runs, because Newton finds no DC
+point with the loads' wells floating.
 
 ==========  =====  ========  ========  ==========  ==========  =====  ========  ========
 switch      sites  corner    W before  t_fall      reset       ratio  peak      W after
@@ -432,7 +479,7 @@ W starts near 0.2 V at both corners, and a stronger switch lowers that start
 as well, because its own leakage pulls W down. In this run SS -40 C is the
 harder corner for every switch. One 0.58 um finger misses at both corners, and
 two 0.42 um fingers pass at TT but miss at SS. The 0.42 um switches also need
-their own diffusion, so they cost two sites. The script takes the narrowest
+their own diffusion, so they cost two sites. The study takes the narrowest
 cell that passes and then the least switch width, which gives the drawn two
 fingers of 0.58 um. They reset W in 0.61 (TT) and 0.67 (SS) of the allowed
 time and leave it within 0.21 mV of ground while A is high.
@@ -541,10 +588,10 @@ Layout variants
 ~~~~~~~~~~~~~~~
 
 The buffer is swept on extracted layout variants in the same way as
-inv_scdtp_1. The script copies the stick file and the Hdl21 source into
-``build/sizing_buf/<variant>/``, edits the copies and builds each variant
-with ``zuni.generate``, ``zuni.cdl``, ``signoff extract`` and
-``zuni.extracted``. Stage 1 stays where it is drawn. Stage 2 keeps its
+inv_scdtp_1, in ``build/sizing/buf_scdtp_2/buf_scdtp_2/<variant>/``. Its
+parameters are the finger counts of mn1, mn2, ms1 and ms2 and the ``w`` and
+``l`` of mc1 and mc2, and ``zuni.sizing_layout.sc_buffer`` moves the columns
+that follow them. Stage 1 stays where it is drawn. Stage 2 keeps its
 distance from the last contact of stage 1 and moves right by whole columns,
 so the X pin stays on a track. Each switch shares the last NMOS contact of
 its stage, as drawn, except after an odd finger count, where it starts its
@@ -552,7 +599,7 @@ own diffusion 1.5 columns on, as in inv_scdtp_1. A switch takes at most two
 fingers here, because a third would put a second well contact in the strip
 and the buffer has no free track to join the two.
 
-Where the generator refuses a variant as drawn, the script tries the nearest
+Where the generator refuses a variant as drawn, the study tries the nearest
 legal arrangement, and it moves a capacitor before it widens the cell. Two
 refusals came up in this study:
 
@@ -568,10 +615,11 @@ A longer mc2 grows to the right from the ms2 drain, and at 1.0 um it widens
 the cell to 21 sites. The generator accepts it as it is.
 
 All figures in the subsections below come from
-``.venv/bin/python benches/sizing/buf_scdtp_2_extracted_sizing.py``. It
-built 18 variants and made 46 ngspice runs, three at a time, in 243 s of
-wall time on 8 cores shared with other work. It prints every table below
-and leaves its decks, logs and waveforms in ``build/sizing_buf/``.
+``.venv/bin/python benches/sizing/buf_scdtp_2.py``. It built 18 variants and
+made 46 ngspice runs, three at a time, in 218 s of wall time on 8 cores shared
+with other work. It prints every table below and leaves its decks, logs and
+waveforms in ``build/sizing/buf_scdtp_2/``. The earlier script gave the same
+figures in every table.
 
 Bench
 ~~~~~
@@ -611,7 +659,7 @@ slowly, so X rises later. With more fingers every input is larger, which
 loads X, and stage 2 is larger, which loads mid, so both edges slow down at
 5 + 10.
 
-The script keeps the rule of inv_scdtp_1, the narrowest balanced cell and
+The study keeps the rule of inv_scdtp_1, the narrowest balanced cell and
 then the fewest fingers, and so it picks 3 + 6 at the drawn 20 sites. That
 saves a quarter of the NMOS width in each stage and of the NMOS gate on A.
 On the other hand X rises 4.6% later, the mean delay is 2.0% longer, and
@@ -700,7 +748,7 @@ NMOS   switches  sites  well  corner    W before  delay       reset       ratio 
 One ms2 finger misses at SS -40 C, where W2 takes 95.7 us against the 84.5 us
 allowed, which agrees with the margin bench's finding above, so stage 2
 keeps two fingers. One ms1 finger resets W1 in 0.74 of the allowed time at
-SS -40 C. A second finger nearly halves that, but it costs a site. The script
+SS -40 C. A second finger nearly halves that, but it costs a site. The study
 takes the narrowest cell that passes and then the fewest switch fingers,
 which gives the drawn 1 + 2. Every level stays under 0.5 mV and every peak
 under 9 nA. The drawn 4 + 8 cell passes as well, with its worst reset at
@@ -725,4 +773,4 @@ while the drawn 4 + 8 is 2.0% faster on the mean and better balanced (fall
 4 + 8, because the buffer exists to drive loads and its own edges count for
 more than its input's charge, and a redraw would buy no area. The run leaves
 the other variant, with its own stick file, source and extracted netlist, in
-``build/sizing_buf/n3s1_n6s2_c042x015_c042x015/``.
+``build/sizing/buf_scdtp_2/buf_scdtp_2/nmos1-3_nmos2-6_cap1-042x015_cap2-042x015_switch1-1_switch2-2/``.

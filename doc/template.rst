@@ -68,7 +68,7 @@ The junction goes in as a capacitor and not as the kit's diode, because signoff'
 inv_dtp_1
 ---------
 
-The first cell of the library is the DTPMOS inverter: a 0.42 um pfet_01v8 with its gate and its island on A, and four 0.58 um nfet_01v8_lvt fingers along the lower VGND rail at the kit's 0.46 um gate pitch. The sizes come from ``doc/sizing.rst``. These figures come from ``make`` (the stick generator's island report, ``zuni.extracted``, signoff's area figure and the characteriser's pin capacitance), from ``python -m zuni.pincap build/zuni_extracted/inv_dtp_1.spice inv_dtp_1 A --islands build/cells/inv_dtp_1/inv_dtp_1.islands.json`` for the sum of the pin's terms, and from the extracted sizing bench (``benches/sizing/inv_dtp_1_extracted_sizing.py``, see ``doc/sizing.rst``) for the delays of an FO4 stage driven by a single copy of the cell. The FO4 chain in the datasheet, where the input has the slew of an FO4 stage too, gives longer delays.
+The first cell of the library is the DTPMOS inverter: a 0.42 um pfet_01v8 with its gate and its island on A, and four 0.58 um nfet_01v8_lvt fingers along the lower VGND rail at the kit's 0.46 um gate pitch. The sizes come from ``doc/sizing.rst``. These figures come from ``make`` (the stick generator's island report, ``zuni.extracted``, signoff's area figure and the characteriser's pin capacitance), from ``python -m zuni.pincap build/zuni_extracted/inv_dtp_1.spice inv_dtp_1 A --islands build/cells/inv_dtp_1/inv_dtp_1.islands.json`` for the sum of the pin's terms, and from the extracted sizing study (``benches/sizing/inv_dtp_1.py``, see ``doc/sizing.rst``) for the delays of an FO4 stage driven by a single copy of the cell. The FO4 chain in the datasheet, where the input has the slew of an FO4 stage too, gives longer delays.
 
 =====================  ======================================
 figure                 value

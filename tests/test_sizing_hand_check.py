@@ -66,7 +66,7 @@ def figures(tmp_path_factory):
     edges = [(rises, sizing.edge_deck(study.CELL, *sizing.deck_cell(study.schematic(SIZE, "tt"), study.CELL),
                                       sizing.TT, study.TIMING[sizing.TT], "A", rises)) for rises in (True, False)]
     jobs = [(f"edge_{rises}", deck) for rises, deck in edges] + [("on", ON_CURRENT), ("charge", LOAD_CHARGE)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=sizing.JOBS) as pool:
         outputs = dict(zip([name for name, _ in jobs], pool.map(lambda job: run_batch(job[1], folder / job[0]), jobs)))
     found = {"i_on": -read_values(outputs["on"], ["i(vd)"])["i(vd)"],
              "charge": read_values(outputs["charge"], ["charge"])["charge"]}

@@ -12,8 +12,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy
-
 from zuni import cdl, characterise, margin, pincap
 from zuni.extracted import junction_capacitance
 from zuni.sizing_layout import VariantRefused, in_place, number, sites, stick_devices
@@ -153,10 +151,10 @@ class Layout:
     schematic: object = None
 
     @classmethod
-    def drawn(cls, folder, name=None, arrange=in_place):
-        folder = Path(folder)
-        return cls(name or folder.name, (folder / f"{folder.name}.stick").read_text(),
-                   (folder / f"{folder.name}.py").read_text(), arrange)
+    def drawn(cls, path, name=None, arrange=in_place):
+        """A cell folder, or one stick file, with the Hdl21 source of the same name beside it."""
+        stick = Path(path) / f"{Path(path).name}.stick" if Path(path).is_dir() else Path(path)
+        return cls(name or stick.stem, stick.read_text(), stick.with_suffix(".py").read_text(), arrange)
 
 
 # sources of a variant
