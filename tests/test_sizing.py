@@ -3,7 +3,7 @@ import pytest
 
 from zuni import sizing
 from zuni.sizing import SS, TT, Cell, Parameter, Row, Size, Well
-from zuni.spice import SpiceError, run_batch
+from zuni.spice import SpiceError, read_values, run_batch
 
 from tests.built import ROOT
 
@@ -465,6 +465,14 @@ def test_a_garbled_or_failing_deck_fails(tmp_path):
                                      tmp_path / "good").replace("v(a) = 1.000000e+00", "v(a) = 1.0")
     with pytest.raises(SpiceError):
         run_batch("* broken\nxbad a b nosuchsubckt\n.end\n", tmp_path / "bad")
+
+
+def test_a_low_level_that_ngspice_does_not_print_fails():
+    assert read_values("v(y) = 1.5e-05\n", ["v(y)"]) == {"v(y)": 1.5e-05}
+    with pytest.raises(SpiceError, match="gave no v\\(y\\)"):
+        read_values("v(x) = 1.5e-05\n", ["v(y)"])
+    with pytest.raises(SpiceError, match="gave v\\(y\\) = nan"):
+        read_values("v(y) = nan\n", ["v(y)"])
 
 
 def test_missing_tool_fails(monkeypatch, capsys):

@@ -14,6 +14,9 @@ spec = importlib.util.spec_from_file_location("inv_dtp_1_study", ROOT / "benches
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
+# one worker runs both simulated sizing checks, so that each keeps to its own three ngspice processes
+pytestmark = pytest.mark.xdist_group("sizing_simulated")
+
 # One 0.65 um NMOS finger, so the fall is about twice as slow as the rise and a swapped edge shows up as a
 # factor of 2 as well.
 SIZE = sizing.Size.of(w_p=0.42, nf=1, w_f=0.65)

@@ -6,6 +6,9 @@ from zuni import sizing
 
 from tests.built import ROOT
 
+# one worker runs both simulated sizing checks, so that each keeps to its own three ngspice processes
+pytestmark = pytest.mark.xdist_group("sizing_simulated")
+
 CASES = ROOT / "tests" / "cases" / "sizing"
 NOR = sizing.Cell("nor2", ("A", "B"), "Y")
 TIMING = {sizing.TT: sizing.scaled(0.3e-6)}
