@@ -55,6 +55,26 @@ reads its level at a DC operating point with four copies loading it. A
 schematic netlist can stand in for a drawn layout, which is how the
 schematic-level inv_dtp_1 study runs.
 
+A study of a two-input cell in both stack orders would start like this, with
+one stick file per order and the Hdl21 source of the same name beside each:
+
+.. code-block:: python
+
+   CELL = sizing.Cell("nor2_ncbdtp_1", ("A", "B"), "Y", side_level=0.0)
+   layouts = [sizing.Layout.drawn(path) for path in (A_TOP_STICK, B_TOP_STICK)]
+   run = sizing.Study(CELL, layouts, PARAMETERS, TIMING, ROOT / "build" / "sizing" / CELL.name, over="worst")
+
+A source constant that sizes two devices (one finger width for both NMOS, say)
+needs a parameter for each device, set together by the sweep, because the
+stick file and the source must agree on every device. A parameter that only
+changes a width or a length is drawn in place
+(``zuni.sizing_layout.in_place``). A finger count moves the devices to its
+right, so a cell whose finger counts are swept needs a stick editor of its
+own, as the two SC cells have. ``tests/test_sizing_two_inputs.py`` runs a
+hand-written schematic NOR (``tests/cases/sizing/``) in both stack orders
+through the FO4 and DT-load benches. The input next to the output rises it
+sooner, so the faster input swaps with the order.
+
 inv_dtp_1
 ---------
 

@@ -716,7 +716,7 @@ class Study:
 
     def run(self, jobs):
         """jobs are (layout, size, kind, corner, pin, input rises); kind is edge, low or capacitor."""
-        todo = [job for job in dict.fromkeys(jobs) if job[:6] not in self.figures]
+        todo = [job for job in dict.fromkeys(jobs) if job not in self.figures]
 
         def one(job):
             layout, size, kind, corner, pin, rises = job
@@ -736,7 +736,7 @@ class Study:
             return job, self.capacitance(layout, size, folder)
 
         for job, figures in self.pool.map(one, todo):
-            self.figures[job[:6]] = figures
+            self.figures[job] = figures
         self.runs += len(todo)
 
     def capacitance(self, layout, size, folder):
