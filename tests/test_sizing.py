@@ -479,3 +479,13 @@ def test_missing_tool_fails(monkeypatch, capsys):
     monkeypatch.setattr(sizing, "TOOLS", ("ngspice", "no-such-tool"))
     assert sizing.main(lambda: 0) == 1
     assert "no-such-tool not found" in capsys.readouterr().err
+
+
+def test_a_shared_constant_needs_every_device_it_sizes():
+    layout = sizing.Layout.drawn(CASES / "buf_sizing" / "buf_scdtp_2.stick")
+    parameters = [Parameter(f"{name}_w", name, ("w",), ("FINGER_W",)) for name in ("mn1", "ms1", "mn2", "ms2")]
+    size = sizing.drawn_size(layout, parameters)
+    stick, source, _ = sizing.variant_sources(layout, parameters, size.replace(mn1_w=0.5, ms1_w=0.5, mn2_w=0.5, ms2_w=0.5))
+    assert stick.count("nfet_01v8_lvt w=0.5 ") == 4 and "FINGER_W = 0.5" in source.splitlines()
+    with pytest.raises(ValueError, match="disagree on m"):
+        sizing.variant_sources(layout, parameters, size.replace(mn1_w=0.5))
