@@ -70,6 +70,11 @@ SUPPLY_AGREEMENT = 0.05
 # setting, 10 s in steps of at most 10 ms with no gmin or source stepping, because the default 10 us
 # leaves buf_2's input current at -1.2 pA in place of the aA it draws. Each step that used it is recorded.
 KIT_TRANSIENT_OP = "optran 1 0 0 10m 10 0"
+
+# Newton's iterations for a DC point. At SS -40 C nor2_ncbdtp_1 with both inputs high (mid floating, the NCB
+# switch holding its well) needs more than ngspice's default 100, and a library cell may not fall back on the
+# transient op.
+DC_ITERATIONS = 1000
 TRANSIENT_OP_NOTE = "Transient op started"
 
 # pin capacitance ramp: at least 10 us, and 50 delay-plus-slew spans at slow corners
@@ -243,7 +248,7 @@ def deck(cell, corner, pin, gmin=GMIN):
     lines = [f"* zuni characterisation of {cell.name} at {corner.name}, pin {pin or 'none'}",
              f'.lib "{model_library()}" {corner.process}',
              f'.include "{cell.netlist.resolve()}"',
-             f".option gmin={gmin:g}",
+             f".option gmin={gmin:g} itl1={DC_ITERATIONS}",
              f".temp {corner.temp:g}",
              f"vdd vdd 0 {corner.vdd:g}",
              f"vin in 0 dc 0 pwl(0 0 1 0)"]
