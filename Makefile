@@ -22,7 +22,7 @@ kit_compared = $(call counterpart,cells $(1))
 
 # fan-out runs as CELL:INPUT:OUTPUT, every output loaded with inv_dtp_1's A, the library's DT input
 DT_LOAD := inv_dtp_1:A
-FANOUT_RUNS := inv_dtp_1:A:Y inv_scdtp_1:A:Y buf_scdtp_2:A:X
+FANOUT_RUNS := inv_dtp_1:A:Y inv_scdtp_1:A:Y buf_scdtp_2:A:X nor2_ncbdtp_1:A:Y
 STAGE_LOG ?= $(BUILD)/stages.txt
 
 # stage stamps, read by .ci/run for the stage times
@@ -94,6 +94,7 @@ characterise: extract
 	$(call stamp,datasheets,start)
 	$(PY) benches/sc_history.py inv_scdtp_1 A Y --input-edge fall --output-edge rise --build $(BUILD) \
 	  --out $(BUILD)/cells/inv_scdtp_1/inv_scdtp_1.history
+	$(PY) benches/ncb_history.py nor2_ncbdtp_1 Y --build $(BUILD) --out $(BUILD)/cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history
 	$(foreach kit,$(KIT_CELLS),$(PY) -m zuni.datasheet --build $(BUILD) --out $(BUILD)/cells \
 	  $(call kit_compared,$(kit)) --kit $(kit) && ) true
 	$(call stamp,datasheets,end)

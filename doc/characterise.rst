@@ -66,7 +66,7 @@ Kit cells at SS -40 C
 
 Both kit cells switch at SS -40 C, slowly. These figures come from the kit runs of ``make characterise`` (``build/char/ss_n40C_0v40/``). sky130_fd_sc_hd__inv_1's rising output is the slower edge: with 5 fF on Y its output was still at 271 mV after the first run's eighth window (210 ms), and it settles in the next, 419 ms. On inv_dtp_1's grid its rise delays run from 0.12 s to 1.8 s at the middle slew. sky130_fd_sc_hd__buf_2 has delays from 67 ms to 686 ms on buf_scdtp_2's grid. Two things need care there.
 
-First, Newton's method does not find the first point of the DC sweep in the pin capacitance step, and gmin and source stepping fail as well. ngspice then falls back on its default transient op, which runs for only 10 us. At this corner that left -1.2 pA on the input, where the gate draws next to nothing in DC, so the standing charge that the step subtracts came to over 100 times the pin's own charge. A kit cell's session therefore starts with the margin bench's transient op (``optran 1 0 0 10m 10 0``, 10 s in steps of at most 10 ms, with no gmin or source stepping). Every step in which ngspice used it is listed as ``transient_op`` in the cell's JSON, printed by the characteriser and stated in the datasheet. For buf_2 it is only the pin capacitance step, and the result (1.4829 fF rising and 1.4827 fF falling) agrees with a 40 s transient op within 0.01%. A library cell never gets this fallback, and a library cell whose run uses a transient op fails.
+First, Newton's method does not find the first point of a DC sweep of its input, and gmin and source stepping fail as well. ngspice then falls back on its default transient op, which runs for only 10 us. At this corner that left -1.2 pA on the input, where the gate draws next to nothing in DC, so the standing charge that a DC sweep subtracts came to over 100 times the pin's own charge. A kit cell's session therefore starts with the margin bench's transient op (``optran 1 0 0 10m 10 0``, 10 s in steps of at most 10 ms, with no gmin or source stepping), and its pin capacitance comes from the rising and falling ramps together, with no DC sweep. Every step in which ngspice used the transient op is listed as ``transient_op`` in the cell's JSON, printed by the characteriser and stated in the datasheet. buf_2 now needs it in no step, and its paired figure (1.4828 fF) agrees within 1% with a DC sweep through a 40 s transient op (tests/test_characterise.py). A library cell never gets this fallback, and a library cell whose run uses a transient op fails.
 
 Second, buf_2's supply current at SS is 1.73 aA with A low and 17.3 aA with A high at the DC point. That is only a few steps of the resolution with which ngspice gives it there (the DC values are multiples of 2\ :sup:`-59` A, 1.73 aA). So every kit cell is held in each input state for the longest window of its grid, and the transient's mean supply current is compared with the DC point's. Where they differ by more than 5% the JSON says ``supply_resolved: false``, and the datasheet gives timing and pin capacitance but no leakage or energy for that corner. In a ``make characterise`` run with this characteriser, both kit cells agreed within 0.3% at TT. buf_2 at SS drew a mean of 10.4 aA against 1.73 aA with A low, and 36.4 aA against 17.3 aA with A high, over 27.2 s. Its energy at the datasheet's comparison point came to 1.22 fJ from its tables and 0.99 fJ from a direct run, so it is not given.
 

@@ -523,17 +523,17 @@ def test_pin_capacitance_without_the_standing_current(tmp_path, paired):
 
 # buf_2 at SS -40 C: DC points through the transient op, a supply current that ngspice does not resolve
 
-def test_kit_pin_capacitance_through_the_transient_op_against_a_longer_one(tmp_path):
+def test_kit_pin_capacitance_from_paired_ramps_against_a_dc_sweep_through_a_longer_transient_op(tmp_path):
     ss = corner("ss_n40C_0v40")
     result = kit_record(BUF, "buf_scdtp_2", ss.name)
-    assert result["finished"] is True and result["transient_op"] == ["pin capacitance"]
+    assert result["finished"] is True and result["transient_op"] == []
     cell = characterise.make_cell(BUF, ROOT / "build" / "extracted" / f"{BUF}.spice", {"X": "A"})
     ramp = max(characterise.PIN_RAMP_S, characterise.PIN_RAMP_SPAN * result["survey"]["A"]["first_span_s"])
     longer = characterise.KIT_TRANSIENT_OP.replace(" 10 0", " 40 0")
     assert longer != characterise.KIT_TRANSIENT_OP
     with characterise.Run(tmp_path, characterise.deck(cell, ss, "A"), longer) as spice:
         spice.step = "pin capacitance"
-        found = characterise.pin_capacitance(spice, ss, ramp, paired=True)
+        found = characterise.pin_capacitance(spice, ss, ramp)
         assert spice.transient_op == ["pin capacitance"]
     for edge in ("rise", "fall"):
         print(f"{BUF} at {ss.name}, {edge}: {result['inputs']['A'][edge]:.5g} F, {found[edge]:.5g} F with 40 s")
