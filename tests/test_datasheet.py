@@ -183,8 +183,12 @@ def test_garbled_json(tmp_path):
 CURRENTS = {27: 2.8e-9, -40: 1e-12, 85: 8.6e-9}
 
 
-def fanout_entry(count=6, at_cap=False, key="input_current"):
-    return {"max_fanout": count, "at_cap": at_cap, "temperature": 85, "key": key}
+GATE_PIN = {"current_a": 0.0, "ratio": 0.0, "levels": {}, "fanout_load": 1}
+
+
+def fanout_entry(count=6, at_cap=False, key="input_current", pins=None):
+    return {"max_fanout": count, "at_cap": at_cap, "temperature": 85, "key": key,
+            "pins": pins if pins is not None else {"A": dict(GATE_PIN)}}
 
 
 def fanout_data(entries, load=("inv_dtp_1", "A")):
@@ -196,7 +200,8 @@ def fanout_data(entries, load=("inv_dtp_1", "A")):
         entry[entry.pop("key")] = [{"temperature": temperature, "ngspice_a": CURRENTS[temperature]}
                                    for temperature in (corner.temp, 85)]
     return {"cell": "buf_probe", "input": "A", "output": "X", "netlist": "buf_probe.spice", "limit_pct": 10.0,
-            "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners}
+            "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners,
+            "reference": {"cell": "inv_dtp_1", "pin": "A", "temperature": 85, "none_fraction": 0.01}}
 
 
 def test_missing_keys():
@@ -376,8 +381,9 @@ def test_fanout_section_for_a_gate_input():
     typical, slow = CORNERS
     text = fanout_section(fanout_data([fanout_entry(40, key="load_current"), fanout_entry(9, True, "load_current")]))
     print(text)
-    assert "A drives transistor gates only" in text
+    assert "X will drive DT inputs in a block" in text
     assert "``python -m zuni.fanout buf_probe A X --load inv_dtp_1:A``" in text
+    assert f"A      {typical.name}  none          none             0                 1" in text
     assert "the number of inv_dtp_1 inputs (A) that one X output can drive" in text
     assert "within 10% of VDD" in text and "leakage" not in text
     assert f"{typical.name}  40          8.60 nA" in text and f"{slow.name}  9           8.60 nA" in text
@@ -393,6 +399,39 @@ def test_fanout_section_for_a_dt_input():
     assert f"{typical.name}  20          2.80 nA at 27 C" in text
     assert f"With A low it makes up 50% at {typical.name}" in text
     assert "cap of" not in text
+
+
+def test_fanout_load_of_each_input():
+    typical, slow = CORNERS
+    heavy = {"current_a": 8.0e-9, "ratio": 1.14, "levels": {"B": 0.4}, "fanout_load": 2}
+    light = {"current_a": 5.85e-9, "ratio": 0.843, "levels": {"A": 0.0}, "fanout_load": 1}
+    entries = [fanout_entry(10, key="load_current", pins={"A": heavy, "B": dict(light, fanout_load=2, ratio=1.01)}),
+               fanout_entry(2, key="load_current", pins={"B": light, "A": heavy})]
+    text = fanout_section(fanout_data(entries))
+    print(text)
+    assert "over that of inv_dtp_1 A, rounded up, is its fanout_load" in text
+    assert f"A      {typical.name}  B high        8.00 nA          1.14              2" in text
+    assert f"B      {typical.name}  A low         5.85 nA          1.01              2" in text
+    assert f"B      {slow.name}  A low         5.85 nA          0.843             1" in text
+
+
+@pytest.mark.parametrize("change,message", [
+    (lambda pins: pins["A"].pop("fanout_load"), "pins A has no fanout_load"),
+    (lambda pins: pins["A"].update(fanout_load=0), "fanout_load is 0, not a positive whole number"),
+    (lambda pins: pins["A"].update(fanout_load=1.5), "fanout_load is 1.5"),
+    (lambda pins: pins["A"].update(current_a="lots"), "current_a"),
+])
+def test_fanout_load_that_fails(change, message):
+    data = fanout_data([fanout_entry(key="load_current")] * 2)
+    change(data["corners"][CORNERS[0].name]["pins"])
+    with pytest.raises(DatasheetError, match=message):
+        fanout_section(data)
+
+
+def test_fanout_load_of_other_inputs_at_each_corner_fails():
+    entries = [fanout_entry(key="load_current"), fanout_entry(key="load_current", pins={"B": dict(GATE_PIN)})]
+    with pytest.raises(DatasheetError, match=r"the corners give the inputs \['A'\] and \['B'\]"):
+        fanout_section(fanout_data(entries))
 
 
 def test_fanout_section_needs_one_kind():
@@ -450,6 +489,53 @@ def test_history_of_another_output_or_corner():
         datasheet.history_lines(study, names, "X")
     with pytest.raises(DatasheetError, match="covers"):
         datasheet.history_lines(study, names[:1], "Y")
+
+
+def test_ncb_history_section():
+    study = datasheet.read_history(CASES / "nor2_ncbdtp_1.history", "nor2_ncbdtp_1")
+    assert study["generator"] == "benches/ncb_history.py"
+    assert study["stack"] == {"top": "A", "bottom": "B", "well": "wb"}
+    typical, slow = CORNERS
+    text = "\n".join(datasheet.history_lines(study, [typical.name, slow.name], "Y"))
+    print(text)
+    assert "After a long hold with A low and B high, A rising and then B falling can leave wb high" in text
+    assert "within 5% of the Liberty's cell_rise from A" in text
+    # the gap, and the gap plus one 971.667 ns ramp from B to A at 50%
+    assert f"{typical.name}  818 ns  1.79 us        1" in text
+    assert f"{slow.name}  146 us  316 us         1" in text
+    assert "At every corner this is the shortest gap that was run" in text
+
+
+def ncb_history_without_a_holding_gap(tmp_path):
+    """The slow corner's delays all 6.5% over the Liberty, so no gap holds there."""
+    lines = (CASES / "nor2_ncbdtp_1.history").read_text().splitlines()
+    start = lines.index("corner ss_n40C_0v40")
+    for number in range(start, len(lines)):
+        words = lines[number].split()
+        if len(words) == 6 and words[0] != "fall_delays":
+            words[3] = "6.500"
+            lines[number] = "  ".join(words)
+        elif words and words[0] in ("shortest_us", "shortest_fall_delays"):
+            lines[number] = f"{words[0]} none"
+    path = tmp_path / "nor2_ncbdtp_1.history"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ncb_history_with_no_holding_gap(tmp_path):
+    study = datasheet.read_history(ncb_history_without_a_holding_gap(tmp_path), "nor2_ncbdtp_1")
+    text = "\n".join(datasheet.history_lines(study, [corner.name for corner in CORNERS], "Y"))
+    print(text)
+    assert "ss_n40C_0v40  none up to the last gap (+6.5% there)" in text
+    assert "tt_027C_0v40  818 ns" in text
+
+
+def test_ncb_history_with_a_garbled_stack(tmp_path):
+    text = (CASES / "nor2_ncbdtp_1.history").read_text()
+    path = tmp_path / "nor2_ncbdtp_1.history"
+    path.write_text(text.replace("stack A B wb", "stack A B"))
+    with pytest.raises(DatasheetError, match="the stack 'A B' is not TOP BOTTOM WELL"):
+        datasheet.read_history(path, "nor2_ncbdtp_1")
 
 
 def test_committed_history_needs_the_build_copy(tmp_path):
