@@ -329,6 +329,22 @@ def test_supply_resolved_at_five_percent_in_either_order():
         characterise.supply_resolved([])
 
 
+# leakage held in each state
+
+def test_leakage_that_has_not_settled_fails(tmp_path):
+    tt = corner("tt_027C_0v40")
+    cell = characterise.make_cell("drifting_inverter", CASES / "drifting_inverter.spice", {"Y": "!A"})
+    with characterise.Run(tmp_path, characterise.deck(cell, tt, "A")) as spice:
+        with pytest.raises(CharacterisationError, match="drifting_inverter with !A: held for 200 s .* has not settled"):
+            characterise.leakage(spice, cell, tt, "A")
+
+
+def test_held_leakage_keeps_the_dc_point_beside_it(switch_inverter):
+    result, _ = switch_inverter
+    for state in result["leakage"]:
+        assert state["watts"] == pytest.approx(state["dc_watts"], rel=0.01, abs=0)
+
+
 # gmin
 
 def test_ss_leakage_moves_under_5_percent_with_gmin_tenfold_lower(tmp_path):

@@ -71,6 +71,17 @@ SUPPLY_AGREEMENT = 0.05
 # leaves buf_2's input current at -1.2 pA in place of the aA it draws. Each step that used it is recorded.
 KIT_TRANSIENT_OP = "optran 1 0 0 10m 10 0"
 
+# A library cell's leakage in each state is held for LEAKAGE_HOLD_S from a cold start, at tolerances far
+# below ngspice's defaults (reltol 1e-3, abstol 1 pA), and the mean over the second half must agree with the
+# last tenth within LEAKAGE_SETTLED. At SS -40 C nor2_ncbdtp_1 with A and B high has two floating nodes (mid and
+# its NCB well) held by attoamp currents, and its DC point at the default tolerances drew 37.1 aW against
+# 56.5 aW held, which is within 5% of signoff's own figure. Every other state of the library agreed within 0.5%,
+# bar inv_dtp_1 with A high at SS -40 C (41.2 aW at its DC point, 39.1 aW held).
+LEAKAGE_HOLD_S = 200
+LEAKAGE_TOLERANCES = "reltol=1e-6 abstol=1e-18"
+DEFAULT_TOLERANCES = "reltol=1e-3 abstol=1e-12"
+LEAKAGE_SETTLED = 0.01
+
 # Newton's iterations for a DC point. At SS -40 C nor2_ncbdtp_1 with both inputs high (mid floating, the NCB
 # switch holding its well) needs more than ngspice's default 100, and a library cell may not fall back on the
 # transient op.
@@ -272,8 +283,11 @@ def set_inputs(spice, cell, corner, values, pin=None):
         spice.command("\n".join(lines))
 
 
-def leakage(spice, cell, corner, pin):
-    """Power from every source at every input state, the DT input's junction current included."""
+def leakage(spice, cell, corner, pin, held=True):
+    """Power from every source at every input state, the DT input's junction current included.
+
+    Held, each state's figure is the mean over the second half of a hold from a cold start at tight tolerances,
+    and its DC point is kept beside it. A kit cell keeps the DC point."""
     sources = ["vdd", "vin"] + [side_source(port) for port in cell.inputs if port != pin]
     found = []
     for state in states(cell.inputs):
@@ -281,7 +295,23 @@ def leakage(spice, cell, corner, pin):
         delivered = " + ".join(f"-@{source.lower()}[dc] * i({source.lower()})" if source != "vdd" else f"-{corner.vdd:g} * i(vdd)"
                                for source in sources)
         watts = spice.values(f"op\nlet zleak = {delivered}\nprint zleak", ["zleak"])["zleak"]
-        found.append({"when": condition(state), "watts": watts})
+        if not held:
+            found.append({"when": condition(state), "watts": watts})
+            continue
+        hold = LEAKAGE_HOLD_S
+        figures = spice.values("\n".join([
+            f"option {LEAKAGE_TOLERANCES}",
+            f"tran {hold / 20000:g} {hold:g} 0 {hold / 200:g} uic",
+            f"let zheld = {delivered}",
+            f"meas tran zhalf avg zheld from={hold / 2:g} to={hold:g}",
+            f"meas tran ztenth avg zheld from={hold * 0.9:g} to={hold:g}",
+            f"option {DEFAULT_TOLERANCES}"]), ["zhalf", "ztenth"])
+        if not abs(figures["ztenth"] - figures["zhalf"]) <= LEAKAGE_SETTLED * abs(figures["zhalf"]):
+            raise CharacterisationError(
+                f"{cell.name} with {condition(state)}: held for {hold:g} s it draws {figures['ztenth']:.4g} W over "
+                f"the last tenth against {figures['zhalf']:.4g} W over the second half, so its leakage has not "
+                f"settled within {LEAKAGE_SETTLED:.0%} (see {spice.folder})")
+        found.append({"when": condition(state), "watts": figures["zhalf"], "dc_watts": watts})
     return found
 
 
@@ -510,7 +540,7 @@ def characterise_pin(cell, corner, pin, folder, with_leakage, grid=None, kit=Fal
         result["supply_unsettled"] = spice.unsettled
         if with_leakage:
             spice.step = "leakage"
-            result["leakage"] = leakage(spice, cell, corner, pin)
+            result["leakage"] = leakage(spice, cell, corner, pin, held=not kit)
         if pin is None:
             result["seconds"] = time.monotonic() - started
             return result
