@@ -10,7 +10,7 @@ inv_dtp_1       Y = !A              PMOS well tied to A                         
 inv_scdtp_1     Y = !A              SC-DTPMOS: MOS capacitor from A to the well W, nfet switch (gate A) W to    1         drawn and characterised, 14 sites
                                     VGND
 buf_scdtp_2     X = A               two SC-DTPMOS inverters, the second at drive 2                              2         drawn and characterised, 20 sites
-nor2_ncbdtp_1   Y = !(A + B)        series PMOS, the one at VPWR DTPMOS, the one at Y with NCB                  2         not built yet
+nor2_ncbdtp_1   Y = !(A + B)        series PMOS, the one at VPWR DTPMOS, the one at Y with NCB                  2         drawn and characterised, 19 sites
 mux2_gdi_1      X = S ? A1 : A0     restored GDI mux                                                            2         not built yet
 nor2_gbb_1      Y = !(A + B)        both PMOS in one island tied to Y                                           1         not built yet
 and2_gdi_1      X = A & B           restored GDI AND, stated swing                                              1 or 2    not built yet
@@ -28,9 +28,6 @@ Rules for cells not drawn yet
 -----------------------------
 
 These come from the second review of the architecture (issue 6) and bind the cells when they are drawn.
-
-nor2_ncbdtp_1
-    The NCB well of the lower PMOS can be left high. Holding A low and B high for a millisecond charges it to 0.3 V or more, and after A rises and B falls the source node empties within tens of ns, which turns the NCB nfet off before it has drained the well. If A then falls, Y rises with a weak PMOS until the nfet catches up some 0.4 us later. The cell gets a history bench that runs this sequence at TT 0.4 V and holds the rise delay within 5% of the Liberty arc. If it fails, the NCB nfet is gated from VPWR, so the well always follows B.
 
 fill_dh_1
     A filler with rails only would leave 0.08, 0.54 or 1.00 um between the VPWR wells of its neighbours when one, two or three of them fill a gap, all short of nwell.2a. The filler is therefore drawn with the middle VPWR n-well running to both side edges (y = 1.305 to 4.135 um, 0.19 um past each edge) and an n-tap to VPWR. Beside an island cell it stays legal, because every island keeps 1.46 um from the cell's side edges.

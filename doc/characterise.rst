@@ -59,7 +59,7 @@ window       energy, TT   supply current at the end,   energy, SS   supply curre
 
 buf_scdtp_2 behaves the same way on both edges (each edge has a stage whose input falls). Its rising-output energy at TT went from 1.191 fJ at 12 spans to 1.542 fJ at 768. In a full run of the characteriser that logged every edge, the excess held for one more window came to at most 3% of the edge's energy plus C\ :sub:`load` VDD\ :sup:`2` in inv_scdtp_1 and 5% in buf_scdtp_2, so the Liberty gives the energy drawn within the grid's window. How much of the well's recharge belongs in the internal energy is still open.
 
-Leakage is the power that every source delivers at the DC point of each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. Every combination of the inputs is a state (four for a NOR2), and all are run in the process of the first pin. ``cell_leakage_power`` is the mean over the states.
+Leakage is the power that every source delivers in each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. Every combination of the inputs is a state (four for a NOR2), and all are run in the process of the first pin. ``cell_leakage_power`` is the mean over the states. A library cell is held in each state for 200 s from a cold start at reltol 1e-6 and abstol 1e-18, and its leakage is the mean power over the second half, which must agree with the mean over the last tenth within 1%. The DC point is kept beside it in the JSON. The hold is there for nodes that float. With A and B high, nor2_ncbdtp_1's mid node and NCB well are held only by attoamp currents at SS -40 C, and at ngspice's default tolerances (reltol 1e-3, abstol 1 pA) its DC point put the well above VDD and gave 37.1 aW, against 56.5 aW held and 59.5 aW in signoff's own run. Every other state of the library agrees with its DC point within 0.5%, except inv_dtp_1 with A high at SS -40 C (41.2 aW at the DC point, 39.1 aW held). A kit cell keeps its DC point, with the steady supply check below.
 
 Kit cells at SS -40 C
 ---------------------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture, the second follows the second review of the architecture (issue 6), the third the review of the half-column grid and the locked margin rows, and the fourth the review of the block plan after the probe run.
+This is the project's record of the faults found in the architecture before any cell was drawn, and of how each one is fixed and covered. The first table follows the design review of the architecture, the second follows the second review of the architecture (issue 6), the third the review of the half-column grid and the locked margin rows, the fourth the review of the block plan after the probe run, and the fifth the review of LVTN held back from the rails.
 
 Where a row says "not built yet", it names the later part that will bring the fix and the test.
 
@@ -96,7 +96,7 @@ Design review of the architecture
 Second review of the architecture (issue 6)
 -------------------------------------------
 
-These cases were found by reading the architecture and were not simulated in that review. None of the parts involved is built yet, so nothing has been run against them.
+These cases were found by reading the architecture and were not simulated in that review. Case 1 has since been built and run.
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +109,9 @@ These cases were found by reading the architecture and were not simulated in tha
      - Covered by
    * - 1
      - In nor2_ncbdtp_1 at TT 0.4 V, a long hold of A low and B high charges the lower PMOS's well to 0.3 V or more. Raising A and then dropping B empties the small source node within tens of ns and turns the NCB nfet off before it has drained the well. If A falls soon after, Y rises with the lower PMOS near 10.5 nA/um instead of 98 nA/um for some 0.4 us, which is slower than the Liberty arc taken from the DC point.
-     - not built yet
-     - nor2_ncbdtp_1 is described with a history bench that runs this sequence and holds the rise arc within 5% of the Liberty. If it fails, the NCB nfet is gated from VPWR so the well always follows B.
-     - Not built yet: comes with nor2_ncbdtp_1.
+     - built (issue 14)
+     - The NCB switch is sized for the well's recovery, as an SC switch is sized for reset (doc/sizing.rst). A minimum switch left the arc about 30% slow after every gap up to 50 fall delays at both corners, because the well hardly recovers while A is high, and six 0.58 um fingers hold it within 5% from the first gap. The NCB gate stays on the source node.
+     - benches/ncb_history.py writes cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history for the datasheet, and the signoff command bench ncb_nor2_ncbdtp_1 holds the shortest holding gap at 2 fall delays or less at both corners (spec row nor2_ncbdtp_1_ncb_recovery). tests/test_ncb_history.py compares the well's discharge with C dV / I once.
    * - 2
      - fill_dh_1 drawn with rails only leaves a gap between the VPWR wells of its neighbours. Each well reaches 0.19 um past its cell, so one, two or three fillers leave 0.08, 0.54 or 1.00 um, all short of nwell.2a (1.27 um). The library would pass sign-off and then fail DRC in a user's block.
      - not built yet
@@ -173,8 +173,56 @@ Review of the block plan after the probe run
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - The path comparison simulated Magic's extraction of the routed GDS, which gives an island no sidewall capacitance, so an inv_dtp_1 driving two DT inputs would come out about 13% fast on both edges.
+     - high
+     - Each cell on the path is the project's own extracted netlist, island capacitors included, and only the routed wires come from the block's extraction.
+     - Not built yet: comes with the STA to ngspice comparison. A test holds one DT net's total capacitance in the deck to the Liberty pin capacitances plus the wire within 5%.
+   * - E2
+     - In the restored GDI mux the minimum restorer and the DT pass PMOS balance with the node at 70% of VDD, so the output never switches, while a DC run of every state passes by finding whichever stable state its first guess reaches.
+     - high
+     - The restorer is sized by a transient write bench from the opposite state at TT, SS -40 C and FF 85 C, with data inputs at their worst allowed levels, and the DC bench runs from both node states.
+     - Not built yet: comes with mux2_gdi_1.
    * - E3
      - Four mux select pins on one inv_dtp_1 output at SS pass a max_fanout of 4, but each draws 1.6 times inv_dtp_1 A's current at 85 C, so together they draw as much as 6.4 loads and pull the low level past 10% of VDD. Every fan-out bench loads with inv_dtp_1's A, while the Liberty gave every pin a fanout_load of 1.
      - medium
      - Built for the library. Every input pin carries a fanout_load in both Liberty corners, equal to its current at 85 C at that corner's process over inv_dtp_1 A's, rounded up, or 1 where it draws under 1% of it. Each fan-out run measures every input of its driver in every state of the other inputs and keeps the largest, and an NCB input's current is taken through its switch to the well. max_fanout still counts inv_dtp_1 A inputs. The mapping constraint and the routed test that sum fanout_load come with the block.
      - tests/test_fanout_load.py: a ratio just past an integer, a pin that draws none, missing and garbled currents, the worst state in both orders, each input against the diode equation at TT 85 C, and the Liberty's fanout_load against the fan-out results. Not built yet: the sum over every net of the routed netlist, with the block.
+   * - E4
+     - Scaled from 3 cells to 11, the 2-core CI total came to 50 to 70 minutes against 55, with pytest alone at 400 s run serially.
+     - medium
+     - Built. pytest runs across the cores with a run folder for each worker, tests read simulated figures from the build where they are not themselves the second simulation, and CI prints each stage's time.
+     - The stage times of each issue's closing note, on 8 cores and under ``taskset -c 0,1``.
+   * - E5
+     - fill_dh_1 is placed at the fill step, so it never appears in the synthesised netlist, and a master count that requires every row cell there would fail once it exists.
+     - low
+     - fill_dh_1 is required in the routed count only.
+     - Not built yet: comes with the block's master count.
+
+Review of LVTN held back from the rails
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With its input high, an SC well sits where the forward-biased PMOS source junction and the switch balance. At the SS process and 85 C it sits above 10 mV in inv_scdtp_1 and buf_scdtp_2, and the locked row is judged only at 27 C and -40 C.
+     - low
+     - A project row for each SC well's high level at 85 C with each Liberty process, and switches sized for it where the area allows, or the hot level stated with its cost to the next rising edge.
+     - Not built yet: comes with the LVTN redraw.
+   * - F2
+     - Holding LVTN back from the rails breaks the cases that hold the old limits and both fault patches, and in the redrawn inv_scdtp_1 a link cut that deletes the capacitor's wire also cuts the switch.
+     - low
+     - One change lands the template, the redraws, the cases and the patches, and the link cut stops the capacitor's wire short of the switch.
+     - Not built yet: comes with the LVTN redraw.
+   * - F3
+     - The LVTN paragraph stood under Sizing while the Template section pointed to it.
+     - low
+     - Moved in the architecture. Nothing in the project depends on it.
+     - Nothing to run.
