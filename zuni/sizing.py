@@ -1,6 +1,8 @@
 """Sizing sweeps of a cell on its extracted layout variants or on a schematic netlist, with the picks of doc/sizing.rst."""
 
 import dataclasses
+import json
+import math
 import os
 import re
 import shlex
@@ -12,9 +14,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zuni import cdl, characterise, margin, pincap
+from zuni import cdl, characterise, history, margin, ncb_history, pincap
+from zuni.characterise import SLEW_HIGH, SLEW_LOW
 from zuni.extracted import junction_capacitance
-from zuni.sizing_layout import VariantRefused, in_place, number, sites, stick_devices
+from zuni.sizing_layout import VariantRefused, exchanged, in_place, number, sites, stick_devices
 from zuni.spice import GMIN, Session, SpiceError, model_library, read_values, run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +39,10 @@ WELL_BAND = 0.010
 SETTLE_DELAYS = 2
 WELL_HIGH_LIMIT = 0.010
 SWITCH_PEAK_LIMIT = 20e-9
+
+# the NCB well's recovery: the history row's 5% less the 1% that its control run may stray from the Liberty
+RECOVERY_LIMIT = round(history.LIMIT - ncb_history.CONTROL_LIMIT, 6)
+RECOVERY_GAPS = (1, 2, 10, 50)
 
 # outputs must start within 10% of their rail and finish within 5%
 START_MARGIN = 0.10
@@ -155,6 +162,12 @@ class Layout:
         """A cell folder, or one stick file, with the Hdl21 source of the same name beside it."""
         stick = Path(path) / f"{Path(path).name}.stick" if Path(path).is_dir() else Path(path)
         return cls(name or stick.stem, stick.read_text(), stick.with_suffix(".py").read_text(), arrange)
+
+    def exchanged(self, name, names):
+        """The same drawing and source with nets renamed, such as a NOR's other stack order."""
+        generator = f"zuni.sizing from layout {self.name}"
+        return Layout(name, exchanged(self.stick, names, generator), exchanged(self.source, names, generator),
+                      self.arrange)
 
 
 # sources of a variant
@@ -444,10 +457,10 @@ def edge_deck(cell, cell_text, ports, corner, timing, pin, input_rises):
     return "\n".join(lines) + "\n"
 
 
-def low_deck(cell, cell_text, ports, corner, pin):
-    """The output held low by pin, driving four DT inputs of copies of the cell; a DC operating point."""
+def low_deck(cell, cell_text, ports, corner, pin, loads=FANOUT):
+    """The output held low by pin, driving the DT inputs of `loads` copies of the cell; a DC operating point."""
     nodes = stage_nodes(cell, pin)
-    lines = [f"* {cell.name} low level driving {FANOUT} copies on {pin} at {corner_name(corner)}",
+    lines = [f"* {cell.name} low level driving {loads} copies on {pin} at {corner_name(corner)}",
              f'.lib "{model_library()}" {corner[0]}', f".option gmin={GMIN:g}", f".temp {corner[1]}", "",
              cell_text, "", f"Vdd VPWR 0 {VDD:g}", "Vss VGND 0 0",
              f"Vin {pin} 0 {VDD if cell.inverting else 0:g}"]
@@ -455,7 +468,7 @@ def low_deck(cell, cell_text, ports, corner, pin):
         lines.append(f"Vside SIDE 0 {cell.side_level * VDD:g}")
     lines.append(instance(cell, "dut", ports, nodes))
     lines += [instance(cell, f"load{k}", ports, {**nodes, pin: cell.output, cell.output: f"L{k}"})
-              for k in range(1, FANOUT + 1)]
+              for k in range(1, loads + 1)]
     lines += ["", ".control", "op", f"print v({cell.output})", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -490,6 +503,13 @@ def crossing(time_points, values, level, rising, after=None):
     return found
 
 
+def transition_time(time_points, values, rises):
+    """20% to 80% of VDD in the edge's direction, the Liberty's slew thresholds."""
+    levels = (SLEW_LOW * VDD, SLEW_HIGH * VDD) if rises else (SLEW_HIGH * VDD, SLEW_LOW * VDD)
+    first = crossing(time_points, values, levels[0], rises)
+    return crossing(time_points, values, levels[1], rises, first) - first
+
+
 def settle_time(time_points, well, start, band=WELL_BAND):
     """Time after start from which the well stays within band of ground, or None if it ends outside."""
     try:
@@ -511,7 +531,8 @@ def edge_figures(cell, pin, waves, input_rises):
         raise MeasureError(f"{cell.output} did not settle (ends at {output[-1]:.4g} V)")
     input_at = crossing(time_points, waves[probe(cell, pin, pin)], VDD / 2, input_rises)
     figures = {"delay": crossing(time_points, output, VDD / 2, output_rises, input_at) - input_at, "wells": {},
-               "transient_op": False}
+               "input_slew": transition_time(time_points, waves[probe(cell, pin, pin)], input_rises),
+               "output_slew": transition_time(time_points, output, output_rises), "transient_op": False}
     stop = time_points[-1]
     for well in cell.wells:
         values, current = waves[probe(cell, pin, well.net)], waves[f"i(v.xdut.vsense_{well.net})".lower()]
@@ -560,6 +581,141 @@ def reset_passes(result):
 def pick_reset(rows, prefer, corners):
     passing = [row for row in rows if all(reset_passes(result) for result in row.resets(corners).values())]
     return min(passing, key=prefer) if passing else None
+
+
+# the NCB well's recovery
+
+@dataclasses.dataclass
+class Recovery:
+    """Worst excess of the top input's rise arc over its control run across the gaps, by corner, of one variant."""
+    layout: str
+    size: Size
+    sites: int
+    worst: dict
+
+    def __getitem__(self, name):
+        return self.size[name]
+
+
+def history_point(rise, fall, load):
+    """The history bench's point from the FO4 runs through the top input: the input's slew and the output's
+    transition on the edge that raises the output, the loads' pin capacitance, and the output's fall delay as
+    the unit of the gaps."""
+    return history.Point(rise["input_slew"], load, rise["delay"], rise["output_slew"], fall["delay"])
+
+
+def worst_excess(rows, control):
+    """The largest fraction by which a rise after a gap is slower than the control run."""
+    delays = [row["delay"] for row in rows]
+    if not delays:
+        raise MeasureError("no gap was run")
+    if not all(math.isfinite(delay) and delay > 0 for delay in delays + [control["delay"]]):
+        raise MeasureError("a history run gave no positive rise delay")
+    return max(delay / control["delay"] - 1 for delay in delays)
+
+
+def recovery_passes(result, corners=(TT, SS), limit=RECOVERY_LIMIT):
+    missing = [corner_name(corner) for corner in corners if corner not in result.worst]
+    if missing:
+        raise MeasureError(f"{result.size.name} has no recovery figure at {', '.join(missing)}")
+    return all(result.worst[corner] <= limit for corner in corners)
+
+
+def pick_recovery(results, prefer, corners=(TT, SS)):
+    """The first variant in prefer's order whose well recovers within the limit at every corner, else None."""
+    passing = [result for result in results if recovery_passes(result, corners)]
+    return min(passing, key=prefer) if passing else None
+
+
+def largest_fanout(path, cell, output):
+    """The largest max_fanout over the Liberty corners in a result file of zuni.fanout."""
+    try:
+        found = json.loads(Path(path).read_text())
+        corners = found["corners"].values()
+        counts = [corner["max_fanout"] for corner in corners]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ValueError(f"{path} holds no fan-out result ({error})") from None
+    if found.get("cell") != cell or found.get("output") != output:
+        raise ValueError(f"{path} is the fan-out of {found.get('cell')}/{found.get('output')}, not {cell}/{output}")
+    if not counts or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0
+                             for count in counts):
+        raise ValueError(f"{path} gives no positive max_fanout at every corner")
+    return max(counts)
+
+
+# figures file
+
+CORNER_KEY = re.compile(r"^([a-z]{2})_(n?)(\d{3})C$")
+DELAY_KEY = re.compile(r"^(rise|fall)_(\w+)$")
+
+
+def corner_of(name):
+    found = CORNER_KEY.match(name)
+    if not found:
+        raise ValueError(f"{name} is no corner name")
+    return found[1], -int(found[3]) if found[2] else int(found[3])
+
+
+def size_words(size):
+    return [f"{name}={'/'.join(f'{part:g}' for part in value) if isinstance(value, tuple) else f'{value:g}'}"
+            for name, value in size.values]
+
+
+def size_value(text):
+    parts = [int(part) if re.fullmatch(r"\d+", part) else float(part) for part in text.split("/")]
+    return tuple(parts) if len(parts) > 1 else parts[0]
+
+
+def read_figures(path):
+    """Recovery and balance records of a figures file, as a study wrote them."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not lines or not lines[0].startswith("# generated by "):
+        raise ValueError(f"{path} does not name its generator on its first line")
+    found = {"recovery": [], "balance": []}
+    for number_, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] not in found or len(words) < 3:
+                raise ValueError("no recovery or balance record")
+            record = {"layout": words[1], "size": [], "sites": None, "corners": {}, "delays": {}}
+            for word in words[2:]:
+                key, value = word.split("=")
+                if key == "sites":
+                    record["sites"] = int(value)
+                elif CORNER_KEY.match(key):
+                    record["corners"][corner_of(key)] = float(value)
+                elif DELAY_KEY.match(key):
+                    edge, pin = DELAY_KEY.match(key).groups()
+                    record["delays"][(pin, edge == "rise")] = float(value)
+                else:
+                    record["size"].append((key, size_value(value)))
+            if not record["size"] or not (record["corners"] if words[0] == "recovery" else record["delays"]):
+                raise ValueError("a size or a figure is missing")
+        except ValueError as error:
+            raise ValueError(f"{path}:{number_}: {error}: {line}") from None
+        found[words[0]].append(record)
+    return found
+
+
+def recovery_results(records):
+    return [Recovery(record["layout"], Size(tuple(record["size"])), record["sites"], record["corners"])
+            for record in records]
+
+
+def balance_rows(cell, records, over):
+    """Rows of TT FO4 delays, keyed as a study keys them, from balance records."""
+    rows = []
+    for record in records:
+        row = Row(cell, record["layout"], Size(tuple(record["size"])), record["sites"], over=over)
+        for (pin, output_rises), delay in record["delays"].items():
+            row.edges[(TT, pin, output_rises != cell.inverting)] = {"delay": delay}
+        rows.append(row)
+    return rows
 
 
 @dataclasses.dataclass
@@ -658,6 +814,10 @@ def shown_value(value):
     return f"{value:g}"
 
 
+def size_columns(size, count):
+    return [shown_value(value) for _, value in size.values] + [str(count or "")]
+
+
 def time_text(seconds, corner):
     return f"{seconds * 1e9:.2f} ns" if corner[1] > 0 else f"{seconds * 1e6:.2f} us"
 
@@ -673,6 +833,7 @@ class Study:
         self.variants, self.refused, self.figures = {}, {}, {}
         self.pool = ThreadPoolExecutor(max_workers=JOBS)
         self.runs, self.problems, self.started = 0, [], time.monotonic()
+        self.records = []
         self.run_root.mkdir(parents=True, exist_ok=True)
         print(shlex.join([os.path.relpath(sys.executable, ROOT), *sys.argv]))
         print(f"{cell.name} sizing, VDD {VDD:g} V, FO{FANOUT}, gmin {GMIN:g} S, "
@@ -715,13 +876,25 @@ class Study:
         return self.variants[(layout.name, size)]["netlist"].read_text()
 
     def run(self, jobs):
-        """jobs are (layout, size, kind, corner, pin, input rises); kind is edge, low or capacitor."""
+        """jobs are (layout, size, kind, corner, pin, detail); kind is edge (detail: the input rises), low (detail:
+        the number of loads), capacitor, pincap (of pin, the other inputs low) or history (detail: the point)."""
         todo = [job for job in dict.fromkeys(jobs) if job not in self.figures]
 
         def one(job):
             layout, size, kind, corner, pin, rises = job
+            if kind == "history":
+                return job, self.history(layout, size, corner, rises)
+            if kind == "pincap":
+                netlist = self.variants[(layout.name, size)]["netlist"]
+                found = pincap.measure(netlist, self.cell.name, pin,
+                                       hold={name: 0.0 for name in self.cell.inputs if name != pin})
+                return job, (found.rise + found.fall) / 2
             text, ports = deck_cell(self.cell_text(layout, size, corner[0]), self.cell)
-            label = f"{kind}_{corner_name(corner)}_{pin}" + ("" if kind != "edge" else "_rise" if rises else "_fall")
+            label = f"{kind}_{corner_name(corner)}_{pin}"
+            if kind == "edge":
+                label += "_rise" if rises else "_fall"
+            elif kind == "low" and rises != FANOUT:
+                label += f"_{rises}"
             folder = self.folder(layout, size) / label
             if folder.exists():
                 shutil.rmtree(folder)
@@ -731,7 +904,7 @@ class Study:
                 figures["transient_op"] = "Transient op started" in (folder / "deck.log").read_text()
                 return job, figures
             if kind == "low":
-                found = run_batch(low_deck(self.cell, text, ports, corner, pin), folder)
+                found = run_batch(low_deck(self.cell, text, ports, corner, pin, rises), folder)
                 return job, read_values(found, [f"v({self.cell.output.lower()})"])[f"v({self.cell.output.lower()})"]
             return job, self.capacitance(layout, size, folder)
 
@@ -753,7 +926,7 @@ class Study:
         sizes = self.build(layout, sizes)
         jobs = [(layout, size, "edge", corner, pin, rises) for size in sizes for corner in corners
                 for pin in self.cell.inputs for rises in (True, False)]
-        jobs += [(layout, size, "low", corner, pin, None) for size in sizes for corner in lows
+        jobs += [(layout, size, "low", corner, pin, FANOUT) for size in sizes for corner in lows
                  for pin in self.cell.inputs]
         jobs += [(layout, size, "capacitor", TT, self.cell.inputs[0], None) for size in sizes if capacitance]
         self.run(jobs)
@@ -765,15 +938,16 @@ class Study:
                 if at_layout is layout and at_size == size:
                     if kind == "edge":
                         row.edges[(corner, pin, rises)] = figures
-                    elif kind == "low":
+                    elif kind == "low" and rises == FANOUT:
                         row.lows[(corner, pin)] = figures
-                    else:
+                    elif kind == "capacitor":
                         row.capacitance = figures
             rows.append(row)
         return rows
 
-    def size_columns(self, row):
-        return [shown_value(value) for _, value in row.size.values] + [str(row.sites or "")]
+    @staticmethod
+    def size_columns(row):
+        return size_columns(row.size, row.sites)
 
     @staticmethod
     def heads(rows):
@@ -860,6 +1034,94 @@ class Study:
         print(f"chosen: {chosen.size.name}, worst reset {chosen.worst_reset(corners):.2f} of the allowed time, "
               f"reverse switch peak {reverse * 1e9:.3f} nA")
         return chosen
+
+    def stack(self, layout, size):
+        netlist = self.variants[(layout.name, size)]["netlist"]
+        try:
+            return ncb_history.find_stack(netlist, self.cell.name, self.cell.output)
+        except history.HistoryError as error:
+            raise MeasureError(str(error)) from None
+
+    def history(self, layout, size, corner, point, gaps=RECOVERY_GAPS):
+        """The NCB history sequence and its control run, in one ngspice process."""
+        netlist = self.variants[(layout.name, size)]["netlist"].resolve()
+        lines = ncb_history.preamble(characterise.Corner(corner_name(corner), corner[0], VDD, corner[1]))
+        folder = self.folder(layout, size) / f"history_{corner_name(corner)}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        try:
+            return ncb_history.sweep(self.stack(layout, size), netlist, lines, VDD, point, gaps, folder)
+        except history.HistoryError as error:
+            raise MeasureError(str(error)) from None
+
+    def recovery(self, layout, sizes, prefer, corners=(TT, SS)):
+        """NCB step: after a long hold the top input's fall arc within RECOVERY_LIMIT of its control run, after
+        every gap, at every corner, at a point taken from the variant's own FO4 runs through the top input."""
+        sizes = self.build(layout, sizes)
+        tops = {size: self.stack(layout, size).top for size in sizes}
+        print(f"\n{layout.name}: NCB well recovery through {'/'.join(sorted(set(tops.values())))}, the worst rise "
+              f"after gaps of {', '.join(f'{gap:g}' for gap in RECOVERY_GAPS)} delays over the control run")
+        self.run([(layout, size, "edge", corner, tops[size], rises) for size in sizes for corner in corners
+                  for rises in (True, False)] + [(layout, size, "pincap", TT, tops[size], None) for size in sizes])
+        points = {}
+        for size in sizes:
+            load = FANOUT * self.figures[(layout, size, "pincap", TT, tops[size], None)]
+            for corner in corners:
+                rise, fall = (self.figures[(layout, size, "edge", corner, tops[size], rises != self.cell.inverting)]
+                              for rises in (True, False))
+                points[(size, corner)] = history_point(rise, fall, load)
+        self.run([(layout, size, "history", corner, tops[size], points[(size, corner)])
+                  for size in sizes for corner in corners])
+
+        results, lines = [], []
+        for size in sizes:
+            worst = {}
+            for corner in corners:
+                point = points[(size, corner)]
+                level, rows, control = self.figures[(layout, size, "history", corner, tops[size], point)]
+                worst[corner] = worst_excess(rows, control)
+                lines.append(size_columns(size, self.variants[(layout.name, size)]["sites"]) + [
+                    corner_name(corner), time_text(point.slew, corner), f"{point.load * 1e15:.2f}",
+                    time_text(point.unit, corner), f"{level * 1e3:.2f}", time_text(control["delay"], corner),
+                    *(f"{100 * (row['delay'] / control['delay'] - 1):+.2f}" for row in rows),
+                    f"{100 * worst[corner]:+.2f}", "yes" if worst[corner] <= RECOVERY_LIMIT else "no"])
+            results.append(Recovery(layout.name, size, self.variants[(layout.name, size)]["sites"], worst))
+            self.records.append(" ".join(["recovery", layout.name, *size_words(size), f"sites={results[-1].sites}",
+                                          *(f"{corner_name(corner)}={value:.6f}" for corner, value in worst.items())]))
+        heads = [name for name, _ in sizes[0].values] + ["sites"] if sizes else []
+        table(heads + ["corner", "slew", "load fF", "unit", "well mV", "control"]
+              + [f"{gap:g} %" for gap in RECOVERY_GAPS] + ["worst %", "pass"], lines)
+        chosen = pick_recovery(results, prefer, corners)
+        if chosen is None:
+            self.problems.append(f"no switch of {layout.name} recovers its well within {RECOVERY_LIMIT:.0%}")
+            return None
+        print(f"chosen: {chosen.size.name}, worst " + ", ".join(
+            f"{100 * chosen.worst[corner]:+.2f}% at {corner_name(corner)}" for corner in corners))
+        return chosen
+
+    def low_level(self, layout, size, corner, loads):
+        """The output's low level with `loads` copies on each input in turn, within LOW_LIMIT."""
+        print(f"\n{layout.name}: low level at {corner_name(corner)} with {loads} DT loads on each input, "
+              f"{size.name}")
+        self.build(layout, [size])
+        jobs = [(layout, size, "low", corner, pin, loads) for pin in self.cell.inputs]
+        self.run(jobs)
+        levels = {job[4]: self.figures[job] for job in jobs}
+        table(["input", "low mV", "% of VDD", "pass"],
+              [[pin, f"{level * 1e3:.4f}", f"{100 * level / VDD:.4f}", "yes" if level <= LOW_LIMIT else "no"]
+               for pin, level in levels.items()])
+        if max(levels.values()) > LOW_LIMIT:
+            self.problems.append(f"{layout.name} {size.name} holds its low level above {LOW_LIMIT * 1e3:g} mV")
+        return max(levels.values())
+
+    def write_figures(self, path, rows=()):
+        """The recovery records of this run, and the balance records of rows, for the tests to pick from."""
+        lines = [f"# generated by {os.path.relpath(sys.argv[0], ROOT)}"] + self.records
+        for row in rows:
+            lines.append(" ".join(["balance", row.layout, *size_words(row.size), f"sites={row.sites}",
+                                   *(f"{'rise' if rises else 'fall'}_{pin}={row.delay(pin, rises):.6e}"
+                                     for pin in self.cell.inputs for rises in (True, False))]))
+        Path(path).write_text("\n".join(lines) + "\n")
 
     def islands(self, layout, size):
         """Step 2: the island report and the capacitors that zuni.extracted added."""

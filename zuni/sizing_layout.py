@@ -525,3 +525,119 @@ def sc_buffer(stick_text, targets, arrangements=ARRANGEMENTS):
             return stick, None if arrangement == AS_DRAWN else f"refused as drawn ({refusals[0]}), so drawn with {arrangement.text}"
         refusals.append(problem)
     raise VariantRefused(f"{refusals[0]} (as drawn), {refusals[-1]} ({arrangements[-1].text})")
+
+
+# NCB-DTPMOS NOR2: the switch along the lower rail, its contacts alternating between the input and the well
+
+@dataclass
+class NcbSwitch:
+    device: dict
+    input: str
+    well: str
+    mid: str
+    input_start: int
+    tap: int
+    poly_start: int
+
+
+def drawn_ncb_switch(stick_text, name="mk"):
+    """The switch and the nets that its routes join, found from where they touch its contacts."""
+    device = stick_devices(stick_text).get(name)
+    if not device or device["model"] != "nfet_01v8_lvt" or device["strip"] != "n_low":
+        raise ValueError(f"the stick file has no nfet_01v8_lvt {name} in n_low")
+    gates, contacts = contact_columns(device["col"], device["l"], device["nf"])
+    nets = {0: set(), 1: set()}
+    for layer, net, points in routes(stick_text):
+        for col, row in points:
+            if layer == "li1" and row == "n_low" and col in contacts:
+                nets[contacts.index(col) % 2].add(net)
+    if len(nets[0]) != 1 or len(nets[1]) != 1:
+        raise ValueError(f"the contacts of {name} are not joined to one net on its even and one on its odd columns")
+    input_net, well = nets[0].pop(), nets[1].pop()
+
+    starts = [points[0][0] for layer, net, points in routes(stick_text)
+              if layer == "met1" and net == input_net and points[0][0] not in contacts]
+    island = re.search(rf"^island\s+{well}\s+cols\s+\S+\s+tap=([0-9.]+)", stick_text, re.M)
+    polys = [(net, points[0][0]) for layer, net, points in routes(stick_text)
+             if layer == "poly" and (gates[-1], "npc_low") in points]
+    if len(starts) != 1:
+        raise ValueError(f"the stick file has no single met1 route of {input_net} from its poly contact to {name}")
+    if not island:
+        raise ValueError(f"the stick file has no island {well}")
+    if len(polys) != 1:
+        raise ValueError(f"the stick file has no single poly route to the last gate of {name}")
+    return NcbSwitch(device, input_net, well, polys[0][0], starts[0], round(2 * float(island.group(1))),
+                     polys[0][1])
+
+
+def ncb_sites(contacts):
+    """Fewest sites that keep the last contact's diffusion DIFF_EDGE_MIN from the side edge."""
+    right = layout.col_x(contacts[-1]) + layout.HALF_LICON + layout.nm(layout.R["licon.5a"])
+    return -(-(right + layout.nm(layout.rules.DIFF_EDGE_MIN)) // layout.SITE)
+
+
+def ncb_switch_plan(drawn, switch, cell):
+    gates, contacts = contact_columns(switch["col"], switch["l"], switch["nf"])
+    inputs, wells = contacts[0::2], contacts[1::2]
+    chain = [drawn.input_start] + inputs
+    return {
+        "cell": [f"cell {cell} sites {ncb_sites(contacts)}"],
+        "switch": [device_line("mk", switch)],
+        "input_met1": [route("met1", drawn.input, point(first, "npc_low"), point(last, "npc_low"))
+                       for first, last in zip(chain, chain[1:])],
+        "input_contacts": [route("li1", drawn.input, point(col, "n_low"), point(col, "npc_low")) for col in inputs],
+        "well": [route("li1", drawn.well, point(col, "n_low"), point(col, "itap"), point(previous, "itap"))
+                 for previous, col in zip([drawn.tap] + wells, wells)],
+        "poly_mid": [route("poly", drawn.mid, point(drawn.poly_start, "npc_low"), point(gates[-1], "npc_low"))],
+    }
+
+
+def ncb_role(drawn, contacts):
+    def role(line):
+        text = statement(line)
+        words = text.split()
+        if not words:
+            return None
+        if words[0] == "cell":
+            return "cell"
+        if words[0] == "device" and len(words) > 1 and words[1] == "mk":
+            return "switch"
+        match = ROUTE.match(text)
+        if not match:
+            return None
+        layer, net = match.group(1), match.group(2)
+        points = [(round(2 * float(col)), row) for col, row in POINT.findall(match.group(3))]
+        if net == drawn.input and layer == "met1":
+            return "input_met1"
+        if net == drawn.input and layer == "li1" and points[0] in [(col, "n_low") for col in contacts]:
+            return "input_contacts"
+        if net == drawn.well and layer == "li1":
+            return "well"
+        if net == drawn.mid and layer == "poly" and points[0][0] == drawn.poly_start:
+            return "poly_mid"
+        return None
+    return role
+
+
+def ncb_switch(stick_text, targets):
+    """nor2_ncbdtp_1 with mk at its target fingers and width, the cell ending where its last contact needs.
+
+    Every other device is resized where it stands.
+    """
+    drawn = drawn_ncb_switch(stick_text)
+    switch = dict(drawn.device, **{key: targets["mk"][key] for key in ("w", "l", "nf")})
+    _, contacts = contact_columns(drawn.device["col"], drawn.device["l"], drawn.device["nf"])
+    cell = re.search(r"^cell\s+(\S+)", stick_text, re.M)
+    if not cell:
+        raise ValueError("the stick file has no cell line")
+    stick = regroup(stick_text, ncb_switch_plan(drawn, switch, cell[1]), ncb_role(drawn, contacts))
+    return in_place(stick, targets)[0], None
+
+
+# the other stack order of a two-input cell
+
+def exchanged(text, names, generator):
+    """A stick file or source with whole-word net names exchanged, headed by a line that names its generator."""
+    pattern = re.compile(r"\b(" + "|".join(re.escape(name) for name in names) + r")\b")
+    swaps = ", ".join(f"{old} as {new}" for old, new in names.items())
+    return f"# generated by {generator}, with {swaps}\n" + pattern.sub(lambda match: names[match.group(1)], text)
