@@ -461,7 +461,8 @@ def low_deck(cell, cell_text, ports, corner, pin, loads=FANOUT):
     """The output held low by pin, driving the DT inputs of `loads` copies of the cell; a DC operating point."""
     nodes = stage_nodes(cell, pin)
     lines = [f"* {cell.name} low level driving {loads} copies on {pin} at {corner_name(corner)}",
-             f'.lib "{model_library()}" {corner[0]}', f".option gmin={GMIN:g}", f".temp {corner[1]}", "",
+             f'.lib "{model_library()}" {corner[0]}', f".option gmin={GMIN:g} itl1={margin.DC_ITERATIONS}",
+             f".temp {corner[1]}", "",
              cell_text, "", f"Vdd VPWR 0 {VDD:g}", "Vss VGND 0 0",
              f"Vin {pin} 0 {VDD if cell.inverting else 0:g}"]
     if len(cell.inputs) > 1:
@@ -802,7 +803,7 @@ def reset_ratio(result):
 # printing
 
 def table(heads, lines):
-    widths = [max(len(head), *(len(line[k]) for line in lines)) for k, head in enumerate(heads)]
+    widths = [max([len(head)] + [len(line[k]) for line in lines]) for k, head in enumerate(heads)]
     print(" ".join(head.rjust(width) for head, width in zip(heads, widths)))
     for line in lines:
         print(" ".join(text.rjust(width) for text, width in zip(line, widths)))
@@ -1054,15 +1055,36 @@ class Study:
         except history.HistoryError as error:
             raise MeasureError(str(error)) from None
 
-    def recovery(self, layout, sizes, prefer, corners=(TT, SS)):
+    def recovery(self, layout, sizes, prefer, corners=(TT, SS), more=()):
         """NCB step: after a long hold the top input's fall arc within RECOVERY_LIMIT of its control run, after
-        every gap, at every corner, at a point taken from the variant's own FO4 runs through the top input."""
+        every gap, at every corner, at a point taken from the variant's own FO4 runs through the top input. The
+        sizes in `more` are run only when none of `sizes` recovers."""
+        print(f"\n{layout.name}: NCB well recovery, the worst rise after gaps of "
+              f"{', '.join(f'{gap:g}' for gap in RECOVERY_GAPS)} delays over the control run")
+        results, lines = self.recoveries(layout, sizes, corners)
+        chosen = pick_recovery(results, prefer, corners)
+        if chosen is None and more:
+            print(f"  no switch of the sweep recovers, so it goes on to {', '.join(size.name for size in more)}")
+            found = self.recoveries(layout, more, corners)
+            results, lines = results + found[0], lines + found[1]
+            chosen = pick_recovery(results, prefer, corners)
+        heads = [name for name, _ in results[0].size.values] + ["sites"] if results else []
+        table(heads + ["top", "corner", "slew", "load fF", "unit", "well mV", "control"]
+              + [f"{gap:g} %" for gap in RECOVERY_GAPS] + ["worst %", "pass"], lines)
+        if chosen is None:
+            self.problems.append(f"no switch of {layout.name} recovers its well within {RECOVERY_LIMIT:.0%}")
+            return None
+        print(f"chosen: {chosen.size.name}, worst " + ", ".join(
+            f"{100 * chosen.worst[corner]:+.2f}% at {corner_name(corner)}" for corner in corners))
+        return chosen
+
+    def recoveries(self, layout, sizes, corners):
         sizes = self.build(layout, sizes)
         tops = {size: self.stack(layout, size).top for size in sizes}
-        print(f"\n{layout.name}: NCB well recovery through {'/'.join(sorted(set(tops.values())))}, the worst rise "
-              f"after gaps of {', '.join(f'{gap:g}' for gap in RECOVERY_GAPS)} delays over the control run")
         self.run([(layout, size, "edge", corner, tops[size], rises) for size in sizes for corner in corners
                   for rises in (True, False)] + [(layout, size, "pincap", TT, tops[size], None) for size in sizes])
+
+        # the point: the top input's slew and the output's rise and fall in the FO4 stage, and its four loads
         points = {}
         for size in sizes:
             load = FANOUT * self.figures[(layout, size, "pincap", TT, tops[size], None)]
@@ -1075,29 +1097,20 @@ class Study:
 
         results, lines = [], []
         for size in sizes:
-            worst = {}
+            worst, count = {}, self.variants[(layout.name, size)]["sites"]
             for corner in corners:
                 point = points[(size, corner)]
                 level, rows, control = self.figures[(layout, size, "history", corner, tops[size], point)]
                 worst[corner] = worst_excess(rows, control)
-                lines.append(size_columns(size, self.variants[(layout.name, size)]["sites"]) + [
-                    corner_name(corner), time_text(point.slew, corner), f"{point.load * 1e15:.2f}",
+                lines.append(size_columns(size, count) + [
+                    tops[size], corner_name(corner), time_text(point.slew, corner), f"{point.load * 1e15:.2f}",
                     time_text(point.unit, corner), f"{level * 1e3:.2f}", time_text(control["delay"], corner),
                     *(f"{100 * (row['delay'] / control['delay'] - 1):+.2f}" for row in rows),
                     f"{100 * worst[corner]:+.2f}", "yes" if worst[corner] <= RECOVERY_LIMIT else "no"])
-            results.append(Recovery(layout.name, size, self.variants[(layout.name, size)]["sites"], worst))
-            self.records.append(" ".join(["recovery", layout.name, *size_words(size), f"sites={results[-1].sites}",
+            results.append(Recovery(layout.name, size, count, worst))
+            self.records.append(" ".join(["recovery", layout.name, *size_words(size), f"sites={count}",
                                           *(f"{corner_name(corner)}={value:.6f}" for corner, value in worst.items())]))
-        heads = [name for name, _ in sizes[0].values] + ["sites"] if sizes else []
-        table(heads + ["corner", "slew", "load fF", "unit", "well mV", "control"]
-              + [f"{gap:g} %" for gap in RECOVERY_GAPS] + ["worst %", "pass"], lines)
-        chosen = pick_recovery(results, prefer, corners)
-        if chosen is None:
-            self.problems.append(f"no switch of {layout.name} recovers its well within {RECOVERY_LIMIT:.0%}")
-            return None
-        print(f"chosen: {chosen.size.name}, worst " + ", ".join(
-            f"{100 * chosen.worst[corner]:+.2f}% at {corner_name(corner)}" for corner in corners))
-        return chosen
+        return results, lines
 
     def low_level(self, layout, size, corner, loads):
         """The output's low level with `loads` copies on each input in turn, within LOW_LIMIT."""

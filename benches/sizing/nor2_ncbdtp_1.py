@@ -24,8 +24,10 @@ OTHER_ORDER = {"A": "B", "B": "A", "WB": "WA"}
 # time scale of each corner, from the fall delay through A at the history bench's point
 TIMING = {TT: sizing.scaled(0.45e-6), SS: sizing.scaled(75e-6)}
 
-# sweeps: switch (fingers, finger width) and PMOS width, in um
+# sweeps: switch (fingers, finger width) and PMOS width, in um; the longer switches run only when none of the
+# first recovers
 SWITCHES = tuple((fingers, width) for width in (0.58, 0.65) for fingers in (4, 5, 6, 7))
+LONGER_SWITCHES = tuple((fingers, width) for width in (0.58, 0.65) for fingers in (8, 9, 10))
 PMOS_WIDTHS = (0.42, 0.5, 0.55, 0.65, 0.8)
 
 FANOUT_RESULT = ROOT / "build" / "fanout" / f"{CELL.name}.json"
@@ -50,7 +52,8 @@ def study():
 
         # least switch width that recovers at both corners, with the drawn PMOS
         switch = run.recovery(layout, [drawn.replace(switch=switch) for switch in SWITCHES],
-                              prefer=lambda result: (switch_width(result), result["switch"][0]))
+                              prefer=lambda result: (switch_width(result), result["switch"][0]),
+                              more=[drawn.replace(switch=switch) for switch in LONGER_SWITCHES])
         if switch is None:
             continue
 
@@ -64,15 +67,17 @@ def study():
         run.verdict(layout, chosen, drawn)
         picks.append((layout.name, chosen, low))
 
-    # the order kept: the narrower switch, then the fewer sites, then the shorter FO4 mean delay
+    # the narrower switch, then the fewer sites, then the shorter FO4 mean delay; a tie keeps the drawn order
     print("\nstack orders at their picks")
     sizing.table(["order", "switch", "pmos", "sites", "t_rise ns", "t_fall ns", "mean ns", "low uV"],
                  [[name, sizing.shown_value(row["switch"]), f"{row['pmos_top']:g}", str(row.sites),
                    f"{row.rise() * 1e9:.1f}", f"{row.fall() * 1e9:.1f}", f"{row.mean() * 1e9:.1f}",
                    f"{low * 1e6:.3f}"] for name, row, low in picks])
     if picks:
-        kept = min(picks, key=lambda pick: (switch_width(pick[1]), pick[1].sites, pick[1].mean()))
-        print(f"kept: {kept[0]}")
+        keys = {name: (switch_width(row), row.sites, round(row.mean() * 1e9, 1)) for name, row, _ in picks}
+        kept = min(keys, key=keys.get)
+        tied = len(set(keys.values())) == 1
+        print(f"kept: {kept}" + (", the drawn order, as both orders tie" if tied else ""))
     run.write_figures(args.figures, balance_rows)
     return run.finish()
 
