@@ -20,8 +20,8 @@ How a study runs
 
 Every study runs through one module, ``zuni/sizing.py``, with the stick edits
 of the SC cells in ``zuni/sizing_layout.py``. Each cell has a short study in
-``benches/sizing/`` (``inv_dtp_1.py``, ``inv_scdtp_1.py`` and
-``buf_scdtp_2.py``) that names the cell's inputs, its output and its SC wells,
+``benches/sizing/`` (``inv_dtp_1.py``, ``inv_scdtp_1.py``, ``buf_scdtp_2.py``
+and ``nor2_ncbdtp_1.py``) that names the cell's inputs, its output and its SC wells,
 the parameters to vary and the sweeps and picks of each step. A parameter sets
 fields of one device in the stick file (``w``, ``l`` or ``nf``) and the
 constants of the Hdl21 source that give them, for example the NMOS finger
@@ -55,14 +55,16 @@ reads its level at a DC operating point with four copies loading it. A
 schematic netlist can stand in for a drawn layout, which is how the
 schematic-level inv_dtp_1 study runs.
 
-A study of a two-input cell in both stack orders would start like this, with
-one stick file per order and the Hdl21 source of the same name beside each:
+A study of a two-input cell in both stack orders starts like this. The second
+order can be a stick file and source of its own, or, for a symmetric function,
+the drawn pair with the inputs exchanged:
 
 .. code-block:: python
 
    CELL = sizing.Cell("nor2_ncbdtp_1", ("A", "B"), "Y", side_level=0.0)
-   layouts = [sizing.Layout.drawn(path) for path in (A_TOP_STICK, B_TOP_STICK)]
-   run = sizing.Study(CELL, layouts, PARAMETERS, TIMING, ROOT / "build" / "sizing" / CELL.name, over="worst")
+   drawn = sizing.Layout.drawn(ROOT / "cells" / CELL.name, name="a_top", arrange=ncb_switch)
+   layouts = [drawn, drawn.exchanged("b_top", {"A": "B", "B": "A", "WB": "WA"})]
+   run = sizing.Study(CELL, layouts, PARAMETERS, TIMING, ROOT / "build" / "sizing" / CELL.name, over="mean")
 
 A source constant that sizes two devices (one finger width for both NMOS, say)
 needs a parameter for each device, set together by the sweep, because the
@@ -70,9 +72,10 @@ stick file and the source must agree on every device. A parameter that only
 changes a width or a length is drawn in place
 (``zuni.sizing_layout.in_place``). A finger count moves the devices to its
 right, so a cell whose finger counts are swept needs a stick editor of its
-own, as the two SC cells have. ``tests/test_sizing_two_inputs.py`` runs a
-hand-written schematic NOR (``tests/cases/sizing/``) in both stack orders
-through the FO4 and DT-load benches. The input next to the output rises it
+own, as the two SC cells and nor2_ncbdtp_1 have.
+``tests/test_sizing_two_inputs.py`` runs a hand-written schematic NOR
+(``tests/cases/sizing/``) in both stack orders through the FO4 and DT-load
+benches. The input next to the output rises it
 sooner, so the faster input swaps with the order.
 
 inv_dtp_1
@@ -944,3 +947,236 @@ Once the cell is drawn, extracted and characterised, the study runs on it
 with ``.venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y``, which writes
 ``cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history`` for the datasheet. Each corner
 takes about 7 s.
+
+nor2_ncbdtp_1
+-------------
+
+The cell is the NCB-DTPMOS NOR2 of the section above, drawn at 19 sites. The
+upper PMOS mpa (``pfet_01v8``, 0.55 um, gate A) has its source on VPWR and its
+island on A. The lower PMOS mpb (0.55 um, gate B) sits between mid and Y in
+the island WB. The switch mk (``nfet_01v8_lvt``, six 0.58 um fingers, gate
+mid) joins B to WB, and each input has two 0.58 um lvt NMOS fingers to VGND.
+These sizes were picked by hand from scratch runs. The study below makes the
+picks again through the sizing module, on extracted layout variants.
+
+Method
+~~~~~~
+
+We follow the sizing method of the architecture, adapted to a cell with two
+inputs and an NCB well, in this order:
+
+1. Stack order. Every step runs on both orders of the stack: the drawn one (A
+   at VPWR, B at Y with the NCB well) and the other (B at VPWR, A at Y).
+2. NCB switch. With the drawn PMOS, the switch gets the least width whose well
+   recovers at both Liberty corners (below).
+3. Logic transistors. With that switch, both PMOS are swept together at one
+   width. The figure is the mean of the FO4 rise delays through A and B
+   against the mean of the fall delays, which must agree within 10%. Rise and
+   fall cannot balance through each input on its own, because A carries the
+   island and falls slowly while B's rise goes through the whole stack. The
+   pick is the least PMOS width that balances. The NMOS keep their two 0.58 um
+   fingers.
+4. Low level. At the pick, the output must hold its low level within 10% of
+   VDD at SS -40 C with the cell's maximum fan-out of DT loads on it. The NMOS
+   would be widened only if it did not.
+
+The switch comes first because its gate loads mid and its diffusions load B
+and WB, so it moves both the rise through B and the input capacitance of B.
+The PMOS width hardly moves the recovery, which is a race between mid and WB
+during A's fall.
+
+Both orders are the same circuit with the inputs renamed. The other order is
+made from the drawn stick file and source by exchanging A and B and renaming
+WB to WA (``sizing.Layout.exchanged``). Both files of the pair begin with a
+line that names their generator, and the study builds and extracts them like
+any other variant.
+
+Switch variants
+~~~~~~~~~~~~~~~
+
+The switch's finger width is drawn in place. A finger count moves the cell's
+right edge, so ``zuni.sizing_layout.ncb_switch`` redraws the switch and its
+wiring from the drawn pattern. mk's first gate stays at column 12 and its
+contacts sit at 11.5 + k for k = 0 to nf. B takes the even contacts and WB
+the odd ones. Each B contact climbs on li1 to npc_low, and met1 segments along
+npc_low join them, starting from B's poly contact at 7.5. Each WB contact
+climbs on li1 to the itap track and is joined along it back to the island tap
+at 10. The poly of mid runs from its poly contact at 10.5 to the last gate.
+The cell is the fewest sites that keep the last contact's diffusion 0.135 um
+from the side edge, so each finger adds one site (four fingers give 17 sites,
+ten give 23). At six fingers the editor gives back the drawn stick file
+exactly, and at four it gives the 17-site file the cell was first drawn with.
+
+Recovery figure
+~~~~~~~~~~~~~~~
+
+The history sequence of the section above runs on each variant at TT 27 C
+and SS -40 C, with ``zuni.ncb_history``'s ``find_stack`` and ``sweep`` and
+gaps of 1, 2, 10 and 50 delays. The variant has no Liberty of its own, so the
+point is taken from its own FO4 runs through the top input at that corner:
+
+* slew: the top input's 20% to 80% time as it falls in the FO4 stage
+* load: four times the top input's pin capacitance at TT 27 C (with the other
+  input low), as the datasheet takes its point, used at both corners
+* unit: the FO4 delay of Y falling through the top input
+* the window: the FO4 delay and transition of Y rising through the top input
+
+The figure is the largest excess of the rise delay after any gap over the
+control run, which starts from the DC point with the top input high. The
+history row allows 5% against the Liberty and the control run may itself
+stray 1% from the Liberty, so a switch passes when its worst excess is at
+most 4% at both corners. The pick is the least total switch width that
+passes, then the fewer fingers. If no switch of the sweep (4 to 7 fingers of
+0.58 and 0.65 um) passes, the study goes on to 8, 9 and 10 fingers.
+
+Stack order
+~~~~~~~~~~~
+
+The two orders gave the same figures in every table to the last digit shown,
+with the inputs' columns exchanged, so the tables below are of the drawn
+order. The study run prints both. At the picks the two orders compare as follows. Delays are in ns and V_low is
+the higher low level of the two inputs at SS -40 C.
+
+=====  ========  ====  =====  ======  ======  ======  ======  ======  ======  ==========
+order  mk        W_p   sites  rise A  fall A  rise B  fall B  t_rise  t_fall  V_low (mV)
+=====  ========  ====  =====  ======  ======  ======  ======  ======  ======  ==========
+A top  8 x 0.65  0.55  21     528.4   674.6   927.7   678.6   728.1   676.6   0.472
+B top  8 x 0.65  0.55  21     927.7   678.6   528.4   674.6   728.1   676.6   0.472
+=====  ========  ====  =====  ======  ======  ======  ======  ======  ======  ==========
+
+This is what renaming the inputs must give,
+and it also checks that the exchanged pair is built, extracted and matched to
+its source like the drawn cell. Since neither order is faster, larger or
+more robust, we keep the drawn order, with A at VPWR and B at Y. That is the
+order of the kit's ``sky130_fd_sc_hd__nor2_1``, so the slow and the fast input
+keep the kit cell's names, and it is the order in which the design review
+wrote the NCB history case (B at the bottom of the stack).
+
+Step 2, switch
+~~~~~~~~~~~~~~
+
+The point moves little across the variants: at TT the slew runs from 280 to
+317 ns, the load from 25.6 to 25.4 fF and the unit from 635 to 692 ns, and at
+SS -40 C from 49.5 to 54.4 us, the same load and 100 to 109 us. The last two
+columns give the worst excess of the rise after a gap over the control run.
+
+=========  ==========  =====  ===============  ===============  ====
+mk         width (um)  sites  TT 27 C (%)      SS -40 C (%)     pass
+=========  ==========  =====  ===============  ===============  ====
+4 x 0.58   2.32        17     +8.61            +14.37           no
+4 x 0.65   2.60        17     +7.40            +10.11           no
+5 x 0.58   2.90        18     +6.88            +11.44           no
+5 x 0.65   3.25        18     +5.86            +7.72            no
+6 x 0.58   3.48        19     +5.03            +8.34            no
+6 x 0.65   3.90        19     +4.21            +5.42            no
+7 x 0.58   4.06        20     +4.19            +7.15            no
+7 x 0.65   4.55        20     +3.44            +4.37            no
+8 x 0.58   4.64        21     +3.12            +6.05            no
+8 x 0.65   5.20        21     +2.58            +3.32            yes
+9 x 0.58   5.22        22     +2.68            +4.52            no
+9 x 0.65   5.85        22     +2.19            +2.76            yes
+10 x 0.58  5.80        23     +2.05            +3.23            yes
+10 x 0.65  6.50        23     +1.61            +1.64            yes
+=========  ==========  =====  ===============  ===============  ====
+
+No switch of the stated sweep passes, and SS -40 C is the harder corner for
+every one of them. The drawn six 0.58 um fingers miss at both corners, by
++5.03% at TT and +8.34% at SS. The least width that passes is eight fingers of
+0.65 um (5.20 um), which gives +2.58% and +3.32% and widens the cell to 21
+sites. At SS -40 C the 0.65 um fingers do much more than their 12% of extra
+width: six of them beat seven 0.58 um fingers, and eight beat nine. At TT the
+worst gap is 10 or 50 delays, and at SS -40 C it is always the first. The well at the DC point of the arc's start state
+is within 0.02 mV of ground in every variant.
+
+These figures are higher than those of the scratch runs that set the drawn
+size. Those ran at the point of the stand-in Liberty (526 ns and 16 fF at TT,
+92 us and 15 fF at SS -40 C) and gave +3.6% and +3.1% for six 0.58 um
+fingers. At the FO4 point the top input falls in about half that time and Y
+carries about 60% more load. No run has separated the two, but the well
+drains while A falls and mid rises, so we expect the faster fall to be the
+larger part. The library's history bench runs at the middle point of the
+cell's own Liberty once it is characterised, so its figures will differ from
+these again.
+
+Step 3, PMOS
+~~~~~~~~~~~~
+
+With eight 0.65 um switch fingers, both PMOS are swept together. Delays are in
+ns.
+
+========  ======  ======  ======  ======  ======  ======  =========  ========
+W_p (um)  rise A  fall A  rise B  fall B  t_rise  t_fall  rise/fall  balanced
+========  ======  ======  ======  ======  ======  ======  =========  ========
+0.42      634.2   667.8   1128.4  717.2   881.3   692.5   1.273      no
+0.50      553.3   668.0   975.9   687.2   764.6   677.6   1.128      no
+0.55      528.4   674.6   927.7   678.6   728.1   676.6   1.076      yes
+0.65      502.9   696.0   869.9   671.6   686.4   683.8   1.004      yes
+0.80      490.9   729.8   835.8   670.9   663.4   700.4   0.947      yes
+========  ======  ======  ======  ======  ======  ======  =========  ========
+
+t_rise and t_fall are the means over both inputs. The least width that
+balances is the drawn 0.55 um, with the mean rise 7.6% slower than the mean
+fall. Through B alone the rise is 37% slower than the fall, because B's rise
+goes through both PMOS in series, while through A the fall is 28% slower than
+the rise, because A carries its island. A wider PMOS speeds up both rises
+but loads A with a larger island, so the fall through A slows from 668 ns at
+0.42 um to 730 ns at 0.8 um.
+
+Step 4, low level
+~~~~~~~~~~~~~~~~~
+
+The fan-out search (``python -m zuni.fanout nor2_ncbdtp_1 A Y --load
+inv_dtp_1:A`` on the drawn cell) gives a max_fanout of 10 at the TT process
+and 2 at the SS process, both at 85 C. The study reads the larger of the two
+from ``build/fanout/nor2_ncbdtp_1.json`` and loads the output with that many
+copies of the cell on the input under test, the other input low, at SS
+-40 C. One copy draws more than one inv_dtp_1 A (A draws 1.14 of it), so this
+is the stricter reading of the rule.
+
+=====  ============  ========  ====
+input  V_low (mV)    % of VDD  pass
+=====  ============  ========  ====
+A      0.4724        0.118     yes
+B      0.4723        0.118     yes
+=====  ============  ========  ====
+
+Both levels are far inside the 40 mV limit, so the NMOS keep their two
+0.58 um fingers. The DC point with B holding the output needs more than
+ngspice's default 100 Newton iterations with this wide switch, as in the NCB
+history bench, so the low-level deck allows 1000, as the edge deck does.
+
+Result
+~~~~~~
+
+======  ============================  ============================
+device  drawn                         study
+======  ============================  ============================
+mpa     0.55 um                       0.55 um
+mpb     0.55 um                       0.55 um
+mk      6 x 0.58 um (3.48 um)         8 x 0.65 um (5.20 um)
+mna     2 x 0.58 um                   2 x 0.58 um
+mnb     2 x 0.58 um                   2 x 0.58 um
+sites   19                            21
+======  ============================  ============================
+
+The PMOS, the NMOS and the stack order hold as drawn. The switch does not: at
+the FO4 point the drawn six 0.58 um fingers leave the rise after a long hold
+5.0% (TT) and 8.3% (SS -40 C) over the control run, and the study asks for
+eight 0.65 um fingers and two more sites. The cell has not been redrawn. The
+variant with the study's sizes, with its stick file, source and extracted
+netlist, is left in
+``build/sizing/nor2_ncbdtp_1/a_top/pmos_top-055_pmos_bottom-055_switch-8x065/``.
+
+Runs
+~~~~
+
+Every table in this section comes from one run::
+
+   .venv/bin/python benches/sizing/nor2_ncbdtp_1.py --figures tests/cases/sizing/nor2_ncbdtp_1.figures
+
+It built 36 variants (14 switches and 4 more PMOS widths in each order) and
+made 236 ngspice runs, three at a time, in 855 s of wall time on 8 cores shared with other work, and leaves its decks,
+logs and waveforms in ``build/sizing/nor2_ncbdtp_1/``. The figures file holds
+each variant's worst recovery excess and each PMOS variant's four delays, and
+``tests/test_sizing_ncb.py`` checks that the picks above follow from it. The
+fan-out result must exist first, from the command in step 4.
