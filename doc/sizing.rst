@@ -981,9 +981,8 @@ inputs and an NCB well, in this order:
    would be widened only if it did not.
 
 The switch comes first because its gate loads mid and its diffusions load B
-and WB, so it moves both the rise through B and the input capacitance of B.
-The PMOS width hardly moves the recovery, which is a race between mid and WB
-during A's fall.
+and WB, so it changes the rise through B and the load on B. The PMOS is then
+balanced with the switch that it will be drawn with.
 
 Both orders are the same circuit with the inputs renamed. The other order is
 made from the drawn stick file and source by exchanging A and B and renaming
@@ -1013,13 +1012,15 @@ Recovery figure
 The history sequence of the section above runs on each variant at TT 27 C
 and SS -40 C, with ``zuni.ncb_history``'s ``find_stack`` and ``sweep`` and
 gaps of 1, 2, 10 and 50 delays. The variant has no Liberty of its own, so the
-point is taken from its own FO4 runs through the top input at that corner:
+point is taken from its own FO4 runs through the top input at that corner.
 
-* slew: the top input's 20% to 80% time as it falls in the FO4 stage
-* load: four times the top input's pin capacitance at TT 27 C (with the other
-  input low), as the datasheet takes its point, used at both corners
-* unit: the FO4 delay of Y falling through the top input
-* the window: the FO4 delay and transition of Y rising through the top input
+* The slew is the top input's 20% to 80% time as it falls in the FO4 stage.
+* The load is four times the top input's pin capacitance at TT 27 C, with
+  the other input low, as the datasheet takes its point. It serves both
+  corners.
+* The unit of the gaps is the FO4 delay of Y falling through the top input.
+* The run's window follows the FO4 delay and transition of Y rising through
+  the top input.
 
 The figure is the largest excess of the rise delay after any gap over the
 control run, which starts from the DC point with the top input high. The
@@ -1034,8 +1035,9 @@ Stack order
 
 The two orders gave the same figures in every table to the last digit shown,
 with the inputs' columns exchanged, so the tables below are of the drawn
-order. The study run prints both. At the picks the two orders compare as follows. Delays are in ns and V_low is
-the higher low level of the two inputs at SS -40 C.
+order. The study run prints both. At the picks the two orders compare as
+follows. Delays are in ns, and V_low is the higher low level of the two
+inputs at SS -40 C.
 
 =====  ========  ====  =====  ======  ======  ======  ======  ======  ======  ==========
 order  mk        W_p   sites  rise A  fall A  rise B  fall B  t_rise  t_fall  V_low (mV)
@@ -1044,18 +1046,19 @@ A top  8 x 0.65  0.55  21     528.4   674.6   927.7   678.6   728.1   676.6   0.
 B top  8 x 0.65  0.55  21     927.7   678.6   528.4   674.6   728.1   676.6   0.472
 =====  ========  ====  =====  ======  ======  ======  ======  ======  ======  ==========
 
-This is what renaming the inputs must give,
-and it also checks that the exchanged pair is built, extracted and matched to
-its source like the drawn cell. Since neither order is faster, larger or
-more robust, we keep the drawn order, with A at VPWR and B at Y. That is the
-order of the kit's ``sky130_fd_sc_hd__nor2_1``, so the slow and the fast input
-keep the kit cell's names, and it is the order in which the design review
-wrote the NCB history case (B at the bottom of the stack).
+This is what renaming the inputs must give, and it also shows that the
+exchanged pair is built, extracted and matched to its source like the drawn
+cell. Neither order is faster, smaller or more robust, so we keep the drawn
+order, with A at VPWR and B at Y. It is the order of the kit's
+``sky130_fd_sc_hd__nor2_1``, so a design that swaps the kit cell for this one
+finds each input in the same place in the stack. It is also the order in
+which the design review writes the NCB history case, with B at the bottom of
+the stack.
 
 Step 2, switch
 ~~~~~~~~~~~~~~
 
-The point moves little across the variants: at TT the slew runs from 280 to
+The point moves little across the variants. At TT the slew runs from 280 to
 317 ns, the load from 25.6 to 25.4 fF and the unit from 635 to 692 ns, and at
 SS -40 C from 49.5 to 54.4 us, the same load and 100 to 109 us. The last two
 columns give the worst excess of the rise after a gap over the control run.
@@ -1084,9 +1087,10 @@ every one of them. The drawn six 0.58 um fingers miss at both corners, by
 +5.03% at TT and +8.34% at SS. The least width that passes is eight fingers of
 0.65 um (5.20 um), which gives +2.58% and +3.32% and widens the cell to 21
 sites. At SS -40 C the 0.65 um fingers do much more than their 12% of extra
-width: six of them beat seven 0.58 um fingers, and eight beat nine. At TT the
-worst gap is 10 or 50 delays, and at SS -40 C it is always the first. The well at the DC point of the arc's start state
-is within 0.02 mV of ground in every variant.
+width, so six of them beat seven 0.58 um fingers, and eight beat nine. At TT
+the worst gap is 10 or 50 delays, and at SS -40 C it is always the first. The
+well at the DC point of the arc's start state is within 0.02 mV of ground in
+every variant.
 
 These figures are higher than those of the scratch runs that set the drawn
 size. Those ran at the point of the stand-in Liberty (526 ns and 16 fF at TT,
@@ -1119,8 +1123,8 @@ balances is the drawn 0.55 um, with the mean rise 7.6% slower than the mean
 fall. Through B alone the rise is 37% slower than the fall, because B's rise
 goes through both PMOS in series, while through A the fall is 28% slower than
 the rise, because A carries its island. A wider PMOS speeds up both rises
-but loads A with a larger island, so the fall through A slows from 668 ns at
-0.42 um to 730 ns at 0.8 um.
+but loads A with a larger island (``Cisland_A`` is 2.67 fF at 0.42 um and
+3.12 fF at 0.8 um), so the fall through A slows from 668 ns to 730 ns.
 
 Step 4, low level
 ~~~~~~~~~~~~~~~~~
@@ -1141,9 +1145,11 @@ B      0.4723        0.118     yes
 =====  ============  ========  ====
 
 Both levels are far inside the 40 mV limit, so the NMOS keep their two
-0.58 um fingers. The DC point with B holding the output needs more than
-ngspice's default 100 Newton iterations with this wide switch, as in the NCB
-history bench, so the low-level deck allows 1000, as the edge deck does.
+0.58 um fingers. With B holding the output, ngspice's default 100 Newton
+iterations fell short and its dynamic gmin stepping failed, which the run
+takes as an error. The low-level deck therefore allows 1000 iterations, as the
+edge deck and the NCB history bench do, and with them the same deck converges
+to the level that gmin stepping had reached (0.4723 mV).
 
 Result
 ~~~~~~
@@ -1159,7 +1165,7 @@ mnb     2 x 0.58 um                   2 x 0.58 um
 sites   19                            21
 ======  ============================  ============================
 
-The PMOS, the NMOS and the stack order hold as drawn. The switch does not: at
+The PMOS, the NMOS and the stack order hold as drawn. The switch does not. At
 the FO4 point the drawn six 0.58 um fingers leave the rise after a long hold
 5.0% (TT) and 8.3% (SS -40 C) over the control run, and the study asks for
 eight 0.65 um fingers and two more sites. The cell has not been redrawn. The
@@ -1175,8 +1181,9 @@ Every table in this section comes from one run::
    .venv/bin/python benches/sizing/nor2_ncbdtp_1.py --figures tests/cases/sizing/nor2_ncbdtp_1.figures
 
 It built 36 variants (14 switches and 4 more PMOS widths in each order) and
-made 236 ngspice runs, three at a time, in 855 s of wall time on 8 cores shared with other work, and leaves its decks,
-logs and waveforms in ``build/sizing/nor2_ncbdtp_1/``. The figures file holds
+made 236 ngspice runs, three at a time, in 855 s of wall time on 8 cores
+shared with other work. It leaves its decks, logs and waveforms in
+``build/sizing/nor2_ncbdtp_1/``. The figures file holds
 each variant's worst recovery excess and each PMOS variant's four delays, and
 ``tests/test_sizing_ncb.py`` checks that the picks above follow from it. The
 fan-out result must exist first, from the command in step 4.
