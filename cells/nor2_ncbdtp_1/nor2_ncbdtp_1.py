@@ -18,8 +18,8 @@ NMOS_A_FINGER_W = 0.58
 NMOS_B_FINGER_W = 0.58
 
 # NCB switch from B to WB, gated by mid (the lower PMOS's source), sized for the well's recovery
-NCB_FINGERS = 6
-NCB_FINGER_W = 0.58
+NCB_FINGERS = 8
+NCB_FINGER_W = 0.65
 
 
 @h.module
