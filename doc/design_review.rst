@@ -110,7 +110,7 @@ These cases were found by reading the architecture and were not simulated in tha
    * - 1
      - In nor2_ncbdtp_1 at TT 0.4 V, a long hold of A low and B high charges the lower PMOS's well to 0.3 V or more. Raising A and then dropping B empties the small source node within tens of ns and turns the NCB nfet off before it has drained the well. If A falls soon after, Y rises with the lower PMOS near 10.5 nA/um instead of 98 nA/um for some 0.4 us, which is slower than the Liberty arc taken from the DC point.
      - built (issue 14)
-     - The NCB switch is sized for the well's recovery, as an SC switch is sized for reset (doc/sizing.rst). A minimum switch left the arc about 30% slow after every gap up to 50 fall delays at both corners, because the well hardly recovers while A is high, and six 0.58 um fingers hold it within 5% from the first gap. The NCB gate stays on the source node.
+     - The NCB switch is sized for the well's recovery, as an SC switch is sized for reset (doc/sizing.rst). A minimum switch left the arc about 30% slow after every gap up to 50 fall delays at both corners, because the well hardly recovers while A is high, and the study picks eight 0.65 um fingers, the least switch that holds within 4% at the FO4 point at both corners. The NCB gate stays on the source node.
      - benches/ncb_history.py writes cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history for the datasheet, and the signoff command bench ncb_nor2_ncbdtp_1 holds the shortest holding gap at 2 fall delays or less at both corners (spec row nor2_ncbdtp_1_ncb_recovery). tests/test_ncb_history.py compares the well's discharge with C dV / I once.
    * - 2
      - fill_dh_1 drawn with rails only leaves a gap between the VPWR wells of its neighbours. Each well reaches 0.19 um past its cell, so one, two or three fillers leave 0.08, 0.54 or 1.00 um, all short of nwell.2a (1.27 um). The library would pass sign-off and then fail DRC in a user's block.

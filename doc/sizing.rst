@@ -951,13 +951,15 @@ takes about 7 s.
 nor2_ncbdtp_1
 -------------
 
-The cell is the NCB-DTPMOS NOR2 of the section above, drawn at 19 sites. The
+The cell is the NCB-DTPMOS NOR2 of the section above, drawn at 21 sites. The
 upper PMOS mpa (``pfet_01v8``, 0.55 um, gate A) has its source on VPWR and its
 island on A. The lower PMOS mpb (0.55 um, gate B) sits between mid and Y in
-the island WB. The switch mk (``nfet_01v8_lvt``, six 0.58 um fingers, gate
+the island WB. The switch mk (``nfet_01v8_lvt``, eight 0.65 um fingers, gate
 mid) joins B to WB, and each input has two 0.58 um lvt NMOS fingers to VGND.
-These sizes were picked by hand from scratch runs. The study below makes the
-picks again through the sizing module, on extracted layout variants.
+The first drawing, at 19 sites with six 0.58 um switch fingers, took its sizes
+from scratch runs. The study below made the picks again through the sizing
+module, on extracted layout variants, and the cell was redrawn with its
+switch.
 
 Method
 ~~~~~~
@@ -1003,8 +1005,9 @@ climbs on li1 to the itap track and is joined along it back to the island tap
 at 10. The poly of mid runs from its poly contact at 10.5 to the last gate.
 The cell is the fewest sites that keep the last contact's diffusion 0.135 um
 from the side edge, so each finger adds one site (four fingers give 17 sites,
-ten give 23). At six fingers the editor gives back the drawn stick file
-exactly, and at four it gives the 17-site file the cell was first drawn with.
+ten give 23). At six fingers the editor gives back the 19-site stick file of
+the first drawing exactly (``tests/cases/nor2_sizing``), and at four the
+17-site file that came before it.
 
 Recovery figure
 ~~~~~~~~~~~~~~~
@@ -1083,7 +1086,7 @@ mk         width (um)  sites  TT 27 C (%)      SS -40 C (%)     pass
 =========  ==========  =====  ===============  ===============  ====
 
 No switch of the stated sweep passes, and SS -40 C is the harder corner for
-every one of them. The drawn six 0.58 um fingers miss at both corners, by
+every one of them. The first drawing's six 0.58 um fingers miss at both corners, by
 +5.03% at TT and +8.34% at SS. The least width that passes is eight fingers of
 0.65 um (5.20 um), which gives +2.58% and +3.32% and widens the cell to 21
 sites. At SS -40 C the 0.65 um fingers do much more than their 12% of extra
@@ -1092,15 +1095,16 @@ the worst gap is 10 or 50 delays, and at SS -40 C it is always the first. The
 well at the DC point of the arc's start state is within 0.02 mV of ground in
 every variant.
 
-These figures are higher than those of the scratch runs that set the drawn
-size. Those ran at the point of the stand-in Liberty (526 ns and 16 fF at TT,
+These figures are higher than those of the scratch runs that set the first
+drawing's size. Those ran at the point of the stand-in Liberty (526 ns and 16 fF at TT,
 92 us and 15 fF at SS -40 C) and gave +3.6% and +3.1% for six 0.58 um
 fingers. At the FO4 point the top input falls in about half that time and Y
 carries about 60% more load. No run has separated the two, but the well
 drains while A falls and mid rises, so we expect the faster fall to be the
 larger part. The library's history bench runs at the middle point of the
 cell's own Liberty once it is characterised, so its figures will differ from
-these again.
+these again. On the redrawn cell it holds from the first gap at both corners
+(``cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history``).
 
 Step 3, PMOS
 ~~~~~~~~~~~~
@@ -1119,7 +1123,7 @@ W_p (um)  rise A  fall A  rise B  fall B  t_rise  t_fall  rise/fall  balanced
 ========  ======  ======  ======  ======  ======  ======  =========  ========
 
 t_rise and t_fall are the means over both inputs. The least width that
-balances is the drawn 0.55 um, with the mean rise 7.6% slower than the mean
+balances is 0.55 um, as drawn, with the mean rise 7.6% slower than the mean
 fall. Through B alone the rise is 37% slower than the fall, because B's rise
 goes through both PMOS in series, while through A the fall is 28% slower than
 the rise, because A carries its island. A wider PMOS speeds up both rises
@@ -1130,7 +1134,7 @@ Step 4, low level
 ~~~~~~~~~~~~~~~~~
 
 The fan-out search (``python -m zuni.fanout nor2_ncbdtp_1 A Y --load
-inv_dtp_1:A`` on the drawn cell) gives a max_fanout of 10 at the TT process
+inv_dtp_1:A`` on the 19-site cell) gives a max_fanout of 10 at the TT process
 and 2 at the SS process, both at 85 C. The study reads the larger of the two
 from ``build/fanout/nor2_ncbdtp_1.json`` and loads the output with that many
 copies of the cell on the input under test, the other input low, at SS
@@ -1155,7 +1159,7 @@ Result
 ~~~~~~
 
 ======  ============================  ============================
-device  drawn                         study
+device  first drawing                 study, drawn now
 ======  ============================  ============================
 mpa     0.55 um                       0.55 um
 mpb     0.55 um                       0.55 um
@@ -1165,13 +1169,11 @@ mnb     2 x 0.58 um                   2 x 0.58 um
 sites   19                            21
 ======  ============================  ============================
 
-The PMOS, the NMOS and the stack order hold as drawn. The switch does not. At
-the FO4 point the drawn six 0.58 um fingers leave the rise after a long hold
-5.0% (TT) and 8.3% (SS -40 C) over the control run, and the study asks for
-eight 0.65 um fingers and two more sites. The cell has not been redrawn. The
-variant with the study's sizes, with its stick file, source and extracted
-netlist, is left in
-``build/sizing/nor2_ncbdtp_1/a_top/pmos_top-055_pmos_bottom-055_switch-8x065/``.
+The PMOS, the NMOS and the stack order held. The switch did not: at the FO4
+point the first drawing's six 0.58 um fingers left the rise after a long hold
+5.0% (TT) and 8.3% (SS -40 C) over the control run. The cell is redrawn with
+the study's variant (its stick file and source are the variant's, which the
+run leaves in ``build/sizing/nor2_ncbdtp_1/a_top/``), at two more sites.
 
 Runs
 ~~~~

@@ -339,12 +339,13 @@ def test_well_is_stranded_high(studies, corner):
     assert all(row["wells"]["mid"] < row["start"]["wb"] for row in found)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the schematic stand-in A's fall arc is 26% (TT) and 30% "
-                                       "(SS -40 C) over the Liberty after every gap up to 50 fall delays, because "
-                                       "the NCB switch turns off before the well has followed B down")
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
-def test_arc_holds_within_fifty_delays(studies, corner):
-    history.shortest(pairs(corner, studies[corner.name]))
+def test_minimum_switch_holds_after_no_gap(studies, corner):
+    """The stand-in has a single 0.42 um switch, the size before the cell's own study. Its arc is 26% (TT) and
+    30% (SS -40 C) over the Liberty after every gap up to 50 fall delays, which is why the drawn cell's switch
+    is sized for recovery."""
+    with pytest.raises(HistoryError, match="the longest pulse"):
+        history.shortest(pairs(corner, studies[corner.name]))
 
 
 def test_writer_round_trip(tmp_path):

@@ -348,9 +348,12 @@ def test_both_orders_give_the_same_figures_with_the_inputs_exchanged():
                 assert other.delay("B", rises) == pytest.approx(row.delay("A", rises), rel=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="the drawn 6 x 0.58 um switch leaves the rise after a long hold +5.03% (TT) "
-                                       "and +8.34% (SS -40 C) over the control run at the FO4 point, over 4%")
-def test_the_drawn_switch_recovers_within_the_limit():
+def test_the_drawn_switch_is_the_study_pick_and_recovers_within_the_limit():
+    cell = sizing.Layout.drawn(ROOT / "cells" / "nor2_ncbdtp_1", arrange=sizing_layout.ncb_switch)
+    switch = sizing.drawn_size(cell, STUDY.PARAMETERS)["switch"]
     recoveries, _ = study_figures()
-    drawn = [result for result in recoveries if result.layout == "a_top" and result["switch"] == (6, 0.58)]
+    drawn = [result for result in recoveries if result.layout == "a_top" and result["switch"] == switch]
     assert len(drawn) == 1 and sizing.recovery_passes(drawn[0])
+    # the 6 x 0.58 um switch drawn before the study was past 4% at both corners
+    before = [result for result in recoveries if result.layout == "a_top" and result["switch"] == (6, 0.58)]
+    assert len(before) == 1 and not sizing.recovery_passes(before[0])
