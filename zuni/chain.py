@@ -9,8 +9,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zuni.characterise import (DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW, STARTS_AT_RAIL,
-                               CharacterisationError, Run, cell_functions, chosen_corners, make_cell, parse_function)
+from zuni.characterise import (DC_ITERATIONS, DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW,
+                               STARTS_AT_RAIL, CharacterisationError, Run, cell_functions, chosen_corners, make_cell,
+                               parse_function)
 from zuni.logic import condition, side_states
 from zuni.spice import GMIN, SpiceError, model_library
 
@@ -109,7 +110,7 @@ def deck(cell, corner, gmin=GMIN, pin=None):
     lines = [f"* zuni FO4 chain of {cell.name}{through} at {corner.name}",
              f'.lib "{model_library()}" {corner.process}',
              f'.include "{cell.netlist.resolve()}"',
-             f".option gmin={gmin:g}",
+             f".option gmin={gmin:g} itl1={DC_ITERATIONS}",
              f".temp {corner.temp:g}",
              f"vdd vdd 0 {corner.vdd:g}",
              f"vdut vdut 0 {corner.vdd:g}",
@@ -234,7 +235,9 @@ def measure(cell, corner, folder, pin=None):
               "stages": STAGES, "measured_stage": MEASURED, "cycles": CYCLES}
     # Newton's method does not find the DC point of a chain of SC cells at SS -40 C, and gmin and source stepping
     # fail as well. The chain measures its last cycle, so its start may come from the transient op, as a kit
-    # cell's DC points may in the characteriser, and each run that used it is recorded.
+    # cell's DC points may in the characteriser, and each run that used it is recorded. The transient op's own
+    # points need the deck's 1000 Newton iterations: with ngspice's default 100 it ran for over 10 minutes on the
+    # chain of nor2_ncbdtp_1 through B at SS -40 C, against 17 s with them.
     with Run(folder, deck(cell, corner, pin=pin), KIT_TRANSIENT_OP) as spice:
         spice.step = "DC levels"
         held = held_levels(spice, cell, corner, pin)
