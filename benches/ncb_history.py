@@ -19,24 +19,6 @@ LIBERTY = "lib/zuni_wells__{corner}.lib"
 WORKERS = 2
 
 
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def multiples(text):
-    try:
-        values = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is no list of numbers") from None
-    if not values or any(not value > 0 for value in values):
-        raise argparse.ArgumentTypeError(f"{text!r}: every gap must be longer than zero")
-    return values
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/ncb_history.py")
     parser.add_argument("cell")
@@ -44,7 +26,8 @@ def main(argv=None):
     parser.add_argument("--top", help="the input whose PMOS is at the supply (found from the netlist if not given)")
     parser.add_argument("--bottom", help="the input whose PMOS has the NCB switch")
     parser.add_argument("--well", help="the NCB well")
-    parser.add_argument("--gaps", type=multiples, default=list(history.MULTIPLES), metavar="M,M,...",
+    parser.add_argument("--gaps", type=lambda text: history.multiples(text, "gap"), default=list(history.MULTIPLES),
+                        metavar="M,M,...",
                         help="gaps in fall delays of the top input, at the same slew and load")
     parser.add_argument("--settle", type=float, default=ncb_history.SETTLE,
                         help="delays from the top input's rise to the bottom input's fall")
@@ -67,17 +50,17 @@ def main(argv=None):
             raise history.HistoryError(f"--settle {args.settle:g} must be longer than zero")
         corners = chosen_corners(args.limits, args.corner)
         if not netlist.is_file():
-            raise history.HistoryError(f"{shown(netlist)}: no such netlist")
+            raise history.HistoryError(f"{history.shown(netlist)}: no such netlist")
         stack = ncb_history.find_stack(netlist, args.cell, args.output, args.top, args.bottom, args.well)
         functions = cell_functions(source)
         if stack.output not in functions:
-            raise history.HistoryError(f"{shown(source)} gives no function of {stack.output}")
+            raise history.HistoryError(f"{history.shown(source)} gives no function of {stack.output}")
         ncb_history.check_function(stack, functions[stack.output])
         pattern = args.liberty or str(args.build / LIBERTY)
         libraries = {corner.name: Path(pattern.format(corner=corner.name)) for corner in corners}
         for path in libraries.values():
             if path.is_file() and path.stat().st_mtime < netlist.stat().st_mtime:
-                raise history.HistoryError(f"{shown(path)} is older than {shown(netlist)}, so its delays may be "
+                raise history.HistoryError(f"{history.shown(path)} is older than {history.shown(netlist)}, so its delays may be "
                                            f"of another layout; characterise the cell again first")
         points = {name: history.liberty_point(path, args.cell, stack.arc) for name, path in libraries.items()}
 
@@ -86,7 +69,7 @@ def main(argv=None):
                                          corner.vdd, points[corner.name], args.gaps,
                                          args.build / "history" / args.cell / corner.name, args.settle))
                     for corner in corners]
-            studies = [(corner, shown(libraries[corner.name]), points[corner.name], *job.result())
+            studies = [(corner, history.shown(libraries[corner.name]), points[corner.name], *job.result())
                        for corner, job in jobs]
 
         for corner, _, point, _, _, control in studies:
@@ -99,7 +82,7 @@ def main(argv=None):
             print("\n".join("  " + line for line in history.table_lines(arc, point, rows, [stack.well, stack.mid],
                                                                          ncb_history.SWEPT)))
 
-        content = ncb_history.history_text(shown(netlist), stack, studies, args.settle)
+        content = ncb_history.history_text(history.shown(netlist), stack, studies, args.settle)
         found = history.parse(content, str(out))
     except (history.HistoryError, CharacterisationError, SpiceError, OSError) as error:
         print(f"ncb_history: {error}", file=sys.stderr)
@@ -114,7 +97,7 @@ def main(argv=None):
         bound = " (the shortest gap swept)" if gap.first else ""
         print(f"{name}: shortest gap {gap.pulse * 1e6:.4g} us, {gap.delays:g} fall delays, {gap.width * 1e6:.4g} us "
               f"from {stack.bottom} to {stack.top} at 50%{bound}")
-    print(f"wrote {shown(out)} in {time.monotonic() - started:.1f} s")
+    print(f"wrote {history.shown(out)} in {time.monotonic() - started:.1f} s")
     return 0
 
 

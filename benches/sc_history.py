@@ -19,24 +19,6 @@ LIBERTY = "lib/zuni_wells__{corner}.lib"
 WORKERS = 3
 
 
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def multiples(text):
-    try:
-        values = [float(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is no list of numbers") from None
-    if not values or any(not value > 0 for value in values):
-        raise argparse.ArgumentTypeError(f"{text!r}: every pulse must be longer than zero")
-    return values
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/sc_history.py")
     parser.add_argument("cell")
@@ -45,7 +27,7 @@ def main(argv=None):
     parser.add_argument("--input-edge", choices=("rise", "fall"), required=True,
                         help="the input's edge at the end of the pulse, which starts the measured arc")
     parser.add_argument("--output-edge", choices=("rise", "fall"), required=True)
-    parser.add_argument("--pulses", type=multiples, default=list(history.MULTIPLES), metavar="M,M,...",
+    parser.add_argument("--pulses", type=history.multiples, default=list(history.MULTIPLES), metavar="M,M,...",
                         help="pulse lengths in delays of the pulse's leading edge")
     parser.add_argument("--corner", action="append", help="only these corners")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
@@ -73,7 +55,7 @@ def main(argv=None):
         libraries = {corner.name: Path(pattern.format(corner=corner.name)) for corner in corners}
         for path in libraries.values():
             if path.is_file() and netlist.is_file() and path.stat().st_mtime < netlist.stat().st_mtime:
-                raise history.HistoryError(f"{shown(path)} is older than {shown(netlist)}, so its delays may be "
+                raise history.HistoryError(f"{history.shown(path)} is older than {history.shown(netlist)}, so its delays may be "
                                            f"of another layout; characterise the cell again first")
         points = {name: history.liberty_point(path, args.cell, arc) for name, path in libraries.items()}
 
@@ -81,7 +63,7 @@ def main(argv=None):
             jobs = [(corner, pool.submit(history.sweep, cell, corner, arc, points[corner.name], args.pulses,
                                          args.build / "history" / args.cell / corner.name, wells))
                     for corner in corners]
-            studies = [(corner, shown(libraries[corner.name]), points[corner.name], job.result(), wells)
+            studies = [(corner, history.shown(libraries[corner.name]), points[corner.name], job.result(), wells)
                        for corner, job in jobs]
 
         for corner, _, point, rows, _ in studies:
@@ -89,7 +71,7 @@ def main(argv=None):
                   f"load {point.load * 1e15:.6g} fF, {arc.table} {point.delay * 1e9:.6g} ns")
             print("\n".join("  " + line for line in history.table_lines(arc, point, rows, wells)))
 
-        content = history.history_text(shown(netlist), args.cell, arc, studies)
+        content = history.history_text(history.shown(netlist), args.cell, arc, studies)
         found = history.parse(content, str(out))
     except (history.HistoryError, CharacterisationError, SpiceError, OSError) as error:
         print(f"sc_history: {error}", file=sys.stderr)
@@ -101,7 +83,7 @@ def main(argv=None):
         bound = " (the shortest pulse swept)" if pulse.first else ""
         print(f"{name}: shortest pulse {pulse.pulse * 1e6:.4g} us, {pulse.delays:g} "
               f"{arc.unit_table.split('_')[1]} delays, {pulse.width * 1e6:.4g} us wide at 50%{bound}")
-    print(f"wrote {shown(out)} in {time.monotonic() - started:.1f} s")
+    print(f"wrote {history.shown(out)} in {time.monotonic() - started:.1f} s")
     return 0
 
 

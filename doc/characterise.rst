@@ -59,7 +59,7 @@ window       energy, TT   supply current at the end,   energy, SS   supply curre
 
 buf_scdtp_2 behaves the same way on both edges (each edge has a stage whose input falls). Its rising-output energy at TT went from 1.191 fJ at 12 spans to 1.542 fJ at 768. In a full run of the characteriser that logged every edge, the excess held for one more window came to at most 3% of the edge's energy plus C\ :sub:`load` VDD\ :sup:`2` in inv_scdtp_1 and 5% in buf_scdtp_2, so the Liberty gives the energy drawn within the grid's window. How much of the well's recharge belongs in the internal energy is still open.
 
-Leakage is the power that every source delivers in each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. Every combination of the inputs is a state (four for a NOR2), and all are run in the process of the first pin. ``cell_leakage_power`` is the mean over the states. A library cell is held in each state for 200 s from a cold start at reltol 1e-6 and abstol 1e-18, and its leakage is the mean power over the second half, which must agree with the mean over the last tenth within 1%. The DC point is kept beside it in the JSON. The hold is there for nodes that float. With A and B high, nor2_ncbdtp_1's mid node and NCB well are held only by attoamp currents at SS -40 C, and at ngspice's default tolerances (reltol 1e-3, abstol 1 pA) its DC point put the well above VDD and gave 37.1 aW, against 56.5 aW held and 59.5 aW in signoff's own run. Every other state of the library agrees with its DC point within 0.5%, except inv_dtp_1 with A high at SS -40 C (41.2 aW at the DC point, 39.1 aW held). A kit cell keeps its DC point, with the steady supply check below.
+Leakage is the power that every source delivers in each input state, the input sources included, so the junction current that a DT input draws while it is low is counted. Every combination of the inputs is a state (four for a NOR2), and all are run in the process of the first pin. ``cell_leakage_power`` is the mean over the states. A library cell is held in each state for 200 s from a cold start at reltol 1e-6 and abstol 1e-18, and its leakage is the mean power over the second half, which must agree with the mean over the last tenth within 1%. The DC point is kept beside it in the JSON. The hold is there for nodes that float. With A and B high, nor2_ncbdtp_1's mid node and NCB well are held only by attoamp currents at SS -40 C, and at ngspice's default tolerances (reltol 1e-3, abstol 1 pA) its DC point put the well above VDD and gave 45.5 aW, against 59.0 aW held. ngspice does not resolve this figure. Holds of the final cell for 400 s at reltol 1e-5 and 1e-6 gave 51 aW with a maximum step of 1 s and 64 aW with 0.5 s, and the second hold of tests/test_floating_leakage.py (reltol 1e-5, 0.5 s, mean over the last quarter) 77 aW. signoff's own operating point, which starts from the state that its transient left, gave 44.0 aW in the last build, 0.75 times the Liberty's, against the factor of 1.35 that its arcs check allows. The Liberty gives the characteriser's hold, the miss is listed in signoff/pending, and the state is under 0.1% of the cell's mean leakage at SS -40 C. Every other state of the library agrees with its DC point within 0.5%, except inv_dtp_1 with A high at SS -40 C (41.2 aW at the DC point, 39.1 aW held). A kit cell keeps its DC point, with the steady supply check below.
 
 Kit cells at SS -40 C
 ---------------------

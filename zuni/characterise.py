@@ -74,9 +74,9 @@ KIT_TRANSIENT_OP = "optran 1 0 0 10m 10 0"
 # A library cell's leakage in each state is held for LEAKAGE_HOLD_S from a cold start, at tolerances far
 # below ngspice's defaults (reltol 1e-3, abstol 1 pA), and the mean over the second half must agree with the
 # last tenth within LEAKAGE_SETTLED. At SS -40 C nor2_ncbdtp_1 with A and B high has two floating nodes (mid and
-# its NCB well) held by attoamp currents, and its DC point at the default tolerances drew 37.1 aW against
-# 56.5 aW held, which is within 5% of signoff's own figure. Every other state of the library agreed within 0.5%,
-# bar inv_dtp_1 with A high at SS -40 C (41.2 aW at its DC point, 39.1 aW held).
+# its NCB well) held by attoamp currents, and its DC point at the default tolerances put the well above VDD and
+# drew 45.5 aW against 59.0 aW held. Every other state of the library agrees within 0.5%, bar inv_dtp_1 with A
+# high at SS -40 C (41.2 aW at its DC point, 39.1 aW held).
 LEAKAGE_HOLD_S = 200
 LEAKAGE_TOLERANCES = "reltol=1e-6 abstol=1e-18"
 DEFAULT_TOLERANCES = "reltol=1e-3 abstol=1e-12"

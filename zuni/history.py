@@ -1,5 +1,6 @@
 """Well history of a cell: one arc's delay after its wells were disturbed for a growing time, against its Liberty."""
 
+import argparse
 import dataclasses
 import math
 import re
@@ -8,7 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from zuni import characterise
-from zuni.characterise import DELAY_POINT, SETTLED, SLEW_HIGH, SLEW_LOW, STARTS_AT_RAIL, WINDOW_SPAN
+from zuni.characterise import ROOT, DELAY_POINT, SETTLED, SLEW_HIGH, SLEW_LOW, STARTS_AT_RAIL, WINDOW_SPAN
 from zuni.logic import side_states
 from zuni.pincap import read_subckt
 from zuni.spice import Session, SpiceError, read_values
@@ -37,6 +38,26 @@ LOAD_UNIT = ([1, "ff"], 1e-15)
 
 class HistoryError(Exception):
     pass
+
+
+def shown(path, root=ROOT):
+    """A path as the history file and its messages give it, from the project's root where it lies under it."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(root))
+    except ValueError:
+        return str(path)
+
+
+def multiples(text, what="pulse"):
+    """A command line's comma-separated list of positive multiples of a delay."""
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no list of numbers") from None
+    if not values or any(not value > 0 for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r}: every {what} must be longer than zero")
+    return values
 
 
 @dataclasses.dataclass(frozen=True)

@@ -17,8 +17,8 @@ module nor2_ncbdtp_1 (Y, A, B
     assign Y = ~(A | B);
 
     specify
-        (A -=> Y) = (568.8140, 818.2360);
-        (B -=> Y) = (763.9090, 986.2880);
+        (A -=> Y) = (597.0960, 851.7900);
+        (B -=> Y) = (879.7520, 1178.5800);
     endspecify
 endmodule
 `endcelldefine
