@@ -74,9 +74,8 @@ def probe(build, cell, corner, edge, folder):
                                      ["delay"])["delay"], loads.items())))
     subject = make_cell(cell, netlist, cell_functions(ROOT / "cells" / cell / f"{cell}.py"))
     with Run(folder / "chain", chain.deck(subject, corner), KIT_TRANSIENT_OP) as spice:
-        held = chain.held_levels(spice, subject, corner)
         for cycles in (1, 2, 3):
-            found[f"chain, {cycles} cycles"] = chain.run(spice, subject, corner, window, held, record["time_step_s"] *
+            found[f"chain, {cycles} cycles"] = chain.run(spice, subject, corner, window, record["time_step_s"] *
                                                          chain.STEPS_PER_SPAN, cycles)[f"{edge}_delay_s"]
     found["table"] = row["table_delay_s"]
     return found

@@ -172,41 +172,14 @@ def test_levels_alternate_through_an_inverter_and_not_a_buffer():
     assert chain.levels(buffer, tt) == [0] * 6
 
 
-def test_slow_cell_is_unfinished(tmp_path, monkeypatch):
+def test_stuck_cell_is_unfinished(tmp_path, monkeypatch):
     monkeypatch.setattr(chain, "TRIES", 2)
     tt = corner("tt_027C_0v40")
-    cell = characterise.make_cell("slow_inverter", NOR_CASES / "slow_inverter.spice", {"Y": "!A"})
+    cell = characterise.make_cell("stuck_inverter", CASES / "stuck_inverter.spice", {"Y": "!A"})
     record = chain.measure(cell, tt, tmp_path)
     assert record["finished"] is False
     assert record["half_period_s"] == pytest.approx(chain.FIRST_HALF_S * chain.GROWTH)
-    assert "with the input high" in record["reason"]
-
-
-def test_stuck_cell_fails_at_its_dc_levels(tmp_path):
-    tt = corner("tt_027C_0v40")
-    cell = characterise.make_cell("stuck_inverter", CASES / "stuck_inverter.spice", {"Y": "!A"})
-    with pytest.raises(ChainError, match="n2 holds 0.4 V with the input low, over 10% of VDD from its rail"):
-        chain.measure(cell, tt, tmp_path)
-
-
-# a stage settles at its DC level, which may sit off the rail by its loads' current
-
-def test_low_level_off_the_rail_settles(tmp_path):
-    tt = corner("tt_027C_0v40")
-    cell = characterise.make_cell("leaky_inverter", NOR_CASES / "leaky_inverter.spice", {"Y": "!A"})
-    record = chain.measure(cell, tt, tmp_path)
-    assert record["finished"] is True
-    # 4 MOhm down against 76 MOhm up: 5% of VDD, past the 2% that a rail would allow
-    assert record["held_levels_v"]["low"][0] == pytest.approx(tt.vdd, abs=1e-6)
-    assert record["held_levels_v"]["low"][1] == pytest.approx(tt.vdd * 4 / 80, rel=1e-3)
-    assert record["held_levels_v"]["high"][0] == pytest.approx(tt.vdd * 4 / 80, rel=1e-3)
-
-
-def test_low_level_past_ten_percent_fails(tmp_path):
-    tt = corner("tt_027C_0v40")
-    cell = characterise.make_cell("weak_inverter", NOR_CASES / "weak_inverter.spice", {"Y": "!A"})
-    with pytest.raises(ChainError, match=r"n2 holds 0\.048\d* V with the input low, over 10% of VDD"):
-        chain.measure(cell, tt, tmp_path)
+    assert "n1 at 0.4 V with the input high" in record["reason"]
 
 
 @pytest.mark.parametrize("value,rounded", [(3.74e-6, 5e-6), (5e-6, 5e-6), (5.01e-6, 1e-5), (1.01e-3, 2e-3),

@@ -10,8 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zuni.characterise import (DC_ITERATIONS, DELAY_POINT, KIT_TRANSIENT_OP, ROOT, SETTLED, SLEW_HIGH, SLEW_LOW,
-                               STARTS_AT_RAIL, CharacterisationError, Run, cell_functions, chosen_corners, make_cell,
-                               parse_function)
+                               CharacterisationError, Run, cell_functions, chosen_corners, make_cell, parse_function)
 from zuni.logic import condition, side_states
 from zuni.spice import GMIN, SpiceError, model_library
 
@@ -42,7 +41,7 @@ class ChainError(Exception):
 
 
 class Unfinished(ChainError):
-    """A chain stage that has not settled at its DC level before the next input edge."""
+    """A chain stage that has not settled at its rail before the next input edge."""
 
 
 def round_up(value):
@@ -135,26 +134,6 @@ def levels(cell, corner, pin=None):
     return [corner.vdd * value for value in found]
 
 
-def held_levels(spice, cell, corner, pin=None):
-    """Each stage's DC level with the chain's input held low and held high, checked against its rail.
-
-    A stage settles at its DC level, not at the rail: a DT driver's low level carries its loads' junction
-    current, which puts a NOR stage with four DT loads some 5% of VDD off ground at TT."""
-    rails = levels(cell, corner, pin)
-    names = [f"v(n{stage})" for stage in range(1, STAGES + 1)]
-    found = {}
-    for name, volts in (("low", 0.0), ("high", corner.vdd)):
-        spice.command(f"alter @vin[dc] = {volts:g}\nalter @vin[pwl] = [ 0 {volts:g} 1 {volts:g} ]")
-        values = spice.values("op\nprint " + " ".join(names), names)
-        found[name] = [None] + [values[key] for key in names]
-        for stage in range(1, STAGES + 1):
-            rail = rails[stage] if name == "low" else corner.vdd - rails[stage]
-            if abs(found[name][stage] - rail) > STARTS_AT_RAIL * corner.vdd:
-                raise ChainError(f"{cell.name} at {corner.name}: n{stage} holds {found[name][stage]:.4g} V with the "
-                                 f"input {name}, over {STARTS_AT_RAIL:.0%} of VDD from its rail (see {spice.folder})")
-    return found
-
-
 def timeline(half, cycles):
     """Times of the input's edges (rising first), and the start and end of the last cycle."""
     edges = [half / 4 + k * half for k in range(2 * cycles)]
@@ -162,7 +141,7 @@ def timeline(half, cycles):
     return edges, start, start + 2 * half
 
 
-def run(spice, cell, corner, half, held, span=None, cycles=CYCLES, pin=None):
+def run(spice, cell, corner, half, span=None, cycles=CYCLES, pin=None):
     """One run of some periods: figures of the last cycle, or Unfinished if a stage had not settled."""
     vdd = corner.vdd
     edges, start, stop = timeline(half, cycles)
@@ -188,7 +167,7 @@ def run(spice, cell, corner, half, held, span=None, cycles=CYCLES, pin=None):
                          + "\nprint " + " ".join(name for name, _, _ in probes), [name for name, _, _ in probes])
     wrong = []
     for name, stage, _ in probes:
-        expected = held[name.split("_")[1]][stage]
+        expected = rails[stage] if name.startswith("zl_low") else vdd - rails[stage]
         if abs(found[name] - expected) > SETTLED * vdd:
             wrong.append(f"n{stage} at {found[name]:.4g} V with the input {name.split('_')[1]}")
     if wrong:
@@ -239,14 +218,10 @@ def measure(cell, corner, folder, pin=None):
     # points need the deck's 1000 Newton iterations: with ngspice's default 100 it ran for over 10 minutes on the
     # chain of nor2_ncbdtp_1 through B at SS -40 C, against 17 s with them.
     with Run(folder, deck(cell, corner, pin=pin), KIT_TRANSIENT_OP) as spice:
-        spice.step = "DC levels"
-        held = held_levels(spice, cell, corner, pin)
-        record["held_levels_v"] = {name: values[1:] for name, values in held.items()}
-        spice.step = "chain"
         half = FIRST_HALF_S
         for attempt in range(TRIES):
             try:
-                first = run(spice, cell, corner, half, held, cycles=1, pin=pin)
+                first = run(spice, cell, corner, half, cycles=1, pin=pin)
                 break
             except Unfinished as error:
                 if attempt == TRIES - 1:
@@ -258,7 +233,7 @@ def measure(cell, corner, folder, pin=None):
         half = round_up(SPANS * max(spans))
         for attempt in range(SETTLE_TRIES):
             try:
-                figures = run(spice, cell, corner, half, held, min(spans), pin=pin)
+                figures = run(spice, cell, corner, half, min(spans), pin=pin)
                 break
             except Unfinished:
                 if attempt == SETTLE_TRIES - 1:

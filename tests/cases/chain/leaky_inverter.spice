@@ -1,10 +1,0 @@
-* switch inverter whose output is also tied to VPWR through 76meg, so that its low level sits 5% of VDD off ground
-.subckt leaky_inverter A VGND VPWR Y
-Sup Y VPWR VPWR A up
-Sdown Y VGND A VGND down
-Rleak Y VPWR 76meg
-Cout Y VGND 10f
-Cin A VGND 2f
-.model up sw vt=0.2 vh=0 ron=10meg roff=1e15
-.model down sw vt=0.2 vh=0 ron=4meg roff=1e15
-.ends leaky_inverter
