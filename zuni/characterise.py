@@ -292,7 +292,7 @@ def leakage(spice, cell, corner, pin, held=True):
     found = []
     for state in states(cell.inputs):
         set_inputs(spice, cell, corner, state, pin)
-        delivered = " + ".join(f"-@{source.lower()}[dc] * i({source.lower()})" if source != "vdd" else f"-{corner.vdd:g} * i(vdd)"
+        delivered = " + ".join(f"-@{source}[dc] * i({source})" if source != "vdd" else f"-{corner.vdd:g} * i(vdd)"
                                for source in sources)
         watts = spice.values(f"op\nlet zleak = {delivered}\nprint zleak", ["zleak"])["zleak"]
         if not held:
