@@ -109,7 +109,7 @@ FO4 chain
 
 The datasheet's comparison point loads the kit cell with four times the library cell's input, which is 14 to 21 times the kit cell's own, so it flatters the library cell. Every datasheet therefore also puts both cells on FO4 chains of their own kind, from ``python -m zuni.chain`` (``zuni/chain.py``), which ``make`` runs after the Liberty is written. The chain is five copies of the cell on its characterised netlist, and every stage drives the next one and three more copies with open outputs, so each stage sees four of its own inputs. The third stage is measured. The two before it shape its input, and the two after it switch its loads as a longer chain would. Its supply is a source of its own, so the energy per cycle is what that source delivers over one whole cycle: the charge of the stage's loads, its internal energy and its leakage over the period.
 
-A first run finds the time scale. One cycle is run with half periods of 100 ns, 400 ns and so on (fourfold each try, fourteen tries at most) until every stage of the chain has settled within 2% of its rail before each input edge. The half period is then set to ten times the slower of the measured stage's delay plus slew, rounded up to 1, 2 or 5 in its decade, and the chain runs two cycles from its DC point, of which the second is measured. Each cell therefore has its own period, which the datasheet states beside the energy. The time step is at most 1/200 of the half period and 1/50 of the faster edge's delay plus slew. A cell that has not settled after three doublings of that period fails the run. A kit cell that has not settled within the first run's last half period (about 6.7 s) is recorded as unfinished, and a library cell fails there too. ngspice's transient op, with the characteriser's setting for kit cells, is allowed in every chain, because Newton's method finds no DC point for a chain of inv_scdtp_1 at SS -40 C, and the measured cycle is the second one.
+A first run finds the time scale. One cycle is run with half periods of 100 ns, 400 ns and so on (fourfold each try, fourteen tries at most) until every stage of the chain has settled within 2% of its rail before each input edge. The half period is then set to ten times the slower of the measured stage's delay plus slew, rounded up to 1, 2 or 5 in its decade, and the chain runs two cycles from its DC point, of which the second is measured. Each cell therefore has its own period, which the datasheet states beside the energy. The time step is at most 1/200 of the half period and 1/50 of the faster edge's delay plus slew. A cell that has not settled after three doublings of that period fails the run. A kit cell that has not settled within the first run's last half period (about 6.7 s) is recorded as unfinished, and a library cell fails there too. ngspice's transient op, with the characteriser's setting for kit cells, is allowed in every chain, because Newton's method finds no DC point for a chain of inv_scdtp_1 at SS -40 C, and the measured cycle is the second one. The chain's deck allows 1000 Newton iterations, as the characteriser's does, because the transient op's own points need them: on the chain of nor2_ncbdtp_1 through B at SS -40 C the op ran for over 10 minutes with ngspice's default 100 and took 17 s with 1000, in one-off batch runs of the chain's deck.
 
 A cell with more than one input gets a chain through each of its inputs, because the inner and the outer input of a stack have different delays. In the chain through A, input A of every stage is driven, and every other input of every stage, the loads' included, is tied to a source of its own at a level where A switches the output. That is the first such state of the other inputs in binary order, so it is low for a NOR and high for a NAND. The side sources are not part of the measured supply, so the energy per cycle is still what the third stage's own supply delivers. A one-input cell's record is ``build/chain/CORNER/CELL.json`` as before, and a cell with more inputs has one record for each, ``build/chain/CORNER/CELL_through_A.json`` and so on, each with its input in ``pin`` and the held state in ``side``. The kit cell gets the same chains, and the datasheet sets the kit's chain through each input beside the library cell's chain through the same input.
 
