@@ -17,8 +17,8 @@ from built import BUILD, built
 ROOT = Path(__file__).resolve().parents[1]
 FANOUT = BUILD / "fanout"
 EXTRACTED = BUILD / "zuni_extracted"
-CELLS = ("inv_dtp_1", "inv_scdtp_1", "buf_scdtp_2")
-DT_PINS = {("inv_dtp_1", "A")}
+CELLS = ("inv_dtp_1", "inv_scdtp_1", "buf_scdtp_2", "nor2_ncbdtp_1")
+DT_PINS = {("inv_dtp_1", "A"), ("nor2_ncbdtp_1", "A"), ("nor2_ncbdtp_1", "B")}
 CORNERS = ("tt_027C_0v40", "ss_n40C_0v40")
 REFERENCE = 7e-9
 
