@@ -20,20 +20,24 @@ def comparison(build, cells, corners):
     for cell in cells:
         for corner in corners:
             result = datasheet.read_result(build / "char" / corner.name / f"{cell}.json", cell, corner.name)
-            record = datasheet.chain_record(build / "chain" / corner.name / f"{cell}.json", cell, corner.name)
-            pin = record["pin"]
-            capacitance = datasheet.pin_capacitance(result, pin)
-            load = chain.FANOUT * (capacitance["rise"] + capacitance["fall"]) / 2
-            slews = result["slews"][pin]
-            loads = result["loads"][pin]
-            arc = next(arc for arc in result["arcs"] if arc["related"] == pin)
-            for edge in ("rise", "fall"):
-                slew = record[f"input_slew_for_{edge}_s"]
-                table = {name: datasheet.bilinear(slews, loads, arc[name], slew, load, f"{cell} {name}")
-                         for name in (f"cell_{edge}", f"{edge}_transition")}
-                rows.append({"cell": cell, "corner": corner.name, "edge": edge, "input_slew_s": slew, "load_f": load,
-                             "chain_delay_s": record[f"{edge}_delay_s"], "table_delay_s": table[f"cell_{edge}"],
-                             "chain_slew_s": record[f"{edge}_slew_s"], "table_slew_s": table[f"{edge}_transition"]})
+            inputs = sorted(result["inputs"])
+            for pin in inputs if len(inputs) > 1 else [None]:
+                path = build / "chain" / corner.name / chain.record_name(cell, pin, inputs)
+                record = datasheet.chain_record(path, cell, corner.name)
+                pin = record["pin"]
+                capacitance = datasheet.pin_capacitance(result, pin)
+                load = chain.FANOUT * (capacitance["rise"] + capacitance["fall"]) / 2
+                slews = result["slews"][pin]
+                loads = result["loads"][pin]
+                arc = next(arc for arc in result["arcs"] if arc["related"] == pin)
+                for edge in ("rise", "fall"):
+                    slew = record[f"input_slew_for_{edge}_s"]
+                    table = {name: datasheet.bilinear(slews, loads, arc[name], slew, load, f"{cell} {name}")
+                             for name in (f"cell_{edge}", f"{edge}_transition")}
+                    rows.append({"cell": cell, "pin": pin, "corner": corner.name, "edge": edge, "input_slew_s": slew,
+                                 "load_f": load, "chain_delay_s": record[f"{edge}_delay_s"],
+                                 "table_delay_s": table[f"cell_{edge}"], "chain_slew_s": record[f"{edge}_slew_s"],
+                                 "table_slew_s": table[f"{edge}_transition"]})
     return rows
 
 
@@ -103,10 +107,11 @@ def main(argv=None):
     except (chain.ChainError, datasheet.DatasheetError, CharacterisationError, SpiceError, KeyError, StopIteration) as error:
         print(f"chain_against_liberty: {error!r}", file=sys.stderr)
         return 1
-    print(f"{'cell':12s} {'corner':13s} {'edge':4s} {'in slew':>9s} {'load':>8s} {'chain':>9s} {'table':>9s} "
-          f"{'delay':>7s} {'slew':>7s}")
+    print(f"{'cell':14s} {'pin':3s} {'corner':13s} {'edge':4s} {'in slew':>9s} {'load':>8s} {'chain':>9s} "
+          f"{'table':>9s} {'delay':>7s} {'slew':>7s}")
     for row in rows:
-        print(f"{row['cell']:12s} {row['corner']:13s} {row['edge']:4s} {datasheet.si(row['input_slew_s'], 's'):>9s} "
+        print(f"{row['cell']:14s} {row['pin']:3s} {row['corner']:13s} {row['edge']:4s} "
+              f"{datasheet.si(row['input_slew_s'], 's'):>9s} "
               f"{datasheet.si(row['load_f'], 'F', 'f'):>8s} {datasheet.si(row['chain_delay_s'], 's'):>9s} "
               f"{datasheet.si(row['table_delay_s'], 's'):>9s} {row['chain_delay_s'] / row['table_delay_s'] - 1:+7.1%} "
               f"{row['chain_slew_s'] / row['table_slew_s'] - 1:+7.1%}")

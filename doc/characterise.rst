@@ -128,24 +128,32 @@ At SS -40 C the chain through A took its DC point from the transient op.
 
 The datasheet of a two-input cell follows the same pattern. Its pins table gives both inputs' capacitances with the kit's beside them. At the comparison point each input has its own point, the middle of its own slew index and four times its own capacitance, and every arc is read there and set beside the kit's arc with the same related pin, sense and ``when``. Leakage is given in every input state (four for a two-input cell) beside the kit's figure in the same state, matched by state and not by how the kit's run spells it (``!B&A`` is ``A&!B``). The chain table has a group of rows through each input. A kit record that lacks an arc, a state, an input or a chain of the library cell stops the datasheet, and so does a library cell that lacks a leakage state.
 
-The chain's delays are longer than the Liberty's at the chain's own input slew and load, by up to 32%. These figures come from ``.venv/bin/python benches/chain_against_liberty.py inv_dtp_1 inv_scdtp_1 buf_scdtp_2`` on the build of ``make characterise``, with the tables read by bilinear interpolation at the chain's input slew on that edge and four times the pin capacitance.
+The chain's delays are mostly longer than the Liberty's at the chain's own input slew and load, by up to 37%. These figures come from ``.venv/bin/python benches/chain_against_liberty.py inv_dtp_1 inv_scdtp_1 buf_scdtp_2 nor2_ncbdtp_1`` on the build of ``make characterise``, with the tables read by bilinear interpolation at the chain's input slew on that edge and four times the pin capacitance of the chain's input. The falls of nor2_ncbdtp_1 through B are the exception, 30% and 31% faster than the table. B's capacitance comes from a slow ramp and includes the NCB well that B charges through the switch, and a fast edge does not see all of it: in one-off runs of the stage alone at TT from a straight ramp of the chain's slew, the fall through B took 1.08 us into four copies of the cell and 1.48 us into the table's 48.3 fF, while the rise took 1.45 us and 1.50 us.
 
-===========  ============  ====  ==========  =========  ===========  ===========
-cell         corner        edge  chain       table      delay, diff  slew, diff
-===========  ============  ====  ==========  =========  ===========  ===========
-inv_dtp_1    tt_027C_0v40  rise  557 ns      494 ns     +12.6%       +2.4%
-inv_dtp_1    tt_027C_0v40  fall  530 ns      501 ns     +6.0%        +4.3%
-inv_dtp_1    ss_n40C_0v40  rise  90.7 us     68.9 us    +31.6%       +15.8%
-inv_dtp_1    ss_n40C_0v40  fall  72.0 us     75.0 us    -4.0%        -4.4%
-inv_scdtp_1  tt_027C_0v40  rise  391 ns      394 ns     -0.6%        -9.1%
-inv_scdtp_1  tt_027C_0v40  fall  461 ns      378 ns     +21.9%       +9.7%
-inv_scdtp_1  ss_n40C_0v40  rise  54.7 us     46.6 us    +17.2%       +3.8%
-inv_scdtp_1  ss_n40C_0v40  fall  51.5 us     50.9 us    +1.1%        -0.2%
-buf_scdtp_2  tt_027C_0v40  rise  366 ns      352 ns     +4.1%        -7.9%
-buf_scdtp_2  tt_027C_0v40  fall  382 ns      365 ns     +4.8%        -12.3%
-buf_scdtp_2  ss_n40C_0v40  rise  53.0 us     52.4 us    +1.1%        -3.9%
-buf_scdtp_2  ss_n40C_0v40  fall  55.5 us     51.3 us    +8.2%        -11.9%
-===========  ============  ====  ==========  =========  ===========  ===========
+===============  ============  ====  =======  =======  ===========  ==========
+cell and input   corner        edge  chain    table    delay, diff  slew, diff
+===============  ============  ====  =======  =======  ===========  ==========
+inv_dtp_1        tt_027C_0v40  rise  557 ns   494 ns   +12.6%       +2.4%
+inv_dtp_1        tt_027C_0v40  fall  530 ns   501 ns   +6.0%        +4.3%
+inv_dtp_1        ss_n40C_0v40  rise  90.7 us  68.9 us  +31.6%       +15.8%
+inv_dtp_1        ss_n40C_0v40  fall  72.0 us  75.0 us  -4.0%        -4.4%
+inv_scdtp_1      tt_027C_0v40  rise  391 ns   394 ns   -0.6%        -9.1%
+inv_scdtp_1      tt_027C_0v40  fall  461 ns   378 ns   +21.9%       +9.7%
+inv_scdtp_1      ss_n40C_0v40  rise  54.7 us  46.6 us  +17.2%       +3.8%
+inv_scdtp_1      ss_n40C_0v40  fall  51.5 us  50.9 us  +1.1%        -0.2%
+buf_scdtp_2      tt_027C_0v40  rise  366 ns   352 ns   +4.1%        -7.9%
+buf_scdtp_2      tt_027C_0v40  fall  382 ns   365 ns   +4.8%        -12.3%
+buf_scdtp_2      ss_n40C_0v40  rise  53.0 us  52.4 us  +1.1%        -3.9%
+buf_scdtp_2      ss_n40C_0v40  fall  55.5 us  51.3 us  +8.2%        -11.9%
+nor2_ncbdtp_1 A  tt_027C_0v40  rise  903 ns   820 ns   +10.1%       +15.2%
+nor2_ncbdtp_1 A  tt_027C_0v40  fall  885 ns   898 ns   -1.5%        +2.1%
+nor2_ncbdtp_1 B  tt_027C_0v40  rise  1.80 us  1.50 us  +20.1%       +29.7%
+nor2_ncbdtp_1 B  tt_027C_0v40  fall  1.02 us  1.48 us  -31.0%       +26.6%
+nor2_ncbdtp_1 A  ss_n40C_0v40  rise  134 us   116 us   +15.4%       +46.2%
+nor2_ncbdtp_1 A  ss_n40C_0v40  fall  127 us   139 us   -9.0%        +3.4%
+nor2_ncbdtp_1 B  ss_n40C_0v40  rise  234 us   171 us   +36.6%       +146.4%
+nor2_ncbdtp_1 B  ss_n40C_0v40  fall  154 us   221 us   -30.4%       -11.4%
+===============  ============  ====  =======  =======  ===========  ==========
 
 ``--probe CORNER:EDGE`` runs the measured stage alone, from a straight ramp with the chain's 20% to 80% input slew, into the table's capacitor and into four copies of the cell, and the chain for one, two and three cycles at its own period.
 

@@ -317,16 +317,18 @@ def test_inv_dtp_1_chain_at_ss_against_a_second_simulation(tmp_path):
 # Only the 5% comparison may fail as expected. A missing or garbled build raises DatasheetError or fails the test
 # outright, so it never passes as the listed miss.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss (release:char:driver_waveform): the tables come from a straight ramp, and a real "
-                          "DT edge's tail makes the chain up to 32% slower")
+                   reason="listed misses (release:char:driver_waveform, release:char:ncb_input_capacitance): the tables "
+                          "come from a straight ramp, and a real DT edge's tail makes the chain up to 37% slower, and "
+                          "the NCB input's slow-ramp capacitance makes the chain's fall through B 31% faster")
 def test_built_chains_within_5_percent_of_the_tables():
     import importlib.util
     spec = importlib.util.spec_from_file_location("chain_against_liberty", ROOT / "benches" / "chain_against_liberty.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    cells = ["inv_dtp_1", "inv_scdtp_1", "buf_scdtp_2"]
-    rows = bench.comparison(BUILD, cells, characterise.read_corners(LIMITS))
-    if len(rows) != 4 * len(cells):
-        pytest.fail(f"{len(rows)} rows of chain against table, not {4 * len(cells)}")
+    inputs = {"inv_dtp_1": 1, "inv_scdtp_1": 1, "buf_scdtp_2": 1, "nor2_ncbdtp_1": 2}
+    rows = bench.comparison(BUILD, list(inputs), characterise.read_corners(LIMITS))
+    expected = 4 * sum(inputs.values())
+    if len(rows) != expected:
+        pytest.fail(f"{len(rows)} rows of chain against table, not {expected}")
     worst = max(rows, key=lambda row: abs(row["chain_delay_s"] / row["table_delay_s"] - 1))
     assert worst["chain_delay_s"] == pytest.approx(worst["table_delay_s"], rel=0.05, abs=0), worst
