@@ -865,7 +865,7 @@ keeps the check a designer makes the same for every cell.
 Schematic figures
 ~~~~~~~~~~~~~~~~~
 
-Until nor2_ncbdtp_1 is drawn, the bench runs on a schematic stand-in written
+Before nor2_ncbdtp_1 was drawn, the bench ran on a schematic stand-in written
 by ``zuni.standin``. The stand-in takes the cell's CDL one finger to an
 instance, gives every diffusion the schematic estimate above, and adds each
 island's capacitor as ``zuni.extracted`` does. Both islands are taken as the
@@ -890,7 +890,8 @@ rise, 50 delay gap  +25.8%          +29.9%
 control             +0.001%         +0.001%
 ==================  ==============  ==============
 
-No gap up to 50 delays holds at either corner, so the cell misses the limit.
+No gap up to 50 delays holds at either corner, so a minimum switch misses the
+limit.
 The well never recovers while A is high, because mid sits between 73 and
 158 mV at TT and holds the switch nearly off. What recovery there is happens
 during A's own fall, when mid rises and closes the switch again.
@@ -943,10 +944,13 @@ The figures above come from these commands, run on 2 cores::
    .venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y --build build/ncb \
        --source build/ncb/nor2_ncbdtp_1.py --out build/ncb/cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history
 
-Once the cell is drawn, extracted and characterised, the study runs on it
-with ``.venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y``, which writes
-``cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history`` for the datasheet. Each corner
-takes about 7 s.
+On the drawn cell, with the switch of the next section, ``make`` runs
+``.venv/bin/python benches/ncb_history.py nor2_ncbdtp_1 Y --out
+build/cells/nor2_ncbdtp_1/nor2_ncbdtp_1.history``, and the committed copy in
+``cells/nor2_ncbdtp_1/`` is compared with it. At the Liberty's middle slew and
+load the worst excess over cell_rise is +1.76% at TT and +0.54% at SS -40 C,
+and every gap holds from the first, one fall delay, at both corners. Each
+corner takes about 10 s.
 
 nor2_ncbdtp_1
 -------------
