@@ -226,3 +226,21 @@ Review of LVTN held back from the rails
      - low
      - Moved in the architecture. Nothing in the project depends on it.
      - Nothing to run.
+
+Review of the supply and process scope
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Documents gave max_fanout's 10% low level without its 0.4 V supply; at 85 C and 0.2 V every cell exceeds it. None said the cells fail at the kit's skewed corners.
+     - low
+     - Stated in the datasheets, doc/fanout.rst and the README.
+     - Nothing to run.

@@ -1,7 +1,7 @@
 DT fan-out and input current
 ============================
 
-A DT input that is low draws forward junction current. The PMOS source on VPWR and its drain on the high output both sit about 0.4 V above the well, which is the input net itself, so current flows out of the input pin into the output that drives it. That output's NMOS must sink the current of every DT input on the net. The current grows about 75 times from 27 C to 85 C, so each DT output's ``max_fanout`` in the Liberty is the largest number of the cell's own inputs that it can drive at 85 C while it holds its low level within 10% of VDD (40 mV at 0.4 V).
+A DT input that is low draws forward junction current. The PMOS source on VPWR and its drain on the high output both sit about 0.4 V above the well, which is the input net itself, so current flows out of the input pin into the output that drives it. That output's NMOS must sink the current of every DT input on the net. The current grows about 75 times from 27 C to 85 C, so each DT output's ``max_fanout`` in the Liberty is the largest number of the cell's own inputs that it can drive at 85 C while it holds its low level within 10% of VDD (40 mV at 0.4 V). At 85 C and 0.2 V the same count leaves the low level above 10% of VDD, and at 0.3 and 0.5 V it can.
 
 Fan-out search
 --------------

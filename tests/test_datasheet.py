@@ -200,7 +200,7 @@ def fanout_data(entries, load=("inv_dtp_1", "A")):
         entry[entry.pop("key")] = [{"temperature": temperature, "ngspice_a": CURRENTS[temperature]}
                                    for temperature in (corner.temp, 85)]
     return {"cell": "buf_probe", "input": "A", "output": "X", "netlist": "buf_probe.spice", "limit_pct": 10.0,
-            "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners,
+            "vdd": 0.4, "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners,
             "reference": {"cell": "inv_dtp_1", "pin": "A", "temperature": 85, "none_fraction": 0.01}}
 
 
@@ -385,7 +385,8 @@ def test_fanout_section_for_a_gate_input():
     assert "``python -m zuni.fanout buf_probe A X --load inv_dtp_1:A``" in text
     assert f"A      {typical.name}  none          none             0                 1" in text
     assert "the number of inv_dtp_1 inputs (A) that one X output can drive" in text
-    assert "within 10% of VDD" in text and "leakage" not in text
+    assert "within 10% of VDD at 0.4 V. At 85 C and 0.2 V the same count leaves" in text
+    assert "leakage" not in text
     assert f"{typical.name}  40          8.60 nA" in text and f"{slow.name}  9           8.60 nA" in text
     assert f"At {slow.name} the bench still held the limit at its cap of 64 loads" in text
 
@@ -396,6 +397,7 @@ def test_fanout_section_for_a_dt_input():
     results = {corner.name: own for corner in CORNERS}
     text = fanout_section(fanout_data([fanout_entry(20), fanout_entry(4)]), results)
     assert "A DT input draws a junction current" in text and "--load" not in text
+    assert "within 10% of VDD at 0.4 V. At 85 C and 0.2 V the same count leaves" in text
     assert f"{typical.name}  20          2.80 nA at 27 C" in text
     assert f"With A low it makes up 50% at {typical.name}" in text
     assert "cap of" not in text
@@ -441,6 +443,17 @@ def test_fanout_section_needs_one_kind():
     data = fanout_data([fanout_entry(key="load_current")] * 2)
     del data["load"]
     with pytest.raises(DatasheetError, match="buf_probe.json has no load"):
+        fanout_section(data)
+
+
+@pytest.mark.parametrize("vdd,message", [(None, "buf_probe.json has no vdd"), ("0.4 V", "vdd")])
+def test_fanout_section_needs_the_supply(vdd, message):
+    data = fanout_data([fanout_entry(20), fanout_entry(4)])
+    if vdd is None:
+        del data["vdd"]
+    else:
+        data["vdd"] = vdd
+    with pytest.raises(DatasheetError, match=message):
         fanout_section(data)
 
 

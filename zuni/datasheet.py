@@ -863,6 +863,9 @@ def fanout_lines(cell, corners, results, fanout):
         raise DatasheetError(f"{path}: some corners hold input_current and others load_current")
     own = own.pop()
     limit = number(need(data, "limit_pct", path), f"{path} limit_pct")
+    vdd = number(need(data, "vdd", path), f"{path} vdd")
+    scope = (f"at {vdd:g} V. At {hot:g} C and 0.2 V the same count leaves the low level above {limit:g}% of VDD, "
+             "and at 0.3 and 0.5 V it can.")
     netlist = need(data, "netlist", path)
     lines = heading("Fan-out", "-") + [""]
     if own:
@@ -870,7 +873,7 @@ def fanout_lines(cell, corners, results, fanout):
                   f"it must sink that current. ``python -m zuni.fanout {cell} {pin} {driver}`` runs the DT load "
                   f"bench on {netlist} with each corner's process at {hot:g} C, where the current is largest, and "
                   f"writes {path}. Its max_fanout is the number of {cell} inputs that one {driver} output can drive "
-                  f"while holding its low level within {limit:g}% of VDD.", ""]
+                  f"while holding its low level within {limit:g}% of VDD {scope}", ""]
         rows = [[name, str(fanout[name]["max_fanout"]),
                  f"{si(fanout[name]['current'], 'A')} at {corner.temp:g} C", si(fanout[name]["hot"], "A")]
                 for name, corner in zip(names, corners)]
@@ -885,7 +888,7 @@ def fanout_lines(cell, corners, results, fanout):
                   f"{need(load, 'netlist', f'{path} load')} with each corner's process at {hot:g} C, where the "
                   f"current is largest, and writes {path}. Its max_fanout is the number of {load_cell} inputs "
                   f"({load_pin}) that one {driver} output can drive while holding its low level within {limit:g}% "
-                  "of VDD.", ""]
+                  f"of VDD {scope}", ""]
         rows = [[name, str(fanout[name]["max_fanout"]), si(fanout[name]["hot"], "A")] for name in names]
         lines += table(["corner", "max_fanout", f"current of one {load_cell} {load_pin} at {hot:g} C"], rows)
     capped = [name for name in names if fanout[name]["at_cap"]]

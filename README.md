@@ -1,6 +1,6 @@
 # zuni-wells
 
-zuni-wells is a SKY130 standard-cell library for always-on sensor-hub logic that runs from 0.2 to 0.5 V. Its cells strengthen the PMOS pull-up by moving the PMOS well with the signal (DTPMOS, NCB-DTPMOS, gate-level body bias and the switched-capacitor SC-DTPMOS), with GDI and pass-transistor cells beside them. Every cell is double height (5.44 um, site `zuni_dh`) and sits across two sky130_fd_sc_hd rows, and the library is characterised at 0.4 V.
+zuni-wells is a SKY130 standard-cell library for always-on sensor-hub logic that runs from 0.2 to 0.5 V. Its cells strengthen the PMOS pull-up by moving the PMOS well with the signal (DTPMOS, NCB-DTPMOS, gate-level body bias and the switched-capacitor SC-DTPMOS), with GDI and pass-transistor cells beside them. Every cell is double height (5.44 um, site `zuni_dh`) and sits across two sky130_fd_sc_hd rows, and the library is characterised at 0.4 V. The cells are sized at the TT and SS corners. With the kit's skewed models they fail at the bottom of the domain. At fs an output that should be low stays high at 0.2 V, and in most cells at 0.3 V. At sf and -40 C an output that should be high stays low at 0.2 V.
 
 Each cell is drawn from source in `cells/NAME/`: an Hdl21 module (`NAME.py`) gives the LVS schematic (`NAME.cdl`) and the logic function, and a stick diagram (`NAME.stick`) gives the layout (`NAME.mag`) and, through Magic, the GDS and the LEF (`NAME.lef`). The characteriser runs ngspice on each extracted cell and writes the two Liberty files in `lib/` (TT 27 C and SS -40 C, both at 0.4 V), the Verilog model (`NAME.v`) and the datasheet (`NAME.rst`), which compares the cell with its kit counterpart at one point of both tables and on FO4 chains of each cell's own kind. Each cell's kit counterpart is a row of `tech/kit_counterparts.txt`, and every cell's sizing study is a short description in `benches/sizing/` that runs through one module, `zuni/sizing.py`. The template, the stick format, the extraction, the characterisation, the DT fan-out bench, the sizing studies and the SC-DTPMOS margins are described in `doc/`.
 
