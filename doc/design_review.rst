@@ -240,7 +240,7 @@ Review of the supply and process scope
      - Fix
      - Covered by
    * - G1
-     - Documents gave max_fanout's 10% low level without its 0.4 V supply; at 85 C and 0.2 V every cell exceeds it. None said the cells fail at the kit's skewed corners.
+     - Documents gave max_fanout's 10% low level without its 0.4 V supply; at 85 C and 0.2 V every cell exceeds it. None said the cells fail at skewed process corners.
      - low
      - Stated in the datasheets, doc/fanout.rst and the README.
-     - Nothing to run.
+     - No test.
