@@ -200,7 +200,8 @@ def fanout_data(entries, load=("inv_dtp_1", "A")):
         entry[entry.pop("key")] = [{"temperature": temperature, "ngspice_a": CURRENTS[temperature]}
                                    for temperature in (corner.temp, 85)]
     return {"cell": "buf_probe", "input": "A", "output": "X", "netlist": "buf_probe.spice", "limit_pct": 10.0,
-            "vdd": 0.4, "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"}, "corners": corners,
+            "vdd": 0.4, "cap": 64, "load": {"cell": load[0], "pin": load[1], "netlist": f"{load[0]}.spice"},
+            "corners": corners,
             "reference": {"cell": "inv_dtp_1", "pin": "A", "temperature": 85, "none_fraction": 0.01}}
 
 
@@ -446,7 +447,8 @@ def test_fanout_section_needs_one_kind():
         fanout_section(data)
 
 
-@pytest.mark.parametrize("vdd,message", [(None, "buf_probe.json has no vdd"), ("0.4 V", "vdd")])
+@pytest.mark.parametrize("vdd,message", [(None, "buf_probe.json has no vdd"),
+                                         ("0.4 V", "buf_probe.json vdd is '0.4 V', not a number")])
 def test_fanout_section_needs_the_supply(vdd, message):
     data = fanout_data([fanout_entry(20), fanout_entry(4)])
     if vdd is None:

@@ -864,7 +864,8 @@ def fanout_lines(cell, corners, results, fanout):
     own = own.pop()
     limit = number(need(data, "limit_pct", path), f"{path} limit_pct")
     vdd = number(need(data, "vdd", path), f"{path} vdd")
-    scope = (f"at {vdd:g} V. At {hot:g} C and 0.2 V the same count leaves the low level above {limit:g}% of VDD, "
+    # the second sentence is a finding of one-off runs at 85 C and the 10% limit, so it takes no figure from data
+    scope = (f"at {vdd:g} V. At 85 C and 0.2 V the same count leaves the low level above 10% of VDD, "
              "and at 0.3 and 0.5 V it can.")
     netlist = need(data, "netlist", path)
     lines = heading("Fan-out", "-") + [""]
